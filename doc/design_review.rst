@@ -1,0 +1,212 @@
+=============
+Design review
+=============
+
+Vodrift characterises the clock-gate, latch and scan cells of sky130_fd_sc_hd,
+sg13g2_stdcell and ASAP7 in ngspice and writes one Liberty file per
+configuration. This document is the project's record of the faults found in
+its plan before design work began, with the fix for each and the test or run
+that covers it.
+
+1. Findings
+===========
+
+The findings are listed in the following table. R1 to R12 come from the first
+review of the plan and S1 to S4 from the second. A number in parentheses after
+a fix is the section of the Vodrift architecture that it concerns. A row marked
+"not built yet" stands on ``signoff/pending`` until the named step lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Monte Carlo of sg13g2_slgcp_1 at ``mos_ss``. Mismatch written as
+       ``delvto`` and ``factuo`` on an sg13_lv_nmos instance line, or as
+       ``swx_vth`` or ``delvto`` on a sky130 nfet_01v8 line, is ignored by
+       ngspice without a warning. Every sample is identical, every sigma is
+       0, and a sensitivity estimate of 0 passes inside an interval of
+       [0, 0]. A dropped square root goes unseen.
+     - High
+     - The draw is applied with ``alter @m.INSTANCE[delvto]`` on the model
+       instance inside the kit subcircuit, added to the value set by the kit.
+       A unit test applies a 3-sigma draw to one NMOS and one PMOS and
+       compares the drain current change with gm times the shift in size and
+       sign. A sigma of zero is a failure. (3.5)
+     - Not built yet, on signoff/pending (variability stage).
+   * - R2
+     - sky130 nfet_01v8 at 0.42 by 0.15 um under the kit's ``tt_mm`` gives a
+       threshold sigma of 52 to 59 mV, against 13.4 mV from A/sqrt(WL) with
+       ``sw_mm_vth0`` = 3.356 mV um. The kit scales the term by 4.15 at that
+       size. The Pelgrom ratio between 0.42 by 0.15 and 1.68 by 0.6 um comes
+       out at 10.9 to 14.4 instead of 4.
+     - High
+     - sigma = g * A / sqrt(W * L * m), with g read back from ngspice at the
+       device's own size. The ratio-4 check runs at 2 by 2 and 8 by 8 um,
+       where g is within 2% of 1. At the cells' device sizes the bench's sigma
+       is compared with the kit's own Monte Carlo, and the departure from
+       Pelgrom scaling is reported as measured. (3.5)
+     - Not built yet, on signoff/pending (variability stage).
+   * - R3
+     - The sky130 special_nfet_01v8 (X11 and X16 of dlxtn_1, X5 and X12 of
+       sdlclkp_2, four devices of sedfxtp_4) has no ``sw_mm_vth0`` constant.
+       Its mismatch is held in ``vth0_slope``, ``toxe_slope`` and
+       ``voff_slope``.
+     - High
+     - The constant is read per model. The ``vth0`` term is applied, and the
+       ``toxe`` and ``voff`` terms are listed as not applied. (3.5)
+     - Not built yet, on signoff/pending (variability stage).
+   * - R4
+     - Every sg13g2 configuration stops at the kit stage. None of the six
+       sg13g2_stdcell Liberty files carries a ``voltage_map``, a ``pg_pin``
+       or a driver waveform, and the plan stopped on any missing header
+       value.
+     - High
+     - pg pins are taken from the kit's LEF (VDD USE POWER, VSS USE GROUND),
+       their voltages from the configuration, and the input edge is a ramp.
+       Only a missing threshold, derate or unit stops a run. The manifest
+       records the source of every header value. (3.1)
+     - Not built yet, on signoff/pending (sg13g2 adapter). The stop on a
+       missing threshold is covered by the sky130 adapter's header test,
+       tests/test_kit_sky130.py.
+   * - R5
+     - sedfxtp_4 at tt. 16 constraint tables of 25 points at 17 trials per
+       point (0.1 ps resolution) make 6,800 transients. That is 17 minutes on
+       2 cores at a 10 ps step and 170 minutes at 1 ps, against a 3-minute
+       budget line. A setup found at a 10 ps step is also 0.45 ps off its
+       1 ps value.
+     - High
+     - Constraint grids are 3 by 3 as in the kits and the resolution is
+       0.25 ps. Every point after the first starts from plus and minus 32 ps
+       around its nearest solved neighbour. The largest step is fixed per kit
+       from a convergence run, and budgets are counted in transients at
+       measured cost. (3.2, 3.3, 3.4, 7)
+     - tests/test_constraint_search.py (bisection limits),
+       reports/convergence_sky130.md (step run) and reports/budget.md.
+   * - R6
+     - Monte Carlo of sdlclkp_2 with 50 samples. One deck per sample reads
+       the sky130 models (6.6 to 9.1 s) 50 times over, and the plan's two
+       lines (model read at most 10% of a deck, 6 minutes on 2 cores) cannot
+       both hold.
+     - High
+     - One ngspice process runs the samples in turn with ``alter``, and each
+       sample completes all its measurements before the next is applied. CI
+       runs Monte Carlo on sg13g2_dlhq_1, whose models read in 0.2 s, at one
+       point per arc. (3.5, 7)
+     - Not built yet, on signoff/pending (variability stage).
+   * - R7
+     - The whole CI on the plan's own figures. 40 minutes of listed items,
+       11.5 minutes of unseen points and 9 minutes of fault builds add up to
+       60.5 minutes before timed paths, OpenSTA, Yosys and sensitivity are
+       counted.
+     - High
+     - The CI sample is three cells, a fault build remakes only what its
+       patch touches, and every CI stage has its own budget line. (6, 7)
+     - reports/budget.md and the CI run time.
+   * - R8
+     - The planted latch fault. Doubling L of X11, a special_nfet, stops
+       ngspice with "could not find a valid modelname", which is a simulator
+       error and not a caught arc. Doubling X2 alone moves D to Q by 1.4 to
+       2.2% and the closing setup by 3.5%, which a diff tolerance equal to
+       the accuracy bound misses.
+     - High
+     - The patch doubles X2 alone. Diff tolerances are set from the measured
+       spread of repeated runs, with defaults of the larger of 0.5 ps and 0.5%
+       for delays and 1 ps for constraints. (4.2, 6)
+     - Not built yet, on signoff/pending (diff and faults step).
+   * - R9
+     - ``vodrift diff`` of dlxtn_1 at tt 25 C against tt 100 C. Each
+       configuration took its grid from the kit's tables of its own corner
+       (Q load up to 0.162 pF against 0.171 pF). 42 of 49 entries per table
+       matched nothing or were compared at different loads, with temperature
+       given as the cause.
+     - Medium
+     - Grids are fixed per cell and kit in the cell file and shared by every
+       configuration. A point held by one run alone is compared with the
+       other run's table interpolated at that point. (1.3, 3.3, 4.2)
+     - Not built yet, on signoff/pending (diff and faults step). The fixed
+       grids are in cells/sky130A/\*.toml and tested by tests/test_config.py.
+   * - R10
+     - The GATE setup of sdlclkp_2. The plan wrote the worse of the enabling
+       and disabling searches into both tables. The kit's first row reads
+       0.119 ns enabling and 0.175 ns disabling, and 0.175 ns on the enabling
+       edge fails the signoff check that the cell is disturbed 30% short of
+       the written setup.
+     - Medium
+     - ``rise_constraint`` holds the enabling search and ``fall_constraint``
+       the disabling one. The worst is taken only across the ``when`` states
+       covered by one table. (1.2)
+     - tests/test_constraint_search.py (enabling and disabling searches kept
+       apart) and the signoff arcs check.
+   * - R11
+     - The sensitivity estimate of a 48-device cell needs 97 runs of the
+       Monte Carlo point, more than the 50 samples it is checked against, and
+       had no budget. With 50 samples the interval on sigma is 0.835 to 1.246
+       times the sample value, and a 15% error is caught only 41% of the
+       time.
+     - Medium
+     - One-sided differences are taken at the Monte Carlo point only, with
+       their own budget line. Each sample is also predicted from its kept
+       draws, and the correlation of prediction and simulation is reported.
+       The interval test stays as specified. (3.5, 7)
+     - Not built yet, on signoff/pending (variability stage).
+   * - R12
+     - Setup at sky130 ss_n40C_1v28 reaches 5.37 ns. The plan's bound of
+       2 ps or 5% would pass a 268 ps error there, while the specification
+       asks for an absolute bound per class.
+     - Low
+     - The bound on setup and hold is 2 ps absolute. (5)
+     - ``vodrift check unseen`` (2 ps absolute for constraints) and
+       tests/test_unseen.py.
+   * - S1
+     - A constraint search that accepts any output arriving within the
+       observation window lets a latch pass at its closing-edge setup while
+       nearly metastable, with Q much later than the D-to-Q table gives. A
+       clock gate passes a late, narrowed GCLK pulse or a glitch of 49% of
+       the swing.
+     - High
+     - A trial passes only when the output delay stays within 10% of its
+       relaxed value, which is the kits' own ``violation_delay_degrade_pct``
+       of 10. An output that should stand must move by less than 10% of the
+       supply. (3.4)
+     - tests/test_second_simulation.py (a hand-written deck at the written
+       closing-edge setup, hold and pulse width of dlxtn_1, 2 ps either
+       side) and ``vodrift check unseen``.
+   * - S2
+     - A fault build that remakes one arc and diffs it against the whole
+       committed results reports every other arc as missing. The fault then
+       counts as caught with nothing detected. Its 10 Monte Carlo samples are
+       also outside the range of 50 to 200.
+     - High
+     - The same subset is built unpatched and patched, with the same seed and
+       at least 50 samples. The diff is limited to that subset, and the
+       unpatched build must diff clean. (6)
+     - Not built yet, on signoff/pending (faults step).
+   * - S3
+     - The CI budget counted 7 rounds per search. A 64 ps bracket needs 8
+       halvings to reach 0.25 ps, which with the two bracket ends makes 10
+       trials per search. Monte Carlo of four searches over 50 samples is
+       then 2000 trials.
+     - High
+     - Budgets are recounted at 10 or more trials per search, simulation
+       windows are kept short around the active edge, and Monte Carlo in CI
+       is limited to a fixed set of arcs. (3.4, 7)
+     - reports/budget.md, counted from the measured transients of each
+       search (11 per seeded point: the relaxed trial, both bracket ends and
+       8 halvings, checked by tests/test_constraint_search.py).
+   * - S4
+     - The planned timed design of each kit needs cells that its library
+       lacks. ASAP7 has only the clock gate, SG13G2 has no scan flop, and no
+       library has an inverter or a NAND. Yosys cannot map the design and
+       the timed-path gate cannot run.
+     - Medium
+     - Support cells are to be added to ``cells/`` and characterised like
+       the others. (4.3)
+     - Not built yet, on signoff/pending.
+
+No requirement of the specification was eased by any of these fixes.

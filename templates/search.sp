@@ -1,0 +1,141 @@
+* ---- {{ task }} point {{ point }}
+let rc = {{ related_ramp }}
+let rd = {{ data_ramp }}
+{% if first %}let best_{{ table }} = 0
+let solved_{{ table }} = 0
+{% endif %}{% if seed is not none %}let best_{{ table }} = {{ seed }}
+let solved_{{ table }} = 1
+{% endif %}if solved_{{ table }} = 1
+  let lo = best_{{ table }} - {{ seeded }}
+  let hi = best_{{ table }} + {{ seeded }}
+else
+  let lo = {{ wide_lo }}
+  let hi = {{ wide_hi }}
+end
+if lo < {{ floor }}
+  let lo = {{ floor }}
+end
+let relax = {{ relax_base }} + rc + rd
+let phase = 0
+let grow = 0
+let hiknown = 0
+let refdly = 0
+let ok = 1
+let why = 0
+let trials = 0
+let pass = 0
+let dly = 0
+let t = 0
+let width = 0
+{% for node, pwl in statics %}compose pw_{{ node }} values {{ pwl }}
+alter @v{{ node }}[pwl] = pw_{{ node }}
+{% endfor %}while phase < 4
+  if phase = 2
+    if hiknown = 1
+      let phase = 3
+    end
+  end
+  if phase = 3
+    if hi - lo <= {{ resolution }}
+      let phase = 4
+      break
+    end
+  end
+  if phase = 0
+    let t = relax
+  end
+  if phase = 1
+    let t = lo
+  end
+  if phase = 2
+    let t = hi
+  end
+  if phase = 3
+    let t = (lo + hi) / 2
+  end
+
+  * edge times
+{{ timing }}
+  tran 1p $&tstop 0 {{ max_step }}
+  let trials = trials + 1
+  let m_tl = -1
+  let m_tl = time[length(time) - 1]
+  if m_tl < tstop - 1e-12
+    let ok = 0
+    let why = 3
+    let phase = 4
+  end
+
+  * judge the trial
+{{ judge }}
+  destroy all
+
+  * bracket and bisection
+  if phase = 0
+    if pass = 1
+      let refdly = dly
+      let phase = 1
+    else
+      let ok = 0
+      let why = 1
+      let phase = 4
+    end
+  else
+    if phase = 1
+      if pass = 0
+        let phase = 2
+      else
+        if grow >= {{ max_grow }}
+          let ok = 0
+          let why = 2
+          let phase = 4
+        else
+          let width = hi - lo
+          let hi = lo
+          let lo = lo - 2 * width
+          if lo < {{ floor }}
+            let lo = {{ floor }}
+          end
+          let hiknown = 1
+          let grow = grow + 1
+        end
+      end
+    else
+      if phase = 2
+        if pass = 1
+          let phase = 3
+        else
+          if grow >= {{ max_grow }}
+            let ok = 0
+            let why = 2
+            let phase = 4
+          else
+            let width = hi - lo
+            let lo = hi
+            let hi = hi + 2 * width
+            let grow = grow + 1
+          end
+        end
+      else
+        if phase = 3
+          if pass = 1
+            let hi = t
+          else
+            let lo = t
+          end
+        end
+      end
+    end
+  end
+end
+if ok = 1
+  let best_{{ table }} = hi
+  let solved_{{ table }} = 1
+  let r_value = hi * 1e12
+  let r_ref = refdly * 1e12
+  echo "VR {{ task }} {{ point }} value=$&r_value reference=$&r_ref trials=$&trials grow=$&grow"
+else
+  let r_lo = lo * 1e12
+  let r_hi = hi * 1e12
+  echo "VF {{ task }} {{ point }} search failed code=$&why lo=$&r_lo hi=$&r_hi trials=$&trials"
+end

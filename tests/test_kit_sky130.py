@@ -1,0 +1,73 @@
+# -----------------------------------------------------------------------------
+# tests/test_kit_sky130.py : sky130A adapter
+# -----------------------------------------------------------------------------
+
+import pytest
+
+from vodrift.kits import KitError, adapter
+from vodrift.kits import common, sky130
+
+CELLS = ["sky130_fd_sc_hd__sdlclkp_2", "sky130_fd_sc_hd__dlxtn_1"]
+
+
+def test_header_from_shipped_liberty():
+    header = sky130.header("tt", 1.8, 25, CELLS)
+    assert header["source"].endswith("sky130_fd_sc_hd__tt_025C_1v80.lib")
+    assert header["thresholds"]["slew_lower_threshold_pct_rise"] == 20.0
+    assert header["thresholds"]["slew_upper_threshold_pct_fall"] == 80.0
+    assert header["units"]["time_unit"] == "1ns"
+    assert header["units"]["capacitive_load_unit"] == [1.0, "pf"]
+    assert header["slew_derate_from_library"] == 1.0
+    assert header["voltage_map"] == {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8}
+    names = [pin["name"] for pin in header["pg_pins"]["sky130_fd_sc_hd__dlxtn_1"]]
+    assert names == ["VGND", "VNB", "VPB", "VPWR"]
+    assert header["area"]["sky130_fd_sc_hd__dlxtn_1"] == pytest.approx(5.52 * 2.72)
+
+
+def test_nearest_corner_file():
+    assert sky130.liberty_file("ss", 1.6, 100).name == "sky130_fd_sc_hd__ss_100C_1v60.lib"
+    assert sky130.liberty_file("ff", 1.95, -40).name == "sky130_fd_sc_hd__ff_n40C_1v95.lib"
+
+
+@pytest.mark.parametrize("key", ["slew_upper_threshold_pct_rise", "slew_derate_from_library", "time_unit"])
+def test_header_without_a_value_stops(tmp_path, key):
+    source = sky130.liberty_file("tt", 1.8, 25)
+    text = source.read_text()
+    cut = text.index("\n    cell (")
+    head = "\n".join(line for line in text[:cut].splitlines() if not line.strip().startswith(key + " "))
+    head = "\n".join(line for line in head.splitlines() if not line.strip().startswith(key + ":"))
+    path = tmp_path / "header.lib"
+    path.write_text(head + text[cut:cut + 2000] + "\n}}}}\n")
+    with pytest.raises(KitError, match=key):
+        common.parse_header(path)
+
+
+def test_garbled_header_fails(tmp_path):
+    path = tmp_path / "garbled.lib"
+    path.write_text('library ("x") {\n  time_unit : "1ns" ;;; {\n    cell ("a") {\n')
+    with pytest.raises(KitError):
+        common.parse_header(path)
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(KitError, match="no corner 'nokit'"):
+        sky130.model_lines("nokit")
+
+
+def test_unknown_kit_has_no_adapter():
+    with pytest.raises(KitError, match="nokit"):
+        adapter("nokit")
+
+
+def test_subcircuit_and_devices():
+    text = sky130.cell_netlist("sky130_fd_sc_hd__dlxtn_1")
+    assert common.subckt_ports(text) == ["D", "GATE_N", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    devices = {d["name"]: d for d in sky130.devices("sky130_fd_sc_hd__dlxtn_1")}
+    assert devices["X2"]["model"] == "sky130_fd_pr__nfet_01v8"
+    assert devices["X2"]["w_um"] == pytest.approx(0.42) and devices["X2"]["l_um"] == pytest.approx(0.15)
+    assert devices["X11"]["model"] == "sky130_fd_pr__special_nfet_01v8"
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(KitError, match="no subcircuit"):
+        sky130.cell_netlist("sky130_fd_sc_hd__nokit_1")

@@ -1,0 +1,78 @@
+# -----------------------------------------------------------------------------
+# tests/test_spice.py : deck results, failed measures and exits
+# -----------------------------------------------------------------------------
+
+import shutil
+
+import pytest
+
+from vodrift import decks, spice
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+
+MEASURES = [
+    ("cell_rise", dict(trig="in", trig_val=0.9, trig_edge="rise", trig_count=1,
+                       targ="out", targ_val=0.9, targ_edge="rise", targ_count=1)),
+]
+
+# An RC stage stands in for a cell; its delay at 50% is R C ln 2
+DECK = """* delay template testbench
+vin in 0 pwl(0 0 1 0)
+r1 in out 10k
+cout out 0 1f
+.control
+set num_threads=1
+{body}
+quit
+.endc
+.end
+"""
+
+
+def delay_body(level_high):
+    return decks.render(
+        "delay.sp", task="rc", point=0, loads=[("out", "1e-13")],
+        sources=[("in", f"0 0 1e-10 0 1.1e-10 {level_high} 5e-9 {level_high}")],
+        tstop="6e-9", tstop_check="5.999e-9", max_step="1e-12", measures=MEASURES)
+
+
+def test_parse_output_marks_missing_points():
+    values, failures = spice.parse_output("VR arc 0 cell_rise=12.5\n", [("arc", 0), ("arc", 1)])
+    assert values[("arc", 0)] == {"cell_rise": 12.5}
+    assert failures[("arc", 1)] == "no result printed"
+
+
+def test_parse_output_garbled_number_fails():
+    values, failures = spice.parse_output("VR arc 0 cell_rise=1.2.3\n", [("arc", 0)])
+    assert ("arc", 0) not in values
+    assert "unparsed" in failures[("arc", 0)]
+
+
+def test_parse_output_unexpected_point_fails():
+    with pytest.raises(spice.SpiceError):
+        spice.parse_output("VR other 3 value=1\n", [("arc", 0)])
+
+
+@needs_ngspice
+def test_rc_delay_against_hand_calculation(tmp_path):
+    result = spice.run_deck(tmp_path / "rc", DECK.format(body=delay_body(1.8)), [], [("rc", 0)])
+    # Input crosses 0.9 V at 105 ps; the node reaches half swing R C ln 2 after the ramp's centre
+    delay = result["values"][("rc", 0)]["cell_rise"] * 1e-12
+    expected = 10e3 * 1.01e-13 * 0.6931
+    assert delay == pytest.approx(expected, rel=0.03)
+
+
+@needs_ngspice
+def test_failed_measure_fails_the_point(tmp_path):
+    # The input stops at 0.5 V, so the output never crosses 0.9 V
+    result = spice.run_deck(tmp_path / "rc", DECK.format(body=delay_body(0.5)), [], [("rc", 0)])
+    assert ("rc", 0) not in result["values"]
+    assert "a measure failed" in result["failures"][("rc", 0)]
+
+
+@needs_ngspice
+def test_ngspice_error_exit_fails_every_point(tmp_path):
+    text = "* broken deck\nvin in 0 1\nr1 in 0\n.control\nquit 3\n.endc\n.end\n"
+    result = spice.run_deck(tmp_path / "broken", text, [], [("rc", 0)])
+    assert result["returncode"] != 0
+    assert ("rc", 0) in result["failures"]

@@ -1,0 +1,65 @@
+# -----------------------------------------------------------------------------
+# tests/test_unseen_runner.py : unseen rows to direct-run tasks and back
+# -----------------------------------------------------------------------------
+
+import pytest
+
+from vodrift.checks import runner
+from vodrift.config import load_cell
+
+CELL = "sky130_fd_sc_hd__dlxtn_1"
+
+
+def _row(table, timing_type, pin, related, x, y, model, kind):
+    row = {"cell": CELL, "pin": pin, "related_pin": related, "timing_type": timing_type,
+           "timing_sense": None, "when": None, "table": table, "x": x, "y": y, "model": model, "kind": kind}
+    row["key"] = (CELL, pin, related, timing_type, None, None, table, x, y)
+    return row
+
+
+def test_plan_groups_delay_tables_by_point():
+    cells = {CELL: load_cell("sky130A", CELL)}
+    rows = [_row(table, "combinational", "Q", "D", 1e-10, 2e-15, 3e-10, "delay")
+            for table in runner.DELAY_TABLES]
+    rows.append(_row("cell_rise", "combinational", "Q", "D", 2e-10, 2e-15, 3e-10, "delay"))
+    tasks, lookup = runner.plan(rows, cells)
+    (task,) = tasks[CELL]
+    assert task.kind == "delay" and len(task.points) == 2
+    assert lookup[rows[0]["key"]][3] == "cell_rise"
+
+
+def test_plan_maps_tables_to_searches_with_seeds():
+    cells = {CELL: load_cell("sky130A", CELL)}
+    rows = [_row("fall_constraint", "hold_rising", "D", "GATE_N", 1e-10, 2e-10, -5e-11, "constraint"),
+            _row("rise_constraint", "setup_rising", "D", "GATE_N", 1e-10, 2e-10, 7e-11, "constraint"),
+            _row("fall_constraint", "min_pulse_width", "GATE_N", "GATE_N", 1e-10, None, 2e-10, "constraint")]
+    tasks, lookup = runner.plan(rows, cells)
+    by_name = {task.name: task for task in tasks[CELL]}
+    assert by_name["unseen_D_hold_fall"].spec["check"] == "hold"
+    assert by_name["unseen_D_hold_fall"].spec["edge"] == "fall"
+    assert by_name["unseen_D_setup_rise"].spec["seeds"] == [7e-11]
+    assert by_name["unseen_GATE_N_pulse_low"].kind == "pulse"
+
+
+def test_library_arc_missing_from_cell_file_fails():
+    cells = {CELL: load_cell("sky130A", CELL)}
+    rows = [_row("cell_rise", "combinational", "Q", "GATE_N", 1e-10, 2e-15, 3e-10, "delay")]
+    with pytest.raises(ValueError, match="does not describe"):
+        runner.plan(rows, cells)
+
+
+@pytest.mark.parametrize("derate", [1.0, 0.5])
+def test_direct_values_scale_slews_only(derate):
+    key = ("c", "Q", "D", "combinational", None, None, "rise_transition", 1, 2)
+    delay_key = key[:6] + ("cell_rise",) + key[7:]
+    lookup = {key: ("c", "task", 0, "rise_transition"), delay_key: ("c", "task", 0, "cell_rise")}
+    collected = {("c", "task"): {"values": {(0, 0): {"rise_transition": 30.0, "cell_rise": 100.0}}}}
+    values = runner.direct_values(collected, lookup, derate)
+    assert values[key] == pytest.approx(30e-12 / derate)
+    assert values[delay_key] == pytest.approx(100e-12)
+
+
+def test_direct_values_leave_failed_points_out():
+    lookup = {("k",): ("c", "task", 3, "value")}
+    collected = {("c", "task"): {"values": {}}}
+    assert runner.direct_values(collected, lookup, 1.0) == {}

@@ -1,0 +1,162 @@
+# -----------------------------------------------------------------------------
+# vodrift/cli.py : command line entry point
+# -----------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+from vodrift.config import ROOT, ConfigError, load_config
+from vodrift.kits.common import KitError
+
+
+def _workers(value):
+    return value or os.cpu_count() or 1
+
+
+def run_folder(config):
+    return ROOT / "build" / "runs" / config["name"]
+
+
+def library_path(config, base="build/lib"):
+    from vodrift.measure.run import library_stem
+    return ROOT / base / config["kit"] / f"{library_stem(config)}.lib"
+
+
+# -----------------------------------------------------------------------------
+# vodrift run
+# -----------------------------------------------------------------------------
+
+def command_run(arguments):
+    from vodrift.measure import run
+
+    config = load_config(arguments.config)
+    folder = run_folder(config)
+    started = time.monotonic()
+    adapter, cells, header, netlists, manifest = run.prepare(config, folder)
+    for flag in config["flags"]:
+        print(f"warning: {flag}", file=sys.stderr)
+
+    tasks = run.select_tasks(config, cells)
+    collected, stats = run.simulate(config, folder, tasks, adapter, cells, header, netlists,
+                                    _workers(arguments.workers), config["name"])
+    results = run.assemble(cells, collected, header, config["vdd"])
+    (folder / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+
+    elapsed = time.monotonic() - started
+    stats["wall_seconds"] = elapsed
+    stats["workers"] = _workers(arguments.workers)
+    (folder / "stats.json").write_text(json.dumps(stats, indent=1) + "\n")
+
+    failed = [(name, item) for name, entry in results.items() for item in entry["failed"]]
+    path = library_path(config)
+    run.write_liberty(config, folder, path)
+
+    print(f"{config['name']}: {stats['decks']} decks, {stats['transients']} transients, "
+          f"{elapsed:.0f} s wall on {stats['workers']} workers")
+    print(f"library: {path.relative_to(ROOT)}")
+    for name, item in failed:
+        print(f"FAILED {name} {item['task']} {item['point']}: {item['reason']}")
+    return 1 if failed else 0
+
+
+# -----------------------------------------------------------------------------
+# vodrift check unseen
+# -----------------------------------------------------------------------------
+
+def command_check(arguments):
+    from vodrift.checks import runner
+    config = load_config(arguments.config)
+    lib = Path(arguments.lib) if arguments.lib else library_path(config)
+    return runner.check_unseen(config, lib, run_folder(config), _workers(arguments.workers), arguments.report)
+
+
+# -----------------------------------------------------------------------------
+# vodrift convergence
+# -----------------------------------------------------------------------------
+
+def command_convergence(arguments):
+    from vodrift.measure import convergence
+    config = load_config(arguments.config)
+    folder = ROOT / "build" / "convergence" / config["name"]
+    results, search_point, delay_point, manifest = convergence.study(
+        config, folder, arguments.cell, arguments.constraint_pin, arguments.delay_pin, _workers(arguments.workers))
+    path = Path(arguments.report)
+    steps = convergence.report(path, config, arguments.cell, arguments.constraint_pin, arguments.delay_pin,
+                               results, search_point, delay_point, manifest)
+    print(f"constraint step {steps[0] * 1e12:g} ps, delay step {steps[1] * 1e12:g} ps; report {path}")
+    return 0
+
+
+# -----------------------------------------------------------------------------
+# vodrift budget
+# -----------------------------------------------------------------------------
+
+def command_budget(arguments):
+    from vodrift import budget
+    config = load_config(arguments.config)
+    folder = run_folder(config)
+    measured = {}
+    for item in arguments.stage:
+        name, _, seconds = item.rpartition("=")
+        try:
+            measured[name] = float(seconds)
+        except ValueError:
+            raise ConfigError(f"--stage takes NAME=SECONDS, not {item!r}") from None
+        if not name:
+            raise ConfigError(f"--stage takes NAME=SECONDS, not {item!r}")
+    total = budget.report(arguments.report, config["name"], budget.load_stats(folder / "stats.json"),
+                          budget.load_stats(folder / "unseen" / "stats.json"), measured)
+    print(f"whole CI {total:.1f} min on {budget.CI_CORES} cores; report {arguments.report}")
+    return 0 if total <= budget.CI_LIMIT_MINUTES else 1
+
+
+# -----------------------------------------------------------------------------
+# Entry
+# -----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="vodrift")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run_parser = commands.add_parser("run", help="characterise one configuration")
+    run_parser.add_argument("config", nargs="?", help="configuration TOML (default: sky130A typical)")
+    run_parser.add_argument("--workers", type=int, default=0)
+    run_parser.set_defaults(handler=command_run)
+
+    check_parser = commands.add_parser("check", help="accuracy gates")
+    check_parser.add_argument("gate", choices=["unseen"])
+    check_parser.add_argument("config", nargs="?")
+    check_parser.add_argument("--lib", help="library to check (default: the fresh one of the configuration)")
+    check_parser.add_argument("--workers", type=int, default=0)
+    check_parser.add_argument("--report", help="also write a short Markdown report here")
+    check_parser.set_defaults(handler=command_check)
+
+    study = commands.add_parser("convergence", help="largest transient step study")
+    study.add_argument("config", nargs="?")
+    study.add_argument("--cell", default="sky130_fd_sc_hd__sdlclkp_2")
+    study.add_argument("--constraint-pin", default="GATE")
+    study.add_argument("--delay-pin", default="GCLK")
+    study.add_argument("--report", default=str(ROOT / "reports" / "convergence_sky130.md"))
+    study.add_argument("--workers", type=int, default=0)
+    study.set_defaults(handler=command_convergence)
+
+    costs = commands.add_parser("budget", help="CI budget report from measured figures")
+    costs.add_argument("config", nargs="?")
+    costs.add_argument("--stage", action="append", default=[], help="NAME=SECONDS timed on 2 cores")
+    costs.add_argument("--report", default=str(ROOT / "reports" / "budget.md"))
+    costs.set_defaults(handler=command_budget)
+
+    arguments = parser.parse_args(argv)
+    try:
+        return arguments.handler(arguments)
+    except (ConfigError, KitError) as error:
+        print(f"vodrift: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

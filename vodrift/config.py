@@ -1,0 +1,183 @@
+# -----------------------------------------------------------------------------
+# vodrift/config.py : configuration and cell file loading
+# -----------------------------------------------------------------------------
+
+import math
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DEFAULT_CONFIG = ROOT / "configs" / "sky130A_tt_025C_1v80.toml"
+
+KITS = ("sky130A", "ihp-sg13g2", "asap7")
+TEMP_RANGE = (-40.0, 125.0)
+
+CONFIG_KEYS = {"kit", "corner", "vdd", "temp", "options", "cells", "mc", "sample"}
+OPTION_KEYS = {"method", "reltol", "abstol", "vntol", "chgtol", "trtol", "maxstep"}
+METHODS = {"gear", "trap"}
+
+CELL_KEYS = {"name", "kit", "bench", "pins", "grids", "arc", "statetable", "latch", "ff",
+             "test_cell", "clock_gating_integrated_cell"}
+ARC_KINDS = {"delay", "constraint", "min_pulse_width", "capacitance"}
+DIRECTIONS = {"input", "output", "internal"}
+
+
+class ConfigError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Configuration
+# -----------------------------------------------------------------------------
+
+def _read_toml(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{path}: no such file")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: not valid TOML ({error})") from None
+
+
+def _number(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ConfigError(f"{path}: {key} must be a finite number, not {value!r}")
+    return float(value)
+
+
+def load_config(path=None):
+    path = Path(path) if path else DEFAULT_CONFIG
+    data = _read_toml(path)
+
+    unknown = set(data) - CONFIG_KEYS
+    if unknown:
+        raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
+    for key in ("kit", "corner", "vdd", "temp", "cells"):
+        if key not in data:
+            raise ConfigError(f"{path}: missing key '{key}'")
+
+    if data["kit"] not in KITS:
+        raise ConfigError(f"{path}: unknown kit '{data['kit']}' (known: {', '.join(KITS)})")
+    if not isinstance(data["corner"], str) or not data["corner"]:
+        raise ConfigError(f"{path}: corner must be a name")
+    vdd = _number(path, "vdd", data["vdd"])
+    if vdd <= 0:
+        raise ConfigError(f"{path}: vdd must be positive")
+    temp = _number(path, "temp", data["temp"])
+
+    cells = data["cells"]
+    if not isinstance(cells, list) or not cells or not all(isinstance(c, str) for c in cells):
+        raise ConfigError(f"{path}: cells must be a non-empty list of names")
+    if len(set(cells)) != len(cells):
+        raise ConfigError(f"{path}: a cell is named twice")
+
+    options = dict(data.get("options", {}))
+    unknown = set(options) - OPTION_KEYS
+    if unknown:
+        raise ConfigError(f"{path}: unknown simulator options {sorted(unknown)}")
+    if "method" in options and options["method"] not in METHODS:
+        raise ConfigError(f"{path}: method must be one of {sorted(METHODS)}")
+    for key, value in options.items():
+        if key != "method":
+            options[key] = _number(path, f"options.{key}", value)
+            if options[key] <= 0:
+                raise ConfigError(f"{path}: options.{key} must be positive")
+
+    sample = data.get("sample")
+    if sample is not None:
+        if not isinstance(sample, dict) or not sample:
+            raise ConfigError(f"{path}: sample must name tables per cell")
+        for cell, names in sample.items():
+            if cell not in cells:
+                raise ConfigError(f"{path}: sample names '{cell}', which is not among the cells")
+            if not isinstance(names, list) or not names or not all(isinstance(n, str) for n in names):
+                raise ConfigError(f"{path}: sample of {cell} must be a non-empty list of table names")
+
+    flags = []
+    if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+        flags.append(f"model extrapolation: temperature {temp:g} C is outside "
+                     f"{TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
+
+    return {
+        "name": path.stem,
+        "path": str(path),
+        "kit": data["kit"],
+        "corner": data["corner"],
+        "vdd": vdd,
+        "temp": temp,
+        "cells": cells,
+        "options": options,
+        "mc": data.get("mc"),
+        "sample": sample,
+        "flags": flags,
+    }
+
+
+# -----------------------------------------------------------------------------
+# Cell files
+# -----------------------------------------------------------------------------
+
+def _increasing(values):
+    return all(b > a for a, b in zip(values, values[1:]))
+
+
+def _check_grid(path, key, values):
+    if (not isinstance(values, list) or len(values) < 2
+            or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0 for v in values)
+            or not _increasing(values)):
+        raise ConfigError(f"{path}: grid '{key}' must be at least two increasing positive numbers")
+
+
+def load_cell(kit, name, root=ROOT):
+    path = Path(root) / "cells" / kit / f"{name}.toml"
+    data = _read_toml(path)
+
+    unknown = set(data) - CELL_KEYS
+    if unknown:
+        raise ConfigError(f"{path}: unknown keys {sorted(unknown)}")
+    if data.get("name") != name or data.get("kit") != kit:
+        raise ConfigError(f"{path}: name and kit must be '{name}' and '{kit}'")
+    if data.get("bench") not in ("clock_gate", "latch", "flop"):
+        raise ConfigError(f"{path}: bench must be clock_gate, latch or flop")
+
+    pins = data.get("pins")
+    if not isinstance(pins, dict) or not pins:
+        raise ConfigError(f"{path}: no pins")
+    for pin, spec in pins.items():
+        if spec.get("direction") not in DIRECTIONS:
+            raise ConfigError(f"{path}: pin {pin} has no valid direction")
+
+    grids = data.get("grids", {})
+    for key in ("slew", "constraint_slew"):
+        if key not in grids:
+            raise ConfigError(f"{path}: grids.{key} missing")
+        _check_grid(path, key, grids[key])
+    if not isinstance(grids.get("constraint_load"), (int, float)) or grids["constraint_load"] <= 0:
+        raise ConfigError(f"{path}: grids.constraint_load must be a positive number")
+    for pin, values in grids.get("load", {}).items():
+        if pins.get(pin, {}).get("direction") != "output":
+            raise ConfigError(f"{path}: load grid for '{pin}', which is not an output")
+        _check_grid(path, f"load.{pin}", values)
+
+    arcs = data.get("arc", [])
+    if not arcs:
+        raise ConfigError(f"{path}: no arcs")
+    for number, arc in enumerate(arcs, 1):
+        kind = arc.get("kind")
+        if kind not in ARC_KINDS:
+            raise ConfigError(f"{path}: arc {number} has unknown kind {kind!r}")
+        named = arc.get("pins", []) + [arc[k] for k in ("pin", "related_pin", "related_output_pin") if k in arc]
+        named += list(arc.get("state", {}))
+        for pin in named:
+            if pin not in pins:
+                raise ConfigError(f"{path}: arc {number} names unknown pin '{pin}'")
+        if kind == "delay" and arc["pin"] not in grids.get("load", {}):
+            raise ConfigError(f"{path}: arc {number}: no load grid for output {arc['pin']}")
+        for pin, level in arc.get("state", {}).items():
+            if level not in (0, 1):
+                raise ConfigError(f"{path}: arc {number}: state of {pin} must be 0 or 1")
+
+    data["path"] = str(path)
+    return data

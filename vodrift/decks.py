@@ -1,0 +1,94 @@
+# -----------------------------------------------------------------------------
+# vodrift/decks.py : ngspice deck generation from templates
+# -----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import jinja2
+
+from vodrift.kits.common import subckt_ports
+from vodrift.measure import benches
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+
+_environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                                  undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def render(name, **values):
+    return _environment.get_template(name).render(**values)
+
+
+def options_line(options, max_step):
+    method = options.get("method", "gear")
+    parts = [f"method={method}"]
+    for key in ("reltol", "abstol", "vntol", "chgtol", "trtol"):
+        if key in options:
+            parts.append(f"{key}={options[key]:g}")
+    return " ".join(parts)
+
+
+def port_nodes(netlist, header, cell_name, adapter):
+    supplies = {pin["name"]: pin["pg_type"] for pin in header["pg_pins"][cell_name]}
+    nodes = []
+    for port in subckt_ports(netlist):
+        if port in supplies:
+            nodes.append("vdd" if adapter.supply_level(supplies[port]) == "vdd" else "0")
+        else:
+            nodes.append(benches.node(port))
+    return nodes
+
+
+def _seed(task, number):
+    seeds = task.spec.get("seeds")
+    return seeds[number] if seeds else None
+
+
+# -----------------------------------------------------------------------------
+# Deck for one job
+# -----------------------------------------------------------------------------
+
+def job_deck(job, cell, config, header, adapter, netlist_path, netlist_text):
+    max_step = config["options"].get("maxstep", adapter.MAX_STEP)
+    vdd = config["vdd"]
+    body = []
+    for task in job:
+        for number, point in enumerate(task.points):
+            if task.kind == "delay":
+                values = benches.delay_point(cell, task, point, header, vdd, max_step)
+                values["point"] = number
+                body.append(render("delay.sp", **values))
+            elif task.kind == "capacitance":
+                values = benches.capacitance_point(cell, task, point, header, vdd, max_step)
+                values["point"] = number
+                body.append(render("capacitance.sp", **values))
+            elif task.kind == "search":
+                values = benches.search_point(cell, task, point, header, vdd, max_step, number == 0,
+                                              _seed(task, number))
+                values["point"] = number
+                body.append(render("search.sp", **values))
+            elif task.kind == "pulse":
+                values = benches.pulse_point(cell, task, point, header, vdd, max_step, number == 0,
+                                             _seed(task, number))
+                values["point"] = number
+                body.append(render("search.sp", **values))
+            else:
+                raise ValueError(f"unknown task kind {task.kind}")
+
+    inputs = [benches.node(pin) for pin in benches.input_pins(cell)]
+    outputs = [benches.node(pin) for pin, spec in cell["pins"].items() if spec["direction"] == "output"]
+    return render(
+        "deck.sp",
+        title=f"vodrift {cell['name']} {config['name']} {'+'.join(t.name for t in job)}",
+        models=adapter.model_lines(config["corner"]),
+        netlist=netlist_path,
+        temp=f"{config['temp']:g}",
+        options=options_line(config["options"], max_step),
+        vdd=f"{vdd:g}",
+        inputs=inputs,
+        outputs=outputs,
+        ports=" ".join(port_nodes(netlist_text, header, cell["name"], adapter)),
+        cell=cell["name"],
+        saved=" ".join(f"v({n})" for n in inputs + outputs) + " " + " ".join(f"i(v{n})" for n in inputs),
+        body="\n".join(body),
+    )

@@ -1,0 +1,436 @@
+# -----------------------------------------------------------------------------
+# vodrift/measure/benches.py : stimulus and pass rules per cell family
+# -----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+# Bisection
+WIDE = 2e-9
+SEEDED = 32e-12
+RESOLUTION = 0.25e-12
+MAX_GROW = 6
+PULSE_FLOOR = 2e-12
+RELAX_BASE = 2e-9
+
+# A trial passes when the output stays within 10% of its relaxed delay and
+# settles within 10% of a rail, the kits' violation_delay_degrade_pct
+DEGRADE = 0.10
+RAIL_MARGIN = 0.10
+
+START = 0.1e-9
+WINDOW = 1e-9
+SETTLE_PER_FARAD = 2e4
+
+
+class BenchError(ValueError):
+    pass
+
+
+@dataclass
+class Family:
+    clock_open: int
+    reference: str
+    output: str
+
+
+@dataclass
+class Task:
+    kind: str
+    name: str
+    cell: str
+    points: list
+    spec: dict = field(default_factory=dict)
+
+
+def family(cell):
+    bench = cell["bench"]
+    outputs = [pin for pin, spec in cell["pins"].items() if spec["direction"] == "output"]
+    if bench == "clock_gate":
+        return Family(clock_open=0, reference="clock", output=outputs[0])
+    if bench == "latch":
+        enable = cell["latch"]["enable"]
+        return Family(clock_open=0 if enable.startswith("!") else 1, reference="data", output=outputs[0])
+    raise BenchError(f"{cell['name']}: no bench family '{bench}' yet")
+
+
+def ramp(slew, header):
+    thresholds = header["thresholds"]
+    span = (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"]) / 100.0
+    return slew * header["slew_derate_from_library"] / span
+
+
+def input_pins(cell):
+    return [pin for pin, spec in cell["pins"].items() if spec["direction"] == "input"]
+
+
+def node(pin):
+    return pin.lower()
+
+
+def _fmt(value):
+    return f"{value:.6e}"
+
+
+def _static_pwl(level, vdd):
+    return f"0 {_fmt(level * vdd)}"
+
+
+# -----------------------------------------------------------------------------
+# Task lists
+# -----------------------------------------------------------------------------
+
+def snake(rows, columns):
+    order = []
+    for i in range(rows):
+        cols = range(columns) if i % 2 == 0 else reversed(range(columns))
+        order.extend((i, j) for j in cols)
+    return order
+
+
+def tasks_for_cell(cell, grids=None):
+    """Points carry SI values; the cell file holds ns and pF."""
+    grids = grids or cell["grids"]
+    slew = [s * 1e-9 for s in grids["slew"]]
+    constraint_slew = [s * 1e-9 for s in grids["constraint_slew"]]
+    tasks = []
+    for arc in cell["arc"]:
+        kind = arc["kind"]
+        if kind == "delay":
+            loads = [c * 1e-12 for c in grids["load"][arc["pin"]]]
+            points = [(i, j, slew[i], loads[j]) for i in range(len(slew)) for j in range(len(loads))]
+            name = f"{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}"
+            tasks.append(Task("delay", name, cell["name"], points, {"arc": arc}))
+        elif kind == "constraint":
+            slews = constraint_slew
+            for check in ("setup", "hold"):
+                for edge in ("rise", "fall"):
+                    points = [(i, j, slews[i], slews[j]) for i, j in snake(len(slews), len(slews))]
+                    name = f"{arc['pin']}_{check}_{edge}"
+                    tasks.append(Task("search", name, cell["name"], points,
+                                      {"arc": arc, "check": check, "edge": edge}))
+        elif kind == "min_pulse_width":
+            slews = constraint_slew
+            points = [(i, None, slews[i], None) for i in range(len(slews))]
+            name = f"{arc['pin']}_pulse_{arc['pulse']}"
+            tasks.append(Task("pulse", name, cell["name"], points, {"arc": arc}))
+        elif kind == "capacitance":
+            middle = slew[len(slew) // 2]
+            points = [(index, None, middle, pin) for index, pin in enumerate(arc["pins"])]
+            tasks.append(Task("capacitance", "capacitance", cell["name"], points, {"arc": arc}))
+    return tasks
+
+
+# -----------------------------------------------------------------------------
+# Delay points
+# -----------------------------------------------------------------------------
+
+def _edge_list(initial, events, vdd):
+    points = [(0.0, initial * vdd)]
+    level = initial
+    for start, duration, value in events:
+        points.append((start, level * vdd))
+        points.append((start + duration, value * vdd))
+        level = value
+    return " ".join(f"{_fmt(t)} {_fmt(v)}" for t, v in points)
+
+
+def delay_point(cell, task, point, header, vdd, max_step):
+    arc = task.spec["arc"]
+    _, _, slew, load = point
+    edge = ramp(slew, header)
+    gap = edge + 1.5e-9 + SETTLE_PER_FARAD * load
+    out = arc["pin"]
+    related = arc["related_pin"]
+    half = vdd * header["thresholds"]["input_threshold_pct_rise"] / 100.0
+    out_rise = vdd * header["thresholds"]["output_threshold_pct_rise"] / 100.0
+    out_fall = vdd * header["thresholds"]["output_threshold_pct_fall"] / 100.0
+    in_fall = vdd * header["thresholds"]["input_threshold_pct_fall"] / 100.0
+    lower = header["thresholds"]["slew_lower_threshold_pct_rise"] / 100.0 * vdd
+    upper = header["thresholds"]["slew_upper_threshold_pct_rise"] / 100.0 * vdd
+    lower_fall = header["thresholds"]["slew_lower_threshold_pct_fall"] / 100.0 * vdd
+    upper_fall = header["thresholds"]["slew_upper_threshold_pct_fall"] / 100.0 * vdd
+
+    state = dict(arc.get("state", {}))
+    sources = {}
+    if arc["timing_type"] == "combinational":
+        if arc["timing_sense"] != "positive_unate":
+            raise BenchError(f"{cell['name']}: only positive_unate combinational arcs are built")
+        first = START
+        second = first + gap
+        tstop = second + gap
+        sources[related] = _edge_list(0, [(first, edge, 1), (second, edge, 0)], vdd)
+        rise_trig = ("rise", 1)
+        fall_trig = ("fall", 1)
+    elif arc["timing_type"] in ("falling_edge", "rising_edge"):
+        fam = family(cell)
+        data = cell["latch"]["data_in"]
+        opening = "fall" if fam.clock_open == 0 else "rise"
+        if (opening == "fall") != (arc["timing_type"] == "falling_edge"):
+            raise BenchError(f"{cell['name']}: {arc['timing_type']} does not open the latch")
+        fast = ramp(cell["grids"]["slew"][0] * 1e-9, header)
+        closed = 1 - fam.clock_open
+        times = [START]
+        for _ in range(5):
+            times.append(times[-1] + gap)
+        close_1, data_up, open_1, close_2, data_down, open_2 = times
+        sources[related] = _edge_list(fam.clock_open, [(close_1, edge, closed), (open_1, edge, fam.clock_open),
+                                                       (close_2, edge, closed), (open_2, edge, fam.clock_open)], vdd)
+        sources[data] = _edge_list(0, [(data_up, fast, 1), (data_down, fast, 0)], vdd)
+        state.pop(data, None)
+        tstop = open_2 + gap
+        rise_trig = (opening, 1)
+        fall_trig = (opening, 2)
+    else:
+        raise BenchError(f"{cell['name']}: no delay bench for {arc['timing_type']}")
+
+    for pin in input_pins(cell):
+        if pin not in sources:
+            sources[pin] = _static_pwl(state.get(pin, 0), vdd)
+
+    # Output edges count from the first one of each direction
+    rel, o = node(related), node(out)
+    measures = [
+        ("cell_rise", dict(trig=rel, trig_val=half if rise_trig[0] == "rise" else in_fall,
+                           trig_edge=rise_trig[0], trig_count=rise_trig[1],
+                           targ=o, targ_val=out_rise, targ_edge="rise", targ_count=1)),
+        ("cell_fall", dict(trig=rel, trig_val=half if fall_trig[0] == "rise" else in_fall,
+                           trig_edge=fall_trig[0], trig_count=fall_trig[1],
+                           targ=o, targ_val=out_fall, targ_edge="fall", targ_count=1)),
+        ("rise_transition", dict(trig=o, trig_val=lower, trig_edge="rise", trig_count=1,
+                                 targ=o, targ_val=upper, targ_edge="rise", targ_count=1)),
+        ("fall_transition", dict(trig=o, trig_val=upper_fall, trig_edge="fall", trig_count=1,
+                                 targ=o, targ_val=lower_fall, targ_edge="fall", targ_count=1)),
+    ]
+    return {
+        "task": task.name,
+        "loads": [(o, _fmt(load))],
+        "sources": [(node(pin), pwl) for pin, pwl in sources.items()],
+        "tstop": _fmt(tstop),
+        "tstop_check": _fmt(tstop - 1e-12),
+        "max_step": _fmt(max_step),
+        "measures": measures,
+    }
+
+
+# -----------------------------------------------------------------------------
+# Pin capacitance
+# -----------------------------------------------------------------------------
+
+def capacitance_point(cell, task, point, header, vdd, max_step):
+    _, _, slew, pin = point
+    arc = task.spec["arc"]
+    edge = ramp(slew, header)
+    settle = 1e-9
+    rise_start = START
+    fall_start = rise_start + edge + settle
+    tstop = fall_start + edge + settle
+    sources = {pin: _edge_list(0, [(rise_start, edge, 1), (fall_start, edge, 0)], vdd)}
+    for other in input_pins(cell):
+        if other not in sources:
+            sources[other] = _static_pwl(arc.get("state", {}).get(other, 0), vdd)
+    return {
+        "task": task.name,
+        "pin": node(pin),
+        "sources": [(node(p), pwl) for p, pwl in sources.items()],
+        "tstop": _fmt(tstop),
+        "tstop_check": _fmt(tstop - 1e-12),
+        "max_step": _fmt(max_step),
+        "rise_from": _fmt(rise_start), "rise_to": _fmt(fall_start),
+        "fall_from": _fmt(fall_start), "fall_to": _fmt(tstop),
+    }
+
+
+# -----------------------------------------------------------------------------
+# Constraint searches
+# -----------------------------------------------------------------------------
+
+def _judge(kind, out, level, vdd, reference):
+    high = (1 - RAIL_MARGIN) * vdd
+    low = RAIL_MARGIN * vdd
+    half = 0.5 * vdd
+    lines = []
+    if kind == "transition":
+        edge = "rise" if level == 1 else "fall"
+        sentinel = -100 if level == 1 else 100
+        settled = f"m_end > {high:.6g}" if level == 1 else f"m_end < {low:.6g}"
+        lines += [
+            "  let m_x = -1",
+            f"  meas tran m_x when v({out})={half:.6g} {edge}=1 from=$&tfrom",
+            f"  let m_end = {sentinel}",
+            f"  meas tran m_end find v({out}) at=$&tend",
+            "  let pass = 0",
+            f"  let dly = m_x - {reference}",
+            "  if m_x > 0",
+            f"    if {settled}",
+            "      if phase = 0",
+            "        let pass = 1",
+            "      else",
+            f"        if dly <= refdly + {DEGRADE} * abs(refdly)",
+            "          let pass = 1",
+            "        end",
+            "      end",
+            "    end",
+            "  end",
+        ]
+    else:
+        extreme = "max" if level == 0 else "min"
+        sentinel = 100 if level == 0 else -100
+        held = f"m_ext < {low:.6g}" if level == 0 else f"m_ext > {high:.6g}"
+        lines += [
+            f"  let m_ext = {sentinel}",
+            f"  meas tran m_ext {extreme} v({out}) from=0 to=$&tend",
+            "  let pass = 0",
+            "  let dly = 0",
+            f"  if {held}",
+            "    let pass = 1",
+            "  end",
+        ]
+    return "\n".join(lines)
+
+
+def _pwl_lines(name, initial, final, center, ramp_name, vdd):
+    return [
+        f"  compose pw_{name} values 0 {initial * vdd:.6g} 1 {initial * vdd:.6g} 1 {final * vdd:.6g}",
+        f"  let pw_{name}[2] = {center} - {ramp_name} / 2",
+        f"  let pw_{name}[4] = {center} + {ramp_name} / 2",
+        f"  alter @v{name}[pwl] = pw_{name}",
+    ]
+
+
+def _search_values(cell, task, driven, vdd, max_step, first, seed):
+    """Template values shared by setup, hold and pulse searches."""
+    statics = []
+    state = task.spec["arc"].get("state", {})
+    for pin in input_pins(cell):
+        if node(pin) not in driven:
+            statics.append((node(pin), _static_pwl(state.get(pin, 0), vdd)))
+    return {
+        "task": task.name,
+        "table": task.name,
+        "first": first,
+        "seed": None if seed is None else _fmt(seed),
+        "wide_hi": _fmt(WIDE),
+        "seeded": _fmt(task.spec.get("seeded", SEEDED)),
+        "relax_base": _fmt(RELAX_BASE),
+        "resolution": _fmt(task.spec.get("resolution", RESOLUTION)),
+        "max_grow": MAX_GROW,
+        "max_step": _fmt(max_step),
+        "statics": statics,
+    }
+
+
+def search_point(cell, task, point, header, vdd, max_step, first, seed=None):
+    arc = task.spec["arc"]
+    check, edge = task.spec["check"], task.spec["edge"]
+    fam = family(cell)
+    _, _, related_slew, data_slew = point
+    clock = node(arc["related_pin"])
+    data = node(arc["pin"])
+    out = node(fam.output)
+    closed = 1 - fam.clock_open
+    if arc.get("related_edge") != ("rise" if closed == 1 else "fall"):
+        raise BenchError(f"{cell['name']}: constraint of {arc['pin']} must be against the closing edge")
+
+    old, new = (0, 1) if edge == "rise" else (1, 0)
+    captured = new if check == "setup" else old
+    initial = 0 if cell["bench"] == "clock_gate" else old
+    kind = "transition" if captured != initial else "stand"
+    sign = -1 if check == "setup" else 1
+
+    timing = [
+        f"  let tc = {START} + rc / 2",
+        f"  let tx = {START} + rd / 2 - ({sign}) * t",
+        "  if tx > tc",
+        "    let tc = tx",
+        "  end",
+        f"  let td = tc + ({sign}) * t",
+    ]
+    timing += _pwl_lines(clock, fam.clock_open, closed, "tc", "rc", vdd)
+    timing += _pwl_lines(data, old, new, "td", "rd", vdd)
+    reference, reference_ramp = ("tc", "rc") if fam.reference == "clock" else ("td", "rd")
+    load = cell["grids"]["constraint_load"] * 1e-12
+    timing += [
+        "  let tstop = tc + rc / 2",
+        "  if td + rd / 2 > tstop",
+        "    let tstop = td + rd / 2",
+        "  end",
+        f"  let tstop = tstop + {WINDOW + SETTLE_PER_FARAD * load:.6e} + 3 * refdly",
+        "  let tend = tstop - 2e-12",
+        f"  let tfrom = {reference} - {reference_ramp} / 2",
+    ]
+
+    values = _search_values(cell, task, (clock, data), vdd, max_step, first, seed)
+    values.update({
+        "related_ramp": _fmt(ramp(related_slew, header)),
+        "data_ramp": _fmt(ramp(data_slew, header)),
+        "wide_lo": _fmt(-WIDE), "floor": "-1",
+        "timing": "\n".join(timing),
+        "judge": _judge(kind, out, captured if kind == "transition" else initial, vdd, reference),
+    })
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Minimum pulse width
+# -----------------------------------------------------------------------------
+
+def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None):
+    arc = task.spec["arc"]
+    fam = family(cell)
+    _, _, related_slew, _ = point
+    clock = node(arc["related_pin"])
+    out = node(fam.output)
+    if cell["bench"] == "clock_gate":
+        data_pin = next(p for p, s in cell["pins"].items()
+                        if s.get("attributes", {}).get("clock_gate_enable_pin"))
+    else:
+        data_pin = cell["latch"]["data_in"]
+    data = node(data_pin)
+    opened = fam.clock_open
+    closed = 1 - opened
+    pulse_open = arc["pulse"] == ("low" if opened == 0 else "high")
+    if not pulse_open:
+        raise BenchError(f"{cell['name']}: only the pulse that opens the storage is built")
+
+    fast = ramp(cell["grids"]["slew"][0] * 1e-9, header)
+    o, c = opened * vdd, closed * vdd
+    timing = [
+        f"  let ta = {START} + rc / 2",
+        "  let tb = ta + rc / 2 + 2e-10 + rd / 2",
+        "  let to = tb + rd / 2 + 3e-10 + rc / 2",
+        "  let tz = to + t",
+        "  if t >= rc",
+        f"    compose pw_{clock} values 0 {o:.6g} 1 {o:.6g} 1 {c:.6g} 1 {c:.6g} 1 {o:.6g} 1 {o:.6g} 1 {c:.6g}",
+        f"    let pw_{clock}[6] = to - rc / 2",
+        f"    let pw_{clock}[8] = to + rc / 2",
+        f"    let pw_{clock}[10] = tz - rc / 2",
+        f"    let pw_{clock}[12] = tz + rc / 2",
+        "  else",
+        f"    compose pw_{clock} values 0 {o:.6g} 1 {o:.6g} 1 {c:.6g} 1 {c:.6g} 1 0 1 {c:.6g}",
+        f"    let pw_{clock}[6] = to - rc / 2",
+        f"    let pw_{clock}[8] = to + t / 2",
+        f"    let pw_{clock}[9] = {c:.6g} + ({o - c:.6g}) * (t + rc) / (2 * rc)",
+        f"    let pw_{clock}[10] = tz + rc / 2",
+        "  end",
+        f"  let pw_{clock}[2] = ta - rc / 2",
+        f"  let pw_{clock}[4] = ta + rc / 2",
+        f"  alter @v{clock}[pwl] = pw_{clock}",
+    ]
+    timing += _pwl_lines(data, 0, 1, "tb", "rd", vdd)
+    load = cell["grids"]["constraint_load"] * 1e-12
+    reference = "tz" if fam.reference == "clock" else "to"
+    timing += [
+        f"  let tstop = tz + rc / 2 + {WINDOW + SETTLE_PER_FARAD * load:.6e} + 3 * refdly",
+        "  let tend = tstop - 2e-12",
+        f"  let tfrom = {reference} - rc / 2",
+    ]
+
+    values = _search_values(cell, task, (clock, data), vdd, max_step, first, seed)
+    values.update({
+        "related_ramp": _fmt(ramp(related_slew, header)),
+        "data_ramp": _fmt(fast),
+        "wide_lo": _fmt(PULSE_FLOOR), "floor": _fmt(PULSE_FLOOR),
+        "timing": "\n".join(timing),
+        "judge": _judge("transition", out, 1, vdd, reference),
+    })
+    return values

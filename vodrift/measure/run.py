@@ -1,0 +1,271 @@
+# -----------------------------------------------------------------------------
+# vodrift/measure/run.py : one configuration from decks to results
+# -----------------------------------------------------------------------------
+
+import hashlib
+import json
+import math
+import os
+from pathlib import Path
+
+from vodrift import decks, spice
+from vodrift.config import ROOT, ConfigError, load_cell
+from vodrift.kits import adapter as kit_adapter
+from vodrift.measure import benches
+
+DELAY_POINTS_PER_DECK = 25
+PS = 1e-12
+
+
+def sha256(path):
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def source_hash():
+    digest = hashlib.sha256()
+    for folder in ("vodrift", "templates", "cells"):
+        for path in sorted((ROOT / folder).rglob("*")):
+            if path.is_file() and path.suffix in (".py", ".sp", ".toml"):
+                digest.update(str(path.relative_to(ROOT)).encode())
+                digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def select_tasks(config, cells):
+    """Tasks of every cell, cut to the configuration's sample where it names one."""
+    selected = {}
+    for name, cell in cells.items():
+        tasks = benches.tasks_for_cell(cell)
+        sample = (config.get("sample") or {}).get(name) if config.get("sample") else None
+        if config.get("sample") is not None and sample is None:
+            sample = []
+        if sample is not None:
+            known = {task.name for task in tasks}
+            unknown = sorted(set(sample) - known)
+            if unknown:
+                raise ConfigError(f"{config['path']}: {name} has no tables {unknown} (known: {sorted(known)})")
+            tasks = [task for task in tasks if task.name in sample]
+        if tasks:
+            selected[name] = tasks
+    return selected
+
+
+def library_stem(config):
+    prefix = config["kit"] + "_"
+    name = config["name"]
+    return name[len(prefix):] if name.startswith(prefix) else name
+
+
+# -----------------------------------------------------------------------------
+# Stage 1 and 2: resolve and kit views
+# -----------------------------------------------------------------------------
+
+def prepare(config, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    adapter = kit_adapter(config["kit"])
+    cells = {name: load_cell(config["kit"], name) for name in config["cells"]}
+    header = adapter.header(config["corner"], config["vdd"], config["temp"], list(cells))
+
+    netlists = {}
+    for name in cells:
+        text = adapter.cell_netlist(name)
+        path = folder / f"{name}.sp"
+        path.write_text(text)
+        netlists[name] = (path, text)
+
+    header["operating_conditions"] = {"name": library_stem(config), "process": 1.0,
+                                      "voltage": config["vdd"], "temperature": config["temp"]}
+    header["sources"]["operating_conditions"] = "configuration"
+    (folder / "header.json").write_text(json.dumps(header, indent=1) + "\n")
+    (folder / "devices.json").write_text(json.dumps({n: adapter.devices(n) for n in cells}, indent=1) + "\n")
+
+    files = [Path(p) for p in adapter.model_files()] + [adapter.netlist_file(), Path(header["source"])]
+    manifest = {
+        "config": {k: config[k] for k in ("name", "kit", "corner", "vdd", "temp", "cells", "options", "mc",
+                                          "sample")},
+        "flags": config["flags"],
+        "max_step": config["options"].get("maxstep", adapter.MAX_STEP),
+        "files": {str(p): sha256(p) for p in files},
+        "netlists": {n: hashlib.sha256(t.encode()).hexdigest() for n, (_, t) in netlists.items()},
+        "ngspice": spice.ngspice_version(),
+        "source": source_hash(),
+        "header_sources": header["sources"],
+    }
+    (folder / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    return adapter, cells, header, netlists, manifest
+
+
+# -----------------------------------------------------------------------------
+# Stage 3 and 4: decks and simulation
+# -----------------------------------------------------------------------------
+
+def split_jobs(tasks):
+    jobs = []
+    for task in tasks:
+        if task.kind == "delay" and len(task.points) > DELAY_POINTS_PER_DECK:
+            for start in range(0, len(task.points), DELAY_POINTS_PER_DECK):
+                part = benches.Task(task.kind, task.name, task.cell,
+                                    task.points[start:start + DELAY_POINTS_PER_DECK], task.spec)
+                part.offset = start
+                jobs.append([part])
+        else:
+            task.offset = 0
+            jobs.append([task])
+    return jobs
+
+
+def simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label):
+    folder = Path(folder)
+    spiceinit = adapter.spiceinit_lines() + ["set num_threads=1"]
+    work = []
+    meta = []
+    for cell_name, tasks in tasks_by_cell.items():
+        cell = cells[cell_name]
+        path, text = netlists[cell_name]
+        for job in split_jobs(tasks):
+            index = len(work)
+            deck = decks.job_deck(job, cell, config, header, adapter, str(Path(path).resolve()), text)
+            expected = [(task.name, n) for task in job for n in range(len(task.points))]
+            work.append((folder / "work" / f"{index:03d}", deck, spiceinit, expected))
+            meta.append((cell_name, job))
+    results = spice.run_jobs(work, workers, label)
+
+    collected = {}
+    stats = {"decks": len(work), "transients": 0, "seconds": 0.0, "cells": {},
+             "deck_seconds": [result["seconds"] for result in results]}
+    for (cell_name, job), result in zip(meta, results):
+        stats["transients"] += result["transients"]
+        stats["seconds"] += result["seconds"]
+        per_cell = stats["cells"].setdefault(cell_name, {"decks": 0, "transients": 0, "seconds": 0.0, "kinds": {}})
+        per_cell["decks"] += 1
+        per_cell["transients"] += result["transients"]
+        per_cell["seconds"] += result["seconds"]
+        kind = job[0].kind
+        per_kind = per_cell["kinds"].setdefault(kind, {"decks": 0, "points": 0, "transients": 0, "seconds": 0.0})
+        per_kind["decks"] += 1
+        per_kind["points"] += sum(len(task.points) for task in job)
+        per_kind["transients"] += result["transients"]
+        per_kind["seconds"] += result["seconds"]
+        for task in job:
+            store = collected.setdefault((cell_name, task.name), {"task": task, "values": {}, "failures": {}})
+            store["task_full"] = store.get("task_full", task)
+            for n, point in enumerate(task.points):
+                key = (task.name, n)
+                if key in result["values"]:
+                    store["values"][point[:2]] = result["values"][key]
+                else:
+                    store["failures"][point[:2]] = result["failures"].get(key, "missing") + \
+                        f" ({result['folder']})"
+    return collected, stats
+
+
+# -----------------------------------------------------------------------------
+# Stage 5: tables
+# -----------------------------------------------------------------------------
+
+def _closing(cell):
+    fam = benches.family(cell)
+    return "rising" if fam.clock_open == 0 else "falling"
+
+
+def assemble(cells, collected, header, vdd):
+    derate = header["slew_derate_from_library"]
+    results = {}
+    for name, cell in cells.items():
+        grids = cell["grids"]
+        entry = {"capacitance": {}, "timing": [], "failed": []}
+        results[name] = entry
+        constraint_groups = {}
+        for arc in cell["arc"]:
+            for task in benches.tasks_for_cell({**cell, "arc": [arc]}):
+                store = collected.get((name, task.name))
+                if store is None:
+                    continue
+                if store["failures"]:
+                    for point, reason in sorted(store["failures"].items(), key=str):
+                        entry["failed"].append({"task": task.name, "point": list(point), "reason": reason})
+                    continue
+                values = store["values"]
+                if task.kind == "delay":
+                    loads = grids["load"][arc["pin"]]
+                    tables = {key: [[None] * len(loads) for _ in grids["slew"]]
+                              for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+                    for (i, j), fields in values.items():
+                        for key in tables:
+                            scale = PS / derate if key.endswith("transition") else PS
+                            tables[key][i][j] = fields[key] * scale
+                    entry["timing"].append({
+                        "pin": arc["pin"], "related_pin": arc["related_pin"],
+                        "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
+                        "when": arc.get("when"),
+                        "index_1": [s * 1e-9 for s in grids["slew"]],
+                        "index_2": [c * 1e-12 for c in loads],
+                        "tables": tables,
+                    })
+                elif task.kind == "search":
+                    slews = grids["constraint_slew"]
+                    table = [[None] * len(slews) for _ in slews]
+                    for (i, j), fields in values.items():
+                        table[i][j] = fields["value"] * PS
+                    check, edge = task.spec["check"], task.spec["edge"]
+                    timing_type = f"{check}_{_closing(cell)}"
+                    group = constraint_groups.setdefault((arc["pin"], timing_type), {
+                        "pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": timing_type,
+                        "when": arc.get("when"),
+                        "index_1": [s * 1e-9 for s in slews], "index_2": [s * 1e-9 for s in slews],
+                        "tables": {}})
+                    group["tables"][f"{edge}_constraint"] = table
+                elif task.kind == "pulse":
+                    slews = grids["constraint_slew"]
+                    row = [None] * len(slews)
+                    for (i, _), fields in values.items():
+                        row[i] = fields["value"] * PS
+                    key = "fall_constraint" if arc["pulse"] == "low" else "rise_constraint"
+                    entry["timing"].append({
+                        "pin": arc["pin"], "related_pin": arc["related_pin"],
+                        "timing_type": "min_pulse_width",
+                        "related_output_pin": arc.get("related_output_pin"),
+                        "index_1": [s * 1e-9 for s in slews], "tables": {key: row}})
+                elif task.kind == "capacitance":
+                    for (index, _), fields in values.items():
+                        pin = arc["pins"][index]
+                        rise, fall = fields["charge_rise"], fields["charge_fall"]
+                        # Charge into the pin is negative in the source's current
+                        if not (rise < 0 < fall):
+                            entry["failed"].append({"task": task.name, "point": [index],
+                                                    "reason": f"charge of {pin} has the wrong sign"})
+                            continue
+                        entry["capacitance"][pin] = {"rise": -rise * 1e-15 / vdd, "fall": fall * 1e-15 / vdd}
+        entry["timing"].extend(constraint_groups.values())
+        for timing in entry["timing"]:
+            for table in timing["tables"].values():
+                flat = table if not isinstance(table[0], list) else [v for row in table for v in row]
+                if any(v is None or not math.isfinite(v) for v in flat):
+                    raise ValueError(f"{name}: incomplete table in {timing['pin']} {timing['timing_type']}")
+    return results
+
+
+# -----------------------------------------------------------------------------
+# Stage 6: Liberty
+# -----------------------------------------------------------------------------
+
+def write_liberty(config, folder, path):
+    from vodrift.liberty.writer import write_library
+
+    folder = Path(folder)
+    header = json.loads((folder / "header.json").read_text())
+    manifest = json.loads((folder / "manifest.json").read_text())
+    results = json.loads((folder / "results.json").read_text())
+    cells = []
+    for name in config["cells"]:
+        if name not in results:
+            raise ValueError(f"{folder}: results hold no cell {name}")
+        cells.append((load_cell(config["kit"], name), results[name]))
+    provenance = (f"Run: vodrift run configs/{config['name']}.toml, ngspice {manifest['ngspice']}, "
+                  f"bench source {manifest['source'][:12]}")
+    return write_library(path, f"vodrift_{config['name']}", header, cells, provenance, config["flags"])

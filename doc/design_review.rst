@@ -209,4 +209,80 @@ a fix is the section of the Vodrift architecture that it concerns. A row marked
        the others. (4.3)
      - Not built yet, on signoff/pending.
 
+
+2. Review of the amended plan
+=============================
+
+The first step changed the plan's pass rule, grids, step, pulse-width search
+and CI sample. The amended plan was reviewed again by a reviewer who had only
+the specification and the plan, with ngspice runs of its own. The findings are
+listed in the following table, most severe first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - The amended text timed every latch trial from the data edge. In a
+       pulse-width trial of dlxtn_1, Q can only move after GATE_N opens the
+       latch, so at 0.5 ns slews Q rose 401.4 ps after D against a limit of
+       296.2 ps, and no pulse width could ever pass.
+     - High
+     - Pulse trials are timed from the pulse's opening edge for a latch and
+       from its closing edge for a clock gate, against the relaxed delay of
+       the same search with a wide pulse. Both data directions are searched
+       and the wider width is written.
+     - tests/test_second_simulation.py (pulse width 2 ps either side) and
+       tests/test_constraint_search.py (the wider direction is kept).
+   * - T2
+     - The whole typical library and its unseen points took about 4,000 s of
+       CPU at 6 by 6, or 33 minutes on 2 cores, against 18 minutes for all
+       three sample cells in the plan's budget.
+     - High
+     - CI rebuilds a fixed sample of tables of both cells
+       (configs/sky130A_tt_025C_1v80_sample.toml) and checks their unseen
+       points. The whole library is built and checked by ``make libs`` and
+       committed, and a test holds the sample tables equal to it.
+     - reports/budget.md and tests/test_sample_library.py.
+   * - T3
+     - At 6 by 6 the GATE hold of sdlclkp_2 with the data falling misses at
+       unseen points by 2.76 ps crossed and by 4.39 ps on the 0.5 ns grid
+       line.
+     - High
+     - Constraint grids are 11 by 11 (each interval of the 6 by 6 grid is
+       halved geometrically), the same for every configuration of the kit.
+     - reports/unseen_sky130A_tt_025C_1v80.md.
+   * - T4
+     - Unseen points taken only crossed between grid lines never test a
+       point on a grid line, where bilinear lookup is linear in one axis and
+       the two axes' errors cannot cancel.
+     - Medium
+     - The unseen set of a 2-D table is every pair of grid and unseen values
+       on both axes but the grid points themselves.
+     - tests/test_unseen.py (grid-line points) and the unseen reports.
+   * - T5
+     - A 2 ps largest step moves the GATE hold of sdlclkp_2 at 0.01 ns slews
+       by 0.29 ps from its 0.25 ps value, six times the plan's rule of
+       0.05 ps. A 1 ps step still moves it by 0.06 ps, and the three searches
+       of the convergence run take 44.8 s of CPU there against 31.0 s at
+       2 ps, model reads included.
+     - Medium
+     - None affordable. The step stays at 2 ps and the unmet rule stands on
+       signoff/pending. The shift is common to the library and to the direct
+       runs that check it, because both use the same step.
+     - reports/convergence_sky130.md.
+   * - T6
+     - A clock-gate pulse-width trial with GATE going from 1 to 0 fails from
+       the start under a rule that GCLK stands low over the whole trial,
+       because GCLK pulses once when CLK first closes the latch on 1.
+     - Low
+     - GCLK is judged to stand low from the pulse's closing edge on.
+     - tests/test_constraint_search.py and the unseen check of the pulse
+       tables.
+
 No requirement of the specification was eased by any of these fixes.

@@ -76,14 +76,15 @@ def test_sample_selects_named_tables():
     cells = {name: load_cell("sky130A", name) for name in config["cells"]}
     tasks = run.select_tasks(config, cells)
     names = {task.name for task in tasks["sky130_fd_sc_hd__dlxtn_1"]}
-    assert names == {"D_Q_combinational", "GATE_N_Q_falling_edge", "D_setup_rise", "D_hold_rise", "capacitance"}
+    assert names == {"D_Q_combinational", "GATE_N_Q_falling_edge", "D_setup_rise", "GATE_N_pulse_low_rise",
+                     "GATE_N_pulse_low_fall", "capacitance"}
 
 
 def test_sample_with_unknown_table_fails(tmp_path):
     from vodrift.measure import run
     text = (ROOT / "configs" / "sky130A_tt_025C_1v80_sample.toml").read_text()
     path = tmp_path / "bad_sample.toml"
-    path.write_text(text.replace('"D_hold_rise"', '"D_hold_sideways"'))
+    path.write_text(text.replace('"D_setup_rise"', '"D_hold_sideways"'))
     config = load_config(path)
     cells = {name: load_cell("sky130A", name) for name in config["cells"]}
     with pytest.raises(ConfigError, match="D_hold_sideways"):

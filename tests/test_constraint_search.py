@@ -159,3 +159,44 @@ def test_failed_point_leaves_arc_out():
     entry = results[cell["name"]]
     assert not any(t["pin"] == "GATE" for t in entry["timing"])
     assert entry["failed"][0]["reason"] == "search failed code=2"
+
+
+@pytest.mark.parametrize("rise, fall, good", [(-2.4, 2.3, True), (2.4, 2.3, False), (-2.4, -2.3, False)])
+def test_capacitance_charge_sign(rise, fall, good):
+    # Charge drawn on the rising edge is negative in the source's current, positive on the falling one
+    cell = _cell()
+    task = next(t for t in benches.tasks_for_cell(cell) if t.kind == "capacitance")
+    values = {p[:2]: {"charge_rise": rise, "charge_fall": fall} for p in task.points}
+    collected = {(cell["name"], task.name): {"values": values, "failures": {}}}
+    entry = run.assemble({cell["name"]: cell}, collected, _header(), 1.8)[cell["name"]]
+    if good:
+        assert entry["capacitance"]["CLK"]["rise"] == pytest.approx(2.4e-15 / 1.8)
+        assert entry["capacitance"]["CLK"]["fall"] == pytest.approx(2.3e-15 / 1.8)
+    else:
+        assert entry["capacitance"] == {}
+        assert "wrong sign" in entry["failed"][0]["reason"]
+
+
+@pytest.mark.parametrize("rise_width, fall_width", [(127.0, 125.0), (125.0, 127.0)])
+def test_pulse_width_takes_the_wider_direction(rise_width, fall_width):
+    cell = _cell()
+    collected = {}
+    for task in benches.tasks_for_cell(cell):
+        if task.kind == "pulse":
+            width = rise_width if task.spec["edge"] == "rise" else fall_width
+            collected[(cell["name"], task.name)] = {
+                "values": {p[:2]: {"value": width + p[0]} for p in task.points}, "failures": {}}
+    entry = run.assemble({cell["name"]: cell}, collected, _header(), 1.8)[cell["name"]]
+    (pulse,) = [t for t in entry["timing"] if t["timing_type"] == "min_pulse_width"]
+    assert pulse["tables"]["fall_constraint"][0] == pytest.approx(127e-12)
+    assert pulse["tables"]["fall_constraint"][2] == pytest.approx(129e-12)
+
+
+def test_pulse_width_with_one_direction_is_left_out():
+    cell = _cell()
+    task = next(t for t in benches.tasks_for_cell(cell) if t.name == "CLK_pulse_low_rise")
+    collected = {(cell["name"], task.name): {"values": {p[:2]: {"value": 120.0} for p in task.points},
+                                            "failures": {}}}
+    entry = run.assemble({cell["name"]: cell}, collected, _header(), 1.8)[cell["name"]]
+    assert not any(t["timing_type"] == "min_pulse_width" for t in entry["timing"])
+    assert "both data directions" in entry["failed"][0]["reason"]

@@ -77,14 +77,23 @@ def test_points_garbled_index(index):
 def test_table_points_2d_cross_product():
     table = {"index_1": [0.01, 0.04, 0.16], "index_2": [0.001, 0.01, 0.1]}
     points = table_points(table)
-    assert len(points) == 9
+
+    # Three unseen and three grid values a side, less the nine grid points
+    assert len(points) == 27
     for x, y in points:
-        assert x not in table["index_1"]
-        assert y not in table["index_2"]
-    assert max(x for x, _ in points) == pytest.approx(0.12125732532083186, rel=1e-12)
-    assert max(y for _, y in points) == pytest.approx(0.01 * 10 ** 0.8, rel=1e-12)
-    assert 0.04 < max(x for x, _ in points) < 0.16
-    assert 0.01 < max(y for _, y in points) < 0.1
+        assert not (x in table["index_1"] and y in table["index_2"])
+    assert max(x for x, _ in points) == pytest.approx(0.16, rel=1e-12)
+    inside = [x for x, _ in points if x not in table["index_1"]]
+    assert max(inside) == pytest.approx(0.12125732532083186, rel=1e-12)
+    assert 0.04 < max(inside) < 0.16
+
+
+def test_table_points_include_grid_lines():
+    # On a grid line bilinear lookup is linear in the other axis alone
+    table = {"index_1": [0.01, 0.04, 0.16], "index_2": [0.001, 0.01, 0.1]}
+    points = table_points(table)
+    assert any(x == 0.04 and math.isclose(y, math.sqrt(0.001 * 0.01), rel_tol=1e-9) for x, y in points)
+    assert any(math.isclose(x, 0.02, rel_tol=1e-9) and y == 0.1 for x, y in points)
 
 
 def test_table_points_1d():
@@ -271,12 +280,13 @@ PULSE_TABLE = {
 
 def test_collect_model_rows_units():
     rows = collect_model_rows([DELAY_TABLE, PULSE_TABLE], None, NS_PF)
-    assert len(rows) == 9 + 3
+    assert len(rows) == 27 + 3
     assert all(r["direct"] is None for r in rows)
     assert len({r["key"] for r in rows}) == len(rows)
 
     # Point (0.02 ns, 0.00316 pF): dx = 1/3 and dy = 0.5 on the first cell of the grid
-    first = rows[0]
+    first = next(r for r in rows if math.isclose(r["x"], 0.02e-9, rel_tol=1e-9)
+                 and math.isclose(r["y"], math.sqrt(1e-5) * 1e-12, rel_tol=1e-9))
     assert first["x"] == pytest.approx(0.02e-9, rel=1e-12)
     assert first["y"] == pytest.approx(math.sqrt(0.001 * 0.01) * 1e-12, rel=1e-12)
     dx = (0.02 - 0.01) / 0.03

@@ -25,7 +25,7 @@ def test_plan_groups_delay_tables_by_point():
     tasks, lookup = runner.plan(rows, cells)
     (task,) = tasks[CELL]
     assert task.kind == "delay" and len(task.points) == 2
-    assert lookup[rows[0]["key"]][3] == "cell_rise"
+    assert lookup[rows[0]["key"]][0][3] == "cell_rise"
 
 
 def test_plan_maps_tables_to_searches_with_seeds():
@@ -38,7 +38,9 @@ def test_plan_maps_tables_to_searches_with_seeds():
     assert by_name["unseen_D_hold_fall"].spec["check"] == "hold"
     assert by_name["unseen_D_hold_fall"].spec["edge"] == "fall"
     assert by_name["unseen_D_setup_rise"].spec["seeds"] == [7e-11]
-    assert by_name["unseen_GATE_N_pulse_low"].kind == "pulse"
+    assert by_name["unseen_GATE_N_pulse_low_rise"].kind == "pulse"
+    assert by_name["unseen_GATE_N_pulse_low_fall"].spec["edge"] == "fall"
+    assert len(lookup[rows[2]["key"]]) == 2
 
 
 def test_library_arc_missing_from_cell_file_fails():
@@ -52,7 +54,7 @@ def test_library_arc_missing_from_cell_file_fails():
 def test_direct_values_scale_slews_only(derate):
     key = ("c", "Q", "D", "combinational", None, None, "rise_transition", 1, 2)
     delay_key = key[:6] + ("cell_rise",) + key[7:]
-    lookup = {key: ("c", "task", 0, "rise_transition"), delay_key: ("c", "task", 0, "cell_rise")}
+    lookup = {key: [("c", "task", 0, "rise_transition")], delay_key: [("c", "task", 0, "cell_rise")]}
     collected = {("c", "task"): {"values": {(0, 0): {"rise_transition": 30.0, "cell_rise": 100.0}}}}
     values = runner.direct_values(collected, lookup, derate)
     assert values[key] == pytest.approx(30e-12 / derate)
@@ -60,6 +62,20 @@ def test_direct_values_scale_slews_only(derate):
 
 
 def test_direct_values_leave_failed_points_out():
-    lookup = {("k",): ("c", "task", 3, "value")}
+    lookup = {("k",): [("c", "task", 3, "value")]}
     collected = {("c", "task"): {"values": {}}}
+    assert runner.direct_values(collected, lookup, 1.0) == {}
+
+
+@pytest.mark.parametrize("rise, fall", [(130.0, 125.0), (125.0, 130.0)])
+def test_pulse_direct_value_is_the_wider(rise, fall):
+    lookup = {("k",): [("c", "up", 0, "value"), ("c", "down", 0, "value")]}
+    collected = {("c", "up"): {"values": {(0, 0): {"value": rise}}},
+                 ("c", "down"): {"values": {(0, 0): {"value": fall}}}}
+    assert runner.direct_values(collected, lookup, 1.0)[("k",)] == pytest.approx(130e-12)
+
+
+def test_pulse_with_one_direction_failed_has_no_direct_value():
+    lookup = {("k",): [("c", "up", 0, "value"), ("c", "down", 0, "value")]}
+    collected = {("c", "up"): {"values": {(0, 0): {"value": 130.0}}}, ("c", "down"): {"values": {}}}
     assert runner.direct_values(collected, lookup, 1.0) == {}

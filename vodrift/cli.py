@@ -79,15 +79,15 @@ def command_check(arguments):
 # -----------------------------------------------------------------------------
 
 def command_convergence(arguments):
+    from vodrift.kits import adapter
     from vodrift.measure import convergence
     config = load_config(arguments.config)
     folder = ROOT / "build" / "convergence" / config["name"]
-    results, search_point, delay_point, manifest = convergence.study(
+    results, points, manifest = convergence.study(
         config, folder, arguments.cell, arguments.constraint_pin, arguments.delay_pin, _workers(arguments.workers))
-    path = Path(arguments.report)
-    steps = convergence.report(path, config, arguments.cell, arguments.constraint_pin, arguments.delay_pin,
-                               results, search_point, delay_point, manifest)
-    print(f"constraint step {steps[0] * 1e12:g} ps, delay step {steps[1] * 1e12:g} ps; report {path}")
+    unmet = convergence.report(arguments.report, config, arguments.cell, arguments.constraint_pin,
+                               arguments.delay_pin, results, points, manifest, adapter(config["kit"]).MAX_STEP)
+    print(f"report {arguments.report}; rule unmet for: {', '.join(unmet) or 'none'}")
     return 0
 
 

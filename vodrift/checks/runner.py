@@ -12,9 +12,9 @@ from vodrift.measure import benches, run
 
 PS = 1e-12
 
-# The library value is the seed, so a bracket of twice the bound around it
-# decides the gate; the search doubles the bracket where both ends agree
-UNSEEN_BRACKET = 4e-12
+# The library value is the seed and the bracket is the bound around it, so its
+# two ends decide the gate; the halvings after them give the figure
+UNSEEN_BRACKET = 2e-12
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -49,15 +49,19 @@ def plan(rows, cells):
                 task.spec["keys"][point] = len(task.points)
                 task.points.append((len(task.points), 0, row["x"], row["y"]))
             number = task.spec["keys"][point]
-            lookup[row["key"]] = (row["cell"], name, number, row["table"])
+            lookup[row["key"]] = [(row["cell"], name, number, row["table"])]
         elif row["timing_type"] == "min_pulse_width":
+            # Both data directions are searched and the wider width is the direct value
             arc = _arc(cell, "min_pulse_width", row["pin"], row["related_pin"])
-            name = f"unseen_{row['pin']}_pulse_{arc['pulse']}"
-            task = tasks.setdefault((row["cell"], name), benches.Task(
-                "pulse", name, row["cell"], [], {"arc": arc, "seeds": [], "seeded": UNSEEN_BRACKET}))
-            lookup[row["key"]] = (row["cell"], name, len(task.points), "value")
-            task.points.append((len(task.points), 0, row["x"], None))
-            task.spec["seeds"].append(row["model"])
+            lookup[row["key"]] = []
+            for edge in ("rise", "fall"):
+                name = f"unseen_{row['pin']}_pulse_{arc['pulse']}_{edge}"
+                task = tasks.setdefault((row["cell"], name), benches.Task(
+                    "pulse", name, row["cell"], [],
+                    {"arc": arc, "edge": edge, "seeds": [], "seeded": UNSEEN_BRACKET}))
+                lookup[row["key"]].append((row["cell"], name, len(task.points), "value"))
+                task.points.append((len(task.points), 0, row["x"], None))
+                task.spec["seeds"].append(row["model"])
         else:
             arc = _arc(cell, "constraint", row["pin"], row["related_pin"])
             check = row["timing_type"].split("_")[0]
@@ -66,7 +70,7 @@ def plan(rows, cells):
             task = tasks.setdefault((row["cell"], name), benches.Task(
                 "search", name, row["cell"], [],
                 {"arc": arc, "check": check, "edge": edge, "seeds": [], "seeded": UNSEEN_BRACKET}))
-            lookup[row["key"]] = (row["cell"], name, len(task.points), "value")
+            lookup[row["key"]] = [(row["cell"], name, len(task.points), "value")]
             task.points.append((len(task.points), 0, row["x"], row["y"]))
             task.spec["seeds"].append(row["model"])
     by_cell = {}
@@ -76,16 +80,18 @@ def plan(rows, cells):
 
 
 def direct_values(collected, lookup, derate):
+    """Direct value of every row whose searches all succeeded; the widest where several."""
     values = {}
-    for key, (cell_name, name, number, field) in lookup.items():
-        store = collected.get((cell_name, name))
-        if store is None:
-            continue
-        fields = store["values"].get((number, 0))
-        if fields is None:
-            continue
-        scale = PS / derate if field.endswith("transition") else PS
-        values[key] = fields[field] * scale
+    for key, parts in lookup.items():
+        found = []
+        for cell_name, name, number, field in parts:
+            fields = collected.get((cell_name, name), {}).get("values", {}).get((number, 0))
+            if fields is None:
+                break
+            scale = PS / derate if field.endswith("transition") else PS
+            found.append(fields[field] * scale)
+        else:
+            values[key] = max(found)
     return values
 
 

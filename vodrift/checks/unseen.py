@@ -87,12 +87,20 @@ def unseen_points(index: Sequence[float]) -> list[float]:
 
 
 def table_points(table: dict) -> list[tuple[float, float | None]]:
-    """Unseen (x, y) points of one table, y None for a 1-D table."""
+    """Unseen (x, y) points of one table, y None for a 1-D table.
+
+    A 2-D table is also checked on its grid lines between points, where
+    bilinear lookup falls back to one axis and the two axes' errors cannot
+    cancel, so every pair of grid or unseen values is taken but the grid's own.
+    """
     xs = unseen_points(table["index_1"])
     if table.get("index_2") is None:
         return [(x, None) for x in xs]
     ys = unseen_points(table["index_2"])
-    return [(x, y) for x in xs for y in ys]
+    grid_x = [float(v) for v in table["index_1"]]
+    grid_y = [float(v) for v in table["index_2"]]
+    points = [(x, y) for x in sorted(xs + grid_x) for y in sorted(ys + grid_y)]
+    return [(x, y) for x, y in points if not (x in grid_x and y in grid_y)]
 
 
 # -----------------------------------------------------------------------------

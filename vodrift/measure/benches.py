@@ -111,8 +111,9 @@ def tasks_for_cell(cell, grids=None):
         elif kind == "min_pulse_width":
             slews = constraint_slew
             points = [(i, None, slews[i], None) for i in range(len(slews))]
-            name = f"{arc['pin']}_pulse_{arc['pulse']}"
-            tasks.append(Task("pulse", name, cell["name"], points, {"arc": arc}))
+            for edge in ("rise", "fall"):
+                name = f"{arc['pin']}_pulse_{arc['pulse']}_{edge}"
+                tasks.append(Task("pulse", name, cell["name"], points, {"arc": arc, "edge": edge}))
         elif kind == "capacitance":
             middle = slew[len(slew) // 2]
             points = [(index, None, middle, pin) for index, pin in enumerate(arc["pins"])]
@@ -244,7 +245,7 @@ def capacitance_point(cell, task, point, header, vdd, max_step):
 # Constraint searches
 # -----------------------------------------------------------------------------
 
-def _judge(kind, out, level, vdd, reference):
+def _judge(kind, out, level, vdd, reference, start="0"):
     high = (1 - RAIL_MARGIN) * vdd
     low = RAIL_MARGIN * vdd
     half = 0.5 * vdd
@@ -278,7 +279,7 @@ def _judge(kind, out, level, vdd, reference):
         held = f"m_ext < {low:.6g}" if level == 0 else f"m_ext > {high:.6g}"
         lines += [
             f"  let m_ext = {sentinel}",
-            f"  meas tran m_ext {extreme} v({out}) from=0 to=$&tend",
+            f"  meas tran m_ext {extreme} v({out}) from={start} to=$&tend",
             "  let pass = 0",
             "  let dly = 0",
             f"  if {held}",
@@ -416,7 +417,8 @@ def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None):
         f"  let pw_{clock}[4] = ta + rc / 2",
         f"  alter @v{clock}[pwl] = pw_{clock}",
     ]
-    timing += _pwl_lines(data, 0, 1, "tb", "rd", vdd)
+    old, new = (0, 1) if task.spec["edge"] == "rise" else (1, 0)
+    timing += _pwl_lines(data, old, new, "tb", "rd", vdd)
     load = cell["grids"]["constraint_load"] * 1e-12
     reference = "tz" if fam.reference == "clock" else "to"
     timing += [
@@ -431,6 +433,13 @@ def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None):
         "data_ramp": _fmt(fast),
         "wide_lo": _fmt(PULSE_FLOOR), "floor": _fmt(PULSE_FLOOR),
         "timing": "\n".join(timing),
-        "judge": _judge("transition", out, 1, vdd, reference),
+        "judge": _pulse_judge(cell, out, new, vdd, reference),
     })
     return values
+
+
+def _pulse_judge(cell, out, new, vdd, reference):
+    # A gate that closes on 0 keeps GCLK low, which is judged from the pulse's closing edge
+    if cell["bench"] == "clock_gate" and new == 0:
+        return _judge("stand", out, 0, vdd, reference, start="$&tfrom")
+    return _judge("transition", out, new, vdd, reference)

@@ -7,103 +7,135 @@ from pathlib import Path
 
 from vodrift.measure import benches, run
 
-STEPS = (20e-12, 10e-12, 5e-12, 2e-12, 1e-12, 0.5e-12)
+STEPS = (10e-12, 5e-12, 2e-12, 1e-12, 0.5e-12, 0.25e-12)
 FINE_RESOLUTION = 0.01e-12
-CONSTRAINT_LIMIT = 0.05e-12
-DELAY_LIMIT = 0.05e-12
+LIMIT = 0.05e-12
+
+# Quantity, task name pattern, grid point (None for the middle of the grid)
+CASES = (
+    ("setup_ps", "{pin}_setup_rise", None, "value"),
+    ("hold_ps", "{pin}_hold_fall", (0, 0), "value"),
+    ("cell_rise_ps", None, None, "cell_rise"),
+)
 
 
 def study(config, folder, cell_name, constraint_pin, delay_pin, workers):
-    """Setup of constraint_pin and delay to delay_pin at one mid-grid point per step."""
+    """One setup at mid-grid slews, one hold at the fastest and one delay, per step."""
     folder = Path(folder)
     adapter, cells, header, netlists, manifest = run.prepare(config, folder)
     cell = cells[cell_name]
     tasks = benches.tasks_for_cell(cell)
-    search = next(t for t in tasks if t.name == f"{constraint_pin}_setup_rise")
-    delay = next(t for t in tasks if t.kind == "delay" and t.spec["arc"]["pin"] == delay_pin)
     middle = len(cell["grids"]["constraint_slew"]) // 2
-    search_point = next(p for p in search.points if p[:2] == (middle, middle))
-    delay_point = delay.points[len(delay.points) // 2]
 
-    jobs = {}
-    for step in STEPS:
-        label = f"{step * 1e12:g}ps"
-        task = benches.Task("search", f"step_{label.replace('.', 'p')}", cell_name, [search_point],
-                            copy.deepcopy(search.spec))
-        task.spec["resolution"] = FINE_RESOLUTION
-        timing = benches.Task("delay", f"delay_{label.replace('.', 'p')}", cell_name, [delay_point],
-                              delay.spec)
-        jobs[step] = (task, timing)
+    chosen = []
+    for quantity, pattern, index, field in CASES:
+        if pattern is None:
+            source = next(t for t in tasks if t.kind == "delay" and t.spec["arc"]["pin"] == delay_pin)
+            point = source.points[len(source.points) // 2]
+        else:
+            source = next(t for t in tasks if t.name == pattern.format(pin=constraint_pin))
+            point = next(p for p in source.points if p[:2] == (index or (middle, middle)))
+        chosen.append((quantity, source, point, field))
 
     results = {}
-    for step, (task, timing) in jobs.items():
+    for step in STEPS:
+        label = f"{step * 1e12:g}".replace(".", "p")
+        jobs = []
+        for quantity, source, point, field in chosen:
+            task = benches.Task(source.kind, f"{quantity}_{label}", cell_name, [point], copy.deepcopy(source.spec))
+            task.spec["resolution"] = FINE_RESOLUTION
+            jobs.append((quantity, field, task))
         stepped = {**config, "options": {**config["options"], "maxstep": step}}
-        collected, stats = run.simulate(stepped, folder / f"step_{step * 1e12:g}", {cell_name: [task, timing]},
+        collected, stats = run.simulate(stepped, folder / f"step_{label}", {cell_name: [job[2] for job in jobs]},
                                         adapter, cells, header, netlists, workers, f"step {step * 1e12:g} ps")
-        setup = collected[(cell_name, task.name)]
-        arc = collected[(cell_name, timing.name)]
-        if setup["failures"] or arc["failures"]:
-            raise RuntimeError(f"convergence run failed at {step * 1e12:g} ps: "
-                               f"{setup['failures'] or arc['failures']}")
-        results[step] = {
-            "setup_ps": next(iter(setup["values"].values()))["value"],
-            "cell_rise_ps": next(iter(arc["values"].values()))["cell_rise"],
-            "seconds": stats["seconds"],
-            "transients": stats["transients"],
-        }
-    return results, search_point, delay_point, manifest
+        row = {"seconds": stats["seconds"], "transients": stats["transients"]}
+        for quantity, field, task in jobs:
+            store = collected[(cell_name, task.name)]
+            if store["failures"]:
+                raise RuntimeError(f"convergence run failed at {step * 1e12:g} ps: {store['failures']}")
+            row[quantity] = next(iter(store["values"].values()))[field]
+        results[step] = row
+    points = {quantity: point for quantity, _, point, _ in chosen}
+    return results, points, manifest
 
 
-def choose(results, field, limit):
+def shifts(results, quantity):
+    """Shift of each step from the finest one, in ps."""
+    finest = results[min(results)][quantity]
+    return {step: row[quantity] - finest for step, row in results.items()}
+
+
+def largest_within(results, quantity, limit=LIMIT):
     """Largest step from which every finer step lies within limit of the finest."""
-    steps = sorted(results)
-    finest = results[steps[0]][field]
-    chosen = steps[0]
-    for step in steps:
-        if abs(results[step][field] - finest) * 1e-12 >= limit:
+    moved = shifts(results, quantity)
+    chosen = min(results)
+    for step in sorted(results):
+        if abs(moved[step]) * 1e-12 >= limit:
             break
         chosen = step
     return chosen
 
 
-def report(path, config, cell_name, constraint_pin, delay_pin, results, search_point, delay_point, manifest):
-    constraint_step = choose(results, "setup_ps", CONSTRAINT_LIMIT)
-    delay_step = choose(results, "cell_rise_ps", DELAY_LIMIT)
-    finest = results[min(results)]
+def report(path, config, cell_name, constraint_pin, delay_pin, results, points, manifest, kit_step):
+    names = {"setup_ps": f"{constraint_pin} setup, data rising", "hold_ps": f"{constraint_pin} hold, data falling",
+             "cell_rise_ps": f"{delay_pin} cell_rise"}
     lines = [
         f"# Transient step convergence, {config['kit']}",
         "",
         f"Generated by `vodrift convergence configs/{config['name']}.toml` (vodrift/measure/convergence.py) "
-        f"with ngspice {manifest['ngspice']}, bench source {manifest['source'][:12]}.",
+        f"with ngspice {manifest['ngspice']} and bench source {manifest['source'][:12]}.",
         "",
         "## 1. Run",
         "",
-        f"The {constraint_pin} setup of {cell_name} with the data rising was searched to "
-        f"{FINE_RESOLUTION * 1e12:g} ps at related and constrained slews of {search_point[2] * 1e9:g} ns, "
-        f"and the {delay_pin} cell_rise was measured at an input slew of {delay_point[2] * 1e9:g} ns and a load of "
-        f"{delay_point[3] * 1e12:g} pF, once for each largest transient step in the table below.",
+        f"Each quantity of {cell_name} in the table below was measured once for every largest transient step. "
+        f"Constraints were searched to {FINE_RESOLUTION * 1e12:g} ps.",
         "",
-        "| Largest step (ps) | Setup (ps) | Setup shift (ps) | cell_rise (ps) | cell_rise shift (ps) | Transients | CPU (s) |",
-        "|---:|---:|---:|---:|---:|---:|---:|",
+        "| Quantity | Related slew (ns) | Constrained slew or load |",
+        "|---|---:|---|",
     ]
+    for quantity, point in points.items():
+        other = f"{point[3] * 1e9:g} ns" if quantity != "cell_rise_ps" else f"{point[3] * 1e12:g} pF"
+        lines.append(f"| {names[quantity]} | {point[2] * 1e9:g} | {other} |")
+    lines += [
+        "",
+        "The values and their shifts from the finest step are listed below, in ps.",
+        "",
+        "| Largest step (ps) | " + " | ".join(f"{names[q]} | shift" for q in points) + " | Transients | CPU (s) |",
+        "|---:|" + "---:|---:|" * len(points) + "---:|---:|",
+    ]
+    moved = {q: shifts(results, q) for q in points}
     for step in sorted(results, reverse=True):
         row = results[step]
-        lines.append(f"| {step * 1e12:g} | {row['setup_ps']:.3f} | {row['setup_ps'] - finest['setup_ps']:+.3f} | "
-                     f"{row['cell_rise_ps']:.3f} | {row['cell_rise_ps'] - finest['cell_rise_ps']:+.3f} | "
-                     f"{row['transients']} | {row['seconds']:.1f} |")
+        cells = " | ".join(f"{row[q]:.3f} | {moved[q][step]:+.3f}" for q in points)
+        lines.append(f"| {step * 1e12:g} | {cells} | {row['transients']} | {row['seconds']:.1f} |")
+
     lines += [
         "",
         "## 2. Result",
         "",
-        f"Shifts are taken from the finest step. The constraint step is the largest from which every finer "
-        f"step moves the setup by less than {CONSTRAINT_LIMIT * 1e12:g} ps, and the delay step the largest from "
-        f"which every finer step moves cell_rise by less than {DELAY_LIMIT * 1e12:g} ps.",
+        f"The kit adapter fixes the largest step at {kit_step * 1e12:g} ps. The plan sets the step where a "
+        f"constraint moves by less than {LIMIT * 1e12:g} ps. The largest step that meets it is listed below "
+        "for each quantity.",
         "",
-        "| Step | Value (ps) |",
-        "|---|---:|",
-        f"| Constraint searches | {constraint_step * 1e12:g} |",
-        f"| Delay and slew tables | {delay_step * 1e12:g} |",
-        "",
+        "| Quantity | Largest step within the rule (ps) | Shift at the kit step (ps) | Rule met at the kit step |",
+        "|---|---:|---:|---|",
     ]
+    unmet = []
+    for quantity in points:
+        within = largest_within(results, quantity)
+        shift = moved[quantity].get(kit_step)
+        met = shift is not None and abs(shift) * 1e-12 < LIMIT
+        if not met:
+            unmet.append(quantity)
+        shift_text = f"{shift:+.3f}" if shift is not None else "not run"
+        lines.append(f"| {names[quantity]} | {within * 1e12:g} | {shift_text} | {'yes' if met else 'no'} |")
+    lines.append("")
+    if unmet:
+        lines += [
+            f"The rule is not met at {kit_step * 1e12:g} ps for: {', '.join(names[q] for q in unmet)}. "
+            "The shift is common to the library and to the direct runs that check it, which use the same step. "
+            "It stands on signoff/pending.",
+            "",
+        ]
     Path(path).write_text("\n".join(lines))
-    return constraint_step, delay_step
+    return unmet

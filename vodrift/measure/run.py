@@ -14,6 +14,7 @@ from vodrift.kits import adapter as kit_adapter
 from vodrift.measure import benches
 
 DELAY_POINTS_PER_DECK = 25
+SEEDED_POINTS_PER_DECK = 60
 PS = 1e-12
 
 
@@ -25,10 +26,17 @@ def sha256(path):
     return digest.hexdigest()
 
 
+# Files that shape a deck or a measured value
+BENCH_SOURCES = ("templates", "cells", "vodrift/kits", "vodrift/measure/benches.py", "vodrift/decks.py",
+                 "vodrift/spice.py")
+
+
 def source_hash():
     digest = hashlib.sha256()
-    for folder in ("vodrift", "templates", "cells"):
-        for path in sorted((ROOT / folder).rglob("*")):
+    for name in BENCH_SOURCES:
+        base = ROOT / name
+        paths = sorted(base.rglob("*")) if base.is_dir() else [base]
+        for path in paths:
             if path.is_file() and path.suffix in (".py", ".sp", ".toml"):
                 digest.update(str(path.relative_to(ROOT)).encode())
                 digest.update(path.read_bytes())
@@ -105,12 +113,17 @@ def prepare(config, folder):
 # -----------------------------------------------------------------------------
 
 def split_jobs(tasks):
+    """Delay points and separately seeded search points are shared out over decks."""
     jobs = []
     for task in tasks:
-        if task.kind == "delay" and len(task.points) > DELAY_POINTS_PER_DECK:
-            for start in range(0, len(task.points), DELAY_POINTS_PER_DECK):
-                part = benches.Task(task.kind, task.name, task.cell,
-                                    task.points[start:start + DELAY_POINTS_PER_DECK], task.spec)
+        seeded = bool(task.spec.get("seeds"))
+        size = DELAY_POINTS_PER_DECK if task.kind == "delay" else SEEDED_POINTS_PER_DECK
+        if (task.kind == "delay" or seeded) and len(task.points) > size:
+            for start in range(0, len(task.points), size):
+                spec = dict(task.spec)
+                if seeded:
+                    spec["seeds"] = task.spec["seeds"][start:start + size]
+                part = benches.Task(task.kind, task.name, task.cell, task.points[start:start + size], spec)
                 part.offset = start
                 jobs.append([part])
         else:
@@ -181,6 +194,7 @@ def assemble(cells, collected, header, vdd):
         entry = {"capacitance": {}, "timing": [], "failed": []}
         results[name] = entry
         constraint_groups = {}
+        pulse_groups = {}
         for arc in cell["arc"]:
             for task in benches.tasks_for_cell({**cell, "arc": [arc]}):
                 store = collected.get((name, task.name))
@@ -221,16 +235,20 @@ def assemble(cells, collected, header, vdd):
                         "tables": {}})
                     group["tables"][f"{edge}_constraint"] = table
                 elif task.kind == "pulse":
+                    # The width must pass either data value, so the wider of the two is written
                     slews = grids["constraint_slew"]
-                    row = [None] * len(slews)
-                    for (i, _), fields in values.items():
-                        row[i] = fields["value"] * PS
                     key = "fall_constraint" if arc["pulse"] == "low" else "rise_constraint"
-                    entry["timing"].append({
+                    group = pulse_groups.setdefault(arc["pin"], {
                         "pin": arc["pin"], "related_pin": arc["related_pin"],
                         "timing_type": "min_pulse_width",
                         "related_output_pin": arc.get("related_output_pin"),
-                        "index_1": [s * 1e-9 for s in slews], "tables": {key: row}})
+                        "index_1": [s * 1e-9 for s in slews], "tables": {key: [None] * len(slews)},
+                        "searches": 0})
+                    row = group["tables"][key]
+                    for (i, _), fields in values.items():
+                        value = fields["value"] * PS
+                        row[i] = value if row[i] is None else max(row[i], value)
+                    group["searches"] += 1
                 elif task.kind == "capacitance":
                     for (index, _), fields in values.items():
                         pin = arc["pins"][index]
@@ -242,6 +260,13 @@ def assemble(cells, collected, header, vdd):
                             continue
                         entry["capacitance"][pin] = {"rise": -rise * 1e-15 / vdd, "fall": fall * 1e-15 / vdd}
         entry["timing"].extend(constraint_groups.values())
+        for pin, group in pulse_groups.items():
+            # A pulse whose other data direction failed or was not run is left out with it
+            if group.pop("searches") == 2:
+                entry["timing"].append(group)
+            elif not any(item["task"].startswith(f"{pin}_pulse_") for item in entry["failed"]):
+                entry["failed"].append({"task": f"{pin}_pulse", "point": [],
+                                        "reason": "min_pulse_width needs both data directions"})
         for timing in entry["timing"]:
             for table in timing["tables"].values():
                 flat = table if not isinstance(table[0], list) else [v for row in table for v in row]

@@ -214,9 +214,9 @@ a fix is the section of the Vodrift architecture that it concerns. A row marked
 =============================
 
 The first step changed the plan's pass rule, grids, step, pulse-width search
-and CI sample. The amended plan was reviewed again by a reviewer who had only
-the specification and the plan, with ngspice runs of its own. The findings are
-listed in the following table, most severe first.
+and CI sample. The amended plan was then reviewed again from the specification
+and the plan alone, with short ngspice runs made for the review. The findings
+are listed in the following table, most severe first.
 
 .. list-table::
    :header-rows: 1

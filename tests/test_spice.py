@@ -7,6 +7,7 @@ import shutil
 import pytest
 
 from vodrift import decks, spice
+from vodrift.measure import benches
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
 
@@ -29,11 +30,13 @@ quit
 """
 
 
-def delay_body(level_high):
+def delay_body(level_high, tstop_check="5.999e-9"):
+    source = f"0 0 1e-10 0 1.1e-10 {level_high} 5e-9 {level_high}"
     return decks.render(
-        "delay.sp", task="rc", point=0, loads=[("out", "1e-13")],
-        sources=[("in", f"0 0 1e-10 0 1.1e-10 {level_high} 5e-9 {level_high}")],
-        tstop="6e-9", tstop_check="5.999e-9", max_step="1e-12", measures=MEASURES)
+        "delay.sp", task="rc", point=0, loads=[("out", "1e-13")], sources=[("in", source)],
+        retry_sources=[("in", benches._shifted(source, benches.RETRY_SHIFT))],
+        retry_shift=f"{benches.RETRY_SHIFT:.6e}", retry_tstop=f"{6e-9 + benches.RETRY_SHIFT:.6e}",
+        tstop="6e-9", tstop_check=tstop_check, max_step="1e-12", measures=MEASURES)
 
 
 def test_parse_output_marks_missing_points():
@@ -76,3 +79,18 @@ def test_ngspice_error_exit_fails_every_point(tmp_path):
     result = spice.run_deck(tmp_path / "broken", text, [], [("rc", 0)])
     assert result["returncode"] != 0
     assert ("rc", 0) in result["failures"]
+
+
+def test_shifted_waveform_moves_every_corner_but_time_zero():
+    assert benches._shifted("0 0 1e-10 0 2e-10 1.8", 1e-12) == \
+        "0.000000e+00 0.000000e+00 1.010000e-10 0.000000e+00 2.010000e-10 1.800000e+00"
+
+
+@needs_ngspice
+def test_transient_short_of_its_end_is_repeated_once_then_fails(tmp_path):
+    # A check time past the end stands in for a transient that stopped early
+    text = DECK.format(body=delay_body(1.8, tstop_check="7e-9"))
+    result = spice.run_deck(tmp_path / "rc", text, [], [("rc", 0)])
+    log = (tmp_path / "rc" / "ngspice.log").read_text()
+    assert "VN rc 0 transient stopped early" in log
+    assert "transient stopped early" in result["failures"][("rc", 0)]

@@ -108,8 +108,14 @@ def command_budget(arguments):
             raise ConfigError(f"--stage takes NAME=SECONDS, not {item!r}") from None
         if not name:
             raise ConfigError(f"--stage takes NAME=SECONDS, not {item!r}")
+    full = None
+    if arguments.full:
+        other = load_config(arguments.full)
+        other_folder = run_folder(other)
+        full = (other["name"], budget.load_stats(other_folder / "stats.json"),
+                budget.load_stats(other_folder / "unseen" / "stats.json"))
     total = budget.report(arguments.report, config["name"], budget.load_stats(folder / "stats.json"),
-                          budget.load_stats(folder / "unseen" / "stats.json"), measured)
+                          budget.load_stats(folder / "unseen" / "stats.json"), measured, full, arguments.where)
     print(f"whole CI {total:.1f} min on {budget.CI_CORES} cores; report {arguments.report}")
     return 0 if total <= budget.CI_LIMIT_MINUTES else 1
 
@@ -148,6 +154,8 @@ def main(argv=None):
     costs.add_argument("config", nargs="?")
     costs.add_argument("--stage", action="append", default=[], help="NAME=SECONDS timed on 2 cores")
     costs.add_argument("--report", default=str(ROOT / "reports" / "budget.md"))
+    costs.add_argument("--full", help="configuration of the whole library, listed for comparison")
+    costs.add_argument("--where", default="", help="a sentence on where the figures were measured")
     costs.set_defaults(handler=command_budget)
 
     arguments = parser.parse_args(argv)

@@ -154,6 +154,8 @@ def load_cell(kit, name, root=ROOT):
         if key not in grids:
             raise ConfigError(f"{path}: grids.{key} missing")
         _check_grid(path, key, grids[key])
+    if "pulse_slew" in grids:
+        _check_grid(path, "pulse_slew", grids["pulse_slew"])
     if not isinstance(grids.get("constraint_load"), (int, float)) or grids["constraint_load"] <= 0:
         raise ConfigError(f"{path}: grids.constraint_load must be a positive number")
     for pin, values in grids.get("load", {}).items():

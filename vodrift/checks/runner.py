@@ -51,17 +51,16 @@ def plan(rows, cells):
             number = task.spec["keys"][point]
             lookup[row["key"]] = [(row["cell"], name, number, row["table"])]
         elif row["timing_type"] == "min_pulse_width":
-            # Both data directions are searched and the wider width is the direct value
+            # The library holds the wider of two data directions, which is no seed for
+            # the narrower one, so each direction is searched from its own last point
             arc = _arc(cell, "min_pulse_width", row["pin"], row["related_pin"])
             lookup[row["key"]] = []
             for edge in ("rise", "fall"):
                 name = f"unseen_{row['pin']}_pulse_{arc['pulse']}_{edge}"
                 task = tasks.setdefault((row["cell"], name), benches.Task(
-                    "pulse", name, row["cell"], [],
-                    {"arc": arc, "edge": edge, "seeds": [], "seeded": UNSEEN_BRACKET}))
+                    "pulse", name, row["cell"], [], {"arc": arc, "edge": edge}))
                 lookup[row["key"]].append((row["cell"], name, len(task.points), "value"))
                 task.points.append((len(task.points), 0, row["x"], None))
-                task.spec["seeds"].append(row["model"])
         else:
             arc = _arc(cell, "constraint", row["pin"], row["related_pin"])
             check = row["timing_type"].split("_")[0]

@@ -18,6 +18,10 @@ DEGRADE = 0.10
 RAIL_MARGIN = 0.10
 
 START = 0.1e-9
+
+# A transient that stops on a tiny time step is repeated once with the
+# stimulus moved by this odd amount, which moves its breakpoints off the grid
+RETRY_SHIFT = 0.37e-12
 WINDOW = 1e-9
 SETTLE_PER_FARAD = 2e4
 
@@ -92,6 +96,7 @@ def tasks_for_cell(cell, grids=None):
     grids = grids or cell["grids"]
     slew = [s * 1e-9 for s in grids["slew"]]
     constraint_slew = [s * 1e-9 for s in grids["constraint_slew"]]
+    pulse_slew = [s * 1e-9 for s in grids.get("pulse_slew", grids["constraint_slew"])]
     tasks = []
     for arc in cell["arc"]:
         kind = arc["kind"]
@@ -109,7 +114,7 @@ def tasks_for_cell(cell, grids=None):
                     tasks.append(Task("search", name, cell["name"], points,
                                       {"arc": arc, "check": check, "edge": edge}))
         elif kind == "min_pulse_width":
-            slews = constraint_slew
+            slews = pulse_slew
             points = [(i, None, slews[i], None) for i in range(len(slews))]
             for edge in ("rise", "fall"):
                 name = f"{arc['pin']}_pulse_{arc['pulse']}_{edge}"
@@ -133,6 +138,13 @@ def _edge_list(initial, events, vdd):
         points.append((start + duration, value * vdd))
         level = value
     return " ".join(f"{_fmt(t)} {_fmt(v)}" for t, v in points)
+
+
+def _shifted(pwl, shift):
+    """The same waveform with every corner after time zero moved later."""
+    numbers = [float(word) for word in pwl.split()]
+    times = [t + shift if i else t for i, t in enumerate(numbers[0::2])]
+    return " ".join(f"{_fmt(t)} {_fmt(v)}" for t, v in zip(times, numbers[1::2]))
 
 
 def delay_point(cell, task, point, header, vdd, max_step):
@@ -206,7 +218,10 @@ def delay_point(cell, task, point, header, vdd, max_step):
         "task": task.name,
         "loads": [(o, _fmt(load))],
         "sources": [(node(pin), pwl) for pin, pwl in sources.items()],
+        "retry_sources": [(node(pin), _shifted(pwl, RETRY_SHIFT)) for pin, pwl in sources.items()],
+        "retry_shift": _fmt(RETRY_SHIFT),
         "tstop": _fmt(tstop),
+        "retry_tstop": _fmt(tstop + RETRY_SHIFT),
         "tstop_check": _fmt(tstop - 1e-12),
         "max_step": _fmt(max_step),
         "measures": measures,

@@ -236,7 +236,7 @@ def assemble(cells, collected, header, vdd):
                     group["tables"][f"{edge}_constraint"] = table
                 elif task.kind == "pulse":
                     # The width must pass either data value, so the wider of the two is written
-                    slews = grids["constraint_slew"]
+                    slews = grids.get("pulse_slew", grids["constraint_slew"])
                     key = "fall_constraint" if arc["pulse"] == "low" else "rise_constraint"
                     group = pulse_groups.setdefault(arc["pin"], {
                         "pin": arc["pin"], "related_pin": arc["related_pin"],

@@ -44,9 +44,15 @@ The packages in the following table are installed from PyPI by the first command
 
 Delay and slew tables are 7 by 7 points of input slew and output load, taken from the cell file, so every configuration of a kit is measured at the same points. Delays are measured between the kit's input and output thresholds, and slews between its slew thresholds divided by `slew_derate_from_library`. The input edge is a straight ramp scaled so that its measured slew equals the index value.
 
-Setup, hold and minimum pulse width are found by pass-fail bisection to 0.25 ps. A trial passes when the output reaches its expected rail within 10% and its delay stays within 10% of the relaxed value (the kits' `violation_delay_degrade_pct`), or, where the output must stand, when it moves by less than 10% of the supply. Both ends of every bracket are simulated first and must disagree. A bracket is doubled at most six times, and a point that still fails is left out with its log, never given a value.
+Constraint tables are 11 by 11 points of related and constrained pin slew, from 0.01 to 1.5 ns, because coarser grids missed the 2 ps bound between points (doc/design_review.rst, T3). Setup, hold and minimum pulse width are found by pass-fail bisection to 0.25 ps. A trial passes when the output reaches its expected rail within 10% and its delay stays within 10% of the relaxed value (the kits' `violation_delay_degrade_pct`), or, where the output must stand, when it moves by less than 10% of the supply. Both ends of every bracket are simulated first and must disagree. A bracket is doubled at most six times, and a point that still fails is left out with its log, never given a value. A minimum pulse width is searched with the data rising and falling, and the wider of the two is written.
 
-## 5. Layout
+The unseen-point check simulates each table again at the geometric midpoint of every interval and at 80% of the last one, crossed with the grid values of the other axis as well as with its own unseen values. Delays and slews must agree within 5% or 2 ps, whichever is larger, and constraints within 2 ps.
+
+## 5. Status
+
+The first step covers sky130_fd_sc_hd__sdlclkp_2 and sky130_fd_sc_hd__dlxtn_1 at tt, 25 C and 1.80 V. Their library is `lib/sky130A/tt_025C_1v80.lib`, and the figures of the runs that made it are in `reports/`. Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
+
+## 6. Layout
 
 The repository is laid out as follows.
 

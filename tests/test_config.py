@@ -97,3 +97,31 @@ def test_sample_of_a_cell_outside_the_configuration_fails(tmp_path):
     path.write_text(text.replace('cells  = ["sky130_fd_sc_hd__sdlclkp_2", ', 'cells  = ['))
     with pytest.raises(ConfigError, match="not among the cells"):
         load_config(path)
+
+
+def _results():
+    return {"cell": {"timing": [
+        {"pin": "D", "timing_type": "hold_rising", "tables": {"rise_constraint": [[1]], "fall_constraint": [[2]]}},
+        {"pin": "G", "timing_type": "min_pulse_width", "tables": {"fall_constraint": [3]}}]}}
+
+
+def test_leave_out_drops_one_table_and_empty_groups():
+    from vodrift.measure import run
+    kept = run.leave_out(_results(), {"cell/D/hold_rising/fall_constraint": "r",
+                                      "cell/G/min_pulse_width/fall_constraint": "r"})
+    assert kept["cell"]["timing"] == [{"pin": "D", "timing_type": "hold_rising",
+                                       "tables": {"rise_constraint": [[1]]}}]
+
+
+def test_leave_out_that_matches_nothing_fails():
+    from vodrift.measure import run
+    with pytest.raises(ValueError, match="matches no table"):
+        run.leave_out(_results(), {"cell/D/setup_rising/fall_constraint": "r"})
+
+
+def test_leave_out_without_reason_fails(tmp_path):
+    text = (ROOT / "configs" / "sky130A_tt_025C_1v80.toml").read_text()
+    path = tmp_path / "no_reason.toml"
+    path.write_text(text + '\n[leave_out]\n"sky130_fd_sc_hd__dlxtn_1/D/hold_rising/fall_constraint" = ""\n')
+    with pytest.raises(ConfigError, match="measured reason"):
+        load_config(path)

@@ -12,7 +12,7 @@ DEFAULT_CONFIG = ROOT / "configs" / "sky130A_tt_025C_1v80.toml"
 KITS = ("sky130A", "ihp-sg13g2", "asap7")
 TEMP_RANGE = (-40.0, 125.0)
 
-CONFIG_KEYS = {"kit", "corner", "vdd", "temp", "options", "cells", "mc", "sample"}
+CONFIG_KEYS = {"kit", "corner", "vdd", "temp", "options", "cells", "mc", "sample", "leave_out"}
 OPTION_KEYS = {"method", "reltol", "abstol", "vntol", "chgtol", "trtol", "maxstep"}
 METHODS = {"gear", "trap"}
 
@@ -95,6 +95,16 @@ def load_config(path=None):
             if not isinstance(names, list) or not names or not all(isinstance(n, str) for n in names):
                 raise ConfigError(f"{path}: sample of {cell} must be a non-empty list of table names")
 
+    leave_out = data.get("leave_out", {})
+    if not isinstance(leave_out, dict):
+        raise ConfigError(f"{path}: leave_out must map CELL/PIN/TIMING_TYPE/TABLE to a reason")
+    for key, reason in leave_out.items():
+        parts = key.split("/")
+        if len(parts) != 4 or parts[0] not in cells or not all(parts):
+            raise ConfigError(f"{path}: leave_out key '{key}' is not CELL/PIN/TIMING_TYPE/TABLE of a listed cell")
+        if not isinstance(reason, str) or not reason.strip():
+            raise ConfigError(f"{path}: leave_out '{key}' needs its measured reason")
+
     flags = []
     if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
         flags.append(f"model extrapolation: temperature {temp:g} C is outside "
@@ -111,6 +121,7 @@ def load_config(path=None):
         "options": options,
         "mc": data.get("mc"),
         "sample": sample,
+        "leave_out": leave_out,
         "flags": flags,
     }
 

@@ -95,7 +95,7 @@ def prepare(config, folder):
     files = [Path(p) for p in adapter.model_files()] + [adapter.netlist_file(), Path(header["source"])]
     manifest = {
         "config": {k: config[k] for k in ("name", "kit", "corner", "vdd", "temp", "cells", "options", "mc",
-                                          "sample")},
+                                          "sample", "leave_out")},
         "flags": config["flags"],
         "max_step": config["options"].get("maxstep", adapter.MAX_STEP),
         "files": {str(p): sha256(p) for p in files},
@@ -279,6 +279,22 @@ def assemble(cells, collected, header, vdd):
 # Stage 6: Liberty
 # -----------------------------------------------------------------------------
 
+def leave_out(results, keys):
+    """Results without the tables that missed a gate; a key that matches nothing is an error."""
+    results = json.loads(json.dumps(results))
+    for key in keys:
+        cell, pin, timing_type, table = key.split("/")
+        entry = results.get(cell, {"timing": []})
+        matched = [t for t in entry["timing"] if t["pin"] == pin and t["timing_type"] == timing_type
+                   and table in t["tables"]]
+        if not matched:
+            raise ValueError(f"leave_out '{key}' matches no table of the results")
+        for timing in matched:
+            del timing["tables"][table]
+        entry["timing"] = [t for t in entry["timing"] if t["tables"]]
+    return results
+
+
 def write_liberty(config, folder, path):
     from vodrift.liberty.writer import write_library
 
@@ -286,6 +302,7 @@ def write_liberty(config, folder, path):
     header = json.loads((folder / "header.json").read_text())
     manifest = json.loads((folder / "manifest.json").read_text())
     results = json.loads((folder / "results.json").read_text())
+    results = leave_out(results, config.get("leave_out", {}))
     cells = []
     for name in config["cells"]:
         if name not in results:

@@ -46,7 +46,7 @@ Delay and slew tables are 7 by 7 points of input slew and output load, taken fro
 
 Constraint tables are 11 by 11 points of related and constrained pin slew, from 0.01 to 1.5 ns, because coarser grids missed the 2 ps bound between points (doc/design_review.rst, T3). Setup, hold and minimum pulse width are found by pass-fail bisection to 0.25 ps. A trial passes when the output reaches its expected rail within 10% and its delay stays within 10% of the relaxed value (the kits' `violation_delay_degrade_pct`), or, where the output must stand, when it moves by less than 10% of the supply. Both ends of every bracket are simulated first and must disagree. A bracket is doubled at most six times, and a point that still fails is left out with its log, never given a value. A minimum pulse width is searched with the data rising and falling, and the wider of the two is written.
 
-The unseen-point check simulates each table again at the geometric midpoint of every interval and at 80% of the last one, crossed with the grid values of the other axis as well as with its own unseen values. Delays and slews must agree within 5% or 2 ps, whichever is larger, and constraints within 2 ps.
+The unseen-point check simulates each table again at the geometric midpoint of every interval and at 80% of the last one, crossed with the grid values of the other axis as well as with its own unseen values. Delays and slews must agree within 5% or 2 ps, whichever is larger, and constraints within 2 ps. A table that misses is left out of the written library by a `leave_out` entry of its configuration, which holds the measured error, and the table stands on `signoff/pending`.
 
 ## 5. Status
 

@@ -285,4 +285,39 @@ are listed in the following table, most severe first.
      - tests/test_constraint_search.py and the unseen check of the pulse
        tables.
 
+3. Cases found in the first runs
+================================
+
+The following cases were found by the unseen-point check of the typical
+library, not by a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - U1
+     - The GATE_N minimum pulse width of dlxtn_1 is the wider of the widths
+       for rising and falling data, and the two cross near a GATE_N slew of
+       0.17 ns. Linear lookup across the crossing is 2.191 ps off at
+       0.1722 ns on the 21-point pulse grid, against a bound of 2 ps.
+     - Medium
+     - None yet. The table is left out of the written library by a
+       ``leave_out`` entry and stands on signoff/pending with its error. A
+       denser pulse grid near the crossing is the expected fix.
+     - reports/unseen_sky130A_tt_025C_1v80.md and tests/test_config.py.
+   * - U2
+     - A GATE_N to Q transient of dlxtn_1 at a 1.269 ns slew stopped at
+       18.31 ns on a collapsed time step at a corner of the GATE_N source,
+       and again with every corner moved 0.37 ps later.
+     - Low
+     - A delay or search transient that stops early is repeated once at half
+       the largest step, which clears this case. A second stop fails the
+       point.
+     - tests/test_spice.py (the repeat and the failure after it).
+
 No requirement of the specification was eased by any of these fixes.

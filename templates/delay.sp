@@ -6,13 +6,11 @@ alter @v{{ node }}[pwl] = pw_{{ node }}
 let m_tl = -1
 let m_tl = time[length(time) - 1]
 if m_tl < {{ tstop_check }}
-  echo "VN {{ task }} {{ point }} transient stopped early, repeated {{ retry_shift }} s later"
+  echo "VN {{ task }} {{ point }} transient stopped early, repeated with a largest step of {{ retry_step }}"
   destroy all
-{% for node, pwl in retry_sources %}  compose pw_{{ node }} values {{ pwl }}
-  alter @v{{ node }}[pwl] = pw_{{ node }}
-{% endfor %}  tran 1p {{ retry_tstop }} 0 {{ max_step }}
+  tran 1p {{ tstop }} 0 {{ retry_step }}
   let m_tl = -1
-  let m_tl = time[length(time) - 1] - {{ retry_shift }}
+  let m_tl = time[length(time) - 1]
 end
 {% for name, spec in measures %}let m_{{ name }} = -1
 meas tran m_{{ name }} trig v({{ spec.trig }}) val={{ spec.trig_val }} {{ spec.trig_edge }}={{ spec.trig_count }} targ v({{ spec.targ }}) val={{ spec.targ_val }} {{ spec.targ_edge }}={{ spec.targ_count }}

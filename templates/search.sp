@@ -61,6 +61,13 @@ alter @v{{ node }}[pwl] = pw_{{ node }}
   let m_tl = -1
   let m_tl = time[length(time) - 1]
   if m_tl < tstop - 1e-12
+    echo "VN {{ task }} {{ point }} transient stopped early, repeated with a largest step of {{ retry_step }}"
+    destroy all
+    tran 1p $&tstop 0 {{ retry_step }}
+    let m_tl = -1
+    let m_tl = time[length(time) - 1]
+  end
+  if m_tl < tstop - 1e-12
     let ok = 0
     let why = 3
     let phase = 4

@@ -76,8 +76,7 @@ def test_sample_selects_named_tables():
     cells = {name: load_cell("sky130A", name) for name in config["cells"]}
     tasks = run.select_tasks(config, cells)
     names = {task.name for task in tasks["sky130_fd_sc_hd__dlxtn_1"]}
-    assert names == {"D_Q_combinational", "GATE_N_Q_falling_edge", "D_setup_rise", "GATE_N_pulse_low_rise",
-                     "GATE_N_pulse_low_fall", "capacitance"}
+    assert names == {"D_Q_combinational", "GATE_N_Q_falling_edge", "D_setup_rise", "capacitance"}
 
 
 def test_sample_with_unknown_table_fails(tmp_path):
@@ -120,8 +119,14 @@ def test_leave_out_that_matches_nothing_fails():
 
 
 def test_leave_out_without_reason_fails(tmp_path):
-    text = (ROOT / "configs" / "sky130A_tt_025C_1v80.toml").read_text()
+    text = (CASES / "edge_temperature.toml").read_text()
     path = tmp_path / "no_reason.toml"
     path.write_text(text + '\n[leave_out]\n"sky130_fd_sc_hd__dlxtn_1/D/hold_rising/fall_constraint" = ""\n')
     with pytest.raises(ConfigError, match="measured reason"):
         load_config(path)
+
+
+def test_committed_leave_out_names_a_measured_error():
+    config = load_config()
+    for key, reason in config["leave_out"].items():
+        assert " ps off " in reason and "reports/" in reason, key

@@ -34,7 +34,7 @@ def search_body(task, threshold, first=True, seed=None, floor="-1", relax_base=2
         "wide_lo": f"{-benches.WIDE:.6e}", "wide_hi": f"{benches.WIDE:.6e}", "floor": floor,
         "seeded": f"{benches.SEEDED:.6e}", "relax_base": f"{relax_base:.6e}",
         "resolution": f"{benches.RESOLUTION:.6e}", "max_grow": benches.MAX_GROW,
-        "max_step": "1e-10", "statics": [],
+        "max_step": "1e-10", "retry_step": "5e-11", "statics": [],
         "timing": "  let tstop = 1e-9",
         "judge": "\n".join([
             "  let pass = 0",

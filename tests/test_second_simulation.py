@@ -117,6 +117,13 @@ PULSE_RUN = "compose gn values 0 0 {a0} 0 {a1} 1.8 {b0} 1.8 {b1} 0 {c0} 0 {c1} 1
 def test_enable_pulse_width(tmp_path):
     # GATE_N closes at 0.5 ns, D rises at 1 ns, and a low pulse of the width under test opens
     # the latch at 2 ns; Q must follow within 10% of its relaxed delay and stay high
+    from vodrift.config import load_config
+    key = f"{CELL}/GATE_N/min_pulse_width/fall_constraint"
+    if key in load_config()["leave_out"]:
+        # A listed miss: the table missed the unseen-point gate and is not written
+        pending = (ROOT / "signoff" / "pending").read_text()
+        assert f"vodrift:unseen:{CELL}/GATE_N/min_pulse_width" in pending
+        pytest.xfail("left out of the library, " + load_config()["leave_out"][key])
     width = table_value("fall_constraint", "min_pulse_width", pin="GATE_N")
     ramp = 10e-12 / 0.6
     opening = 2e-9

@@ -7,7 +7,6 @@ import shutil
 import pytest
 
 from vodrift import decks, spice
-from vodrift.measure import benches
 
 needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
 
@@ -34,9 +33,7 @@ def delay_body(level_high, tstop_check="5.999e-9"):
     source = f"0 0 1e-10 0 1.1e-10 {level_high} 5e-9 {level_high}"
     return decks.render(
         "delay.sp", task="rc", point=0, loads=[("out", "1e-13")], sources=[("in", source)],
-        retry_sources=[("in", benches._shifted(source, benches.RETRY_SHIFT))],
-        retry_shift=f"{benches.RETRY_SHIFT:.6e}", retry_tstop=f"{6e-9 + benches.RETRY_SHIFT:.6e}",
-        tstop="6e-9", tstop_check=tstop_check, max_step="1e-12", measures=MEASURES)
+        retry_step="5e-13", tstop="6e-9", tstop_check=tstop_check, max_step="1e-12", measures=MEASURES)
 
 
 def test_parse_output_marks_missing_points():
@@ -79,11 +76,6 @@ def test_ngspice_error_exit_fails_every_point(tmp_path):
     result = spice.run_deck(tmp_path / "broken", text, [], [("rc", 0)])
     assert result["returncode"] != 0
     assert ("rc", 0) in result["failures"]
-
-
-def test_shifted_waveform_moves_every_corner_but_time_zero():
-    assert benches._shifted("0 0 1e-10 0 2e-10 1.8", 1e-12) == \
-        "0.000000e+00 0.000000e+00 1.010000e-10 0.000000e+00 2.010000e-10 1.800000e+00"
 
 
 @needs_ngspice

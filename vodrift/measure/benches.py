@@ -19,9 +19,9 @@ RAIL_MARGIN = 0.10
 
 START = 0.1e-9
 
-# A transient that stops on a tiny time step is repeated once with the
-# stimulus moved by this odd amount, which moves its breakpoints off the grid
-RETRY_SHIFT = 0.37e-12
+# A transient that stops on a collapsed time step at a source corner is
+# repeated once at this fraction of the largest step, which clears it
+RETRY_STEP = 0.5
 WINDOW = 1e-9
 SETTLE_PER_FARAD = 2e4
 
@@ -140,11 +140,6 @@ def _edge_list(initial, events, vdd):
     return " ".join(f"{_fmt(t)} {_fmt(v)}" for t, v in points)
 
 
-def _shifted(pwl, shift):
-    """The same waveform with every corner after time zero moved later."""
-    numbers = [float(word) for word in pwl.split()]
-    times = [t + shift if i else t for i, t in enumerate(numbers[0::2])]
-    return " ".join(f"{_fmt(t)} {_fmt(v)}" for t, v in zip(times, numbers[1::2]))
 
 
 def delay_point(cell, task, point, header, vdd, max_step):
@@ -218,10 +213,8 @@ def delay_point(cell, task, point, header, vdd, max_step):
         "task": task.name,
         "loads": [(o, _fmt(load))],
         "sources": [(node(pin), pwl) for pin, pwl in sources.items()],
-        "retry_sources": [(node(pin), _shifted(pwl, RETRY_SHIFT)) for pin, pwl in sources.items()],
-        "retry_shift": _fmt(RETRY_SHIFT),
+        "retry_step": _fmt(max_step * RETRY_STEP),
         "tstop": _fmt(tstop),
-        "retry_tstop": _fmt(tstop + RETRY_SHIFT),
         "tstop_check": _fmt(tstop - 1e-12),
         "max_step": _fmt(max_step),
         "measures": measures,
@@ -331,6 +324,7 @@ def _search_values(cell, task, driven, vdd, max_step, first, seed):
         "resolution": _fmt(task.spec.get("resolution", RESOLUTION)),
         "max_grow": MAX_GROW,
         "max_step": _fmt(max_step),
+        "retry_step": _fmt(max_step * RETRY_STEP),
         "statics": statics,
     }
 

@@ -269,7 +269,7 @@ are listed in the following table, most severe first.
      - A 2 ps largest step moves the GATE hold of sdlclkp_2 at 0.01 ns slews
        by 0.29 ps from its 0.25 ps value, six times the plan's rule of
        0.05 ps. A 1 ps step still moves it by 0.06 ps, and the three searches
-       of the convergence run take 44.8 s of CPU there against 31.0 s at
+       of the convergence run take 37.3 s of CPU there against 29.1 s at
        2 ps, model reads included.
      - Medium
      - None affordable. The step stays at 2 ps and the unmet rule stands on
@@ -309,7 +309,8 @@ library, not by a review of the plan.
      - None yet. The table is left out of the written library by a
        ``leave_out`` entry and stands on signoff/pending with its error. A
        denser pulse grid near the crossing is the expected fix.
-     - reports/unseen_sky130A_tt_025C_1v80.md and tests/test_config.py.
+     - reports/unseen_sky130A_tt_025C_1v80_before_leave_out.md (the
+       check that found it) and tests/test_config.py.
    * - U2
      - A GATE_N to Q transient of dlxtn_1 at a 1.269 ns slew stopped at
        18.31 ns on a collapsed time step at a corner of the GATE_N source,
@@ -318,6 +319,7 @@ library, not by a review of the plan.
      - A delay or search transient that stops early is repeated once at half
        the largest step, which clears this case. A second stop fails the
        point.
-     - tests/test_spice.py (the repeat and the failure after it).
+     - tests/test_spice.py (the repeat and the failure after it) and
+       reports/unseen_sky130A_tt_025C_1v80.md, where the point passes.
 
 No requirement of the specification was eased by any of these fixes.

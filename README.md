@@ -11,7 +11,7 @@ python3 -m pip install -e '.[test]' && vodrift run
 python3 -m pytest -q
 ```
 
-`vodrift run CONFIG` characterises one configuration from `configs/` and writes `build/lib/KIT/CORNER.lib`, with its decks, logs, `manifest.json` and `results.json` under `build/runs/CONFIG/`. The default configuration takes about 20 minutes on 8 cores. `vodrift check unseen CONFIG` simulates every table of that library again at points that no table was built from and fails when one misses its bound. `make libs` runs both for every configuration and writes `reports/unseen_CONFIG.md`. The libraries it builds are copied to `lib/` and committed by hand.
+`vodrift run CONFIG` characterises one configuration from `configs/` and writes `build/lib/KIT/CORNER.lib`, with its decks, logs, `manifest.json` and `results.json` under `build/runs/CONFIG/`. The run that made `lib/sky130A/tt_025C_1v80.lib` took 18 minutes on 6 cores. `vodrift check unseen CONFIG` simulates every table of that library again at points that no table was built from and fails when one misses its bound. `make libs` runs both for every configuration and writes `reports/unseen_CONFIG.md`. The libraries it builds are copied to `lib/` and committed by hand.
 
 CI rebuilds `configs/sky130A_tt_025C_1v80_sample.toml`, a fixed sample of the typical corner's tables, checks its unseen points and holds it to the committed library. `vodrift convergence` repeats one setup search and one delay at several transient steps and writes `reports/convergence_sky130.md`. `vodrift budget` writes `reports/budget.md` from the measured deck times.
 

@@ -5,7 +5,6 @@
 import hashlib
 import json
 import math
-import os
 from pathlib import Path
 
 from vodrift import decks, spice
@@ -45,18 +44,17 @@ def source_hash():
 
 def select_tasks(config, cells):
     """Tasks of every cell, cut to the configuration's sample where it names one."""
+    sample = config.get("sample")
     selected = {}
     for name, cell in cells.items():
         tasks = benches.tasks_for_cell(cell)
-        sample = (config.get("sample") or {}).get(name) if config.get("sample") else None
-        if config.get("sample") is not None and sample is None:
-            sample = []
         if sample is not None:
-            known = {task.name for task in tasks}
-            unknown = sorted(set(sample) - known)
+            names = sample.get(name, [])
+            unknown = sorted(set(names) - {task.name for task in tasks})
             if unknown:
-                raise ConfigError(f"{config['path']}: {name} has no tables {unknown} (known: {sorted(known)})")
-            tasks = [task for task in tasks if task.name in sample]
+                raise ConfigError(f"{config['path']}: {name} has no tables {unknown} "
+                                  f"(known: {sorted(task.name for task in tasks)})")
+            tasks = [task for task in tasks if task.name in names]
         if tasks:
             selected[name] = tasks
     return selected
@@ -123,11 +121,8 @@ def split_jobs(tasks):
                 spec = dict(task.spec)
                 if seeded:
                     spec["seeds"] = task.spec["seeds"][start:start + size]
-                part = benches.Task(task.kind, task.name, task.cell, task.points[start:start + size], spec)
-                part.offset = start
-                jobs.append([part])
+                jobs.append([benches.Task(task.kind, task.name, task.cell, task.points[start:start + size], spec)])
         else:
-            task.offset = 0
             jobs.append([task])
     return jobs
 
@@ -166,7 +161,6 @@ def simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, wo
         per_kind["seconds"] += result["seconds"]
         for task in job:
             store = collected.setdefault((cell_name, task.name), {"task": task, "values": {}, "failures": {}})
-            store["task_full"] = store.get("task_full", task)
             for n, point in enumerate(task.points):
                 key = (task.name, n)
                 if key in result["values"]:

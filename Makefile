@@ -7,12 +7,13 @@ WORKERS ?= $(shell nproc)
 
 .PHONY: libs test
 
-# Libraries land in build/lib; copying them to lib/ is a separate, reviewed step
+# Writes lib/ and reports/ in the working tree; committing them is left to git
 libs:
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
-	    vodrift run $$config --workers $(WORKERS) || exit 1; \
-	    vodrift check unseen $$config --workers $(WORKERS) --report reports/unseen_$$name.md || exit 1; \
+	    vodrift run $$config --workers $(WORKERS) --lib-dir lib || exit 1; \
+	    vodrift check unseen $$config --workers $(WORKERS) --lib-dir lib \
+	        --report reports/unseen_$$name.md || exit 1; \
 	done
 
 test:

@@ -1,5 +1,6 @@
 * ---- {{ task }} point {{ point }}
-{% for node, pwl in sources %}compose pw_{{ node }} values {{ pwl }}
+{% for node, load in loads %}alter c{{ node }} = {{ load }}
+{% endfor %}{% for node, pwl in sources %}compose pw_{{ node }} values {{ pwl }}
 alter @v{{ node }}[pwl] = pw_{{ node }}
 {% endfor %}tran 1p {{ tstop }} 0 {{ max_step }}
 let m_tl = -1

@@ -27,7 +27,8 @@ let pass = 0
 let dly = 0
 let t = 0
 let width = 0
-{% for node, pwl in statics %}compose pw_{{ node }} values {{ pwl }}
+{% for node, load in loads %}alter c{{ node }} = {{ load }}
+{% endfor %}{% for node, pwl in statics %}compose pw_{{ node }} values {{ pwl }}
 alter @v{{ node }}[pwl] = pw_{{ node }}
 {% endfor %}while phase < 4
   if phase = 2

@@ -2,15 +2,39 @@
 # tests/test_config.py : configuration and cell file loading
 # -----------------------------------------------------------------------------
 
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from vodrift.config import ConfigError, load_cell, load_config
+from vodrift.config import OPTION_KEYS, ConfigError, load_cell, load_config
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
+LATCH = "sky130_fd_sc_hd__dlxtn_1"
+
+BASE = '''kit    = "sky130A"
+corner = "tt"
+vdd    = 1.8
+temp   = 25
+cells  = ["sky130_fd_sc_hd__dlxtn_1"]
+'''
+
+
+def _config(tmp_path, text):
+    path = tmp_path / "case.toml"
+    path.write_text(text)
+    return load_config(path)
+
+
+def _latch(tmp_path, old, new):
+    original = (ROOT / "cells" / "sky130A" / f"{LATCH}.toml").read_text()
+    assert old in original
+    folder = tmp_path / "cells" / "sky130A"
+    folder.mkdir(parents=True)
+    (folder / f"{LATCH}.toml").write_text(original.replace(old, new, 1))
+    return load_cell("sky130A", LATCH, root=tmp_path)
 
 
 def test_default_configuration():
@@ -35,12 +59,60 @@ def test_unknown_option_value_fails():
         load_config(CASES / "bad_option.toml")
 
 
-@pytest.mark.parametrize("name, flagged", [("edge_temperature", False), ("hot", True), ("cold", True)])
+@pytest.mark.parametrize("name, flagged", [("edge_temperature", False), ("hot", True),
+                                           ("edge_cold_temperature", False), ("cold", True)])
 def test_temperature_just_past_range_is_flagged(name, flagged):
     config = load_config(CASES / f"{name}.toml")
     assert bool(config["flags"]) == flagged
     if flagged:
         assert "model extrapolation" in config["flags"][0]
+    else:
+        assert config["flags"] == []
+
+
+# -----------------------------------------------------------------------------
+# Supply and simulator options
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vdd", ["0", "0.0", "-1.8"])
+def test_supply_not_above_zero_fails(tmp_path, vdd):
+    with pytest.raises(ConfigError, match="vdd must be positive"):
+        _config(tmp_path, BASE.replace("vdd    = 1.8", f"vdd    = {vdd}"))
+
+
+def test_small_supply_loads(tmp_path):
+    assert _config(tmp_path, BASE.replace("vdd    = 1.8", "vdd    = 1e-3"))["vdd"] == 1e-3
+
+
+NUMERIC_OPTIONS = sorted(OPTION_KEYS - {"method"})
+
+
+def test_numeric_options_are_the_expected_six():
+    assert NUMERIC_OPTIONS == ["abstol", "chgtol", "maxstep", "reltol", "trtol", "vntol"]
+
+
+@pytest.mark.parametrize("key", NUMERIC_OPTIONS)
+def test_option_at_zero_fails(tmp_path, key):
+    with pytest.raises(ConfigError, match=f"options.{key} must be positive"):
+        _config(tmp_path, BASE + f"\n[options]\n{key} = 0\n")
+
+
+@pytest.mark.parametrize("key", NUMERIC_OPTIONS)
+def test_small_positive_option_loads(tmp_path, key):
+    config = _config(tmp_path, BASE + f"\n[options]\n{key} = 1e-15\n")
+    assert config["options"] == {key: 1e-15}
+
+
+@pytest.mark.parametrize("key", NUMERIC_OPTIONS)
+def test_option_given_as_text_fails(tmp_path, key):
+    with pytest.raises(ConfigError, match=f"options.{key} must be a finite number"):
+        _config(tmp_path, BASE + f'\n[options]\n{key} = "1e-4"\n')
+
+
+def test_cell_named_twice_fails(tmp_path):
+    text = BASE.replace(f'cells  = ["{LATCH}"]', f'cells  = ["{LATCH}", "sky130_fd_sc_hd__sdlclkp_2", "{LATCH}"]')
+    with pytest.raises(ConfigError, match="named twice"):
+        _config(tmp_path, text)
 
 
 def test_garbled_cell_file_fails(tmp_path):
@@ -59,6 +131,58 @@ def test_cell_with_unknown_arc_pin_fails(tmp_path):
     (folder / "sky130_fd_sc_hd__dlxtn_1.toml").write_text(text)
     with pytest.raises(ConfigError, match="unknown pin 'CLK'"):
         load_cell("sky130A", "sky130_fd_sc_hd__dlxtn_1", root=tmp_path)
+
+
+# -----------------------------------------------------------------------------
+# Cell files
+# -----------------------------------------------------------------------------
+
+CONSTRAINT_LOAD = "constraint_load = 0.0017\n"
+
+
+@pytest.mark.parametrize("line", ["constraint_load = 0\n", "constraint_load = -0.0017\n", "",
+                                  'constraint_load = "0.0017"\n'])
+def test_constraint_load_not_a_positive_number_fails(tmp_path, line):
+    with pytest.raises(ConfigError, match="constraint_load must be a positive number"):
+        _latch(tmp_path, CONSTRAINT_LOAD, line)
+
+
+def test_small_constraint_load_loads(tmp_path):
+    cell = _latch(tmp_path, CONSTRAINT_LOAD, "constraint_load = 1e-6\n")
+    assert cell["grids"]["constraint_load"] == 1e-6
+
+
+# TOML takes true, nan and inf as values
+@pytest.mark.parametrize("value", ["true", "nan", "inf"])
+def test_constraint_load_that_is_no_finite_number_fails(tmp_path, value):
+    with pytest.raises(ConfigError, match="constraint_load"):
+        _latch(tmp_path, CONSTRAINT_LOAD, f"constraint_load = {value}\n")
+
+
+# Side states of the D to Q arc
+STATE = "state         = { GATE_N = 0 }\n"
+
+
+def test_several_side_states_load(tmp_path):
+    cell = _latch(tmp_path, STATE, "states        = [{ GATE_N = 0 }, { GATE_N = 1 }]\n")
+    assert cell["arc"][0]["states"] == [{"GATE_N": 0}, {"GATE_N": 1}]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("states        = [{ GATE_N = 0 }, { GATE_N = 0 }]\n", "given twice"),
+    ("states        = [{ GATE_N = 0 }, { D = 1 }]\n", "same pins"),
+    ("states        = [{ GATE_N = 0 }, { GATE_N = 2 }]\n", "must be 0 or 1"),
+    (STATE + "states        = [{ GATE_N = 0 }, { GATE_N = 1 }]\n", "both state and states"),
+])
+def test_bad_side_states_fail(tmp_path, line, message):
+    with pytest.raises(ConfigError, match=f"arc 1.*{message}"):
+        _latch(tmp_path, STATE, line)
+
+
+def test_side_states_on_a_constraint_fail(tmp_path):
+    with pytest.raises(ConfigError, match="arc 3: only a delay arc"):
+        _latch(tmp_path, 'related_edge  = "rise"\n',
+               'related_edge  = "rise"\nstates        = [{ GATE_N = 0 }, { GATE_N = 1 }]\n')
 
 
 def test_grids_are_fixed_per_cell_and_kit():
@@ -126,7 +250,57 @@ def test_leave_out_without_reason_fails(tmp_path):
         load_config(path)
 
 
+# -----------------------------------------------------------------------------
+# Measured reasons of left-out tables
+# -----------------------------------------------------------------------------
+
+def _check_measured_reason(key, reason, root=ROOT):
+    cell, pin, timing_type, table = key.split("/")
+    report = re.search(r"reports/[\w.-]+\.md", reason)
+    assert report, f"{key}: the reason names no report"
+    path = Path(root) / report.group(0)
+    assert path.is_file(), f"{key}: {report.group(0)} is not in the repository"
+    figure = re.search(r"(-?\d+\.\d+) ps off", reason)
+    assert figure, f"{key}: the reason gives no error in ps"
+
+    # Unseen report rows read: cell | RELATED to PIN TIMING_TYPE | table | error | bound | status
+    row = re.compile(rf"^\| {re.escape(cell)} \| \S+ to {re.escape(pin)} {re.escape(timing_type)} "
+                     rf"\| {re.escape(table)} \| -?{re.escape(figure.group(1))} \|", re.M)
+    assert row.search(path.read_text()), f"{key}: {report.group(0)} does not give {figure.group(1)} ps for it"
+
+
 def test_committed_leave_out_names_a_measured_error():
-    config = load_config()
-    for key, reason in config["leave_out"].items():
-        assert " ps off " in reason and "reports/" in reason, key
+    for path in sorted((ROOT / "configs").glob("*.toml")):
+        for key, reason in load_config(path)["leave_out"].items():
+            _check_measured_reason(key, reason)
+
+
+UNSEEN_ROWS = """| Cell | Arc | Table | Worst error (ps) | Bound (ps) | Status |
+|---|---|---|---:|---:|---|
+| sky130_fd_sc_hd__dlxtn_1 | GATE_N to D hold_rising | fall_constraint | 1.001 | 2.000 | pass |
+| sky130_fd_sc_hd__dlxtn_1 | GATE_N to GATE_N min_pulse_width | fall_constraint | 2.191 | 2.000 | miss |
+"""
+LEFT_OUT = "sky130_fd_sc_hd__dlxtn_1/GATE_N/min_pulse_width/fall_constraint"
+
+
+@pytest.fixture
+def unseen_report(tmp_path):
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "unseen_case.md").write_text(UNSEEN_ROWS)
+    return tmp_path
+
+
+def test_measured_reason_with_its_figure_passes(unseen_report):
+    _check_measured_reason(LEFT_OUT, "unseen check: 2.191 ps off (reports/unseen_case.md)", unseen_report)
+
+
+@pytest.mark.parametrize("figure", ["2.190", "1.001"])
+def test_measured_reason_with_another_figure_fails(unseen_report, figure):
+    # 1.001 ps is in the report, but as the error of another table
+    with pytest.raises(AssertionError, match="does not give"):
+        _check_measured_reason(LEFT_OUT, f"unseen check: {figure} ps off (reports/unseen_case.md)", unseen_report)
+
+
+def test_measured_reason_naming_a_missing_report_fails(unseen_report):
+    with pytest.raises(AssertionError, match="not in the repository"):
+        _check_measured_reason(LEFT_OUT, "unseen check: 2.191 ps off (reports/unseen_nokit.md)", unseen_report)

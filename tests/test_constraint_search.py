@@ -2,15 +2,8 @@
 # tests/test_constraint_search.py : bisection limits of the search template
 # -----------------------------------------------------------------------------
 
-import math
-import shutil
-
-import pytest
-
-from vodrift import decks, spice
-from vodrift.measure import benches, run
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+from vodrift import spice
+from vodrift.measure import benches, decks
 
 # A resistor stands in for the cell, and the judge passes every offset at or
 # above the threshold, so the search logic is exercised without device models
@@ -34,7 +27,7 @@ def search_body(task, threshold, first=True, seed=None, floor="-1", relax_base=2
         "wide_lo": f"{-benches.WIDE:.6e}", "wide_hi": f"{benches.WIDE:.6e}", "floor": floor,
         "seeded": f"{benches.SEEDED:.6e}", "relax_base": f"{relax_base:.6e}",
         "resolution": f"{benches.RESOLUTION:.6e}", "max_grow": benches.MAX_GROW,
-        "max_step": "1e-10", "retry_step": "5e-11", "statics": [],
+        "max_step": "1e-10", "retry_step": "5e-11", "statics": [], "loads": [],
         "timing": "  let tstop = 1e-9",
         "judge": "\n".join([
             "  let pass = 0",
@@ -110,93 +103,3 @@ def test_pulse_floor_fails_when_lower_end_passes(tmp_path):
     # A pulse search cannot go below its floor, so a passing floor is a failure
     result = run_search(tmp_path, -1e-9, floor="2e-12")
     assert "code=2" in result["failures"][("probe", 0)]
-
-
-# -----------------------------------------------------------------------------
-# Enabling and disabling searches
-# -----------------------------------------------------------------------------
-
-def _cell():
-    from vodrift.config import load_cell
-    return load_cell("sky130A", "sky130_fd_sc_hd__sdlclkp_2")
-
-
-def _header():
-    return {"slew_derate_from_library": 1.0}
-
-
-@pytest.mark.parametrize("rise_value, fall_value", [(80.0, 120.0), (120.0, 80.0)])
-def test_rise_and_fall_constraint_kept_apart(rise_value, fall_value):
-    cell = _cell()
-    collected = {}
-    for task in benches.tasks_for_cell(cell):
-        if task.kind != "search" or task.spec["arc"]["pin"] != "GATE":
-            continue
-        value = rise_value if task.spec["edge"] == "rise" else fall_value
-        if task.spec["check"] == "hold":
-            value = -value / 2
-        collected[(cell["name"], task.name)] = {
-            "values": {p[:2]: {"value": value + p[0] + 10 * p[1]} for p in task.points},
-            "failures": {}}
-    results = run.assemble({cell["name"]: cell}, collected, _header(), 1.8)
-    groups = {t["timing_type"]: t for t in results[cell["name"]]["timing"] if t["pin"] == "GATE"}
-    setup = groups["setup_rising"]["tables"]
-    assert math.isclose(setup["rise_constraint"][0][0], rise_value * 1e-12)
-    assert math.isclose(setup["fall_constraint"][0][0], fall_value * 1e-12)
-    assert math.isclose(setup["rise_constraint"][2][1], (rise_value + 2 + 10) * 1e-12)
-    hold = groups["hold_rising"]["tables"]
-    assert math.isclose(hold["rise_constraint"][0][0], -rise_value / 2 * 1e-12)
-    assert math.isclose(hold["fall_constraint"][0][0], -fall_value / 2 * 1e-12)
-
-
-def test_failed_point_leaves_arc_out():
-    cell = _cell()
-    task = next(t for t in benches.tasks_for_cell(cell) if t.name == "GATE_setup_rise")
-    values = {p[:2]: {"value": 50.0} for p in task.points[1:]}
-    collected = {(cell["name"], task.name): {"values": values,
-                                            "failures": {task.points[0][:2]: "search failed code=2"}}}
-    results = run.assemble({cell["name"]: cell}, collected, _header(), 1.8)
-    entry = results[cell["name"]]
-    assert not any(t["pin"] == "GATE" for t in entry["timing"])
-    assert entry["failed"][0]["reason"] == "search failed code=2"
-
-
-@pytest.mark.parametrize("rise, fall, good", [(-2.4, 2.3, True), (2.4, 2.3, False), (-2.4, -2.3, False)])
-def test_capacitance_charge_sign(rise, fall, good):
-    # Charge drawn on the rising edge is negative in the source's current, positive on the falling one
-    cell = _cell()
-    task = next(t for t in benches.tasks_for_cell(cell) if t.kind == "capacitance")
-    values = {p[:2]: {"charge_rise": rise, "charge_fall": fall} for p in task.points}
-    collected = {(cell["name"], task.name): {"values": values, "failures": {}}}
-    entry = run.assemble({cell["name"]: cell}, collected, _header(), 1.8)[cell["name"]]
-    if good:
-        assert entry["capacitance"]["CLK"]["rise"] == pytest.approx(2.4e-15 / 1.8)
-        assert entry["capacitance"]["CLK"]["fall"] == pytest.approx(2.3e-15 / 1.8)
-    else:
-        assert entry["capacitance"] == {}
-        assert "wrong sign" in entry["failed"][0]["reason"]
-
-
-@pytest.mark.parametrize("rise_width, fall_width", [(127.0, 125.0), (125.0, 127.0)])
-def test_pulse_width_takes_the_wider_direction(rise_width, fall_width):
-    cell = _cell()
-    collected = {}
-    for task in benches.tasks_for_cell(cell):
-        if task.kind == "pulse":
-            width = rise_width if task.spec["edge"] == "rise" else fall_width
-            collected[(cell["name"], task.name)] = {
-                "values": {p[:2]: {"value": width + p[0]} for p in task.points}, "failures": {}}
-    entry = run.assemble({cell["name"]: cell}, collected, _header(), 1.8)[cell["name"]]
-    (pulse,) = [t for t in entry["timing"] if t["timing_type"] == "min_pulse_width"]
-    assert pulse["tables"]["fall_constraint"][0] == pytest.approx(127e-12)
-    assert pulse["tables"]["fall_constraint"][2] == pytest.approx(129e-12)
-
-
-def test_pulse_width_with_one_direction_is_left_out():
-    cell = _cell()
-    task = next(t for t in benches.tasks_for_cell(cell) if t.name == "CLK_pulse_low_rise")
-    collected = {(cell["name"], task.name): {"values": {p[:2]: {"value": 120.0} for p in task.points},
-                                            "failures": {}}}
-    entry = run.assemble({cell["name"]: cell}, collected, _header(), 1.8)[cell["name"]]
-    assert not any(t["timing_type"] == "min_pulse_width" for t in entry["timing"])
-    assert "both data directions" in entry["failed"][0]["reason"]

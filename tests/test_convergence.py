@@ -2,6 +2,8 @@
 # tests/test_convergence.py : choice of the largest transient step
 # -----------------------------------------------------------------------------
 
+import math
+
 import pytest
 
 from vodrift.measure import convergence
@@ -39,3 +41,44 @@ def test_report_names_an_unmet_rule(tmp_path):
     unmet = convergence.report(tmp_path / "r.md", config, "cell", "GATE", "GCLK", results, points, manifest, 2e-12)
     assert unmet == ["hold_ps"]
     assert "not met at 2 ps" in (tmp_path / "r.md").read_text()
+
+
+# -----------------------------------------------------------------------------
+# Shift exactly on the limit
+# -----------------------------------------------------------------------------
+
+# The finest hold is zero to keep each shift exact. Near 100 ps the subtraction
+# would round 0.05 ps off the limit.
+ON_LIMIT = 0.05
+UNDER_LIMIT = math.nextafter(0.05, 0.0)
+
+
+def _hold(shift):
+    holds = {5e-12: 0.3, 2e-12: shift, 1e-12: 0.0, 0.5e-12: 0.0}
+    return {step: {"setup_ps": 143.63, "hold_ps": hold, "cell_rise_ps": 150.0, "seconds": 1.0, "transients": 20}
+            for step, hold in holds.items()}
+
+
+def test_limit_values_sit_on_the_limit():
+    assert convergence.shifts(_hold(ON_LIMIT), "hold_ps")[2e-12] * 1e-12 == convergence.LIMIT
+    assert convergence.shifts(_hold(UNDER_LIMIT), "hold_ps")[2e-12] * 1e-12 < convergence.LIMIT
+
+
+@pytest.mark.parametrize("shift, largest", [(ON_LIMIT, 1e-12), (UNDER_LIMIT, 2e-12)])
+def test_shift_on_the_limit_is_not_within(shift, largest):
+    assert convergence.largest_within(_hold(shift), "hold_ps") == largest
+
+
+@pytest.mark.parametrize("shift, met", [(ON_LIMIT, False), (UNDER_LIMIT, True)])
+def test_report_of_a_shift_on_the_limit(tmp_path, shift, met):
+    points = {"setup_ps": (5, 5, 5e-10, 5e-10), "hold_ps": (0, 0, 1e-11, 1e-11),
+              "cell_rise_ps": (3, 3, 1e-10, 1e-14)}
+    manifest = {"ngspice": "45", "source": "0" * 64}
+    config = {"kit": "sky130A", "name": "sky130A_tt_025C_1v80"}
+    path = tmp_path / "convergence.md"
+    unmet = convergence.report(path, config, "cell", "GATE", "GCLK", _hold(shift), points, manifest, 2e-12)
+    assert unmet == ([] if met else ["hold_ps"])
+    text = path.read_text()
+    largest = "2" if met else "1"
+    assert f"| GATE hold, data falling | {largest} | +0.050 | {'yes' if met else 'no'} |" in text
+    assert ("not met at 2 ps for: GATE hold, data falling." in text) != met

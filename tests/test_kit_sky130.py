@@ -71,3 +71,74 @@ def test_subcircuit_and_devices():
 def test_missing_subcircuit_fails():
     with pytest.raises(KitError, match="no subcircuit"):
         sky130.cell_netlist("sky130_fd_sc_hd__nokit_1")
+
+
+# -----------------------------------------------------------------------------
+# Nearest shipped Liberty
+# -----------------------------------------------------------------------------
+
+SHIPPED = ("lib__tt_025C_1v80.lib", "lib__tt_100C_1v80.lib", "lib__tt_025C_1v60.lib", "lib__ss_100C_1v60.lib")
+
+
+@pytest.fixture
+def shipped(tmp_path):
+    for name in SHIPPED:
+        (tmp_path / name).touch()
+    return tmp_path
+
+
+# tt files in sorted order: 025C_1v60, 025C_1v80, 100C_1v80
+@pytest.mark.parametrize("vdd, temp, expected", [
+    (1.6, 25, "lib__tt_025C_1v60.lib"),
+    (1.62, 90, "lib__tt_025C_1v60.lib"),
+    (1.8, 25, "lib__tt_025C_1v80.lib"),
+    (1.78, 40, "lib__tt_025C_1v80.lib"),
+    (1.8, 100, "lib__tt_100C_1v80.lib"),
+    (1.82, 70, "lib__tt_100C_1v80.lib"),
+])
+def test_nearest_liberty_in_either_order(shipped, vdd, temp, expected):
+    assert common.nearest_liberty(shipped, "lib", "tt", vdd, temp).name == expected
+
+
+def test_nearest_liberty_keeps_to_its_corner(shipped):
+    # ss_100C_1v60 matches exactly, but it is another corner
+    assert common.nearest_liberty(shipped, "lib", "tt", 1.6, 100).name == "lib__tt_025C_1v60.lib"
+    assert common.nearest_liberty(shipped, "lib", "ss", 1.8, 25).name == "lib__ss_100C_1v60.lib"
+
+
+def test_nearest_liberty_of_a_corner_without_files_fails(shipped):
+    with pytest.raises(KitError, match="no shipped Liberty for corner 'ff'"):
+        common.nearest_liberty(shipped, "lib", "ff", 1.8, 25)
+
+
+# -----------------------------------------------------------------------------
+# Liberty header cut
+# -----------------------------------------------------------------------------
+
+HEADER = """library ("demo") {
+  time_unit : "1ns" ;
+  lu_table_template (delay_template) {
+    variable_1 : input_net_transition ;
+  }
+"""
+CELL_GROUPS = """    cell ("demo__a_1") {
+    area : 1.0 ;
+  }
+  cell ("demo__b_1") {
+    area : 2.0 ;
+  }
+}
+"""
+
+
+def test_header_cut_ends_before_the_first_cell(tmp_path):
+    path = tmp_path / "demo.lib"
+    path.write_text(HEADER + CELL_GROUPS)
+    assert common._header_text(path) == HEADER + "\n}\n"
+
+
+def test_header_without_a_cell_fails(tmp_path):
+    path = tmp_path / "demo.lib"
+    path.write_text(HEADER + "}\n")
+    with pytest.raises(KitError, match="no cell group"):
+        common._header_text(path)

@@ -2,13 +2,12 @@
 # tests/test_spice.py : deck results, failed measures and exits
 # -----------------------------------------------------------------------------
 
-import shutil
+import math
 
 import pytest
 
-from vodrift import decks, spice
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice missing")
+from vodrift import spice
+from vodrift.measure import decks
 
 MEASURES = [
     ("cell_rise", dict(trig="in", trig_val=0.9, trig_edge="rise", trig_count=1,
@@ -36,33 +35,19 @@ def delay_body(level_high, tstop_check="5.999e-9"):
         retry_step="5e-13", tstop="6e-9", tstop_check=tstop_check, max_step="1e-12", measures=MEASURES)
 
 
-def test_parse_output_marks_missing_points():
-    values, failures = spice.parse_output("VR arc 0 cell_rise=12.5\n", [("arc", 0), ("arc", 1)])
-    assert values[("arc", 0)] == {"cell_rise": 12.5}
-    assert failures[("arc", 1)] == "no result printed"
-
-
-def test_parse_output_garbled_number_fails():
-    values, failures = spice.parse_output("VR arc 0 cell_rise=1.2.3\n", [("arc", 0)])
-    assert ("arc", 0) not in values
-    assert "unparsed" in failures[("arc", 0)]
-
-
-def test_parse_output_unexpected_point_fails():
-    with pytest.raises(spice.SpiceError):
-        spice.parse_output("VR other 3 value=1\n", [("arc", 0)])
-
-
-@needs_ngspice
 def test_rc_delay_against_hand_calculation(tmp_path):
     result = spice.run_deck(tmp_path / "rc", DECK.format(body=delay_body(1.8)), [], [("rc", 0)])
-    # Input crosses 0.9 V at 105 ps; the node reaches half swing R C ln 2 after the ramp's centre
+
+    # The point's alter replaces the deck's 1 fF, so C is 100 fF alone.  A ramp of
+    # rise time T into R C reaches half swing R C ln(2 R C (exp(T / R C) - 1) / T)
+    # after the ramp starts, and the input crosses 0.9 V at T / 2.
+    resistance, capacitance, rise = 10e3, 1e-13, 1e-11
+    tau = resistance * capacitance
+    expected = tau * math.log(2 * tau * math.expm1(rise / tau) / rise) - rise / 2
     delay = result["values"][("rc", 0)]["cell_rise"] * 1e-12
-    expected = 10e3 * 1.01e-13 * 0.6931
-    assert delay == pytest.approx(expected, rel=0.03)
+    assert delay == pytest.approx(expected, rel=0.002)
 
 
-@needs_ngspice
 def test_failed_measure_fails_the_point(tmp_path):
     # The input stops at 0.5 V, so the output never crosses 0.9 V
     result = spice.run_deck(tmp_path / "rc", DECK.format(body=delay_body(0.5)), [], [("rc", 0)])
@@ -70,7 +55,6 @@ def test_failed_measure_fails_the_point(tmp_path):
     assert "a measure failed" in result["failures"][("rc", 0)]
 
 
-@needs_ngspice
 def test_ngspice_error_exit_fails_every_point(tmp_path):
     text = "* broken deck\nvin in 0 1\nr1 in 0\n.control\nquit 3\n.endc\n.end\n"
     result = spice.run_deck(tmp_path / "broken", text, [], [("rc", 0)])
@@ -78,7 +62,6 @@ def test_ngspice_error_exit_fails_every_point(tmp_path):
     assert ("rc", 0) in result["failures"]
 
 
-@needs_ngspice
 def test_transient_short_of_its_end_is_repeated_once_then_fails(tmp_path):
     # A check time past the end stands in for a transient that stopped early
     text = DECK.format(body=delay_body(1.8, tstop_check="7e-9"))

@@ -115,12 +115,10 @@ def test_bound_values():
     assert bound("min_pulse_width", 500 * PS) == pytest.approx(2 * PS, rel=1e-12)
 
 
-def test_bound_wider():
-    assert bound("delay", 100 * PS, wider=1.5) == pytest.approx(7.5 * PS, rel=1e-12)
-    assert bound("constraint", 0.0, wider=2.0) == pytest.approx(4 * PS, rel=1e-12)
-    for wider in (2.01, 3.0, 0.0, -1.0, math.nan, math.inf):
-        with pytest.raises(ValueError):
-            bound("delay", 100 * PS, wider=wider)
+def test_bound_takes_no_widening():
+    # A bound comes from the specification's limits alone
+    with pytest.raises(TypeError):
+        bound("delay", 100 * PS, 1.5)
 
 
 def test_bound_unknown_kind():
@@ -146,9 +144,25 @@ def test_limits(direct_ps, error_ps, kind, expected):
     assert status(direct_ps, error_ps, kind=kind, table=table) == expected
 
 
-def test_wider_row():
-    assert status(100.0, 7.0, wider=1.5) == "pass"
-    assert status(100.0, 7.6, wider=1.5) == "miss"
+def _exact(kind, table, direct, error):
+    rows, _ = compare([{**row(0.0, 0.0, kind=kind, table=table), "direct": direct, "model": direct + error}])
+    assert rows[0]["error"] == error, "the case must sit exactly on the bound"
+    return rows[0]["status"]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_error_exactly_at_the_bound_passes(sign):
+    # 150 ps gives a 7.5 ps bound that survives the subtraction exactly
+    assert _exact("delay", "cell_rise", 150 * PS, sign * 0.05 * 150 * PS) == "pass"
+    assert _exact("delay", "cell_rise", 0.0, sign * 2 * PS) == "pass"
+    assert _exact("constraint", "rise_constraint", 0.0, sign * 2 * PS) == "pass"
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_error_one_step_past_the_bound_misses(sign):
+    past = math.nextafter(2 * PS, 1.0)
+    assert _exact("delay", "cell_rise", 0.0, sign * past) == "miss"
+    assert _exact("constraint", "rise_constraint", 0.0, sign * past) == "miss"
 
 
 # -----------------------------------------------------------------------------

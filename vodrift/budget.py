@@ -8,16 +8,8 @@ from pathlib import Path
 CI_CORES = 2
 CI_LIMIT_MINUTES = 60
 
-# Budget lines of the architecture, minutes on 2 cores
-PLAN = {
-    "nominal": ("Nominal sample", 12.0),
-    "unseen": ("Unseen points of the sample", 6.0),
-    "monte_carlo": ("Monte Carlo and sensitivity", 8.0),
-    "faults": ("Fault builds", 4.0),
-    "signoff": ("signoff", 10.0),
-    "timing": ("OpenSTA, Yosys and timed paths", 5.0),
-    "whole": ("Whole CI, installs included", 45.0),
-}
+# Stages of CI that are not built yet, listed so the total is read as partial
+NOT_BUILT = ("Monte Carlo and sensitivity", "Fault builds", "OpenSTA, Yosys and timed paths")
 
 
 def makespan(durations, workers):
@@ -92,26 +84,24 @@ def report(path, config_name, run_stats, unseen_stats, measured, full=None, wher
         "## 2. Budget on 2 cores",
         "",
         f"Wall times on {CI_CORES} cores are the makespan of the measured deck times taken in order by the "
-        f"first free worker. The other stages were timed on {CI_CORES} cores. A line that is not built yet "
-        "stands on signoff/pending and holds no figure.",
+        f"first free worker. The other stages were timed on {CI_CORES} cores. A stage that is not built yet "
+        "stands on signoff/pending and holds no figure. The only bound is the specification's limit of "
+        f"{CI_LIMIT_MINUTES} minutes for the whole CI.",
         "",
-        "| Item | Plan (min) | Measured (min) |",
-        "|---|---:|---:|",
+        "| Stage | Measured (min) |",
+        "|---|---:|",
     ]
     total = nominal + unseen
-    rows.append((PLAN["nominal"][0] + f" ({len(run_stats['cells'])} cells)", PLAN["nominal"][1], _minutes(nominal)))
-    rows.append((PLAN["unseen"][0], PLAN["unseen"][1], _minutes(unseen)))
-    for key, label in (("monte_carlo", None), ("faults", None)):
-        rows.append((PLAN[key][0], PLAN[key][1], None))
+    rows.append((f"Sample run ({len(run_stats['cells'])} cells)", _minutes(nominal)))
+    rows.append(("Unseen points of the sample", _minutes(unseen)))
     for name, seconds in measured.items():
         total += seconds
-        rows.append((name, None, _minutes(seconds)))
-    rows.append((PLAN["timing"][0], PLAN["timing"][1], None))
-    rows.append((PLAN["whole"][0], PLAN["whole"][1], _minutes(total)))
-    for label, plan, figure in rows:
-        plan_text = f"{plan:g}" if plan is not None else ""
+        rows.append((name, _minutes(seconds)))
+    rows += [(name, None) for name in NOT_BUILT]
+    rows.append(("Whole CI, installs included", _minutes(total)))
+    for label, figure in rows:
         figure_text = f"{figure:.1f}" if figure is not None else "not built yet"
-        lines.append(f"| {label} | {plan_text} | {figure_text} |")
+        lines.append(f"| {label} | {figure_text} |")
     verdict = "within" if _minutes(total) <= CI_LIMIT_MINUTES else "over"
     lines += [
         "",

@@ -52,15 +52,36 @@ def command_run(arguments):
     (folder / "stats.json").write_text(json.dumps(stats, indent=1) + "\n")
 
     failed = [(name, item) for name, entry in results.items() for item in entry["failed"]]
-    path = library_path(config)
+    path = library_path(config, arguments.lib_dir)
     run.write_liberty(config, folder, path)
 
     print(f"{config['name']}: {stats['decks']} decks, {stats['transients']} transients, "
           f"{elapsed:.0f} s wall on {stats['workers']} workers")
-    print(f"library: {path.relative_to(ROOT)}")
+    print(f"library: {path}")
     for name, item in failed:
         print(f"FAILED {name} {item['task']} {item['point']}: {item['reason']}")
     return 1 if failed else 0
+
+
+# -----------------------------------------------------------------------------
+# vodrift write
+# -----------------------------------------------------------------------------
+
+def command_write(arguments):
+    from vodrift.measure import run
+
+    config = load_config(arguments.config)
+    folder = run_folder(config)
+    for name in ("manifest.json", "header.json", "results.json"):
+        if not (folder / name).is_file():
+            raise ConfigError(f"{folder}: no {name}; run 'vodrift run {config['path']}' first")
+    manifest = json.loads((folder / "manifest.json").read_text())
+    if manifest["config"]["cells"] != config["cells"] or manifest["config"].get("sample") != config["sample"]:
+        raise ConfigError(f"{folder}: the run was made with other cells or tables than {config['path']} names")
+    path = library_path(config, arguments.lib_dir)
+    run.write_liberty(config, folder, path)
+    print(f"library: {path}")
+    return 0
 
 
 # -----------------------------------------------------------------------------
@@ -70,7 +91,7 @@ def command_run(arguments):
 def command_check(arguments):
     from vodrift.checks import runner
     config = load_config(arguments.config)
-    lib = Path(arguments.lib) if arguments.lib else library_path(config)
+    lib = Path(arguments.lib) if arguments.lib else library_path(config, arguments.lib_dir)
     return runner.check_unseen(config, lib, run_folder(config), _workers(arguments.workers), arguments.report)
 
 
@@ -131,12 +152,19 @@ def main(argv=None):
     run_parser = commands.add_parser("run", help="characterise one configuration")
     run_parser.add_argument("config", nargs="?", help="configuration TOML (default: sky130A typical)")
     run_parser.add_argument("--workers", type=int, default=0)
+    run_parser.add_argument("--lib-dir", default="build/lib", help="folder of the written library (default build/lib)")
     run_parser.set_defaults(handler=command_run)
+
+    write_parser = commands.add_parser("write", help="write the library again from a run's results")
+    write_parser.add_argument("config", nargs="?")
+    write_parser.add_argument("--lib-dir", default="build/lib", help="folder of the written library (default build/lib)")
+    write_parser.set_defaults(handler=command_write)
 
     check_parser = commands.add_parser("check", help="accuracy gates")
     check_parser.add_argument("gate", choices=["unseen"])
     check_parser.add_argument("config", nargs="?")
-    check_parser.add_argument("--lib", help="library to check (default: the fresh one of the configuration)")
+    check_parser.add_argument("--lib", help="library to check (default: the configuration's in --lib-dir)")
+    check_parser.add_argument("--lib-dir", default="build/lib", help="folder of the library (default build/lib)")
     check_parser.add_argument("--workers", type=int, default=0)
     check_parser.add_argument("--report", help="also write a short Markdown report here")
     check_parser.set_defaults(handler=command_check)

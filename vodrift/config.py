@@ -167,7 +167,8 @@ def load_cell(kit, name, root=ROOT):
         _check_grid(path, key, grids[key])
     if "pulse_slew" in grids:
         _check_grid(path, "pulse_slew", grids["pulse_slew"])
-    if not isinstance(grids.get("constraint_load"), (int, float)) or grids["constraint_load"] <= 0:
+    load = grids.get("constraint_load")
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or not math.isfinite(load) or load <= 0:
         raise ConfigError(f"{path}: grids.constraint_load must be a positive number")
     for pin, values in grids.get("load", {}).items():
         if pins.get(pin, {}).get("direction") != "output":
@@ -181,16 +182,40 @@ def load_cell(kit, name, root=ROOT):
         kind = arc.get("kind")
         if kind not in ARC_KINDS:
             raise ConfigError(f"{path}: arc {number} has unknown kind {kind!r}")
+        states = _arc_states(path, number, arc)
         named = arc.get("pins", []) + [arc[k] for k in ("pin", "related_pin", "related_output_pin") if k in arc]
-        named += list(arc.get("state", {}))
+        named += [pin for state in states for pin in state]
         for pin in named:
             if pin not in pins:
                 raise ConfigError(f"{path}: arc {number} names unknown pin '{pin}'")
         if kind == "delay" and arc["pin"] not in grids.get("load", {}):
             raise ConfigError(f"{path}: arc {number}: no load grid for output {arc['pin']}")
-        for pin, level in arc.get("state", {}).items():
-            if level not in (0, 1):
-                raise ConfigError(f"{path}: arc {number}: state of {pin} must be 0 or 1")
 
     data["path"] = str(path)
     return data
+
+
+def _arc_states(path, number, arc):
+    """Side states of one arc: a single 'state' table, or a list 'states' for a delay."""
+    if "state" in arc and "states" in arc:
+        raise ConfigError(f"{path}: arc {number} gives both state and states")
+    if "states" not in arc:
+        states = [arc.get("state", {})]
+    else:
+        states = arc["states"]
+        if arc["kind"] != "delay":
+            raise ConfigError(f"{path}: arc {number}: only a delay arc takes several side states")
+        if not isinstance(states, list) or not states:
+            raise ConfigError(f"{path}: arc {number}: states must be a non-empty list of pin levels")
+    for state in states:
+        if not isinstance(state, dict):
+            raise ConfigError(f"{path}: arc {number}: a state must map pins to 0 or 1")
+        for pin, level in state.items():
+            if isinstance(level, bool) or level not in (0, 1):
+                raise ConfigError(f"{path}: arc {number}: state of {pin} must be 0 or 1")
+    if len(states) > 1:
+        if any(set(state) != set(states[0]) for state in states):
+            raise ConfigError(f"{path}: arc {number}: every state must name the same pins")
+        if len({tuple(sorted(state.items())) for state in states}) != len(states):
+            raise ConfigError(f"{path}: arc {number}: a state is given twice")
+    return states

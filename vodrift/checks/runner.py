@@ -40,16 +40,21 @@ def plan(rows, cells):
     for row in rows:
         cell = cells[row["cell"]]
         if row["kind"] == "delay":
+            # Each side state is simulated and the slowest taken, as the library does
             arc = _arc(cell, "delay", row["pin"], row["related_pin"], row["timing_type"])
-            name = f"unseen_{row['related_pin']}_{row['pin']}_{row['timing_type']}"
-            task = tasks.setdefault((row["cell"], name), benches.Task(
-                "delay", name, row["cell"], [], {"arc": arc, "keys": {}}))
-            point = (row["x"], row["y"])
-            if point not in task.spec["keys"]:
-                task.spec["keys"][point] = len(task.points)
-                task.points.append((len(task.points), 0, row["x"], row["y"]))
-            number = task.spec["keys"][point]
-            lookup[row["key"]] = [(row["cell"], name, number, row["table"])]
+            states = benches.side_states(arc)
+            lookup[row["key"]] = []
+            for state in states:
+                name = f"unseen_{row['related_pin']}_{row['pin']}_{row['timing_type']}"
+                if len(states) > 1:
+                    name += "_" + benches.state_label(state)
+                task = tasks.setdefault((row["cell"], name), benches.Task(
+                    "delay", name, row["cell"], [], {"arc": arc, "state": state, "keys": {}}))
+                point = (row["x"], row["y"])
+                if point not in task.spec["keys"]:
+                    task.spec["keys"][point] = len(task.points)
+                    task.points.append((len(task.points), 0, row["x"], row["y"]))
+                lookup[row["key"]].append((row["cell"], name, task.spec["keys"][point], row["table"]))
         elif row["timing_type"] == "min_pulse_width":
             # The library holds the wider of two data directions, which is no seed for
             # the narrower one, so each direction is searched from its own last point
@@ -79,7 +84,7 @@ def plan(rows, cells):
 
 
 def direct_values(collected, lookup, derate):
-    """Direct value of every row whose searches all succeeded; the widest where several."""
+    """Direct value of every row whose runs all succeeded; the largest where several."""
     values = {}
     for key, parts in lookup.items():
         found = []

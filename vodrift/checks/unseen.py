@@ -19,7 +19,6 @@ from vodrift.interpolate import lookup_1d, lookup_2d
 DELAY_FRACTION = 0.05     # of the direct value
 DELAY_FLOOR    = 2e-12    # s
 CONSTRAINT_MAX = 2e-12    # s
-WIDER_MAX      = 2.0
 LAST_FRACTION  = 0.8      # extra point in the last interval
 
 DELAY_KINDS      = {"delay", "cell_rise", "cell_fall", "rise_transition", "fall_transition"}
@@ -46,10 +45,8 @@ def _finite(value) -> bool:
             and isinstance(value, numbers.Real) and math.isfinite(value))
 
 
-def bound(kind: str, reference_value: float, wider: float = 1.0) -> float:
+def bound(kind: str, reference_value: float) -> float:
     """Allowed |model - direct| in seconds for one point."""
-    if not _finite(wider) or not 0.0 < wider <= WIDER_MAX:
-        raise ValueError(f"wider factor {wider!r} outside (0, {WIDER_MAX}]")
     if kind in DELAY_KINDS:
         if not _finite(reference_value):
             raise ValueError(f"reference value {reference_value!r} is not finite")
@@ -58,7 +55,7 @@ def bound(kind: str, reference_value: float, wider: float = 1.0) -> float:
         limit = CONSTRAINT_MAX
     else:
         raise ValueError(f"unknown kind {kind!r}")
-    return limit * wider
+    return limit
 
 
 # -----------------------------------------------------------------------------
@@ -197,7 +194,7 @@ def compare(rows: Iterable[dict]) -> tuple[list[dict], dict]:
         # A point that could not be simulated counts against the check
         if _finite(model) and _finite(direct):
             row["error"] = model - direct
-            row["bound"] = bound(kind, direct, row.get("wider", 1.0))
+            row["bound"] = bound(kind, direct)
             row["ratio"] = abs(row["error"]) / row["bound"]
             row["status"] = "miss" if abs(row["error"]) > row["bound"] else "pass"
         else:

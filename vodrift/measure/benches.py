@@ -45,6 +45,11 @@ class Task:
     points: list
     spec: dict = field(default_factory=dict)
 
+    @property
+    def table(self):
+        """Name of the table that this task fills, shared by the side states of one arc."""
+        return self.spec.get("table", self.name)
+
 
 def family(cell):
     bench = cell["bench"]
@@ -57,10 +62,31 @@ def family(cell):
     raise BenchError(f"{cell['name']}: no bench family '{bench}' yet")
 
 
-def ramp(slew, header):
+def direction(old, new):
+    return "rise" if new > old else "fall"
+
+
+def ramp(slew, header, edge):
+    """Full 0 to 100% duration of a straight edge whose measured slew is slew."""
     thresholds = header["thresholds"]
-    span = (thresholds["slew_upper_threshold_pct_rise"] - thresholds["slew_lower_threshold_pct_rise"]) / 100.0
+    span = (thresholds[f"slew_upper_threshold_pct_{edge}"] - thresholds[f"slew_lower_threshold_pct_{edge}"]) / 100.0
+    if span <= 0:
+        raise BenchError(f"slew thresholds of the {edge} edge do not span a range")
     return slew * header["slew_derate_from_library"] / span
+
+
+def crossing(header, edge):
+    """Share of a straight input edge that has passed when it crosses its input threshold."""
+    level = header["thresholds"][f"input_threshold_pct_{edge}"] / 100.0
+    return level if edge == "rise" else 1.0 - level
+
+
+def input_level(header, edge, vdd):
+    return vdd * header["thresholds"][f"input_threshold_pct_{edge}"] / 100.0
+
+
+def output_level(header, edge, vdd):
+    return vdd * header["thresholds"][f"output_threshold_pct_{edge}"] / 100.0
 
 
 def input_pins(cell):
@@ -91,6 +117,17 @@ def snake(rows, columns):
     return order
 
 
+def side_states(arc):
+    """Static input levels under which an arc is measured, one dict per state."""
+    if "states" in arc:
+        return [dict(state) for state in arc["states"]]
+    return [dict(arc.get("state", {}))]
+
+
+def state_label(state):
+    return "_".join(f"{pin}{level}" for pin, level in sorted(state.items()))
+
+
 def tasks_for_cell(cell, grids=None):
     """Points carry SI values; the cell file holds ns and pF."""
     grids = grids or cell["grids"]
@@ -103,8 +140,12 @@ def tasks_for_cell(cell, grids=None):
         if kind == "delay":
             loads = [c * 1e-12 for c in grids["load"][arc["pin"]]]
             points = [(i, j, slew[i], loads[j]) for i in range(len(slew)) for j in range(len(loads))]
-            name = f"{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}"
-            tasks.append(Task("delay", name, cell["name"], points, {"arc": arc}))
+            table = f"{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}"
+            states = side_states(arc)
+            for state in states:
+                name = table if len(states) == 1 else f"{table}_{state_label(state)}"
+                tasks.append(Task("delay", name, cell["name"], list(points),
+                                  {"arc": arc, "state": state, "table": table}))
         elif kind == "constraint":
             slews = constraint_slew
             for check in ("setup", "hold"):
@@ -126,6 +167,11 @@ def tasks_for_cell(cell, grids=None):
     return tasks
 
 
+def output_loads(cell, load):
+    """Every output of the cell carries the same capacitor, in farads."""
+    return [(node(pin), _fmt(load)) for pin, spec in cell["pins"].items() if spec["direction"] == "output"]
+
+
 # -----------------------------------------------------------------------------
 # Delay points
 # -----------------------------------------------------------------------------
@@ -140,25 +186,19 @@ def _edge_list(initial, events, vdd):
     return " ".join(f"{_fmt(t)} {_fmt(v)}" for t, v in points)
 
 
-
-
 def delay_point(cell, task, point, header, vdd, max_step):
     arc = task.spec["arc"]
     _, _, slew, load = point
-    edge = ramp(slew, header)
-    gap = edge + 1.5e-9 + SETTLE_PER_FARAD * load
+    rise, fall = ramp(slew, header, "rise"), ramp(slew, header, "fall")
+    gap = max(rise, fall) + 1.5e-9 + SETTLE_PER_FARAD * load
     out = arc["pin"]
     related = arc["related_pin"]
-    half = vdd * header["thresholds"]["input_threshold_pct_rise"] / 100.0
-    out_rise = vdd * header["thresholds"]["output_threshold_pct_rise"] / 100.0
-    out_fall = vdd * header["thresholds"]["output_threshold_pct_fall"] / 100.0
-    in_fall = vdd * header["thresholds"]["input_threshold_pct_fall"] / 100.0
-    lower = header["thresholds"]["slew_lower_threshold_pct_rise"] / 100.0 * vdd
-    upper = header["thresholds"]["slew_upper_threshold_pct_rise"] / 100.0 * vdd
-    lower_fall = header["thresholds"]["slew_lower_threshold_pct_fall"] / 100.0 * vdd
-    upper_fall = header["thresholds"]["slew_upper_threshold_pct_fall"] / 100.0 * vdd
+    lower_rise = vdd * header["thresholds"]["slew_lower_threshold_pct_rise"] / 100.0
+    upper_rise = vdd * header["thresholds"]["slew_upper_threshold_pct_rise"] / 100.0
+    lower_fall = vdd * header["thresholds"]["slew_lower_threshold_pct_fall"] / 100.0
+    upper_fall = vdd * header["thresholds"]["slew_upper_threshold_pct_fall"] / 100.0
 
-    state = dict(arc.get("state", {}))
+    state = dict(task.spec.get("state", arc.get("state", {})))
     sources = {}
     if arc["timing_type"] == "combinational":
         if arc["timing_sense"] != "positive_unate":
@@ -166,24 +206,32 @@ def delay_point(cell, task, point, header, vdd, max_step):
         first = START
         second = first + gap
         tstop = second + gap
-        sources[related] = _edge_list(0, [(first, edge, 1), (second, edge, 0)], vdd)
+        sources[related] = _edge_list(0, [(first, rise, 1), (second, fall, 0)], vdd)
         rise_trig = ("rise", 1)
         fall_trig = ("fall", 1)
     elif arc["timing_type"] in ("falling_edge", "rising_edge"):
         fam = family(cell)
         data = cell["latch"]["data_in"]
         opening = "fall" if fam.clock_open == 0 else "rise"
+        closing = "rise" if opening == "fall" else "fall"
         if (opening == "fall") != (arc["timing_type"] == "falling_edge"):
             raise BenchError(f"{cell['name']}: {arc['timing_type']} does not open the latch")
-        fast = ramp(cell["grids"]["slew"][0] * 1e-9, header)
+        fastest = cell["grids"]["slew"][0] * 1e-9
+        data_rise, data_fall = ramp(fastest, header, "rise"), ramp(fastest, header, "fall")
+        open_ramp = rise if opening == "rise" else fall
+        close_ramp = rise if closing == "rise" else fall
         closed = 1 - fam.clock_open
+
+        # Close, data up, open (Q rises), close, data down, open (Q falls)
         times = [START]
         for _ in range(5):
             times.append(times[-1] + gap)
         close_1, data_up, open_1, close_2, data_down, open_2 = times
-        sources[related] = _edge_list(fam.clock_open, [(close_1, edge, closed), (open_1, edge, fam.clock_open),
-                                                       (close_2, edge, closed), (open_2, edge, fam.clock_open)], vdd)
-        sources[data] = _edge_list(0, [(data_up, fast, 1), (data_down, fast, 0)], vdd)
+        sources[related] = _edge_list(fam.clock_open, [(close_1, close_ramp, closed),
+                                                       (open_1, open_ramp, fam.clock_open),
+                                                       (close_2, close_ramp, closed),
+                                                       (open_2, open_ramp, fam.clock_open)], vdd)
+        sources[data] = _edge_list(0, [(data_up, data_rise, 1), (data_down, data_fall, 0)], vdd)
         state.pop(data, None)
         tstop = open_2 + gap
         rise_trig = (opening, 1)
@@ -198,20 +246,21 @@ def delay_point(cell, task, point, header, vdd, max_step):
     # Output edges count from the first one of each direction
     rel, o = node(related), node(out)
     measures = [
-        ("cell_rise", dict(trig=rel, trig_val=half if rise_trig[0] == "rise" else in_fall,
+        ("cell_rise", dict(trig=rel, trig_val=input_level(header, rise_trig[0], vdd),
                            trig_edge=rise_trig[0], trig_count=rise_trig[1],
-                           targ=o, targ_val=out_rise, targ_edge="rise", targ_count=1)),
-        ("cell_fall", dict(trig=rel, trig_val=half if fall_trig[0] == "rise" else in_fall,
+                           targ=o, targ_val=output_level(header, "rise", vdd), targ_edge="rise", targ_count=1)),
+        ("cell_fall", dict(trig=rel, trig_val=input_level(header, fall_trig[0], vdd),
                            trig_edge=fall_trig[0], trig_count=fall_trig[1],
-                           targ=o, targ_val=out_fall, targ_edge="fall", targ_count=1)),
-        ("rise_transition", dict(trig=o, trig_val=lower, trig_edge="rise", trig_count=1,
-                                 targ=o, targ_val=upper, targ_edge="rise", targ_count=1)),
+                           targ=o, targ_val=output_level(header, "fall", vdd), targ_edge="fall", targ_count=1)),
+        ("rise_transition", dict(trig=o, trig_val=lower_rise, trig_edge="rise", trig_count=1,
+                                 targ=o, targ_val=upper_rise, targ_edge="rise", targ_count=1)),
         ("fall_transition", dict(trig=o, trig_val=upper_fall, trig_edge="fall", trig_count=1,
                                  targ=o, targ_val=lower_fall, targ_edge="fall", targ_count=1)),
     ]
     return {
         "task": task.name,
-        "loads": [(o, _fmt(load))],
+        "loads": [(o, _fmt(load))] + [item for item in output_loads(cell, cell["grids"]["constraint_load"] * 1e-12)
+                                       if item[0] != o],
         "sources": [(node(pin), pwl) for pin, pwl in sources.items()],
         "retry_step": _fmt(max_step * RETRY_STEP),
         "tstop": _fmt(tstop),
@@ -228,18 +277,19 @@ def delay_point(cell, task, point, header, vdd, max_step):
 def capacitance_point(cell, task, point, header, vdd, max_step):
     _, _, slew, pin = point
     arc = task.spec["arc"]
-    edge = ramp(slew, header)
+    rise, fall = ramp(slew, header, "rise"), ramp(slew, header, "fall")
     settle = 1e-9
     rise_start = START
-    fall_start = rise_start + edge + settle
-    tstop = fall_start + edge + settle
-    sources = {pin: _edge_list(0, [(rise_start, edge, 1), (fall_start, edge, 0)], vdd)}
+    fall_start = rise_start + rise + settle
+    tstop = fall_start + fall + settle
+    sources = {pin: _edge_list(0, [(rise_start, rise, 1), (fall_start, fall, 0)], vdd)}
     for other in input_pins(cell):
         if other not in sources:
             sources[other] = _static_pwl(arc.get("state", {}).get(other, 0), vdd)
     return {
         "task": task.name,
         "pin": node(pin),
+        "loads": output_loads(cell, cell["grids"]["constraint_load"] * 1e-12),
         "sources": [(node(p), pwl) for p, pwl in sources.items()],
         "tstop": _fmt(tstop),
         "tstop_check": _fmt(tstop - 1e-12),
@@ -253,10 +303,16 @@ def capacitance_point(cell, task, point, header, vdd, max_step):
 # Constraint searches
 # -----------------------------------------------------------------------------
 
-def _judge(kind, out, level, vdd, reference, start="0"):
+def _judge(kind, out, level, vdd, reference, header, start="0"):
+    """Pass rule of one trial, in ngspice control language.
+
+    transition: the output crosses its output threshold towards level after
+    tfrom, settles within RAIL_MARGIN of that rail by tend, and after the
+    relaxed trial its delay from reference stays within DEGRADE of refdly.
+    stand: the output stays within RAIL_MARGIN of level from start to tend.
+    """
     high = (1 - RAIL_MARGIN) * vdd
     low = RAIL_MARGIN * vdd
-    half = 0.5 * vdd
     lines = []
     if kind == "transition":
         edge = "rise" if level == 1 else "fall"
@@ -264,7 +320,7 @@ def _judge(kind, out, level, vdd, reference, start="0"):
         settled = f"m_end > {high:.6g}" if level == 1 else f"m_end < {low:.6g}"
         lines += [
             "  let m_x = -1",
-            f"  meas tran m_x when v({out})={half:.6g} {edge}=1 from=$&tfrom",
+            f"  meas tran m_x when v({out})={output_level(header, edge, vdd):.6g} {edge}=1 from=$&tfrom",
             f"  let m_end = {sentinel}",
             f"  meas tran m_end find v({out}) at=$&tend",
             "  let pass = 0",
@@ -281,7 +337,7 @@ def _judge(kind, out, level, vdd, reference, start="0"):
             "    end",
             "  end",
         ]
-    else:
+    elif kind == "stand":
         extreme = "max" if level == 0 else "min"
         sentinel = 100 if level == 0 else -100
         held = f"m_ext < {low:.6g}" if level == 0 else f"m_ext > {high:.6g}"
@@ -294,14 +350,17 @@ def _judge(kind, out, level, vdd, reference, start="0"):
             "    let pass = 1",
             "  end",
         ]
+    else:
+        raise BenchError(f"unknown judge kind {kind!r}")
     return "\n".join(lines)
 
 
-def _pwl_lines(name, initial, final, center, ramp_name, vdd):
+def _pwl_lines(name, initial, final, cross, ramp_name, share, vdd):
+    """A single straight edge that crosses the input threshold at time cross."""
     return [
         f"  compose pw_{name} values 0 {initial * vdd:.6g} 1 {initial * vdd:.6g} 1 {final * vdd:.6g}",
-        f"  let pw_{name}[2] = {center} - {ramp_name} / 2",
-        f"  let pw_{name}[4] = {center} + {ramp_name} / 2",
+        f"  let pw_{name}[2] = {cross} - {share:.6g} * {ramp_name}",
+        f"  let pw_{name}[4] = {cross} + {1 - share:.6g} * {ramp_name}",
         f"  alter @v{name}[pwl] = pw_{name}",
     ]
 
@@ -326,6 +385,7 @@ def _search_values(cell, task, driven, vdd, max_step, first, seed):
         "max_step": _fmt(max_step),
         "retry_step": _fmt(max_step * RETRY_STEP),
         "statics": statics,
+        "loads": output_loads(cell, cell["grids"]["constraint_load"] * 1e-12),
     }
 
 
@@ -346,36 +406,42 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None):
     initial = 0 if cell["bench"] == "clock_gate" else old
     kind = "transition" if captured != initial else "stand"
     sign = -1 if check == "setup" else 1
+    clock_edge, data_edge = direction(fam.clock_open, closed), direction(old, new)
+    clock_share, data_share = crossing(header, clock_edge), crossing(header, data_edge)
 
+    # Offsets t count between the input threshold crossings of the two edges
     timing = [
-        f"  let tc = {START} + rc / 2",
-        f"  let tx = {START} + rd / 2 - ({sign}) * t",
+        f"  let tc = {START} + {clock_share:.6g} * rc",
+        f"  let tx = {START} + {data_share:.6g} * rd - ({sign}) * t",
         "  if tx > tc",
         "    let tc = tx",
         "  end",
         f"  let td = tc + ({sign}) * t",
     ]
-    timing += _pwl_lines(clock, fam.clock_open, closed, "tc", "rc", vdd)
-    timing += _pwl_lines(data, old, new, "td", "rd", vdd)
-    reference, reference_ramp = ("tc", "rc") if fam.reference == "clock" else ("td", "rd")
+    timing += _pwl_lines(clock, fam.clock_open, closed, "tc", "rc", clock_share, vdd)
+    timing += _pwl_lines(data, old, new, "td", "rd", data_share, vdd)
+    if fam.reference == "clock":
+        reference, reference_start = "tc", f"tc - {clock_share:.6g} * rc"
+    else:
+        reference, reference_start = "td", f"td - {data_share:.6g} * rd"
     load = cell["grids"]["constraint_load"] * 1e-12
     timing += [
-        "  let tstop = tc + rc / 2",
-        "  if td + rd / 2 > tstop",
-        "    let tstop = td + rd / 2",
+        f"  let tstop = tc + {1 - clock_share:.6g} * rc",
+        f"  if td + {1 - data_share:.6g} * rd > tstop",
+        f"    let tstop = td + {1 - data_share:.6g} * rd",
         "  end",
         f"  let tstop = tstop + {WINDOW + SETTLE_PER_FARAD * load:.6e} + 3 * refdly",
         "  let tend = tstop - 2e-12",
-        f"  let tfrom = {reference} - {reference_ramp} / 2",
+        f"  let tfrom = {reference_start}",
     ]
 
     values = _search_values(cell, task, (clock, data), vdd, max_step, first, seed)
     values.update({
-        "related_ramp": _fmt(ramp(related_slew, header)),
-        "data_ramp": _fmt(ramp(data_slew, header)),
+        "related_ramp": _fmt(ramp(related_slew, header, clock_edge)),
+        "data_ramp": _fmt(ramp(data_slew, header, data_edge)),
         "wide_lo": _fmt(-WIDE), "floor": "-1",
         "timing": "\n".join(timing),
-        "judge": _judge(kind, out, captured if kind == "transition" else initial, vdd, reference),
+        "judge": _judge(kind, out, captured if kind == "transition" else initial, vdd, reference, header),
     })
     return values
 
@@ -402,53 +468,71 @@ def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None):
     if not pulse_open:
         raise BenchError(f"{cell['name']}: only the pulse that opens the storage is built")
 
-    fast = ramp(cell["grids"]["slew"][0] * 1e-9, header)
+    old, new = (0, 1) if task.spec["edge"] == "rise" else (1, 0)
+    close_edge, open_edge = direction(opened, closed), direction(closed, opened)
+    data_edge = direction(old, new)
+    close_share, open_share = crossing(header, close_edge), crossing(header, open_edge)
+    data_share = crossing(header, data_edge)
+    fastest = cell["grids"]["slew"][0] * 1e-9
     o, c = opened * vdd, closed * vdd
+
+    # Close at ta, data at tb, open at to and close again at tz, all input
+    # threshold crossings; the width t runs from to to tz.  Where the two
+    # edges of the pulse overlap, the source turns at the meeting point of
+    # the two ramps, so a narrow pulse never reaches the rail.
     timing = [
-        f"  let ta = {START} + rc / 2",
-        "  let tb = ta + rc / 2 + 2e-10 + rd / 2",
-        "  let to = tb + rd / 2 + 3e-10 + rc / 2",
+        f"  let ro = {_fmt(ramp(related_slew, header, open_edge))}",
+        f"  let ta = {START} + {close_share:.6g} * rc",
+        f"  let tb = ta + {1 - close_share:.6g} * rc + 2e-10 + {data_share:.6g} * rd",
+        f"  let to = tb + {1 - data_share:.6g} * rd + 3e-10 + {open_share:.6g} * ro",
         "  let tz = to + t",
-        "  if t >= rc",
+        f"  let so = to - {open_share:.6g} * ro",
+        f"  let sz = tz - {close_share:.6g} * rc",
+        "  if so + ro <= sz",
         f"    compose pw_{clock} values 0 {o:.6g} 1 {o:.6g} 1 {c:.6g} 1 {c:.6g} 1 {o:.6g} 1 {o:.6g} 1 {c:.6g}",
-        f"    let pw_{clock}[6] = to - rc / 2",
-        f"    let pw_{clock}[8] = to + rc / 2",
-        f"    let pw_{clock}[10] = tz - rc / 2",
-        f"    let pw_{clock}[12] = tz + rc / 2",
+        f"    let pw_{clock}[6] = so",
+        f"    let pw_{clock}[8] = so + ro",
+        f"    let pw_{clock}[10] = sz",
+        f"    let pw_{clock}[12] = sz + rc",
         "  else",
+        "    let tm = (1 + so / ro + sz / rc) / (1 / ro + 1 / rc)",
         f"    compose pw_{clock} values 0 {o:.6g} 1 {o:.6g} 1 {c:.6g} 1 {c:.6g} 1 0 1 {c:.6g}",
-        f"    let pw_{clock}[6] = to - rc / 2",
-        f"    let pw_{clock}[8] = to + t / 2",
-        f"    let pw_{clock}[9] = {c:.6g} + ({o - c:.6g}) * (t + rc) / (2 * rc)",
-        f"    let pw_{clock}[10] = tz + rc / 2",
+        f"    let pw_{clock}[6] = so",
+        f"    let pw_{clock}[8] = tm",
+        f"    let pw_{clock}[9] = {c:.6g} + ({o - c:.6g}) * (tm - so) / ro",
+        f"    let pw_{clock}[10] = sz + rc",
         "  end",
-        f"  let pw_{clock}[2] = ta - rc / 2",
-        f"  let pw_{clock}[4] = ta + rc / 2",
+        f"  let pw_{clock}[2] = ta - {close_share:.6g} * rc",
+        f"  let pw_{clock}[4] = ta + {1 - close_share:.6g} * rc",
         f"  alter @v{clock}[pwl] = pw_{clock}",
     ]
-    old, new = (0, 1) if task.spec["edge"] == "rise" else (1, 0)
-    timing += _pwl_lines(data, old, new, "tb", "rd", vdd)
+    timing += _pwl_lines(data, old, new, "tb", "rd", data_share, vdd)
     load = cell["grids"]["constraint_load"] * 1e-12
-    reference = "tz" if fam.reference == "clock" else "to"
+    if fam.reference == "clock":
+        reference, reference_start = "tz", "sz"
+    else:
+        reference, reference_start = "to", "so"
     timing += [
-        f"  let tstop = tz + rc / 2 + {WINDOW + SETTLE_PER_FARAD * load:.6e} + 3 * refdly",
+        f"  let tstop = sz + rc + {WINDOW + SETTLE_PER_FARAD * load:.6e} + 3 * refdly",
         "  let tend = tstop - 2e-12",
-        f"  let tfrom = {reference} - rc / 2",
+        f"  let tfrom = {reference_start}",
     ]
 
     values = _search_values(cell, task, (clock, data), vdd, max_step, first, seed)
     values.update({
-        "related_ramp": _fmt(ramp(related_slew, header)),
-        "data_ramp": _fmt(fast),
+        "related_ramp": _fmt(ramp(related_slew, header, close_edge)),
+        "data_ramp": _fmt(ramp(fastest, header, data_edge)),
         "wide_lo": _fmt(PULSE_FLOOR), "floor": _fmt(PULSE_FLOOR),
         "timing": "\n".join(timing),
-        "judge": _pulse_judge(cell, out, new, vdd, reference),
+        "judge": _pulse_judge(cell, out, new, vdd, reference, header),
     })
     return values
 
 
-def _pulse_judge(cell, out, new, vdd, reference):
-    # A gate that closes on 0 keeps GCLK low, which is judged from the pulse's closing edge
+def _pulse_judge(cell, out, new, vdd, reference, header):
+    # A gate that captures 0 must keep GCLK low once the pulse's closing edge
+    # crosses its threshold; GCLK may still be falling from the opening edge
+    # before then, which says nothing of the latch
     if cell["bench"] == "clock_gate" and new == 0:
-        return _judge("stand", out, 0, vdd, reference, start="$&tfrom")
-    return _judge("transition", out, new, vdd, reference)
+        return _judge("stand", out, 0, vdd, reference, header, start="$&tz")
+    return _judge("transition", out, new, vdd, reference, header)

@@ -7,10 +7,10 @@ import json
 import math
 from pathlib import Path
 
-from vodrift import decks, spice
+from vodrift import spice
 from vodrift.config import ROOT, ConfigError, load_cell
 from vodrift.kits import adapter as kit_adapter
-from vodrift.measure import benches
+from vodrift.measure import benches, decks
 
 DELAY_POINTS_PER_DECK = 25
 SEEDED_POINTS_PER_DECK = 60
@@ -25,20 +25,28 @@ def sha256(path):
     return digest.hexdigest()
 
 
-# Files that shape a deck or a measured value
-BENCH_SOURCES = ("templates", "cells", "vodrift/kits", "vodrift/measure/benches.py", "vodrift/decks.py",
-                 "vodrift/spice.py")
+# Files that shape a deck, a measured value or the written Liberty text
+BENCH_SOURCES = ("templates", "cells", "vodrift/__init__.py", "vodrift/config.py", "vodrift/kits",
+                 "vodrift/measure", "vodrift/spice.py", "vodrift/liberty/__init__.py", "vodrift/liberty/writer.py")
+SOURCE_SUFFIXES = (".py", ".sp", ".toml")
 
 
-def source_hash():
-    digest = hashlib.sha256()
+def source_files(root=ROOT):
+    files = []
     for name in BENCH_SOURCES:
-        base = ROOT / name
+        base = Path(root) / name
+        if not base.exists():
+            raise FileNotFoundError(f"bench source {base} is missing")
         paths = sorted(base.rglob("*")) if base.is_dir() else [base]
-        for path in paths:
-            if path.is_file() and path.suffix in (".py", ".sp", ".toml"):
-                digest.update(str(path.relative_to(ROOT)).encode())
-                digest.update(path.read_bytes())
+        files += [path for path in paths if path.is_file() and path.suffix in SOURCE_SUFFIXES]
+    return files
+
+
+def source_hash(root=ROOT):
+    digest = hashlib.sha256()
+    for path in source_files(root):
+        digest.update(str(path.relative_to(root)).encode())
+        digest.update(path.read_bytes())
     return digest.hexdigest()
 
 
@@ -50,11 +58,11 @@ def select_tasks(config, cells):
         tasks = benches.tasks_for_cell(cell)
         if sample is not None:
             names = sample.get(name, [])
-            unknown = sorted(set(names) - {task.name for task in tasks})
+            known = {task.table for task in tasks}
+            unknown = sorted(set(names) - known)
             if unknown:
-                raise ConfigError(f"{config['path']}: {name} has no tables {unknown} "
-                                  f"(known: {sorted(task.name for task in tasks)})")
-            tasks = [task for task in tasks if task.name in names]
+                raise ConfigError(f"{config['path']}: {name} has no tables {unknown} (known: {sorted(known)})")
+            tasks = [task for task in tasks if task.table in names]
         if tasks:
             selected[name] = tasks
     return selected
@@ -175,6 +183,13 @@ def simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, wo
 # Stage 5: tables
 # -----------------------------------------------------------------------------
 
+def slowest(states):
+    """Entry by entry, the largest value over the side states of one arc."""
+    first = states[0]
+    return {key: [[max(tables[key][i][j] for tables in states) for j in range(len(row))]
+                  for i, row in enumerate(first[key])] for key in first}
+
+
 def _closing(cell):
     fam = benches.family(cell)
     return "rising" if fam.clock_open == 0 else "falling"
@@ -190,6 +205,7 @@ def assemble(cells, collected, header, vdd):
         constraint_groups = {}
         pulse_groups = {}
         for arc in cell["arc"]:
+            states = {}
             for task in benches.tasks_for_cell({**cell, "arc": [arc]}):
                 store = collected.get((name, task.name))
                 if store is None:
@@ -197,6 +213,8 @@ def assemble(cells, collected, header, vdd):
                 if store["failures"]:
                     for point, reason in sorted(store["failures"].items(), key=str):
                         entry["failed"].append({"task": task.name, "point": list(point), "reason": reason})
+                    if task.kind == "delay":
+                        states[task.name] = None
                     continue
                 values = store["values"]
                 if task.kind == "delay":
@@ -207,13 +225,18 @@ def assemble(cells, collected, header, vdd):
                         for key in tables:
                             scale = PS / derate if key.endswith("transition") else PS
                             tables[key][i][j] = fields[key] * scale
+                    states[task.name] = tables
+                    if len(states) < len(benches.side_states(arc)):
+                        continue
+                    if any(tables is None for tables in states.values()):
+                        continue
                     entry["timing"].append({
                         "pin": arc["pin"], "related_pin": arc["related_pin"],
                         "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
                         "when": arc.get("when"),
                         "index_1": [s * 1e-9 for s in grids["slew"]],
                         "index_2": [c * 1e-12 for c in loads],
-                        "tables": tables,
+                        "tables": slowest(list(states.values())),
                     })
                 elif task.kind == "search":
                     slews = grids["constraint_slew"]
@@ -253,6 +276,11 @@ def assemble(cells, collected, header, vdd):
                                                     "reason": f"charge of {pin} has the wrong sign"})
                             continue
                         entry["capacitance"][pin] = {"rise": -rise * 1e-15 / vdd, "fall": fall * 1e-15 / vdd}
+            expected = len(benches.side_states(arc)) if arc["kind"] == "delay" else 0
+            if states and len(states) < expected:
+                table = next(iter(states))
+                entry["failed"].append({"task": table, "point": [],
+                                        "reason": f"{len(states)} of {expected} side states were simulated"})
         entry["timing"].extend(constraint_groups.values())
         for pin, group in pulse_groups.items():
             # A pulse whose other data direction failed or was not run is left out with it

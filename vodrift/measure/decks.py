@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# vodrift/decks.py : ngspice deck generation from templates
+# vodrift/measure/decks.py : ngspice deck generation from templates
 # -----------------------------------------------------------------------------
 
 from pathlib import Path
@@ -9,7 +9,7 @@ import jinja2
 from vodrift.kits.common import subckt_ports
 from vodrift.measure import benches
 
-TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+TEMPLATES = Path(__file__).resolve().parents[2] / "templates"
 
 _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
                                   undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
@@ -76,7 +76,8 @@ def job_deck(job, cell, config, header, adapter, netlist_path, netlist_text):
                 raise ValueError(f"unknown task kind {task.kind}")
 
     inputs = [benches.node(pin) for pin in benches.input_pins(cell)]
-    outputs = [benches.node(pin) for pin, spec in cell["pins"].items() if spec["direction"] == "output"]
+    loads = benches.output_loads(cell, cell["grids"]["constraint_load"] * 1e-12)
+    outputs = [output for output, _ in loads]
     return render(
         "deck.sp",
         title=f"vodrift {cell['name']} {config['name']} {'+'.join(t.name for t in job)}",
@@ -86,7 +87,7 @@ def job_deck(job, cell, config, header, adapter, netlist_path, netlist_text):
         options=options_line(config["options"], max_step),
         vdd=f"{vdd:g}",
         inputs=inputs,
-        outputs=outputs,
+        loads=loads,
         ports=" ".join(port_nodes(netlist_text, header, cell["name"], adapter)),
         cell=cell["name"],
         saved=" ".join(f"v({n})" for n in inputs + outputs) + " " + " ".join(f"i(v{n})" for n in inputs),

@@ -1,0 +1,98 @@
+# -----------------------------------------------------------------------------
+# tests/test_prepare.py : kit views and manifest of a run folder
+# -----------------------------------------------------------------------------
+
+import hashlib
+import json
+import subprocess
+
+import pytest
+
+from vodrift.config import load_cell, load_config
+from vodrift.kits import sky130
+from vodrift.measure import run
+
+LATCH = "sky130_fd_sc_hd__dlxtn_1"
+
+CONFIG = f"""kit    = "sky130A"
+corner = "tt"
+vdd    = 1.8
+temp   = 25
+cells  = ["{LATCH}"]
+
+[options]
+method = "gear"
+"""
+
+
+# Needs the sky130A kit at $PDK_ROOT and ngspice on PATH. Without them prepare
+# raises, and every test here fails.
+@pytest.fixture(scope="module")
+def prepared(tmp_path_factory):
+    base = tmp_path_factory.mktemp("prepare")
+    path = base / "sky130A_tt_025C_1v80.toml"
+    path.write_text(CONFIG)
+    config = load_config(path)
+    folder = base / "run"
+    return config, folder, run.prepare(config, folder)
+
+
+def _json(folder, name):
+    return json.loads((folder / name).read_text())
+
+
+def test_subcircuit_is_written(prepared):
+    config, folder, (adapter, cells, header, netlists, manifest) = prepared
+    text = (folder / f"{LATCH}.sp").read_text()
+    assert text.startswith(f".subckt {LATCH} ")
+    assert text.rstrip().splitlines()[-1].lower().startswith(".ends")
+    assert netlists == {LATCH: (folder / f"{LATCH}.sp", text)}
+
+
+def test_header_takes_conditions_from_the_configuration(prepared):
+    config, folder, (adapter, cells, header, netlists, manifest) = prepared
+    written = _json(folder, "header.json")
+    assert written == json.loads(json.dumps(header))
+    assert written["thresholds"]["input_threshold_pct_rise"] == 50.0
+    assert written["thresholds"]["slew_upper_threshold_pct_fall"] == 80.0
+    assert written["units"]["time_unit"] == "1ns"
+    assert written["operating_conditions"] == {"name": "tt_025C_1v80", "process": 1.0,
+                                               "voltage": config["vdd"], "temperature": config["temp"]}
+    assert written["sources"]["operating_conditions"] == "configuration"
+    assert written["voltage_map"] == {"VGND": 0.0, "VNB": 0.0, "VPB": 1.8, "VPWR": 1.8}
+
+
+def test_devices_are_written(prepared):
+    config, folder, (adapter, cells, header, netlists, manifest) = prepared
+    devices = {device["name"]: device for device in _json(folder, "devices.json")[LATCH]}
+    assert devices["X2"]["model"] == "sky130_fd_pr__nfet_01v8"
+    assert devices["X2"]["w_um"] == pytest.approx(0.42) and devices["X2"]["l_um"] == pytest.approx(0.15)
+
+
+def test_manifest_records_config_files_and_tools(prepared):
+    config, folder, (adapter, cells, header, netlists, manifest) = prepared
+    written = _json(folder, "manifest.json")
+    assert written == json.loads(json.dumps(manifest))
+
+    fields = ("name", "kit", "corner", "vdd", "temp", "cells", "options", "mc", "sample", "leave_out")
+    assert written["config"] == {key: config[key] for key in fields}
+    assert written["config"]["options"] == {"method": "gear"}
+    assert written["flags"] == []
+    assert written["max_step"] == sky130.MAX_STEP
+
+    read = [*sky130.model_files(), sky130.netlist_file(), sky130.liberty_file("tt", 1.8, 25)]
+    assert sorted(written["files"]) == sorted(str(path) for path in read)
+    for path in read:
+        assert written["files"][str(path)] == hashlib.sha256(path.read_bytes()).hexdigest(), path
+    text = (folder / f"{LATCH}.sp").read_text()
+    assert written["netlists"] == {LATCH: hashlib.sha256(text.encode()).hexdigest()}
+
+    banner = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
+    assert f"ngspice-{written['ngspice']} " in banner
+    assert written["source"] == run.source_hash()
+
+
+def test_returned_views(prepared):
+    config, folder, (adapter, cells, header, netlists, manifest) = prepared
+    assert adapter is sky130
+    assert cells == {LATCH: load_cell("sky130A", LATCH)}

@@ -81,11 +81,12 @@ a fix is the section of the Vodrift architecture that it concerns. A row marked
        budget line. A setup found at a 10 ps step is also 0.45 ps off its
        1 ps value.
      - High
-     - Constraint grids are 3 by 3 as in the kits and the resolution is
-       0.25 ps. Every point after the first starts from plus and minus 32 ps
-       around its nearest solved neighbour. The largest step is fixed per kit
-       from a convergence run, and budgets are counted in transients at
-       measured cost. (3.2, 3.3, 3.4, 7)
+     - The resolution is 0.25 ps, and every point after the first starts
+       from plus and minus 32 ps around its nearest solved neighbour. The
+       largest step is fixed per kit from a convergence run, and budgets are
+       counted in transients at measured cost. The 3 by 3 constraint grid
+       that this review first proposed missed the unseen-point bound, and
+       the grids are 11 by 11 (T3). (3.2, 3.3, 3.4, 7)
      - tests/test_constraint_search.py (bisection limits),
        reports/convergence_sky130.md (step run) and reports/budget.md.
    * - R6
@@ -105,8 +106,11 @@ a fix is the section of the Vodrift architecture that it concerns. A row marked
        60.5 minutes before timed paths, OpenSTA, Yosys and sensitivity are
        counted.
      - High
-     - The CI sample is three cells, a fault build remakes only what its
-       patch touches, and every CI stage has its own budget line. (6, 7)
+     - CI rebuilds a fixed sample of tables rather than whole libraries (T2),
+       a fault build remakes only what its patch touches, and every CI stage
+       is measured. Today the sample holds tables of the two sky130 cells
+       alone. The only bound on the total is the specification's 60 minutes.
+       (6, 7)
      - reports/budget.md and the CI run time.
    * - R8
      - The planted latch fault. Doubling L of X11, a special_nfet, stops
@@ -139,10 +143,14 @@ a fix is the section of the Vodrift architecture that it concerns. A row marked
        the written setup.
      - Medium
      - ``rise_constraint`` holds the enabling search and ``fall_constraint``
-       the disabling one. The worst is taken only across the ``when`` states
-       covered by one table. (1.2)
-     - tests/test_constraint_search.py (enabling and disabling searches kept
-       apart) and the signoff arcs check.
+       the disabling one. The worst is taken only across the side states
+       that one table covers. A delay without a ``when`` is simulated in
+       every side state that lets its output follow, and each entry holds the
+       slowest (V3). No constraint table of these two cells covers more than
+       one state, so no worst over states is taken for a constraint yet.
+       (1.2)
+     - tests/test_assemble.py (enabling and disabling searches kept apart,
+       slowest state in every order) and the signoff arcs check.
    * - R11
      - The sensitivity estimate of a 48-device cell needs 97 runs of the
        Monte Carlo point, more than the 50 samples it is checked against, and
@@ -306,11 +314,12 @@ library, not by a review of the plan.
        0.17 ns. Linear lookup across the crossing is 2.191 ps off at
        0.1722 ns on the 21-point pulse grid, against a bound of 2 ps.
      - Medium
-     - None yet. The table is left out of the written library by a
-       ``leave_out`` entry and stands on signoff/pending with its error. A
-       denser pulse grid near the crossing is the expected fix.
-     - reports/unseen_sky130A_tt_025C_1v80_before_leave_out.md (the
-       check that found it) and tests/test_config.py.
+     - A point at 0.1722 ns is added to the pulse grid of dlxtn_1, halving
+       the interval that holds the crossing. The table is written again and
+       its leave-out is removed.
+     - reports/unseen_sky130A_tt_025C_1v80_before_leave_out.md (the check
+       that found it), reports/unseen_sky130A_tt_025C_1v80.md (the check
+       after the fix) and tests/test_second_simulation.py.
    * - U2
      - A GATE_N to Q transient of dlxtn_1 at a 1.269 ns slew stopped at
        18.31 ns on a collapsed time step at a corner of the GATE_N source,
@@ -321,5 +330,153 @@ library, not by a review of the plan.
        point.
      - tests/test_spice.py (the repeat and the failure after it) and
        reports/unseen_sky130A_tt_025C_1v80.md, where the point passes.
+
+   * - U3
+     - A cell file with ``constraint_load = true``, ``nan`` or ``inf`` was
+       accepted, because the check tested the type and the sign only and
+       TOML takes all three as values.
+     - Low
+     - The load must be a finite positive number that is not a boolean.
+     - tests/test_config.py.
+
+4. Review of step 1
+===================
+
+The first step was reviewed after it landed. CI was run on a clean clone,
+the code and tests were read, a small latch-based, clock-gated design was
+timed in OpenSTA with the written library, and the library was compared with
+an independent bench at points that are neither index values nor the unseen
+check's points. The cases shown are listed in the following table with their
+repairs. V1 to V6 follow the numbering of the review, and V7 to V14 are its
+further cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - The search and pulse decks loaded the output with the template's
+       1 fF, not the cell file's ``constraint_load`` of 1.7 fF. The GATE
+       setup_rising rise_constraint of sdlclkp_2 at 1.5 by 1.5 ns moved from
+       272.217 ps to 267.822 ps with the load applied, and the independent
+       bench put the table 2.0 to 3.7 ps below the library on the CLK slew
+       rows of 1.0, 1.225 and 1.5 ns. The unseen gate used the same deck.
+     - High
+     - Every deck declares each output capacitor at ``constraint_load``, and
+       every search, pulse and capacitance point sets it again. The library
+       was rebuilt.
+     - tests/test_benches.py (rendered decks), tests/test_second_simulation.py
+       (GATE setup 2 ps either side at CLK slews of 1.0 and 1.5 ns).
+   * - V2
+     - The CLK min_pulse_width of sdlclkp_2 at 1.5 ns was written as
+       1.803 ns. With the enable falling, the stand judge opened at the start
+       of the closing ramp, while GCLK was still falling from the opening
+       edge, so the width was set by the judge's window.
+     - High
+     - GCLK is judged from the midpoint of the closing edge. The rule is
+       stated in the README's method.
+     - tests/test_benches.py (rendered judge), tests/test_second_simulation.py
+       (the cell works at the written width at 1.5 ns and is disturbed 30%
+       short of it, in both enable directions).
+   * - V3
+     - CLK to GCLK was simulated only at GATE=1, SCE=0, while the arc has no
+       ``when`` and signoff asks for the slowest state it allows.
+     - Medium
+     - The three states in which GCLK follows CLK are simulated and each
+       table entry holds the slowest. The unseen check does the same.
+     - tests/test_assemble.py (unequal states in three orders, a failed or
+       missing state), tests/test_benches.py (states against the statetable).
+   * - V4
+     - Search and pulse edges were placed at 50% of the supply, the judges
+       crossed at 50%, and falling edges were ramped with the rise slew
+       thresholds.
+     - Medium
+     - Each edge takes the input, output and slew thresholds of its own
+       direction from the header. Offsets and widths run between input
+       threshold crossings.
+     - tests/test_benches.py, on the made-up header
+       tests/cases/skewed_thresholds.lib (edges simulated in ngspice).
+   * - V5
+     - The bench source hash left out vodrift/measure/run.py and
+       vodrift/liberty/writer.py, the committed library named a source that
+       no report named, and nine lines were removed from it after generation.
+     - Medium
+     - The hash covers every file that shapes a deck, a value or the written
+       text. ``make libs`` writes lib/ and the unseen reports, and every
+       library carries a SHA-256 stamp of its own text.
+     - tests/test_provenance.py.
+   * - V6
+     - The whole typical library of two cells costs 2.5 CPU-hours per cell
+       and corner.
+     - High
+     - Not repaired in this step. A cheaper search with unchanged grids,
+       resolution and gates is the next step of the plan.
+     - The constraint cost work that follows this review.
+   * - V7
+     - No test rendered a judge, and the pulse-width second simulation always
+       took its expected-failure path because its table was left out.
+     - Medium
+     - Every judge kind is rendered for both data edges, and the clock-gate
+       pulse deck is simulated by hand at the slowest CLK slew. The dlxtn_1
+       pulse width is in the library again (U1) and is checked there.
+     - tests/test_benches.py, tests/test_second_simulation.py.
+   * - V8
+     - A ``wider`` argument in the unseen check could double any bound, and
+       nothing in the product set it.
+     - Low
+     - Removed. A bound comes from the specification's limits alone.
+     - tests/test_unseen.py.
+   * - V9
+     - Module-wide skips when ngspice was missing also hid pure-Python tests.
+     - Medium
+     - The skips are gone, so a missing ngspice fails, and the pure tests sit
+       in their own modules.
+     - tests/test_assemble.py, tests/test_spice_parse.py.
+   * - V10
+     - Limits and picks had no case (vdd and options at zero, a duplicate
+       cell, -40 C, ``constraint_load``, the nearest shipped Liberty). The
+       leave-out test passed with a wrong figure or a missing report, and an
+       RC test expected 1.01e-13 F from a 1e-13 F deck.
+     - Medium
+     - Cases were added at and just past each limit, in both orders for each
+       pick. The leave-out test reads the figure from the named report, and
+       the RC test computes the delay of a ramp into 100 fF.
+     - tests/test_config.py, tests/test_kit_sky130.py, tests/test_spice.py.
+   * - V11
+     - R5, R7, signoff/pending and reports/budget.md contradicted the code or
+       held plan figures that nothing judged.
+     - Low
+     - Corrected. The budget report holds measured figures and the
+       specification's 60-minute limit only.
+     - This table, signoff/pending and reports/budget.md.
+   * - V12
+     - OpenSTA 3.1.0, given the kit's full library and a written one, links
+       each cell from the first and takes its timing from the last, without
+       a warning.
+     - Medium
+     - The README says that a written library replaces the kit's for its
+       cells and is never read beside it.
+     - README, section 2.
+   * - V13
+     - Single-line changes survived the tests: the unseen verdict at the
+       bound, the convergence and budget verdicts, the falling trigger of
+       cell_rise, the edge order of the latch delay bench, the header cut
+       and a broken write in ``prepare``.
+     - Medium
+     - Each has a case at the bound or a rendered check. All six, and ten
+       further changes to the repaired code, were applied to a copy and
+       failed the tests.
+     - tests/test_unseen.py, tests/test_convergence.py, tests/test_budget.py,
+       tests/test_benches.py, tests/test_kit_sky130.py, tests/test_prepare.py.
+   * - V14
+     - The deck renderer sat above the measurement stage that called it.
+     - Low
+     - It is vodrift/measure/decks.py.
+     - The package layout.
 
 No requirement of the specification was eased by any of these fixes.

@@ -11,9 +11,11 @@ python3 -m pip install -e '.[test]' && vodrift run
 python3 -m pytest -q
 ```
 
-`vodrift run CONFIG` characterises one configuration from `configs/` and writes `build/lib/KIT/CORNER.lib`, with its decks, logs, `manifest.json` and `results.json` under `build/runs/CONFIG/`. The run that made `lib/sky130A/tt_025C_1v80.lib` took 18 minutes on 6 cores. `vodrift check unseen CONFIG` simulates every table of that library again at points that no table was built from and fails when one misses its bound. `make libs` runs both for every configuration and writes `reports/unseen_CONFIG.md`. The libraries it builds are copied to `lib/` and committed by hand.
+`vodrift run CONFIG` characterises one configuration from `configs/` and writes `build/lib/KIT/CORNER.lib`, with its decks, logs, `manifest.json` and `results.json` under `build/runs/CONFIG/`. `vodrift check unseen CONFIG` simulates every table of that library again at points that no table was built from and fails when one misses its bound. `vodrift write CONFIG` writes the library again from the run's results without simulating.
 
-CI rebuilds `configs/sky130A_tt_025C_1v80_sample.toml`, a fixed sample of the typical corner's tables, checks its unseen points and holds it to the committed library. `vodrift convergence` repeats one setup search and one delay at several transient steps and writes `reports/convergence_sky130.md`. `vodrift budget` writes `reports/budget.md` from the measured deck times.
+`make libs` runs every configuration in `configs/`, writes its library to `lib/KIT/` and its unseen-point report to `reports/unseen_CONFIG.md`, and commits nothing. Each library names the command and the bench source hash of the run that made it, and carries a SHA-256 stamp of its own text, so an edit after generation is found by the tests. The bench source hash covers every file that shapes a deck, a measured value or the written text (templates, cell files, the kit adapters, the measurement stages and the Liberty writer).
+
+CI rebuilds `configs/sky130A_tt_025C_1v80_sample.toml`, a fixed sample of the typical corner's tables, checks its unseen points and holds it to the committed library. `vodrift convergence` repeats one setup search, one hold search and one delay at several transient steps and writes `reports/convergence_sky130.md`. `vodrift budget` writes `reports/budget.md` from the measured deck times.
 
 ## 2. Tools
 
@@ -30,6 +32,8 @@ The tools in the following table must be on PATH. They come with the machine ima
 
 The process kits are read from `$PDK_ROOT` (default `/opt/pdk`).
 
+A written library replaces the kit's shipped library for the cells it holds, and must never be read beside it. OpenSTA 3.1.0, given the kit's full library and a written one, links each cell from the first library read and takes its timing from the last, and prints no warning.
+
 ## 3. Python packages
 
 The packages in the following table are installed from PyPI by the first command.
@@ -42,15 +46,17 @@ The packages in the following table are installed from PyPI by the first command
 
 ## 4. Method
 
-Delay and slew tables are 7 by 7 points of input slew and output load, taken from the cell file, so every configuration of a kit is measured at the same points. Delays are measured between the kit's input and output thresholds, and slews between its slew thresholds divided by `slew_derate_from_library`. The input edge is a straight ramp scaled so that its measured slew equals the index value.
+Delay and slew tables are 7 by 7 points of input slew and output load, taken from the cell file, so every configuration of a kit is measured at the same points. The input edge is a straight ramp. Each edge direction takes its own thresholds from the kit's Liberty header: a rising input is scaled so that its time between `slew_lower_threshold_pct_rise` and `slew_upper_threshold_pct_rise` equals the index value times `slew_derate_from_library`, and likewise for a falling input with the fall thresholds. Delays run from the input's `input_threshold_pct` of its direction to the output's `output_threshold_pct` of its direction, and output slews are measured between the slew thresholds of their direction and divided by the derate. A delay arc without a `when` is simulated in every side state that lets the output follow its related pin (for sdlclkp_2, GATE or SCE high), and each table entry holds the slowest of them.
 
-Constraint tables are 11 by 11 points of related and constrained pin slew, from 0.01 to 1.5 ns, because coarser grids missed the 2 ps bound between points (doc/design_review.rst, T3). Setup, hold and minimum pulse width are found by pass-fail bisection to 0.25 ps. A trial passes when the output reaches its expected rail within 10% and its delay stays within 10% of the relaxed value (the kits' `violation_delay_degrade_pct`), or, where the output must stand, when it moves by less than 10% of the supply. Both ends of every bracket are simulated first and must disagree. A bracket is doubled at most six times, and a point that still fails is left out with its log, never given a value. A minimum pulse width is searched with the data rising and falling, and the wider of the two is written.
+Constraint tables are 11 by 11 points of related and constrained pin slew, from 0.01 to 1.5 ns, because coarser grids missed the 2 ps bound between points (design review, T3). Setup, hold and minimum pulse width are found by pass-fail bisection to 0.25 ps, with the output loaded by the cell file's `constraint_load`. The offset of a setup or hold, and a pulse width, run between the input threshold crossings of the two edges. A trial passes when the output reaches its expected rail within 10% and its delay stays within 10% of the relaxed value (the kits' `violation_delay_degrade_pct`), or, where the output must stand, when it moves by less than 10% of the supply. Both ends of every bracket are simulated first and must disagree. A bracket is doubled at most six times, and a point that still fails is left out with its log, never given a value.
+
+A minimum pulse width is searched with the data rising and falling, and the wider of the two is written. The pulse opens the storage, the data changes while it is closed, and the pulse must load it. A latch passes when Q follows the data within 10% of its relaxed delay from the pulse's opening edge. A clock gate passes with the enable rising when GCLK rises within 10% of its relaxed delay from the pulse's closing edge, and with the enable falling when GCLK stays within 10% of ground from the midpoint of the closing edge to the end of the trial. GCLK may still be falling from the opening edge before that midpoint, which says nothing about the latch.
 
 The unseen-point check simulates each table again at the geometric midpoint of every interval and at 80% of the last one, crossed with the grid values of the other axis as well as with its own unseen values. Delays and slews must agree within 5% or 2 ps, whichever is larger, and constraints within 2 ps. A table that misses is left out of the written library by a `leave_out` entry of its configuration, which holds the measured error, and the table stands on `signoff/pending`.
 
 ## 5. Status
 
-The first step covers sky130_fd_sc_hd__sdlclkp_2 and sky130_fd_sc_hd__dlxtn_1 at tt, 25 C and 1.80 V. Their library is `lib/sky130A/tt_025C_1v80.lib`, and the figures of the runs that made it are in `reports/`. Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
+The first step covers sky130_fd_sc_hd__sdlclkp_2 and sky130_fd_sc_hd__dlxtn_1 at tt, 25 C and 1.80 V. Their library is `lib/sky130A/tt_025C_1v80.lib`, written by `make libs` with bench source a0b60413ea17. That run of `vodrift run configs/sky130A_tt_025C_1v80.toml` took 18,181 transients in 28 decks, 6,522 s of deck time and 1,046 s of wall time on 7 workers, and its unseen-point check is `reports/unseen_sky130A_tt_025C_1v80.md`. Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
 
 ## 6. Layout
 

@@ -5,7 +5,11 @@
 CONFIGS := $(wildcard configs/*.toml)
 WORKERS ?= $(shell nproc)
 
-.PHONY: libs test
+# Search cost of step 1 against today's, both built in one go with the same workers
+SPEED_OLD := configs/speed/sky130A_tt_025C_1v80_step1.toml
+SPEED_NEW := configs/sky130A_tt_025C_1v80.toml
+
+.PHONY: libs speed test
 
 # Writes lib/ and reports/ in the working tree; committing them is left to git
 libs:
@@ -15,6 +19,14 @@ libs:
 	    vodrift check unseen $$config --workers $(WORKERS) --lib-dir lib \
 	        --report reports/unseen_$$name.md || exit 1; \
 	done
+
+speed:
+	@for config in $(SPEED_OLD) $(SPEED_NEW); do \
+	    vodrift run $$config --workers $(WORKERS) --lib-dir build/speed || exit 1; \
+	    vodrift check unseen $$config --workers $(WORKERS) --lib-dir build/speed || exit 1; \
+	done
+	vodrift speed $(SPEED_OLD) $(SPEED_NEW) --lib-dir build/speed --report reports/speed_sky130.md \
+	    --where "$(WHERE)"
 
 test:
 	python3 -m pytest -q

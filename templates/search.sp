@@ -1,13 +1,28 @@
 * ---- {{ task }} point {{ point }}
 let rc = {{ related_ramp }}
 let rd = {{ data_ramp }}
-{% if first %}let best_{{ table }} = 0
-let solved_{{ table }} = 0
-{% endif %}{% if seed is not none %}let best_{{ table }} = {{ seed }}
-let solved_{{ table }} = 1
-{% endif %}if solved_{{ table }} = 1
-  let lo = best_{{ table }} - {{ seeded }}
-  let hi = best_{{ table }} + {{ seeded }}
+{% if first %}let val_{{ table }} = vector({{ count }}) * 0
+let got_{{ table }} = vector({{ count }}) * 0
+{% endif %}let guessed = 0
+let guess = 0
+let half = {{ bracket }}
+{% if seed is not none %}let guess = {{ seed }}
+let guessed = 1
+{% endif %}{% for solved, formula, half in predictions %}if guessed = 0
+  if {{ solved }}
+    let guess = {{ formula }}
+    let half = {{ half }}
+    let guessed = 1
+  end
+end
+{% endfor %}* bracket ends on the resolution grid, so a value does not depend on its prediction
+if guessed = 1
+  let width = floor(2 * half / {{ resolution }} + 0.5) * {{ resolution }}
+  if width < {{ resolution }}
+    let width = {{ resolution }}
+  end
+  let lo = floor((guess - half) / {{ resolution }} + 0.5) * {{ resolution }}
+  let hi = lo + width
 else
   let lo = {{ wide_lo }}
   let hi = {{ wide_hi }}
@@ -37,7 +52,8 @@ alter @v{{ node }}[pwl] = pw_{{ node }}
     end
   end
   if phase = 3
-    if hi - lo <= {{ resolution }}
+    * a bracket one resolution wide is done, whatever the rounding of hi - lo
+    if hi - lo <= {{ resolution }} * 1.000001
       let phase = 4
       break
     end
@@ -137,8 +153,8 @@ alter @v{{ node }}[pwl] = pw_{{ node }}
   end
 end
 if ok = 1
-  let best_{{ table }} = hi
-  let solved_{{ table }} = 1
+  let val_{{ table }}[{{ point }}] = hi
+  let got_{{ table }}[{{ point }}] = 1
   let r_value = hi * 1e12
   let r_ref = refdly * 1e12
   echo "VR {{ task }} {{ point }} value=$&r_value reference=$&r_ref trials=$&trials grow=$&grow"

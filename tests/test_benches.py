@@ -185,6 +185,21 @@ def test_search_pulse_and_capacitance_decks_load_the_output(cell, name, output):
     assert " 1f\n" not in text
 
 
+@pytest.mark.parametrize("cell, name, step", [
+    (CLOCK_GATE, "CLK_GCLK_combinational_GATE1_SCE0", sky130.DELAY_MAX_STEP),
+    (LATCH, "capacitance", sky130.DELAY_MAX_STEP),
+    (CLOCK_GATE, "GATE_setup_rise", sky130.MAX_STEP),
+    (LATCH, "GATE_N_pulse_low_rise", sky130.MAX_STEP),
+])
+def test_each_kind_of_deck_takes_its_own_step(cell, name, step):
+    text = _deck(cell, name)
+    # A transient that stops early is repeated once at half the step
+    steps = sorted({float(value) for value in re.findall(r"^\s*tran 1p \S+ 0 (\S+)$", text, re.M)})
+    assert steps[-1] == pytest.approx(step)
+    assert steps[:-1] in ([], [pytest.approx(step * benches.RETRY_STEP)])
+    assert "chgtol=1e-18 trtol=0.25" in text
+
+
 def test_delay_deck_sets_each_point_load():
     text = _deck(CLOCK_GATE, "CLK_GCLK_combinational_GATE1_SCE0", points=3)
     loads = [float(value) for value in re.findall(r"^alter cgclk = (\S+)$", text, re.M)]

@@ -200,7 +200,20 @@ def test_sample_selects_named_tables():
     cells = {name: load_cell("sky130A", name) for name in config["cells"]}
     tasks = run.select_tasks(config, cells)
     names = {task.name for task in tasks["sky130_fd_sc_hd__dlxtn_1"]}
-    assert names == {"D_Q_combinational", "GATE_N_Q_falling_edge", "D_setup_rise", "capacitance"}
+    assert names == {"D_Q_combinational", "GATE_N_Q_falling_edge", "D_setup_rise", "D_hold_fall",
+                     "GATE_N_pulse_low_rise", "GATE_N_pulse_low_fall", "capacitance"}
+
+
+def test_sample_holds_every_kind_of_table_of_each_cell():
+    from vodrift.measure import run
+    config = load_config(ROOT / "configs" / "sky130A_tt_025C_1v80_sample.toml")
+    cells = {name: load_cell("sky130A", name) for name in config["cells"]}
+    for name, tasks in run.select_tasks(config, cells).items():
+        kinds = {(task.kind, task.spec.get("check")) for task in tasks}
+        assert kinds == {("delay", None), ("search", "setup"), ("search", "hold"), ("pulse", None),
+                         ("capacitance", None)}, name
+        if name == "sky130_fd_sc_hd__sdlclkp_2":
+            assert "SCE" in {task.spec["arc"]["pin"] for task in tasks if task.kind == "search"}
 
 
 def test_sample_with_unknown_table_fails(tmp_path):
@@ -304,3 +317,58 @@ def test_measured_reason_with_another_figure_fails(unseen_report, figure):
 def test_measured_reason_naming_a_missing_report_fails(unseen_report):
     with pytest.raises(AssertionError, match="not in the repository"):
         _check_measured_reason(LEFT_OUT, "unseen check: 2.191 ps off (reports/unseen_nokit.md)", unseen_report)
+
+
+# -----------------------------------------------------------------------------
+# Search settings
+# -----------------------------------------------------------------------------
+
+def test_search_defaults_to_the_bench_settings(tmp_path):
+    from vodrift.measure.benches import SEARCH
+    assert _config(tmp_path, BASE)["search"] == SEARCH
+
+
+def test_search_values_in_their_units(tmp_path):
+    config = _config(tmp_path, BASE + '[search]\npredictor = "previous"\nbracket_ps = 32\n'
+                                      'unseen_bracket_ps = 2\nwindow_ns = 0.5\n')
+    assert config["search"] == {"predictor": "previous", "bracket": pytest.approx(32e-12),
+                                "unseen_bracket": pytest.approx(2e-12), "window": pytest.approx(0.5e-9)}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("bracket_ps = 0", "must be positive"),
+    ("window_ns = -0.001", "must be positive"),
+    ("unseen_bracket_ps = nan", "finite number"),
+    ("bracket_ps = true", "finite number"),
+    ("bracket_ps = '1'", "finite number"),
+    ('predictor = "nearest"', "predictor must be one of"),
+    ("step_ps = 1", "unknown search keys"),
+])
+def test_bad_search_values_fail(tmp_path, line, message):
+    with pytest.raises(ConfigError, match=message):
+        _config(tmp_path, BASE + f"[search]\n{line}\n")
+
+
+def test_smallest_positive_bracket_passes(tmp_path):
+    assert _config(tmp_path, BASE + "[search]\nbracket_ps = 0.001\n")["search"]["bracket"] == pytest.approx(1e-15)
+
+
+def test_step_one_configuration_keeps_the_step_one_settings():
+    config = load_config(ROOT / "configs" / "speed" / "sky130A_tt_025C_1v80_step1.toml")
+    assert config["search"] == {"predictor": "previous", "bracket": pytest.approx(32e-12),
+                                "unseen_bracket": pytest.approx(2e-12), "window": pytest.approx(1e-9)}
+    assert config["options"] == {"method": "gear", "reltol": 1e-4, "trtol": 7.0, "chgtol": 1e-14, "maxstep": 2e-12}
+
+
+def test_configuration_options_override_the_kit_step_control():
+    from vodrift.kits import sky130
+    from vodrift.measure.decks import simulator_options
+    plain = simulator_options({"options": {"method": "gear"}}, sky130)
+    assert plain == {"method": "gear", **sky130.TOLERANCES, "maxstep": sky130.MAX_STEP}
+    assert simulator_options({"options": {}}, sky130, "delay")["maxstep"] == sky130.DELAY_MAX_STEP
+    assert sky130.DELAY_MAX_STEP != sky130.MAX_STEP
+    own = simulator_options({"options": {"trtol": 7.0, "maxstep": 2e-12}}, sky130)
+    assert own["trtol"] == 7.0 and own["maxstep"] == 2e-12 and own["chgtol"] == sky130.TOLERANCES["chgtol"]
+    assert simulator_options({"options": {"maxstep": 2e-12}}, sky130, "delay")["maxstep"] == 2e-12
+    with pytest.raises(ValueError, match="no step control"):
+        simulator_options({"options": {}}, sky130, "pulse")

@@ -19,13 +19,13 @@ quit
 """
 
 
-def search_body(task, threshold, first=True, seed=None, floor="-1", relax_base=2e-9):
+def search_body(task, threshold, first=True, seed=None, floor="-1", relax_base=2e-9, bracket=32e-12):
     values = {
-        "task": task, "table": task, "point": 0, "first": first,
-        "seed": None if seed is None else f"{seed:.6e}",
+        "task": task, "table": task, "point": 0, "count": 2, "first": first,
+        "seed": None if seed is None else f"{seed:.6e}", "predictions": [],
         "related_ramp": "1e-11", "data_ramp": "1e-11",
         "wide_lo": f"{-benches.WIDE:.6e}", "wide_hi": f"{benches.WIDE:.6e}", "floor": floor,
-        "seeded": f"{benches.SEEDED:.6e}", "relax_base": f"{relax_base:.6e}",
+        "bracket": f"{bracket:.6e}", "relax_base": f"{relax_base:.6e}",
         "resolution": f"{benches.RESOLUTION:.6e}", "max_grow": benches.MAX_GROW,
         "max_step": "1e-10", "retry_step": "5e-11", "statics": [], "loads": [],
         "timing": "  let tstop = 1e-9",
@@ -70,8 +70,8 @@ def test_trial_count_of_seeded_search(tmp_path):
 
 
 def test_bracket_grows_up_to_six_times(tmp_path):
-    # Six doublings from 4 ns take the lower end to -506 ns
-    inside = -500e-9
+    # Six doublings from 4.096 ns take the lower end to -518.144 ns
+    inside = -518e-9
     result = run_search(tmp_path, inside)
     fields = result["values"][("probe", 0)]
     assert fields["grow"] == 6
@@ -79,7 +79,7 @@ def test_bracket_grows_up_to_six_times(tmp_path):
 
 
 def test_bracket_just_past_six_doublings_fails(tmp_path):
-    result = run_search(tmp_path, -507e-9)
+    result = run_search(tmp_path, -518.3e-9)
     assert ("probe", 0) in result["failures"]
     assert "search failed code=2" in result["failures"][("probe", 0)]
 
@@ -103,3 +103,22 @@ def test_pulse_floor_fails_when_lower_end_passes(tmp_path):
     # A pulse search cannot go below its floor, so a passing floor is a failure
     result = run_search(tmp_path, -1e-9, floor="2e-12")
     assert "code=2" in result["failures"][("probe", 0)]
+
+
+# -----------------------------------------------------------------------------
+# Control language errors
+# -----------------------------------------------------------------------------
+
+def test_bad_expression_in_a_judge_fails_the_point(tmp_path):
+    # ngspice reports the undefined vector and carries on, so without the log
+    # check the search would close on whatever pass held before
+    body = search_body("probe", 50e-12).replace("  let dly = 0\n", "  let dly = nosuchvector + 1\n", 1)
+    result = spice.run_deck(tmp_path / "probe", DECK.format(body=body), [], [("probe", 0)])
+    assert ("probe", 0) not in result["values"]
+    assert "control error" in result["failures"][("probe", 0)]
+
+
+def test_measure_without_crossing_is_not_a_control_error():
+    text = "Error: measure  m_x  when(WHEN) : out of interval\nVR probe 0 value=1\n"
+    assert spice.control_errors(text) == []
+    assert spice.control_errors(text + "Error: RHS \"a + 1\" invalid\n") == ['Error: RHS "a + 1" invalid']

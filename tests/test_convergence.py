@@ -1,84 +1,114 @@
 # -----------------------------------------------------------------------------
-# tests/test_convergence.py : choice of the largest transient step
+# tests/test_convergence.py : step control against the finest step
 # -----------------------------------------------------------------------------
 
 import math
 
 import pytest
 
-from vodrift.measure import convergence
+from vodrift.config import load_cell
+from vodrift.measure import benches, convergence
+
+CLOCK_GATE = load_cell("sky130A", "sky130_fd_sc_hd__sdlclkp_2")
+LATCH = load_cell("sky130A", "sky130_fd_sc_hd__dlxtn_1")
+CONFIG = {"kit": "sky130A", "name": "sky130A_tt_025C_1v80", "cells": [CLOCK_GATE["name"]],
+          "options": {"method": "gear", "trtol": 1.0}}
+MANIFEST = {"ngspice": "45", "source": "0" * 64}
 
 
-def _results(setups):
-    return {step: {"setup_ps": value, "cell_rise_ps": 100.0} for step, value in setups.items()}
-
-
-def test_largest_step_inside_the_limit():
-    results = _results({0.5e-12: 143.63, 1e-12: 143.63, 2e-12: 143.67, 5e-12: 143.83})
-    assert convergence.largest_within(results, "setup_ps", 0.05e-12) == 2e-12
-
-
-def test_step_just_past_the_limit_is_refused():
-    results = _results({0.5e-12: 143.63, 1e-12: 143.63, 2e-12: 143.681})
-    assert convergence.largest_within(results, "setup_ps", 0.05e-12) == 1e-12
-
-
-@pytest.mark.parametrize("shift", [+0.2, -0.2])
-def test_a_coarse_step_that_returns_inside_is_not_taken(shift):
-    # A finer step outside the limit stops the search, whatever the coarser ones give
-    results = _results({0.5e-12: 100.0, 1e-12: 100.0, 2e-12: 100.0 + shift, 5e-12: 100.01})
-    assert convergence.largest_within(results, "setup_ps", 0.05e-12) == 1e-12
-
-
-def test_report_names_an_unmet_rule(tmp_path):
-    results = {step: {"setup_ps": 100.0, "hold_ps": -95.0 + (0.3 if step == 2e-12 else 0.0),
-                      "cell_rise_ps": 150.0, "seconds": 1.0, "transients": 20}
-               for step in (2e-12, 1e-12, 0.5e-12)}
-    points = {"setup_ps": (5, 5, 5e-10, 5e-10), "hold_ps": (0, 0, 1e-11, 1e-11),
-              "cell_rise_ps": (3, 3, 1e-10, 1e-14)}
-    manifest = {"ngspice": "45", "source": "0" * 64}
-    config = {"kit": "sky130A", "name": "sky130A_tt_025C_1v80"}
-    unmet = convergence.report(tmp_path / "r.md", config, "cell", "GATE", "GCLK", results, points, manifest, 2e-12)
-    assert unmet == ["hold_ps"]
-    assert "not met at 2 ps" in (tmp_path / "r.md").read_text()
+def _task(cell, name):
+    return next(t for t in benches.tasks_for_cell(cell) if t.name == name)
 
 
 # -----------------------------------------------------------------------------
-# Shift exactly on the limit
+# Corners
 # -----------------------------------------------------------------------------
 
-# The finest hold is zero to keep each shift exact. Near 100 ps the subtraction
-# would round 0.05 ps off the limit.
-ON_LIMIT = 0.05
+def test_four_corners_of_a_constraint_table():
+    last = len(CLOCK_GATE["grids"]["constraint_slew"]) - 1
+    corners = convergence.corner_points(_task(CLOCK_GATE, "GATE_hold_fall"))
+    assert sorted(p[:2] for p in corners) == [(0, 0), (0, last), (last, 0), (last, last)]
+
+
+def test_both_ends_of_a_pulse_table():
+    last = len(CLOCK_GATE["grids"]["pulse_slew"]) - 1
+    corners = convergence.corner_points(_task(CLOCK_GATE, "CLK_pulse_low_rise"))
+    assert sorted(p[:2] for p in corners) == [(0, None), (last, None)]
+
+
+def test_plan_covers_every_table_but_capacitance():
+    values = {}
+    for task in benches.tasks_for_cell(LATCH):
+        if task.kind == "search":
+            values[(LATCH["name"], task.spec["arc"]["pin"], f"{task.spec['check']}_rising",
+                    f"{task.spec['edge']}_constraint")] = ([[float(i + j) for j in range(11)] for i in range(11)], 1e-9)
+    tasks = convergence.plan({LATCH["name"]: LATCH}, values)[LATCH["name"]]
+    kinds = sorted((t.kind, len(t.points)) for t in tasks)
+    # Two delay tables of four corners, 4 constraint tables and 2 pulse tables on their own points
+    assert kinds.count(("delay", 4)) == 2
+    assert kinds.count(("search", 1)) == 16 and kinds.count(("pulse", 1)) == 4
+    hold = next(t for t in tasks if t.name == "D_hold_rise_10_0")
+    assert hold.spec["seeds"] == [pytest.approx(10e-9)]
+    assert hold.spec["resolution"] == convergence.FINE_RESOLUTION
+
+
+def test_missing_library_table_fails():
+    with pytest.raises(ValueError, match="no .* to seed"):
+        convergence.plan({LATCH["name"]: LATCH}, {})
+
+
+# -----------------------------------------------------------------------------
+# Shifts
+# -----------------------------------------------------------------------------
+
+KEY = ("cell", "GATE_hold_fall_0_0", (0, 0), "value")
 UNDER_LIMIT = math.nextafter(0.05, 0.0)
 
 
-def _hold(shift):
-    holds = {5e-12: 0.3, 2e-12: shift, 1e-12: 0.0, 0.5e-12: 0.0}
-    return {step: {"setup_ps": 143.63, "hold_ps": hold, "cell_rise_ps": 150.0, "seconds": 1.0, "transients": 20}
-            for step, hold in holds.items()}
+def _results(finest, chosen):
+    return {"finest": {"values": {KEY: finest}, "cpu": 10.0, "transients": 20},
+            "chosen": {"values": {KEY: chosen}, "cpu": 5.0, "transients": 20}}
 
 
-def test_limit_values_sit_on_the_limit():
-    assert convergence.shifts(_hold(ON_LIMIT), "hold_ps")[2e-12] * 1e-12 == convergence.LIMIT
-    assert convergence.shifts(_hold(UNDER_LIMIT), "hold_ps")[2e-12] * 1e-12 < convergence.LIMIT
+@pytest.mark.parametrize("chosen, met", [(0.05, False), (-0.05, False), (UNDER_LIMIT, True), (-UNDER_LIMIT, True),
+                                         (0.051, False)])
+def test_shift_on_and_just_past_the_limit(chosen, met):
+    # The finest value is zero to keep each shift exact
+    row, = convergence.compare(_results(0.0, chosen))
+    assert row["met"] is met
+    assert row["shift"] == chosen
 
 
-@pytest.mark.parametrize("shift, largest", [(ON_LIMIT, 1e-12), (UNDER_LIMIT, 2e-12)])
-def test_shift_on_the_limit_is_not_within(shift, largest):
-    assert convergence.largest_within(_hold(shift), "hold_ps") == largest
+def test_different_points_fail():
+    results = _results(0.0, 0.0)
+    results["chosen"]["values"] = {("cell", "other", (0, 0), "value"): 0.0}
+    with pytest.raises(ValueError, match="different points"):
+        convergence.compare(results)
 
 
-@pytest.mark.parametrize("shift, met", [(ON_LIMIT, False), (UNDER_LIMIT, True)])
-def test_report_of_a_shift_on_the_limit(tmp_path, shift, met):
-    points = {"setup_ps": (5, 5, 5e-10, 5e-10), "hold_ps": (0, 0, 1e-11, 1e-11),
-              "cell_rise_ps": (3, 3, 1e-10, 1e-14)}
-    manifest = {"ngspice": "45", "source": "0" * 64}
-    config = {"kit": "sky130A", "name": "sky130A_tt_025C_1v80"}
+def test_failed_point_fails_the_study():
+    task = _task(CLOCK_GATE, "GATE_hold_fall")
+    collected = {("cell", "x"): {"task": task, "values": {}, "failures": {(0, 0): "search failed code=2"}}}
+    with pytest.raises(RuntimeError, match="code=2"):
+        convergence.measured(collected)
+
+
+def test_report_lists_an_unmet_corner(tmp_path):
+    task = benches.Task("search", KEY[1], "cell", [(0, 0, 1e-11, 1e-11)], {"study_table": "GATE_hold_fall"})
     path = tmp_path / "convergence.md"
-    unmet = convergence.report(path, config, "cell", "GATE", "GCLK", _hold(shift), points, manifest, 2e-12)
-    assert unmet == ([] if met else ["hold_ps"])
+    options = {"search": {"method": "gear", "trtol": 1.0, "maxstep": 2e-12},
+               "delay": {"method": "gear", "trtol": 1.0, "maxstep": 5e-12}}
+    unmet = convergence.report(path, CONFIG, _results(-95.123, -95.405), {("cell", KEY[1]): task}, MANIFEST, options)
+    assert [row["key"] for row in unmet] == [KEY]
     text = path.read_text()
-    largest = "2" if met else "1"
-    assert f"| GATE hold, data falling | {largest} | +0.050 | {'yes' if met else 'no'} |" in text
-    assert ("not met at 2 ps for: GATE hold, data falling." in text) != met
+    assert "| cell | GATE_hold_fall | 0.01 | 0.01 | value | -95.123 | -95.405 | -0.282 | no |" in text
+    assert "0 of 1 constraint corners" in text
+    assert "largest step 2 ps in searches and 5 ps in delay decks, method gear, trtol 1" in text
+
+
+def test_report_of_unequal_tolerances_fails(tmp_path):
+    task = benches.Task("search", KEY[1], "cell", [(0, 0, 1e-11, 1e-11)], {"study_table": "GATE_hold_fall"})
+    options = {"search": {"trtol": 1.0, "maxstep": 2e-12}, "delay": {"trtol": 7.0, "maxstep": 5e-12}}
+    with pytest.raises(ValueError, match="more than their largest step"):
+        convergence.report(tmp_path / "r.md", CONFIG, _results(0.0, 0.0), {("cell", KEY[1]): task}, MANIFEST,
+                           options)

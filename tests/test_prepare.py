@@ -22,6 +22,7 @@ cells  = ["{LATCH}"]
 
 [options]
 method = "gear"
+reltol = 1e-4
 """
 
 
@@ -74,11 +75,12 @@ def test_manifest_records_config_files_and_tools(prepared):
     written = _json(folder, "manifest.json")
     assert written == json.loads(json.dumps(manifest))
 
-    fields = ("name", "kit", "corner", "vdd", "temp", "cells", "options", "mc", "sample", "leave_out")
+    fields = ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search", "mc", "sample", "leave_out")
     assert written["config"] == {key: config[key] for key in fields}
-    assert written["config"]["options"] == {"method": "gear"}
+    assert written["config"]["options"] == {"method": "gear", "reltol": 1e-4}
     assert written["flags"] == []
     assert written["max_step"] == sky130.MAX_STEP
+    assert written["simulator_options"] == sky130.STUDIED
 
     read = [*sky130.model_files(), sky130.netlist_file(), sky130.liberty_file("tt", 1.8, 25)]
     assert sorted(written["files"]) == sorted(str(path) for path in read)
@@ -96,3 +98,12 @@ def test_returned_views(prepared):
     config, folder, (adapter, cells, header, netlists, manifest) = prepared
     assert adapter is sky130
     assert cells == {LATCH: load_cell("sky130A", LATCH)}
+
+
+@pytest.mark.parametrize("option", ["trtol = 7", "reltol = 1e-3", "maxstep = 2e-12"])
+def test_step_control_other_than_the_studied_one_is_flagged(tmp_path, option):
+    path = tmp_path / "case.toml"
+    path.write_text(CONFIG.replace("reltol = 1e-4", option if option.startswith("reltol") else f"reltol = 1e-4\n{option}"))
+    *_, manifest = run.prepare(load_config(path), tmp_path / "run")
+    assert len(manifest["flags"]) == 1
+    assert manifest["flags"][0].startswith("step control:") and sky130.STUDY_REPORT in manifest["flags"][0]

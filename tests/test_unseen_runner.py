@@ -22,7 +22,7 @@ def test_plan_groups_delay_tables_by_point():
     rows = [_row(table, "combinational", "Q", "D", 1e-10, 2e-15, 3e-10, "delay")
             for table in runner.DELAY_TABLES]
     rows.append(_row("cell_rise", "combinational", "Q", "D", 2e-10, 2e-15, 3e-10, "delay"))
-    tasks, lookup = runner.plan(rows, cells)
+    tasks, lookup = runner.plan(rows, cells, 0.25e-12)
     (task,) = tasks[CELL]
     assert task.kind == "delay" and len(task.points) == 2
     assert lookup[rows[0]["key"]][0][3] == "cell_rise"
@@ -33,11 +33,12 @@ def test_plan_maps_tables_to_searches_with_seeds():
     rows = [_row("fall_constraint", "hold_rising", "D", "GATE_N", 1e-10, 2e-10, -5e-11, "constraint"),
             _row("rise_constraint", "setup_rising", "D", "GATE_N", 1e-10, 2e-10, 7e-11, "constraint"),
             _row("fall_constraint", "min_pulse_width", "GATE_N", "GATE_N", 1e-10, None, 2e-10, "constraint")]
-    tasks, lookup = runner.plan(rows, cells)
+    tasks, lookup = runner.plan(rows, cells, 0.25e-12)
     by_name = {task.name: task for task in tasks[CELL]}
     assert by_name["unseen_D_hold_fall"].spec["check"] == "hold"
     assert by_name["unseen_D_hold_fall"].spec["edge"] == "fall"
     assert by_name["unseen_D_setup_rise"].spec["seeds"] == [7e-11]
+    assert by_name["unseen_D_setup_rise"].spec["bracket"] == 0.25e-12
     assert by_name["unseen_GATE_N_pulse_low_rise"].kind == "pulse"
     assert by_name["unseen_GATE_N_pulse_low_fall"].spec["edge"] == "fall"
     assert len(lookup[rows[2]["key"]]) == 2
@@ -47,7 +48,7 @@ def test_library_arc_missing_from_cell_file_fails():
     cells = {CELL: load_cell("sky130A", CELL)}
     rows = [_row("cell_rise", "combinational", "Q", "GATE_N", 1e-10, 2e-15, 3e-10, "delay")]
     with pytest.raises(ValueError, match="does not describe"):
-        runner.plan(rows, cells)
+        runner.plan(rows, cells, 0.25e-12)
 
 
 @pytest.mark.parametrize("derate", [1.0, 0.5])

@@ -37,7 +37,7 @@ def command_run(arguments):
     folder = run_folder(config)
     started = time.monotonic()
     adapter, cells, header, netlists, manifest = run.prepare(config, folder)
-    for flag in config["flags"]:
+    for flag in manifest["flags"]:
         print(f"warning: {flag}", file=sys.stderr)
 
     tasks = run.select_tasks(config, cells)
@@ -100,15 +100,17 @@ def command_check(arguments):
 # -----------------------------------------------------------------------------
 
 def command_convergence(arguments):
-    from vodrift.kits import adapter
     from vodrift.measure import convergence
     config = load_config(arguments.config)
     folder = ROOT / "build" / "convergence" / config["name"]
-    results, points, manifest = convergence.study(
-        config, folder, arguments.cell, arguments.constraint_pin, arguments.delay_pin, _workers(arguments.workers))
-    unmet = convergence.report(arguments.report, config, arguments.cell, arguments.constraint_pin,
-                               arguments.delay_pin, results, points, manifest, adapter(config["kit"]).MAX_STEP)
-    print(f"report {arguments.report}; rule unmet for: {', '.join(unmet) or 'none'}")
+    lib = Path(arguments.lib) if arguments.lib else library_path(config, "lib")
+    if not lib.is_file():
+        raise ConfigError(f"{lib}: no library to seed the study")
+    results, points, manifest, options = convergence.study(config, folder, lib, _workers(arguments.workers))
+    unmet = convergence.report(arguments.report, config, results, points, manifest, options)
+    print(f"report {arguments.report}; {len(unmet)} corners move by {convergence.LIMIT * 1e12:g} ps or more")
+    for row in unmet:
+        print(f"UNMET {' '.join(str(part) for part in row['key'])} shift {row['shift']:+.3f} ps")
     return 0
 
 
@@ -142,6 +144,31 @@ def command_budget(arguments):
 
 
 # -----------------------------------------------------------------------------
+# vodrift speed
+# -----------------------------------------------------------------------------
+
+def command_speed(arguments):
+    from vodrift import speed
+    configs = [load_config(arguments.old), load_config(arguments.new)]
+    stats = {}
+    sources = []
+    for config in configs:
+        folder = run_folder(config)
+        stats[(config["name"], "run")] = speed.load_stats(folder / "stats.json")
+        stats[(config["name"], "unseen")] = speed.load_stats(folder / "unseen" / "stats.json")
+        manifest = json.loads((folder / "manifest.json").read_text())
+        sources.append(manifest["source"][:12])
+    if len(set(sources)) != 1:
+        raise ConfigError(f"the two runs were made from other bench sources {sources}")
+    libraries = [library_path(config, arguments.lib_dir) for config in configs]
+    differences = speed.table_differences(*libraries)
+    where = f"Both were run from bench source {sources[0]}. {arguments.where}".strip()
+    factor = speed.report(arguments.report, configs[0]["name"], configs[1]["name"], stats, differences, where)
+    print(f"CPU ratio {factor:.2f} against a target of {speed.TARGET:g}; report {arguments.report}")
+    return 0 if factor >= speed.TARGET else 1
+
+
+# -----------------------------------------------------------------------------
 # Entry
 # -----------------------------------------------------------------------------
 
@@ -169,11 +196,9 @@ def main(argv=None):
     check_parser.add_argument("--report", help="also write a short Markdown report here")
     check_parser.set_defaults(handler=command_check)
 
-    study = commands.add_parser("convergence", help="largest transient step study")
+    study = commands.add_parser("convergence", help="step control against the finest step at every table corner")
     study.add_argument("config", nargs="?")
-    study.add_argument("--cell", default="sky130_fd_sc_hd__sdlclkp_2")
-    study.add_argument("--constraint-pin", default="GATE")
-    study.add_argument("--delay-pin", default="GCLK")
+    study.add_argument("--lib", help="library whose constraints seed the searches (default: the committed one)")
     study.add_argument("--report", default=str(ROOT / "reports" / "convergence_sky130.md"))
     study.add_argument("--workers", type=int, default=0)
     study.set_defaults(handler=command_convergence)
@@ -185,6 +210,14 @@ def main(argv=None):
     costs.add_argument("--full", help="configuration of the whole library, listed for comparison")
     costs.add_argument("--where", default="", help="a sentence on where the figures were measured")
     costs.set_defaults(handler=command_budget)
+
+    side = commands.add_parser("speed", help="cost of two configurations' libraries side by side")
+    side.add_argument("old")
+    side.add_argument("new")
+    side.add_argument("--lib-dir", default="build/speed", help="folder of both libraries (default build/speed)")
+    side.add_argument("--report", default=str(ROOT / "reports" / "speed_sky130.md"))
+    side.add_argument("--where", default="", help="a sentence on where the figures were measured")
+    side.set_defaults(handler=command_speed)
 
     arguments = parser.parse_args(argv)
     try:

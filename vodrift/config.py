@@ -12,9 +12,12 @@ DEFAULT_CONFIG = ROOT / "configs" / "sky130A_tt_025C_1v80.toml"
 KITS = ("sky130A", "ihp-sg13g2", "asap7")
 TEMP_RANGE = (-40.0, 125.0)
 
-CONFIG_KEYS = {"kit", "corner", "vdd", "temp", "options", "cells", "mc", "sample", "leave_out"}
+CONFIG_KEYS = {"kit", "corner", "vdd", "temp", "options", "search", "cells", "mc", "sample", "leave_out"}
 OPTION_KEYS = {"method", "reltol", "abstol", "vntol", "chgtol", "trtol", "maxstep"}
 METHODS = {"gear", "trap"}
+
+# Search keys of a configuration, with the unit that their values are given in
+SEARCH_UNITS = {"bracket_ps": 1e-12, "unseen_bracket_ps": 1e-12, "window_ns": 1e-9}
 
 CELL_KEYS = {"name", "kit", "bench", "pins", "grids", "arc", "statetable", "latch", "ff",
              "test_cell", "clock_gating_integrated_cell"}
@@ -85,6 +88,8 @@ def load_config(path=None):
             if options[key] <= 0:
                 raise ConfigError(f"{path}: options.{key} must be positive")
 
+    search = _search(path, data.get("search", {}))
+
     sample = data.get("sample")
     if sample is not None:
         if not isinstance(sample, dict) or not sample:
@@ -119,11 +124,35 @@ def load_config(path=None):
         "temp": temp,
         "cells": cells,
         "options": options,
+        "search": search,
         "mc": data.get("mc"),
         "sample": sample,
         "leave_out": leave_out,
         "flags": flags,
     }
+
+
+def _search(path, table):
+    """Search settings in SI units, the bench defaults where the file is silent."""
+    from vodrift.measure.benches import PREDICTORS, SEARCH
+
+    if not isinstance(table, dict):
+        raise ConfigError(f"{path}: search must be a table")
+    unknown = set(table) - set(SEARCH_UNITS) - {"predictor"}
+    if unknown:
+        raise ConfigError(f"{path}: unknown search keys {sorted(unknown)}")
+    search = dict(SEARCH)
+    if "predictor" in table:
+        if table["predictor"] not in PREDICTORS:
+            raise ConfigError(f"{path}: search.predictor must be one of {', '.join(PREDICTORS)}")
+        search["predictor"] = table["predictor"]
+    for key, unit in SEARCH_UNITS.items():
+        if key in table:
+            value = _number(path, f"search.{key}", table[key])
+            if value <= 0:
+                raise ConfigError(f"{path}: search.{key} must be positive")
+            search[key.rsplit("_", 1)[0]] = value * unit
+    return search
 
 
 # -----------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -13,6 +14,12 @@ from pathlib import Path
 
 RESULT = re.compile(r"^VR (\S+) (\d+)((?: \S+=\S+)*)\s*$")
 FAILURE = re.compile(r"^VF (\S+) (\d+) (.*)$")
+
+# The control language reports a bad expression and goes on with the variable
+# unchanged, so a search could close on a wrong bracket.  Every such line fails
+# the deck, except a measure that found no crossing, which the templates test.
+CONTROL_ERROR = re.compile(r"^\s*(Error\b|Warning from checkvalid)")
+MEASURE_MISS = re.compile(r"^Error: measure\s+\S+\s+\S+ : out of interval\s*$")
 
 
 class SpiceError(RuntimeError):
@@ -28,6 +35,11 @@ def ngspice_version():
     if not match:
         raise SpiceError(f"cannot read the ngspice version from: {out[:200]!r}")
     return match.group(1)
+
+
+def control_errors(text):
+    return [line.strip() for line in text.splitlines()
+            if CONTROL_ERROR.match(line) and not MEASURE_MISS.match(line.strip())]
 
 
 def parse_output(text, expected):
@@ -71,18 +83,26 @@ def run_deck(folder, deck_text, spiceinit, expected):
     (folder / "deck.sp").write_text(deck_text)
     (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
     started = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     elapsed = time.monotonic() - started
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = (folder / "ngspice.log").read_text(errors="replace")
     values, failures = parse_output(text, expected)
     if result.returncode != 0:
         for key in expected:
             values.pop(key, None)
             failures.setdefault(key, f"ngspice exit {result.returncode}, see {folder / 'ngspice.log'}")
+    errors = control_errors(text)
+    if errors:
+        for key in expected:
+            values.pop(key, None)
+            failures[key] = f"ngspice control error '{errors[0]}', see {folder / 'ngspice.log'}"
     trials = text.count("Initial Transient Solution")
-    return {"values": values, "failures": failures, "seconds": elapsed, "transients": trials,
+    return {"values": values, "failures": failures, "seconds": elapsed, "cpu": cpu, "transients": trials,
             "folder": str(folder), "returncode": result.returncode}
 
 

@@ -4,6 +4,7 @@
 
 import json
 import sys
+import time
 from pathlib import Path
 
 from vodrift.checks import unseen
@@ -11,10 +12,6 @@ from vodrift.liberty.reader import read_timing_tables, read_units
 from vodrift.measure import benches, run
 
 PS = 1e-12
-
-# The library value is the seed and the bracket is the bound around it, so its
-# two ends decide the gate; the halvings after them give the figure
-UNSEEN_BRACKET = 2e-12
 
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
@@ -33,8 +30,13 @@ def _arc(cell, kind, pin, related_pin, timing_type=None):
 # Tasks at the unseen points
 # -----------------------------------------------------------------------------
 
-def plan(rows, cells):
-    """One task per arc and table, keyed back to the rows."""
+def plan(rows, cells, bracket):
+    """One task per arc and table, keyed back to the rows.
+
+    A constraint is searched from a bracket of the given half-width around the
+    library value, doubled where both ends agree, so the direct value is found
+    to the search resolution wherever it lies.
+    """
     tasks = {}
     lookup = {}
     for row in rows:
@@ -73,7 +75,7 @@ def plan(rows, cells):
             name = f"unseen_{row['pin']}_{check}_{edge}"
             task = tasks.setdefault((row["cell"], name), benches.Task(
                 "search", name, row["cell"], [],
-                {"arc": arc, "check": check, "edge": edge, "seeds": [], "seeded": UNSEEN_BRACKET}))
+                {"arc": arc, "check": check, "edge": edge, "seeds": [], "bracket": bracket}))
             lookup[row["key"]] = [(row["cell"], name, len(task.points), "value")]
             task.points.append((len(task.points), 0, row["x"], row["y"]))
             task.spec["seeds"].append(row["model"])
@@ -141,9 +143,12 @@ def check_unseen(config, lib, folder, workers, report=None):
         print(f"check unseen: {lib} holds no table of the configuration's cells", file=sys.stderr)
         return 1
 
-    tasks, lookup = plan(rows, cells)
+    tasks, lookup = plan(rows, cells, config["search"]["unseen_bracket"])
+    started = time.monotonic()
     collected, stats = run.simulate(config, check_folder, tasks, adapter, cells, header, netlists,
                                     workers, "unseen")
+    stats["wall_seconds"] = time.monotonic() - started
+    stats["workers"] = workers
     direct = direct_values(collected, lookup, header["slew_derate_from_library"])
     checked, summary = unseen.compare(unseen.fill_direct(rows, direct))
     unseen.write_csv(check_folder / "unseen.csv", checked)

@@ -13,8 +13,21 @@ NAME = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 
-# Largest transient step, from the convergence run in reports/convergence_sky130.md
-MAX_STEP = 2e-12
+# Step control, from the step study in reports/convergence_sky130.md.  The
+# charge tolerance sits below the charge of a 1 fF node at 1 mV, so the
+# truncation error check governs the step inside each switching event and the
+# largest step only bounds the quiet stretches between them
+MAX_STEP = 20e-12
+TOLERANCES = {"chgtol": 1e-18, "trtol": 0.25}
+
+# Output slews at the largest loads are read off edges of a nanosecond or
+# more, where 20 ps steps put the slew thresholds between distant points
+DELAY_MAX_STEP = 5e-12
+
+# Simulator options of the step study, per kind of deck; a run with others is flagged
+STUDY_REPORT = "reports/convergence_sky130.md"
+STUDIED = {kind: {"method": "gear", "reltol": 1e-4, **TOLERANCES, "maxstep": step}
+           for kind, step in (("search", MAX_STEP), ("delay", DELAY_MAX_STEP))}
 
 SUPPLY_LEVELS = {"primary_power": "vdd", "nwell": "vdd", "primary_ground": "gnd", "pwell": "gnd"}
 

@@ -5,12 +5,22 @@
 from dataclasses import dataclass, field
 
 # Bisection
-WIDE = 2e-9
-SEEDED = 32e-12
+# The wide bracket spans 2^14 resolutions, so its halvings land on the resolution grid
+WIDE = 2.048e-9
 RESOLUTION = 0.25e-12
 MAX_GROW = 6
 PULSE_FLOOR = 2e-12
 RELAX_BASE = 2e-9
+
+# A straight line through the two previous points of a row or column missed by
+# up to 13 ps on the step 1 tables, and 2 ps needed the fewest trials over them
+LINE_BRACKET = 2e-12
+
+# Search settings of a configuration without a [search] table.  A bracket of
+# plus and minus 0.125 ps needed the fewest trials over the prediction errors
+# of the step 1 tables, because a miss costs only one doubling
+SEARCH = {"predictor": "neighbours", "bracket": 0.125e-12, "unseen_bracket": 0.125e-12, "window": 1e-9}
+PREDICTORS = ("neighbours", "previous")
 
 # A trial passes when the output stays within 10% of its relaxed delay and
 # settles within 10% of a rail, the kits' violation_delay_degrade_pct
@@ -22,7 +32,6 @@ START = 0.1e-9
 # A transient that stops on a collapsed time step at a source corner is
 # repeated once at this fraction of the largest step, which clears it
 RETRY_STEP = 0.5
-WINDOW = 1e-9
 SETTLE_PER_FARAD = 2e4
 
 
@@ -128,8 +137,14 @@ def state_label(state):
     return "_".join(f"{pin}{level}" for pin, level in sorted(state.items()))
 
 
-def tasks_for_cell(cell, grids=None):
-    """Points carry SI values; the cell file holds ns and pF."""
+def tasks_for_cell(cell, grids=None, predictor="neighbours"):
+    """Points carry SI values; the cell file holds ns and pF.
+
+    Constraint points run row by row where each is predicted from its solved
+    neighbours, and in a snake where each starts from the point before it.
+    """
+    if predictor not in PREDICTORS:
+        raise BenchError(f"unknown predictor {predictor!r} (known: {', '.join(PREDICTORS)})")
     grids = grids or cell["grids"]
     slew = [s * 1e-9 for s in grids["slew"]]
     constraint_slew = [s * 1e-9 for s in grids["constraint_slew"]]
@@ -148,9 +163,13 @@ def tasks_for_cell(cell, grids=None):
                                   {"arc": arc, "state": state, "table": table}))
         elif kind == "constraint":
             slews = constraint_slew
+            if predictor == "previous":
+                order = snake(len(slews), len(slews))
+            else:
+                order = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
             for check in ("setup", "hold"):
                 for edge in ("rise", "fall"):
-                    points = [(i, j, slews[i], slews[j]) for i, j in snake(len(slews), len(slews))]
+                    points = [(i, j, slews[i], slews[j]) for i, j in order]
                     name = f"{arc['pin']}_{check}_{edge}"
                     tasks.append(Task("search", name, cell["name"], points,
                                       {"arc": arc, "check": check, "edge": edge}))
@@ -365,20 +384,79 @@ def _pwl_lines(name, initial, final, cross, ramp_name, share, vdd):
     ]
 
 
-def _search_values(cell, task, driven, vdd, max_step, first, seed):
+def _line(values, near, far, step, span):
+    """Straight line through two solved points, carried on by step along its axis."""
+    return f"{values}[{near}] + ({values}[{near}] - {values}[{far}]) * {step / span:.6g}"
+
+
+def predictions(task, predictor, bracket):
+    """For each point, the ways to predict it from points solved before it, best first.
+
+    Each way is an ngspice condition that its points were solved, the
+    expression of the prediction and the half-width of the bracket around it.
+    A point with no usable way starts from the wide bracket, and so does the
+    second point of a row or column, because the point before it alone has
+    missed by up to 74 ps on the step 1 tables.
+    """
+    values, solved = f"val_{task.name}", f"got_{task.name}"
+    number = {point[:2]: n for n, point in enumerate(task.points)}
+    axis_1 = {point[0]: point[2] for point in task.points}
+    axis_2 = {point[1]: point[3] for point in task.points}
+    result = []
+    for n, (i, j, _, _) in enumerate(task.points):
+        def before(a, b):
+            k = number.get((a, b))
+            return k if k is not None and k < n else None
+
+        ways = []
+        if predictor == "previous":
+            if n > 0:
+                ways.append(([n - 1], f"{values}[{n - 1}]", bracket))
+        elif j is None:
+            near, far = before(i - 1, None), before(i - 2, None)
+            if near is not None and far is not None:
+                ways.append(([near, far], _line(values, near, far, axis_1[i] - axis_1[i - 1],
+                                                axis_1[i - 1] - axis_1[i - 2]), LINE_BRACKET))
+        else:
+            up, left, corner = before(i - 1, j), before(i, j - 1), before(i - 1, j - 1)
+            if None not in (up, left, corner):
+                ways.append(([up, left, corner], f"{values}[{up}] + {values}[{left}] - {values}[{corner}]",
+                             bracket))
+            far = before(i, j - 2)
+            if left is not None and far is not None:
+                ways.append(([left, far], _line(values, left, far, axis_2[j] - axis_2[j - 1],
+                                                axis_2[j - 1] - axis_2[j - 2]), LINE_BRACKET))
+            far = before(i - 2, j)
+            if up is not None and far is not None:
+                ways.append(([up, far], _line(values, up, far, axis_1[i] - axis_1[i - 1],
+                                              axis_1[i - 1] - axis_1[i - 2]), LINE_BRACKET))
+        result.append([(" + ".join(f"{solved}[{k}]" for k in needed) + f" = {len(needed)}", formula, _fmt(half))
+                       for needed, formula, half in ways])
+    return result
+
+
+def _search_values(cell, task, driven, vdd, max_step, first, seed, search, number):
     """Template values shared by setup, hold and pulse searches."""
     statics = []
     state = task.spec["arc"].get("state", {})
     for pin in input_pins(cell):
         if node(pin) not in driven:
             statics.append((node(pin), _static_pwl(state.get(pin, 0), vdd)))
+    bracket = task.spec.get("bracket", search["bracket"])
+    if seed is None:
+        ways = predictions(task, search["predictor"], bracket)[number]
+    else:
+        ways = []
     return {
         "task": task.name,
         "table": task.name,
+        "point": number,
+        # ngspice takes a one-element vector for a scalar and refuses an index
+        "count": max(2, len(task.points)),
         "first": first,
         "seed": None if seed is None else _fmt(seed),
-        "wide_hi": _fmt(WIDE),
-        "seeded": _fmt(task.spec.get("seeded", SEEDED)),
+        "predictions": ways,
+        "bracket": _fmt(bracket),
         "relax_base": _fmt(RELAX_BASE),
         "resolution": _fmt(task.spec.get("resolution", RESOLUTION)),
         "max_grow": MAX_GROW,
@@ -389,7 +467,7 @@ def _search_values(cell, task, driven, vdd, max_step, first, seed):
     }
 
 
-def search_point(cell, task, point, header, vdd, max_step, first, seed=None):
+def search_point(cell, task, point, header, vdd, max_step, first, seed=None, search=SEARCH):
     arc = task.spec["arc"]
     check, edge = task.spec["check"], task.spec["edge"]
     fam = family(cell)
@@ -430,16 +508,17 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None):
         f"  if td + {1 - data_share:.6g} * rd > tstop",
         f"    let tstop = td + {1 - data_share:.6g} * rd",
         "  end",
-        f"  let tstop = tstop + {WINDOW + SETTLE_PER_FARAD * load:.6e} + 3 * refdly",
+        f"  let tstop = tstop + {search['window'] + SETTLE_PER_FARAD * load:.6e} + 3 * refdly",
         "  let tend = tstop - 2e-12",
         f"  let tfrom = {reference_start}",
     ]
 
-    values = _search_values(cell, task, (clock, data), vdd, max_step, first, seed)
+    values = _search_values(cell, task, (clock, data), vdd, max_step, first, seed, search,
+                            task.points.index(point))
     values.update({
         "related_ramp": _fmt(ramp(related_slew, header, clock_edge)),
         "data_ramp": _fmt(ramp(data_slew, header, data_edge)),
-        "wide_lo": _fmt(-WIDE), "floor": "-1",
+        "wide_lo": _fmt(-WIDE), "wide_hi": _fmt(WIDE), "floor": "-1",
         "timing": "\n".join(timing),
         "judge": _judge(kind, out, captured if kind == "transition" else initial, vdd, reference, header),
     })
@@ -450,7 +529,7 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None):
 # Minimum pulse width
 # -----------------------------------------------------------------------------
 
-def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None):
+def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None, search=SEARCH):
     arc = task.spec["arc"]
     fam = family(cell)
     _, _, related_slew, _ = point
@@ -513,16 +592,17 @@ def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None):
     else:
         reference, reference_start = "to", "so"
     timing += [
-        f"  let tstop = sz + rc + {WINDOW + SETTLE_PER_FARAD * load:.6e} + 3 * refdly",
+        f"  let tstop = sz + rc + {search['window'] + SETTLE_PER_FARAD * load:.6e} + 3 * refdly",
         "  let tend = tstop - 2e-12",
         f"  let tfrom = {reference_start}",
     ]
 
-    values = _search_values(cell, task, (clock, data), vdd, max_step, first, seed)
+    values = _search_values(cell, task, (clock, data), vdd, max_step, first, seed, search,
+                            task.points.index(point))
     values.update({
         "related_ramp": _fmt(ramp(related_slew, header, close_edge)),
         "data_ramp": _fmt(ramp(fastest, header, data_edge)),
-        "wide_lo": _fmt(PULSE_FLOOR), "floor": _fmt(PULSE_FLOOR),
+        "wide_lo": _fmt(PULSE_FLOOR), "wide_hi": _fmt(PULSE_FLOOR + 2 * WIDE), "floor": _fmt(PULSE_FLOOR),
         "timing": "\n".join(timing),
         "judge": _pulse_judge(cell, out, new, vdd, reference, header),
     })

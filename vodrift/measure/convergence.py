@@ -1,84 +1,136 @@
 # -----------------------------------------------------------------------------
-# vodrift/measure/convergence.py : largest transient step study
+# vodrift/measure/convergence.py : step control against the finest step
 # -----------------------------------------------------------------------------
 
-import copy
 from pathlib import Path
 
-from vodrift.measure import benches, run
+from vodrift.liberty.reader import read_timing_tables, read_units
+from vodrift.measure import benches, decks, run
 
-STEPS = (10e-12, 5e-12, 2e-12, 1e-12, 0.5e-12, 0.25e-12)
+FINEST = 0.25e-12
 FINE_RESOLUTION = 0.01e-12
 LIMIT = 0.05e-12
-
-# Quantity, task name pattern, grid point (None for the middle of the grid)
-CASES = (
-    ("setup_ps", "{pin}_setup_rise", None, "value"),
-    ("hold_ps", "{pin}_hold_fall", (0, 0), "value"),
-    ("cell_rise_ps", None, None, "cell_rise"),
-)
+SEED_BRACKET = 2e-12
+DELAY_FIELDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+PS = 1e-12
 
 
-def study(config, folder, cell_name, constraint_pin, delay_pin, workers):
-    """One setup at mid-grid slews, one hold at the fastest and one delay, per step."""
+def corner_points(task):
+    """The four corners of a 2-D grid, or both ends of a 1-D one."""
+    rows = [point[0] for point in task.points]
+    columns = [point[1] for point in task.points if point[1] is not None]
+    ends = {min(rows), max(rows)}
+    if not columns:
+        return [point for point in task.points if point[0] in ends]
+    sides = {min(columns), max(columns)}
+    return [point for point in task.points if point[0] in ends and point[1] in sides]
+
+
+def library_values(lib):
+    """Constraint tables of a library by (cell, pin, timing_type, table), in seconds."""
+    scale = read_units(lib).time_unit
+    return {(t["cell"], t["pin"], t["timing_type"], t["table"]): (t["values"], scale)
+            for t in read_timing_tables(lib) if t["table"].endswith("_constraint")}
+
+
+def _seed(values, cell, task, point):
+    closing = "rising" if benches.family(cell).clock_open == 0 else "falling"
+    key = (cell["name"], task.spec["arc"]["pin"], f"{task.spec['check']}_{closing}",
+           f"{task.spec['edge']}_constraint")
+    if key not in values:
+        raise ValueError(f"the library holds no {key} to seed the study")
+    table, scale = values[key]
+    return table[point[0]][point[1]] * scale
+
+
+def plan(cells, values):
+    """Tasks at every table corner: delays by table, each constraint corner on its own.
+
+    Setup and hold start from a bracket around the library value and pulse
+    widths from the wide bracket, because the library holds the wider of two
+    data directions.  All are searched to FINE_RESOLUTION.
+    """
+    tasks = {}
+    for name, cell in cells.items():
+        for task in benches.tasks_for_cell(cell):
+            if task.kind == "capacitance":
+                continue
+            corners = corner_points(task)
+            if task.kind == "delay":
+                tasks.setdefault(name, []).append(benches.Task("delay", task.name, name, corners, dict(task.spec)))
+                continue
+            for point in corners:
+                spec = {**task.spec, "resolution": FINE_RESOLUTION, "study_table": task.name}
+                if task.kind == "search":
+                    spec.update(seeds=[_seed(values, cell, task, point)], bracket=SEED_BRACKET)
+                label = f"{task.name}_{point[0]}" + ("" if point[1] is None else f"_{point[1]}")
+                tasks.setdefault(name, []).append(benches.Task(task.kind, label, name, [point], spec))
+    return tasks
+
+
+def measured(collected):
+    """Value of every (cell, task, point, field) in ps; a failed point raises."""
+    values = {}
+    for (cell, name), store in collected.items():
+        if store["failures"]:
+            raise RuntimeError(f"{cell} {name}: {store['failures']}")
+        task = store["task"]
+        for point, fields in store["values"].items():
+            for field in (DELAY_FIELDS if task.kind == "delay" else ("value",)):
+                values[(cell, name, point, field)] = fields[field]
+    return values
+
+
+def study(config, folder, lib, workers, finest=FINEST):
+    """Every table corner at the configuration's own step control and at the finest step."""
     folder = Path(folder)
     adapter, cells, header, netlists, manifest = run.prepare(config, folder)
-    cell = cells[cell_name]
-    tasks = benches.tasks_for_cell(cell)
-    middle = len(cell["grids"]["constraint_slew"]) // 2
-
-    chosen = []
-    for quantity, pattern, index, field in CASES:
-        if pattern is None:
-            source = next(t for t in tasks if t.kind == "delay" and t.spec["arc"]["pin"] == delay_pin)
-            point = source.points[len(source.points) // 2]
-        else:
-            source = next(t for t in tasks if t.name == pattern.format(pin=constraint_pin))
-            point = next(p for p in source.points if p[:2] == (index or (middle, middle)))
-        chosen.append((quantity, source, point, field))
-
+    tasks = plan(cells, library_values(lib))
+    options = {kind: decks.simulator_options(config, adapter, kind) for kind in decks.STEP_KINDS}
+    finest_options = {**options["search"], "maxstep": finest}
+    settings = {"finest": {**config, "options": finest_options}, "chosen": config}
     results = {}
-    for step in STEPS:
-        label = f"{step * 1e12:g}".replace(".", "p")
-        jobs = []
-        for quantity, source, point, field in chosen:
-            task = benches.Task(source.kind, f"{quantity}_{label}", cell_name, [point], copy.deepcopy(source.spec))
-            task.spec["resolution"] = FINE_RESOLUTION
-            jobs.append((quantity, field, task))
-        stepped = {**config, "options": {**config["options"], "maxstep": step}}
-        collected, stats = run.simulate(stepped, folder / f"step_{label}", {cell_name: [job[2] for job in jobs]},
-                                        adapter, cells, header, netlists, workers, f"step {step * 1e12:g} ps")
-        row = {"seconds": stats["seconds"], "transients": stats["transients"]}
-        for quantity, field, task in jobs:
-            store = collected[(cell_name, task.name)]
-            if store["failures"]:
-                raise RuntimeError(f"convergence run failed at {step * 1e12:g} ps: {store['failures']}")
-            row[quantity] = next(iter(store["values"].values()))[field]
-        results[step] = row
-    points = {quantity: point for quantity, _, point, _ in chosen}
-    return results, points, manifest
+    for label, setting in settings.items():
+        collected, stats = run.simulate(setting, folder / label, tasks, adapter, cells, header, netlists,
+                                        workers, label)
+        results[label] = {"values": measured(collected), "cpu": stats["cpu"], "transients": stats["transients"]}
+    points = {(cell, task.name): task for cell, items in tasks.items() for task in items}
+    return results, points, manifest, options
 
 
-def shifts(results, quantity):
-    """Shift of each step from the finest one, in ps."""
-    finest = results[min(results)][quantity]
-    return {step: row[quantity] - finest for step, row in results.items()}
+def compare(results, limit=LIMIT):
+    """Rows of shift from the finest step, each with its verdict against the limit."""
+    rows = []
+    finest, chosen = results["finest"]["values"], results["chosen"]["values"]
+    if set(finest) != set(chosen):
+        raise ValueError("the two step controls measured different points")
+    for key in sorted(finest, key=str):
+        shift = chosen[key] - finest[key]
+        rows.append({"key": key, "finest": finest[key], "chosen": chosen[key], "shift": shift,
+                     "met": abs(shift) * PS < limit})
+    return rows
 
 
-def largest_within(results, quantity, limit=LIMIT):
-    """Largest step from which every finer step lies within limit of the finest."""
-    moved = shifts(results, quantity)
-    chosen = min(results)
-    for step in sorted(results):
-        if abs(moved[step]) * 1e-12 >= limit:
-            break
-        chosen = step
-    return chosen
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+
+def _describe(options):
+    """One line for the step control of both kinds of deck."""
+    search, delay = dict(options["search"]), dict(options["delay"])
+    steps = (search.pop("maxstep"), delay.pop("maxstep"))
+    if search != delay:
+        raise ValueError("search and delay decks differ in more than their largest step")
+    parts = [f"largest step {steps[0] / PS:g} ps in searches and {steps[1] / PS:g} ps in delay decks"]
+    parts += [f"method {value}" if key == "method" else f"{key} {value:g}" for key, value in sorted(search.items())]
+    return ", ".join(parts)
 
 
-def report(path, config, cell_name, constraint_pin, delay_pin, results, points, manifest, kit_step):
-    names = {"setup_ps": f"{constraint_pin} setup, data rising", "hold_ps": f"{constraint_pin} hold, data falling",
-             "cell_rise_ps": f"{delay_pin} cell_rise"}
+def report(path, config, results, points, manifest, options):
+    rows = compare(results)
+    unmet = [row for row in rows if not row["met"]]
+    constraints = [row for row in rows if row["key"][3] == "value"]
+    delays = [row for row in rows if row["key"][3] != "value"]
     lines = [
         f"# Transient step convergence, {config['kit']}",
         "",
@@ -87,54 +139,43 @@ def report(path, config, cell_name, constraint_pin, delay_pin, results, points, 
         "",
         "## 1. Run",
         "",
-        f"Each quantity of {cell_name} in the table below was measured once for every largest transient step. "
-        f"Constraints were searched to {FINE_RESOLUTION * 1e12:g} ps.",
+        f"Every corner of every constraint and delay table of {', '.join(config['cells'])} was simulated with "
+        f"the configuration's own step control ({_describe(options)}) and again with a largest step "
+        f"of {FINEST / PS:g} ps. Setup and hold were searched to {FINE_RESOLUTION / PS:g} ps from a bracket of "
+        f"{SEED_BRACKET / PS:g} ps around the committed library value, and pulse widths from the wide bracket. "
+        "The cost of each is listed below.",
         "",
-        "| Quantity | Related slew (ns) | Constrained slew or load |",
-        "|---|---:|---|",
-    ]
-    for quantity, point in points.items():
-        other = f"{point[3] * 1e9:g} ns" if quantity != "cell_rise_ps" else f"{point[3] * 1e12:g} pF"
-        lines.append(f"| {names[quantity]} | {point[2] * 1e9:g} | {other} |")
-    lines += [
-        "",
-        "The values and their shifts from the finest step are listed below, in ps.",
-        "",
-        "| Largest step (ps) | " + " | ".join(f"{names[q]} | shift" for q in points) + " | Transients | CPU (s) |",
-        "|---:|" + "---:|---:|" * len(points) + "---:|---:|",
-    ]
-    moved = {q: shifts(results, q) for q in points}
-    for step in sorted(results, reverse=True):
-        row = results[step]
-        cells = " | ".join(f"{row[q]:.3f} | {moved[q][step]:+.3f}" for q in points)
-        lines.append(f"| {step * 1e12:g} | {cells} | {row['transients']} | {row['seconds']:.1f} |")
-
-    lines += [
+        "| Step control | Transients | CPU (s) |",
+        "|---|---:|---:|",
+        f"| {_describe(options)} | {results['chosen']['transients']} | {results['chosen']['cpu']:.0f} |",
+        f"| largest step {FINEST / PS:g} ps | {results['finest']['transients']} | {results['finest']['cpu']:.0f} |",
         "",
         "## 2. Result",
         "",
-        f"The kit adapter fixes the largest step at {kit_step * 1e12:g} ps. The plan sets the step where a "
-        f"constraint moves by less than {LIMIT * 1e12:g} ps. The largest step that meets it is listed below "
-        "for each quantity.",
+        f"The plan sets the step control where a constraint moves by less than {LIMIT / PS:g} ps from its "
+        f"finest-step value. {len(constraints) - sum(not r['met'] for r in constraints)} of {len(constraints)} "
+        f"constraint corners and {len(delays) - sum(not r['met'] for r in delays)} of {len(delays)} delay and "
+        f"slew corners move by less than that. The shift of each corner is listed below, in ps.",
         "",
-        "| Quantity | Largest step within the rule (ps) | Shift at the kit step (ps) | Rule met at the kit step |",
-        "|---|---:|---:|---|",
+        "| Cell | Table | Related slew (ns) | Constrained slew (ns) or load (pF) | Quantity | Finest | Chosen | "
+        "Shift | Within |",
+        "|---|---|---:|---:|---|---:|---:|---:|---|",
     ]
-    unmet = []
-    for quantity in points:
-        within = largest_within(results, quantity)
-        shift = moved[quantity].get(kit_step)
-        met = shift is not None and abs(shift) * 1e-12 < LIMIT
-        if not met:
-            unmet.append(quantity)
-        shift_text = f"{shift:+.3f}" if shift is not None else "not run"
-        lines.append(f"| {names[quantity]} | {within * 1e12:g} | {shift_text} | {'yes' if met else 'no'} |")
+    for row in rows:
+        cell, name, point, field = row["key"]
+        task = points[(cell, name)]
+        sample = next(p for p in task.points if p[:2] == point)
+        other = "" if sample[3] is None else (f"{sample[3] / 1e-9:g}" if task.kind != "delay"
+                                             else f"{sample[3] / 1e-12:g}")
+        table = task.spec.get("study_table", name)
+        lines.append(f"| {cell} | {table} | {sample[2] / 1e-9:g} | {other} | {field} | {row['finest']:.3f} | "
+                     f"{row['chosen']:.3f} | {row['shift']:+.3f} | {'yes' if row['met'] else 'no'} |")
     lines.append("")
     if unmet:
         lines += [
-            f"The rule is not met at {kit_step * 1e12:g} ps for: {', '.join(names[q] for q in unmet)}. "
-            "The shift is common to the library and to the direct runs that check it, which use the same step. "
-            "It stands on signoff/pending.",
+            f"{len(unmet)} corners move by {LIMIT / PS:g} ps or more. Each stands on signoff/pending with its "
+            "figure. The shift is common to the library and to the direct runs that check it, which use the "
+            "same step control.",
             "",
         ]
     Path(path).write_text("\n".join(lines))

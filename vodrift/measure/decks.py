@@ -2,6 +2,7 @@
 # vodrift/measure/decks.py : ngspice deck generation from templates
 # -----------------------------------------------------------------------------
 
+import math
 from pathlib import Path
 
 import jinja2
@@ -17,6 +18,24 @@ _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES))
 
 def render(name, **values):
     return _environment.get_template(name).render(**values)
+
+
+STEP_KINDS = ("search", "delay")
+
+
+def simulator_options(config, adapter, kind="search"):
+    """The kit's step control under the configuration's own options, with the largest step.
+
+    Delay and capacitance decks take the kit's delay step and searches its
+    search step, unless the configuration sets one step for both.
+    """
+    if kind not in STEP_KINDS:
+        raise ValueError(f"no step control for {kind!r} decks")
+    options = {**getattr(adapter, "TOLERANCES", {}), **config["options"]}
+    if "maxstep" not in options:
+        options["maxstep"] = getattr(adapter, "DELAY_MAX_STEP", adapter.MAX_STEP) if kind == "delay" \
+            else adapter.MAX_STEP
+    return options
 
 
 def options_line(options, max_step):
@@ -39,9 +58,17 @@ def port_nodes(netlist, header, cell_name, adapter):
     return nodes
 
 
-def _seed(task, number):
+def seed(task, number):
+    """Given starting value of one point, or None where the deck predicts it."""
     seeds = task.spec.get("seeds")
-    return seeds[number] if seeds else None
+    if not seeds:
+        return None
+    if len(seeds) != len(task.points):
+        raise benches.BenchError(f"{task.name}: {len(seeds)} seeds for {len(task.points)} points")
+    value = seeds[number]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise benches.BenchError(f"{task.name}: seed {value!r} of point {number} is not a finite number")
+    return value
 
 
 # -----------------------------------------------------------------------------
@@ -49,8 +76,13 @@ def _seed(task, number):
 # -----------------------------------------------------------------------------
 
 def job_deck(job, cell, config, header, adapter, netlist_path, netlist_text):
-    max_step = config["options"].get("maxstep", adapter.MAX_STEP)
+    kinds = {"delay" if task.kind in ("delay", "capacitance") else "search" for task in job}
+    if len(kinds) != 1:
+        raise ValueError("a deck holds either delay and capacitance points or searches, not both")
+    options = simulator_options(config, adapter, kinds.pop())
+    max_step = options["maxstep"]
     vdd = config["vdd"]
+    search = config.get("search", benches.SEARCH)
     body = []
     for task in job:
         for number, point in enumerate(task.points):
@@ -64,13 +96,11 @@ def job_deck(job, cell, config, header, adapter, netlist_path, netlist_text):
                 body.append(render("capacitance.sp", **values))
             elif task.kind == "search":
                 values = benches.search_point(cell, task, point, header, vdd, max_step, number == 0,
-                                              _seed(task, number))
-                values["point"] = number
+                                              seed(task, number), search)
                 body.append(render("search.sp", **values))
             elif task.kind == "pulse":
                 values = benches.pulse_point(cell, task, point, header, vdd, max_step, number == 0,
-                                             _seed(task, number))
-                values["point"] = number
+                                             seed(task, number), search)
                 body.append(render("search.sp", **values))
             else:
                 raise ValueError(f"unknown task kind {task.kind}")
@@ -84,7 +114,7 @@ def job_deck(job, cell, config, header, adapter, netlist_path, netlist_text):
         models=adapter.model_lines(config["corner"]),
         netlist=netlist_path,
         temp=f"{config['temp']:g}",
-        options=options_line(config["options"], max_step),
+        options=options_line(options, max_step),
         vdd=f"{vdd:g}",
         inputs=inputs,
         loads=loads,

@@ -12,8 +12,9 @@ from vodrift.config import ROOT, ConfigError, load_cell
 from vodrift.kits import adapter as kit_adapter
 from vodrift.measure import benches, decks
 
-DELAY_POINTS_PER_DECK = 25
-SEEDED_POINTS_PER_DECK = 60
+# One grid's worth of points per deck, so a model read is spread over many points
+DELAY_POINTS_PER_DECK = 49
+SEEDED_POINTS_PER_DECK = 121
 PS = 1e-12
 
 
@@ -53,9 +54,10 @@ def source_hash(root=ROOT):
 def select_tasks(config, cells):
     """Tasks of every cell, cut to the configuration's sample where it names one."""
     sample = config.get("sample")
+    predictor = config.get("search", benches.SEARCH)["predictor"]
     selected = {}
     for name, cell in cells.items():
-        tasks = benches.tasks_for_cell(cell)
+        tasks = benches.tasks_for_cell(cell, predictor=predictor)
         if sample is not None:
             names = sample.get(name, [])
             known = {task.table for task in tasks}
@@ -98,12 +100,20 @@ def prepare(config, folder):
     (folder / "header.json").write_text(json.dumps(header, indent=1) + "\n")
     (folder / "devices.json").write_text(json.dumps({n: adapter.devices(n) for n in cells}, indent=1) + "\n")
 
+    options = {kind: decks.simulator_options(config, adapter, kind) for kind in decks.STEP_KINDS}
+    flags = list(config["flags"])
+    studied = getattr(adapter, "STUDIED", None)
+    if studied is not None and options != studied:
+        flags.append(f"step control: the simulator options differ from those of the step study in "
+                     f"{adapter.STUDY_REPORT}")
+
     files = [Path(p) for p in adapter.model_files()] + [adapter.netlist_file(), Path(header["source"])]
     manifest = {
-        "config": {k: config[k] for k in ("name", "kit", "corner", "vdd", "temp", "cells", "options", "mc",
-                                          "sample", "leave_out")},
-        "flags": config["flags"],
-        "max_step": config["options"].get("maxstep", adapter.MAX_STEP),
+        "config": {k: config[k] for k in ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search",
+                                          "mc", "sample", "leave_out")},
+        "flags": flags,
+        "max_step": decks.simulator_options(config, adapter)["maxstep"],
+        "simulator_options": options,
         "files": {str(p): sha256(p) for p in files},
         "netlists": {n: hashlib.sha256(t.encode()).hexdigest() for n, (_, t) in netlists.items()},
         "ngspice": spice.ngspice_version(),
@@ -152,11 +162,12 @@ def simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, wo
     results = spice.run_jobs(work, workers, label)
 
     collected = {}
-    stats = {"decks": len(work), "transients": 0, "seconds": 0.0, "cells": {},
+    stats = {"decks": len(work), "transients": 0, "seconds": 0.0, "cpu": 0.0, "cells": {},
              "deck_seconds": [result["seconds"] for result in results]}
     for (cell_name, job), result in zip(meta, results):
         stats["transients"] += result["transients"]
         stats["seconds"] += result["seconds"]
+        stats["cpu"] += result["cpu"]
         per_cell = stats["cells"].setdefault(cell_name, {"decks": 0, "transients": 0, "seconds": 0.0, "kinds": {}})
         per_cell["decks"] += 1
         per_cell["transients"] += result["transients"]
@@ -332,4 +343,4 @@ def write_liberty(config, folder, path):
         cells.append((load_cell(config["kit"], name), results[name]))
     provenance = (f"Run: vodrift run configs/{config['name']}.toml, ngspice {manifest['ngspice']}, "
                   f"bench source {manifest['source'][:12]}")
-    return write_library(path, f"vodrift_{config['name']}", header, cells, provenance, config["flags"])
+    return write_library(path, f"vodrift_{config['name']}", header, cells, provenance, manifest["flags"])

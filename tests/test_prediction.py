@@ -1,0 +1,291 @@
+# -----------------------------------------------------------------------------
+# tests/test_prediction.py : constraint points predicted from their neighbours
+# -----------------------------------------------------------------------------
+
+import math
+import re
+
+import pytest
+
+from vodrift import spice
+from vodrift.config import load_cell
+from vodrift.measure import benches, decks
+
+CLOCK_GATE = load_cell("sky130A", "sky130_fd_sc_hd__sdlclkp_2")
+PS = 1e-12
+
+
+def grid_task(slews_1, slews_2, name="probe"):
+    points = [(i, j, x, y) for i, x in enumerate(slews_1) for j, y in enumerate(slews_2)]
+    return benches.Task("search", name, "cell", points, {})
+
+
+def evaluate(formula, values, name="probe"):
+    return eval(re.sub(rf"val_{name}\[(\d+)\]", lambda m: repr(values[int(m.group(1))]), formula))
+
+
+def ways(task, i, j, predictor="neighbours"):
+    number = next(n for n, p in enumerate(task.points) if p[:2] == (i, j))
+    return benches.predictions(task, predictor, 0.125 * PS)[number]
+
+
+# -----------------------------------------------------------------------------
+# Prediction rules
+# -----------------------------------------------------------------------------
+
+def test_first_point_has_no_prediction():
+    assert ways(grid_task([1, 2, 4], [1, 2, 4]), 0, 0) == []
+
+
+@pytest.mark.parametrize("up, left", [(10.0, 30.0), (30.0, 10.0)])
+def test_plane_through_three_neighbours(up, left):
+    # Point (1, 1) is number 4; up (0, 1) is 1, left (1, 0) is 3, corner (0, 0) is 0
+    task = grid_task([1, 2, 4], [1, 2, 4])
+    condition, formula, half = ways(task, 1, 1)[0]
+    assert condition == "got_probe[1] + got_probe[3] + got_probe[0] = 3"
+    assert float(half) == pytest.approx(0.125 * PS)
+    values = {0: 4.0, 1: up, 3: left}
+    assert evaluate(formula, values) == pytest.approx(up + left - 4.0)
+
+
+@pytest.mark.parametrize("near, far", [(7.0, 3.0), (3.0, 7.0)])
+def test_first_row_follows_a_line_in_the_slew(near, far):
+    # The constrained slews 1, 2 and 5 are unevenly spaced, so the line is
+    # carried on by 3 over a span of 1
+    task = grid_task([1, 2], [1, 2, 5])
+    condition, formula, half = ways(task, 0, 2)[0]
+    assert condition == "got_probe[1] + got_probe[0] = 2"
+    assert float(half) == pytest.approx(benches.LINE_BRACKET)
+    assert evaluate(formula, {1: near, 0: far}) == pytest.approx(near + 3 * (near - far))
+
+
+def test_first_column_follows_a_line_in_the_related_slew():
+    task = grid_task([1, 3, 4], [1, 2])
+    condition, formula, _ = ways(task, 2, 0)[0]
+    assert condition == "got_probe[2] + got_probe[0] = 2"
+    assert evaluate(formula, {2: 10.0, 0: 6.0}) == pytest.approx(10.0 + 4.0 * 0.5)
+
+
+def test_second_point_of_a_row_starts_from_the_wide_bracket():
+    assert ways(grid_task([1, 2], [1, 2, 5]), 0, 1) == []
+    assert ways(grid_task([1, 2], [1, 2, 5]), 1, 0) == []
+
+
+def test_fallbacks_in_order():
+    task = grid_task([1, 2, 3], [1, 2, 3])
+    found = [condition for condition, _, _ in ways(task, 2, 2)]
+    assert found == [
+        "got_probe[5] + got_probe[7] + got_probe[4] = 3",
+        "got_probe[7] + got_probe[6] = 2",
+        "got_probe[5] + got_probe[2] = 2",
+    ]
+
+
+def test_pulse_points_follow_a_line_in_the_slew():
+    task = benches.Task("pulse", "probe", "cell", [(i, None, x, None) for i, x in enumerate([1, 2, 4])], {})
+    condition, formula, _ = benches.predictions(task, "neighbours", 0.125 * PS)[2][0]
+    assert condition == "got_probe[1] + got_probe[0] = 2"
+    assert evaluate(formula, {1: 5.0, 0: 4.0}) == pytest.approx(7.0)
+
+
+def test_previous_predictor_takes_the_point_before_in_the_snake():
+    task = next(t for t in benches.tasks_for_cell(CLOCK_GATE, predictor="previous") if t.name == "GATE_setup_rise")
+    count = len(CLOCK_GATE["grids"]["constraint_slew"])
+    assert task.points[count][:2] == (1, count - 1)
+    assert benches.predictions(task, "previous", 32 * PS)[count] == [(f"got_GATE_setup_rise[{count - 1}] = 1",
+                                                                     f"val_GATE_setup_rise[{count - 1}]",
+                                                                     "3.200000e-11")]
+
+
+def test_rows_order_for_neighbours():
+    task = next(t for t in benches.tasks_for_cell(CLOCK_GATE) if t.name == "GATE_setup_rise")
+    count = len(CLOCK_GATE["grids"]["constraint_slew"])
+    assert [p[:2] for p in task.points[:count + 1]] == [(0, j) for j in range(count)] + [(1, 0)]
+
+
+def test_unknown_predictor_fails():
+    with pytest.raises(benches.BenchError, match="nokit|unknown predictor"):
+        benches.tasks_for_cell(CLOCK_GATE, predictor="nearest")
+
+
+# -----------------------------------------------------------------------------
+# Seeds given from outside
+# -----------------------------------------------------------------------------
+
+def _seeded(seeds):
+    item = next(t for t in benches.tasks_for_cell(CLOCK_GATE) if t.name == "GATE_setup_rise")
+    return benches.Task("search", "unseen_GATE_setup_rise", item.cell, item.points[:2],
+                        {**item.spec, "seeds": seeds, "bracket": 0.25e-12})
+
+
+@pytest.mark.parametrize("seeds", [[10e-12], [10e-12, math.nan], [10e-12, "12e-12"], [10e-12, None]])
+def test_missing_or_garbled_seed_fails(seeds):
+    header = {"thresholds": {f"{kind}_{edge}": value for edge in ("rise", "fall")
+                             for kind, value in (("input_threshold_pct", 50), ("output_threshold_pct", 50),
+                                                 ("slew_lower_threshold_pct", 10),
+                                                 ("slew_upper_threshold_pct", 90))},
+              "slew_derate_from_library": 1.0}
+    with pytest.raises(benches.BenchError, match="seed"):
+        for number in range(2):
+            benches.search_point(CLOCK_GATE, _seeded(seeds), _seeded(seeds).points[number], header, 1.8,
+                                 2e-12, number == 0, decks.seed(_seeded(seeds), number))
+
+
+# -----------------------------------------------------------------------------
+# Whole searches on a resistor
+# -----------------------------------------------------------------------------
+
+# A resistor stands in for the cell, and each point passes every offset at or
+# above its own threshold, so the prediction and bracket run without models
+DECK = """* prediction testbench
+vin in 0 pwl(0 0 1 0)
+r1 in 0 1k
+.control
+set num_threads=1
+{body}
+quit
+.endc
+.end
+"""
+
+
+def _body(task, thresholds, bracket=0.25e-12):
+    parts = []
+    all_ways = benches.predictions(task, "neighbours", bracket)
+    for number, threshold in enumerate(thresholds):
+        parts.append(decks.render(
+            "search.sp", task=task.name, table=task.name, point=number, count=max(2, len(task.points)),
+            first=number == 0, seed=None, predictions=all_ways[number],
+            related_ramp="1e-11", data_ramp="1e-11", wide_lo=f"{-benches.WIDE:.6e}",
+            wide_hi=f"{benches.WIDE:.6e}", floor="-1", bracket=f"{bracket:.6e}",
+            relax_base="2e-9", resolution=f"{benches.RESOLUTION:.6e}", max_grow=benches.MAX_GROW,
+            max_step="1e-10", retry_step="5e-11", statics=[], loads=[], timing="  let tstop = 1e-9",
+            judge="\n".join(["  let pass = 0", "  let dly = 0", f"  if t >= {threshold:.9e}",
+                             "    let pass = 1", "  end"])))
+    return "\n".join(parts)
+
+
+def run_table(tmp_path, thresholds, bracket=0.25e-12):
+    task = grid_task([1, 2], [1, 2])
+    expected = [("probe", n) for n in range(len(thresholds))]
+    body = _body(task, thresholds, bracket)
+    return spice.run_deck(tmp_path / "probe", DECK.format(body=body), [], expected)
+
+
+def _value(result, number):
+    return result["values"][("probe", number)]["value"] * PS
+
+
+def test_plane_prediction_saves_the_wide_bracket(tmp_path):
+    # Points (0, 0), (0, 1), (1, 0), (1, 1) lie on a plane; the written values
+    # sit up to one resolution above it, so (1, 1) may need one doubling
+    thresholds = [100.1 * PS, 130.1 * PS, 90.1 * PS, 120.1 * PS]
+    result = run_table(tmp_path, thresholds)
+    for number, threshold in enumerate(thresholds):
+        assert threshold <= _value(result, number) <= threshold + benches.RESOLUTION
+    assert result["values"][("probe", 0)]["trials"] == 17
+    fields = result["values"][("probe", 3)]
+    assert fields["grow"] <= 1 and fields["trials"] <= 6
+
+
+BRACKET = benches.SEARCH["bracket"]
+
+# Six doublings of a bracket of half-width h carry its ends 2h (2^6 - 1) further out
+REACH = BRACKET + 2 * (2 * BRACKET) * (2 ** benches.MAX_GROW - 1)
+
+# A prediction in the middle of a resolution step, so its bracket is symmetric
+GUESS = 120.125 * PS
+
+
+def run_point(tmp_path, guess, threshold, bracket=BRACKET):
+    task = benches.Task("search", "probe", "cell", [(0, 0, 1, 1)], {"seeds": [guess]})
+    body = _body(task, [threshold], bracket).replace("let guessed = 0\nlet guess = 0\n",
+                                                     f"let guessed = 1\nlet guess = {guess:.9e}\n")
+    return spice.run_deck(tmp_path / "probe", DECK.format(body=body), [], [("probe", 0)])
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_prediction_off_by_just_more_than_the_bracket_doubles(tmp_path, sign):
+    threshold = GUESS + sign * (BRACKET + 0.01 * PS)
+    fields = run_point(tmp_path, GUESS, threshold)["values"][("probe", 0)]
+    assert fields["grow"] == 1
+    assert threshold <= fields["value"] * PS <= threshold + benches.RESOLUTION
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_prediction_just_inside_the_bracket_needs_no_doubling(tmp_path, sign):
+    # A bracket one resolution wide needs no halving: the relaxed trial and both ends
+    threshold = GUESS + sign * (BRACKET - 0.01 * PS)
+    fields = run_point(tmp_path, GUESS, threshold)["values"][("probe", 0)]
+    assert fields["grow"] == 0
+    assert fields["trials"] == 3 + max(0, math.ceil(math.log2(2 * BRACKET / benches.RESOLUTION) - 1e-9))
+    assert threshold <= fields["value"] * PS <= threshold + benches.RESOLUTION
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_doubling_exhausted_fails_the_point(tmp_path, sign):
+    result = run_point(tmp_path, GUESS, GUESS + sign * (REACH + 0.1 * PS))
+    assert ("probe", 0) not in result["values"]
+    assert "code=2" in result["failures"][("probe", 0)]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_doubling_just_inside_six_finds_the_point(tmp_path, sign):
+    threshold = GUESS + sign * (REACH - 0.1 * PS)
+    fields = run_point(tmp_path, GUESS, threshold)["values"][("probe", 0)]
+    assert fields["grow"] == 6
+    assert threshold <= fields["value"] * PS <= threshold + benches.RESOLUTION
+
+
+def test_reach_of_six_doublings_by_hand():
+    # From 120.125 +- 0.125 ps the upper end moves to 120.75, 121.75, 123.75, 127.75, 135.75 and 151.75 ps
+    assert GUESS + REACH == pytest.approx(151.75 * PS)
+
+
+def test_failed_neighbour_leaves_the_wide_bracket(tmp_path):
+    # Point (0, 1) fails its relaxed trial, so (1, 1) has no plane and starts wide
+    thresholds = [100 * PS, 10e-9, 90 * PS, 90.1 * PS]
+    result = run_table(tmp_path, thresholds)
+    assert ("probe", 1) in result["failures"]
+    fields = result["values"][("probe", 3)]
+    assert fields["trials"] == 17
+    assert thresholds[3] <= fields["value"] * PS <= thresholds[3] + benches.RESOLUTION
+
+
+@pytest.mark.parametrize("guess", [119.9, 120.01, 120.2, 120.3])
+def test_values_sit_on_the_resolution_grid_whatever_the_prediction(tmp_path, guess):
+    # The pass boundary is 120.1 ps, so every search must write 120.25 ps
+    fields = run_point(tmp_path, guess * PS, 120.1 * PS)["values"][("probe", 0)]
+    assert fields["value"] == pytest.approx(120.25, abs=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Second simulation on the clock gate
+# -----------------------------------------------------------------------------
+
+def test_predicted_point_agrees_with_a_wide_search(tmp_path):
+    # GATE setup of sdlclkp_2 at the slews (0.5, 0.707) ns: searched after three
+    # neighbours from a plane prediction, and alone from the wide bracket
+    from pathlib import Path
+
+    from vodrift.config import load_config
+    from vodrift.measure import run
+
+    config = load_config()
+    adapter, cells, header, netlists, _ = run.prepare(config, tmp_path / "prepare")
+    cell = cells["sky130_fd_sc_hd__sdlclkp_2"]
+    source = next(t for t in benches.tasks_for_cell(cell) if t.name == "GATE_setup_rise")
+    square = [p for p in source.points if p[0] in (6, 7) and p[1] in (6, 7)]
+    predicted = benches.Task("search", "predicted", cell["name"], square, dict(source.spec))
+    wide = benches.Task("search", "wide", cell["name"], square[-1:], dict(source.spec))
+    path, text = netlists[cell["name"]]
+    jobs = []
+    for task in (predicted, wide):
+        deck = decks.job_deck([task], cell, config, header, adapter, str(Path(path).resolve()), text)
+        jobs.append((tmp_path / task.name, deck, adapter.spiceinit_lines(),
+                     [(task.name, n) for n in range(len(task.points))]))
+    first, second = spice.run_jobs(jobs, 2)
+    near = first["values"][("predicted", 3)]
+    alone = second["values"][("wide", 0)]
+    assert near["trials"] < alone["trials"]
+    assert abs(near["value"] - alone["value"]) <= benches.RESOLUTION / PS

@@ -338,6 +338,28 @@ library, not by a review of the plan.
      - Low
      - The load must be a finite positive number that is not a boolean.
      - tests/test_config.py.
+   * - U4
+     - One relaxed trial shared by the points of a table with the same
+       reference slew moved the GATE and SCE setup_rising rise_constraint of
+       sdlclkp_2 at 1.5 by 1.5 ns by 0.26 to 0.28 ps. The relaxed delay of
+       that point with its own data slew is 237.548 ps and with the 0.01 ns
+       data slew 237.492 ps, because the relaxed edges lie further apart with
+       a slow data edge, and at a slow clock the pass boundary moves about
+       five times as far as the relaxed delay.
+     - Medium
+     - Every point runs its own relaxed trial, as in step 1.
+     - The step runs of the search change (corner values of
+       ``GATE_setup_rise`` and ``SCE_setup_rise`` against a 0.25 ps step),
+       and reports/convergence_sky130.md.
+   * - U5
+     - A search deck of one point declared its solved-value vector with one
+       element, which ngspice holds as a scalar. Storing the value printed
+       ``Error: indexing a scalar`` and the deck went on.
+     - Low
+     - The vectors hold at least two elements. Every ``Error`` or
+       ``Warning from checkvalid`` line of a log, other than a measure that
+       found no crossing, now fails the deck's points (W4).
+     - tests/test_constraint_search.py.
 
 4. Review of step 1
 ===================
@@ -478,5 +500,126 @@ further cases.
      - Low
      - It is vodrift/measure/decks.py.
      - The package layout.
+
+No requirement of the specification was eased by any of these fixes.
+
+5. Review of the search amendment
+=================================
+
+The cheaper constraint search and the new step control changed sections 3.2
+and 3.4 of the plan. The amended plan was reviewed by a reviewer given only the
+specification and the amended text, who read both, made short ngspice runs of
+the relaxed delays and of one sedfxtp_4 setup, and did not run the amended
+search itself. The findings are listed in the following table, most severe
+first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - A first-row point of sdlclkp_2 GATE setup, predicted by a straight
+       line that misses by 9 to 13 ps, fails when six doublings cannot reach
+       it, and the rest of the row then falls back to the previous point
+       alone, which misses by more and fails in turn, leaving the table
+       incomplete.
+     - High
+     - Six doublings of a 0.25 ps bracket carry each end 31.5 ps out, not
+       8 ps, so the measured line errors are reached. The case is closed
+       anyway: a straight-line prediction starts from plus and minus 2 ps
+       (reach 506 ps), the half-width that needed the fewest trials over the
+       measured line errors, and the previous point alone is no longer a
+       prediction (it missed by up to 74 ps), so such a point and any point
+       next to a failed one start from the wide bracket.
+     - tests/test_prediction.py (doubling just inside and just past six,
+       the order of the predictions, the second point of a row, a failed
+       neighbour) and the full run of ``make libs``.
+   * - W2
+     - An unseen point that a swapped GATE setup and hold puts 49 to 552 ps
+       from the library value never closes, and if it were left out the
+       worst of the remaining points would pass.
+     - High
+     - None needed. A point without a direct value counts as a failure, and
+       any failure fails the gate, so such a library fails the check with
+       every point listed.
+     - tests/test_unseen.py (``test_unsimulated_point_fails``,
+       ``test_only_failures``).
+   * - W3
+     - The plan's CI sample of three cells on three kits cannot be built
+       within 60 minutes on 2 cores at the measured sky130 cost, even at a
+       fourfold saving.
+     - High
+     - The CI sample holds sky130 tables only, one of every kind of both
+       cells, and its cost is measured by ``.ci/run`` on 2 cores and recounted
+       in reports/budget.md, which fails above 60 minutes. The sg13g2 and
+       ASAP7 samples are not built, and their lines are measured when they
+       are.
+     - reports/budget.md and tests/test_budget.py.
+   * - W4
+     - The search runs in the ngspice control language, where a bad
+       expression prints an error, leaves the variable as it was and exits 0,
+       so a search can close on a plausible wrong value.
+     - High
+     - Every ``Error`` or ``Warning from checkvalid`` line of a log, other
+       than a measure that found no crossing, fails every point of the deck.
+       The check found a real case at once (U5). The search logic is tested on
+       decks with a resistor and a known pass boundary, without the kit.
+       A deck is not restarted after a crash. Its points fail and are listed.
+     - tests/test_constraint_search.py and tests/test_prediction.py.
+   * - W5
+     - The fourfold saving is out of reach. Unseen points take most of the
+       CPU, a miss costs a new end and a halving per doubling, not one
+       doubling, and a transient under the new step control costs more than
+       one at a 2 ps step.
+     - Medium
+     - The wording is corrected. The saving is measured side by side in
+       reports/speed_sky130.md, and the ratio that misses the target stands
+       on signoff/pending as ``vodrift:speed:sky130`` with its figure.
+     - reports/speed_sky130.md and tests/test_speed.py.
+   * - W6
+     - Monte Carlo samples seeded from the nominal value with a small
+       bracket, or sharing the nominal relaxed trial, fail once a sample moves
+       far, so the square-root fault shows as a missing arc and a sigma is
+       taken over fewer samples.
+     - Medium
+     - The relaxed trial is never shared (U4). Monte Carlo is not built. Its
+       row on signoff/pending carries the rule that every sample runs its own
+       relaxed trial from a bracket that reaches it, and that a failed sample
+       fails the arc's sigma.
+     - signoff/pending.
+   * - W7
+     - The step study covered 48 constraint corners of the typical corner,
+       5 of which missed the 0.05 ps rule, and no delay table, scan flop,
+       other process corner or configuration with other options.
+     - Medium
+     - ``vodrift convergence`` now runs every corner of every constraint,
+       pulse-width and delay table of both cells. Each corner that misses
+       stands on signoff/pending by name with its figure, and the rule is
+       kept at 0.05 ps. A run whose simulator options differ from the
+       studied ones carries a flag in its manifest and library. The scan flop
+       and the ss and ff corners are studied when they are built.
+     - reports/convergence_sky130.md, tests/test_convergence.py and
+       tests/test_prepare.py.
+   * - W8
+     - The step control and the search settings live outside the
+       configuration, so a diff could not name them as a cause.
+     - Low
+     - The manifest holds the simulator options of each kind of deck and the
+       search settings.
+     - tests/test_prepare.py.
+   * - W9
+     - A bracket centred on its prediction puts the written value on a grid
+       that moves with the prediction, so the same circuit can give values
+       0.25 ps apart.
+     - Low
+     - Bracket ends are placed on the 0.25 ps grid and the wide bracket spans
+       2^14 resolutions, so a value depends on the pass boundary only.
+     - tests/test_prediction.py
+       (``test_values_sit_on_the_resolution_grid_whatever_the_prediction``).
 
 No requirement of the specification was eased by any of these fixes.

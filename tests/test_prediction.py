@@ -9,6 +9,7 @@ import pytest
 
 from vodrift import spice
 from vodrift.config import load_cell
+from test_constraint_search import DECK
 from vodrift.measure import benches, decks
 
 CLOCK_GATE = load_cell("sky130A", "sky130_fd_sc_hd__sdlclkp_2")
@@ -135,20 +136,7 @@ def test_missing_or_garbled_seed_fails(seeds):
 # Whole searches on a resistor
 # -----------------------------------------------------------------------------
 
-# A resistor stands in for the cell, and each point passes every offset at or
-# above its own threshold, so the prediction and bracket run without models
-DECK = """* prediction testbench
-vin in 0 pwl(0 0 1 0)
-r1 in 0 1k
-.control
-set num_threads=1
-{body}
-quit
-.endc
-.end
-"""
-
-
+# Each point passes every offset at or above its own threshold
 def _body(task, thresholds, bracket=0.25e-12):
     parts = []
     all_ways = benches.predictions(task, "neighbours", bracket)

@@ -23,12 +23,12 @@ def makespan(durations, workers):
     return max(free)
 
 
-def load_stats(path):
+def load_stats(path, keys=("decks", "transients", "seconds", "cells", "deck_seconds")):
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no run statistics; run the stage first")
     stats = json.loads(path.read_text())
-    for key in ("decks", "transients", "seconds", "cells", "deck_seconds"):
+    for key in keys:
         if key not in stats:
             raise ValueError(f"{path}: statistics lack '{key}'")
     return stats

@@ -2,9 +2,9 @@
 # vodrift/speed.py : cost of two search settings side by side
 # -----------------------------------------------------------------------------
 
-import json
 from pathlib import Path
 
+from vodrift import budget
 from vodrift.liberty.reader import read_timing_tables, read_units
 
 TARGET = 4.0
@@ -12,14 +12,7 @@ PS = 1e-12
 
 
 def load_stats(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no run statistics; run the stage first")
-    stats = json.loads(path.read_text())
-    for key in ("decks", "transients", "cpu", "wall_seconds", "workers"):
-        if key not in stats:
-            raise ValueError(f"{path}: statistics lack '{key}'")
-    return stats
+    return budget.load_stats(path, ("decks", "transients", "cpu", "wall_seconds", "workers"))
 
 
 def _tables(path):

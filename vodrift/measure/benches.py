@@ -17,8 +17,8 @@ RELAX_BASE = 2e-9
 LINE_BRACKET = 2e-12
 
 # Search settings of a configuration without a [search] table.  A bracket of
-# plus and minus 0.125 ps needed the fewest trials over the prediction errors
-# of the step 1 tables, because a miss costs only one doubling
+# plus and minus 0.125 ps needed the fewest trials over the plane's prediction
+# errors on the step 1 tables
 SEARCH = {"predictor": "neighbours", "bracket": 0.125e-12, "unseen_bracket": 0.125e-12, "window": 1e-9}
 PREDICTORS = ("neighbours", "previous")
 

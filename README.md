@@ -15,7 +15,7 @@ python3 -m pytest -q
 
 `make libs` runs every configuration in `configs/`, writes its library to `lib/KIT/` and its unseen-point report to `reports/unseen_CONFIG.md`, and commits nothing. Each library names the command and the bench source hash of the run that made it, and carries a SHA-256 stamp of its own text, so an edit after generation is found by the tests. The bench source hash covers every file that shapes a deck, a measured value or the written text (templates, cell files, the kit adapters, the measurement stages and the Liberty writer).
 
-CI rebuilds `configs/sky130A_tt_025C_1v80_sample.toml`, a fixed sample of the typical corner's tables, checks its unseen points and holds it to the committed library. `vodrift budget` writes `reports/budget.md` from the measured deck times.
+CI rebuilds `configs/sky130A_tt_025C_1v80_sample.toml`, a fixed sample of the typical corner holding one table of every kind of each cell, checks its unseen points and holds it to the committed library. `vodrift budget` writes `reports/budget.md` from the measured deck times. `vodrift convergence CONFIG` runs the step study of section 4, and `make speed` compares the cost of two search settings (section 4).
 
 ## 2. Tools
 
@@ -50,26 +50,29 @@ Delay and slew tables are 7 by 7 points of input slew and output load, taken fro
 
 Constraint tables are 11 by 11 points of related and constrained pin slew, from 0.01 to 1.5 ns, because coarser grids missed the 2 ps bound between points (design review, T3). Setup, hold and minimum pulse width are found by pass-fail bisection to 0.25 ps, with the output loaded by the cell file's `constraint_load`. The offset of a setup or hold, and a pulse width, run between the input threshold crossings of the two edges. A trial passes when the output reaches its expected rail within 10% and its delay stays within 10% of the relaxed value (the kits' `violation_delay_degrade_pct`), or, where the output must stand, when it moves by less than 10% of the supply. Both ends of every bracket are simulated first and must disagree. A bracket is doubled at most six times, and a point that still fails is left out with its log, never given a value.
 
-Each table is searched in one deck, row by row. The first point starts from a bracket of plus and minus 2 ns. Every later point starts from a bracket of plus and minus 0.125 ps around a prediction from the points solved before it, tried in the following order:
+Each table is searched in one deck, row by row. The first point starts from a bracket of plus and minus 2.048 ns, which is 2^14 steps of 0.25 ps. Every later point starts from a bracket around a prediction from the points solved before it, tried in the following order:
 
-| Order | Prediction |
-|---|---|
-| 1 | the plane through the solved points above, to the left and above-left, `v[i-1][j] + v[i][j-1] - v[i-1][j-1]` |
-| 2 | a straight line in the slew through the two previous points of its row |
-| 3 | a straight line in the slew through the two previous points of its column |
-| 4 | the previous point of its row, then of its column |
+| Order | Prediction | Half-width |
+|---|---|---|
+| 1 | the plane through the solved points above, to the left and above-left, `v[i-1][j] + v[i][j-1] - v[i-1][j-1]` | 0.125 ps |
+| 2 | a straight line in the slew through the two previous points of its row | 2 ps |
+| 3 | a straight line in the slew through the two previous points of its column | 2 ps |
 
-A point without a solved neighbour starts from the wide bracket, and a failed point is never used. A pulse-width table is one row. The relaxed trial places the other edge 2 ns from the reference edge, so its delay depends on the reference edge's slew alone, and the points of a table that share that slew (the clock's for a clock gate, the data's for a latch) share the first relaxed trial that passes. The configuration's `[search]` table can set the predictor (`neighbours`, or `previous` for the point before in a snake over the table), the half-width of the bracket and of the unseen check's bracket, and the window after the last edge. `configs/speed/sky130A_tt_025C_1v80_step1.toml` holds the search and step control of step 1, and `make speed` builds both it and the typical configuration with their unseen checks and writes `reports/speed_sky130.md`.
+On the step 1 tables the plane predicted an interior point within 1.0 ps at the 95th percentile and 2.75 ps at worst, and the straight line a first-row or first-column point within 13 ps. Each half-width is the one that needed the fewest trials over those errors, where a miss costs a new end and a halving for each doubling. A point without a usable prediction, such as the second point of a row or a point next to a failed one, starts from the wide bracket. Bracket ends are placed on the 0.25 ps grid, so a written value depends on the pass boundary and not on its prediction. A pulse-width table is one row. Every point runs its own relaxed trial (design review, U4).
 
-The transient step is controlled by the truncation-error check. The sky130 adapter sets `chgtol` to 1e-18 and `trtol` to 0.25, because the default charge tolerance of 1e-14 C is larger than the charge on a cell's internal nodes, so it sets the truncation tolerance and lets the step grow to the largest step during switching. A largest step of 20 ps then bounds only the quiet stretches. `vodrift convergence` simulates every corner of every constraint and delay table with this control and with a largest step of 0.25 ps, and writes `reports/convergence_sky130.md`. A corner that moves by 0.05 ps or more stands on `signoff/pending` with its figure.
+The configuration's `[search]` table can set the predictor (`neighbours`, or `previous` for the point before in a snake over the table), the half-width around a plane or a previous point, the half-width of the unseen check, and the window after the last edge. `configs/speed/sky130A_tt_025C_1v80_step1.toml` holds the search and step control of step 1, and `make speed` builds both it and the typical configuration with their unseen checks, one after the other with the same workers, and writes `reports/speed_sky130.md`.
+
+The ngspice control language reports a bad expression, leaves the variable as it was and goes on. Every `Error` or `Warning from checkvalid` line in a deck's log, other than a measure that found no crossing, therefore fails every point of that deck.
+
+The transient step is controlled by the truncation-error check. The sky130 adapter sets `chgtol` to 1e-18 and `trtol` to 0.25, because the default charge tolerance of 1e-14 C is larger than the charge on a cell's internal nodes, so it sets the truncation tolerance and lets the step grow to the largest step during switching. A largest step of 20 ps then bounds only the quiet stretches of a search. Delay and capacitance decks take a largest step of 5 ps, because output slews at the largest loads are read off edges of a nanosecond or more. A configuration that sets its own options is flagged in its manifest and library. `vodrift convergence` simulates every corner of every constraint and delay table with this control and with a largest step of 0.25 ps, and writes `reports/convergence_sky130.md`. A corner that moves by 0.05 ps or more stands on `signoff/pending` with its figure.
 
 A minimum pulse width is searched with the data rising and falling, and the wider of the two is written. The pulse opens the storage, the data changes while it is closed, and the pulse must load it. A latch passes when Q follows the data within 10% of its relaxed delay from the pulse's opening edge. A clock gate passes with the enable rising when GCLK rises within 10% of its relaxed delay from the pulse's closing edge, and with the enable falling when GCLK stays within 10% of ground from the midpoint of the closing edge to the end of the trial. GCLK may still be falling from the opening edge before that midpoint, which says nothing about the latch.
 
-The unseen-point check simulates each table again at the geometric midpoint of every interval and at 80% of the last one, crossed with the grid values of the other axis as well as with its own unseen values. Each constraint point is searched from a bracket of plus and minus 0.125 ps around the library value, doubled as above, so its direct value is found to the 0.25 ps resolution. Delays and slews must agree within 5% or 2 ps, whichever is larger, and constraints within 2 ps. A table that misses is left out of the written library by a `leave_out` entry of its configuration, which holds the measured error, and the table stands on `signoff/pending`.
+The unseen-point check simulates each table again at the geometric midpoint of every interval and at 80% of the last one, crossed with the grid values of the other axis as well as with its own unseen values. Each constraint point is searched from a bracket of plus and minus 0.125 ps around the library value, doubled as above, so its direct value is found to the 0.25 ps resolution. A point that does not close after six doublings counts as a failure, and any failure fails the check. Delays and slews must agree within 5% or 2 ps, whichever is larger, and constraints within 2 ps. A table that misses is left out of the written library by a `leave_out` entry of its configuration, which holds the measured error, and the table stands on `signoff/pending`.
 
 ## 5. Status
 
-The first step covers sky130_fd_sc_hd__sdlclkp_2 and sky130_fd_sc_hd__dlxtn_1 at tt, 25 C and 1.80 V. Their library is `lib/sky130A/tt_025C_1v80.lib`, written by `make libs` with bench source a0b60413ea17. That run of `vodrift run configs/sky130A_tt_025C_1v80.toml` took 18,181 transients in 28 decks, 6,522 s of deck time and 1,046 s of wall time on 7 workers, and its unseen-point check is `reports/unseen_sky130A_tt_025C_1v80.md`. Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
+The first step covers sky130_fd_sc_hd__sdlclkp_2 and sky130_fd_sc_hd__dlxtn_1 at tt, 25 C and 1.80 V. Their library is `lib/sky130A/tt_025C_1v80.lib`, written by `make libs` with bench source 4798177a525b and the neighbour-predicted search. That run of `vodrift run configs/sky130A_tt_025C_1v80.toml` took 8,413 transients in 23 decks, 4,068 CPU seconds and 669 s of wall time on 7 workers, and its unseen-point check (`reports/unseen_sky130A_tt_025C_1v80.md`) took 21,715 transients and 9,637 CPU seconds, with no miss and no failure. Side by side on the same machine, the step 1 search took 1.53 times the CPU of the new one for the run and the check together (`reports/speed_sky130.md`), against a target of 4, and the shortfall stands on `signoff/pending`. Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
 
 ## 6. Layout
 
@@ -80,7 +83,8 @@ The repository is laid out as follows.
 | `vodrift/` | the Python package |
 | `templates/` | SPICE deck templates |
 | `cells/KIT/` | one TOML file per cell with its pins, grids and arcs |
-| `configs/` | one TOML file per configuration |
+| `configs/` | one TOML file per configuration, built by `make libs` |
+| `configs/speed/` | the step 1 search settings, built by `make speed` only |
 | `lib/KIT/` | committed libraries, generated, each naming its generator and run |
 | `reports/` | short committed reports, each naming the run that made it |
 | `signoff/` | sign-off configuration, locked limits and `pending` |

@@ -623,3 +623,123 @@ first.
        (``test_values_sit_on_the_resolution_grid_whatever_the_prediction``).
 
 No requirement of the specification was eased by any of these fixes.
+
+6. Cases found in the scan flop step
+====================================
+
+The following cases were found while the scan flop and the ss and ff corners
+were built, by the runs and the sign-off named in each row, not by a review
+of the plan. The plan's text was not changed by this step, so no new review
+of it was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - The slave latch of sedfxtp_4 has two stable states with the clock
+       low, so the operating point at the start of a transient picks one of
+       them, and a search that needs Q to start at the old data value can
+       see no edge at all.
+     - High
+     - The cell file names the two slave nodes in ``ff.state_nodes`` and
+       every deck sets them by ``.ic`` to the value that the flop holds
+       before the edge, worked out from ``next_state`` and the side state. A
+       deck holds one such value; a job of two is refused. The second
+       simulation loads its flop with a clock edge instead.
+     - tests/test_flop_bench.py and tests/test_scan_second_simulation.py.
+   * - F2
+     - DE changes the captured value only where D differs from the stored
+       value, and SCE only where SCD differs from what DE selects. A single
+       side state per table, as the step 1 constraints had, covers one
+       output direction of the two.
+     - High
+     - Constraint arcs take several side states, each searched in its own
+       deck, and the table holds the largest value of the states it covers
+       entry by entry. A table any of whose states failed is left out. A
+       state under which the edge cannot change the captured value is an
+       error.
+     - tests/test_flop_bench.py.
+   * - F3
+     - The two SCE arcs of sedfxtp_4 (``when`` DE and ``!DE``) were keyed by
+       pin and timing type only, so the second overwrote the first.
+     - Medium
+     - Constraint groups are keyed by their ``when`` as well, and the unseen
+       check finds each row's arc by its ``when``.
+     - tests/test_flop_bench.py.
+   * - F4
+     - The unseen check starts a constraint search from the library value,
+       which for a table over several states is the worst state's; a state
+       tens of ps below it needs doublings and can fail after six.
+     - Medium
+     - Each state starts from its own table, which the run keeps in
+       ``results.json``; without one it starts from the library value, and a
+       point that does not close still fails the check.
+     - tests/test_flop_bench.py. No whole unseen check of sedfxtp_4 has been
+       run.
+   * - F5
+     - Built by make libs at bench source 4798177a525b, the ss library of
+       sdlclkp_2 and dlxtn_1 was 28.5% from the kit's ss_100C_1v60 tables at
+       the median of its 588 delay and slew entries, against the 25% for
+       plain netlists: dlxtn_1 31.5% over its 392 entries and sdlclkp_2
+       23.3% over its 196. signoff's own simulation agreed with all of its
+       arcs and its unseen check had no miss. The kit's SPICE netlists carry
+       no wiring capacitance, and the library is faster than the kit's
+       tables in every cell_rise and cell_fall table: by 10 to 23% at the
+       median of each table at tt, where the median of all delay and slew
+       entries is 14.6%, and by 23 to 39% at ss. The ff library is 12.7%
+       from the kit's tables.
+     - High
+     - dlxtn_1 is left out of the ss configuration, which is built again
+       with sdlclkp_2 alone, and stands on signoff/pending with its 31.5%.
+       Characterising an extracted netlist of the kit's layout, judged
+       against the 10% for extracted netlists, is not built.
+     - signoff run of the three libraries, reports/unseen_sky130A_ss_100C_1v60.md.
+   * - F6
+     - One table of every kind of sedfxtp_4 at tt took 7.4 s of deck time
+       per search point, 4.85 transients of 1.52 s each, with 2 workers while
+       other runs used the rest of the 8 cores, against 2.5 s for sdlclkp_2
+       in the typical library's run, so a whole corner with its unseen check
+       comes to about 33 hours of single-thread deck time.
+     - High
+     - The cell stays out of CI's sample, as the plan's budget allows, and
+       no library of it is written in this step; it stands on
+       signoff/pending at each corner with that cost.
+     - reports/budget.md, section 3.
+   * - F7
+     - The ss unseen check was first run from a working tree that had been
+       edited after the ss run had started, so the library and its report
+       named different bench sources.
+     - Medium
+     - The test that ties each committed library to its report's source
+       found it. The ff and ss libraries were then built by make libs in a
+       clean clone of the commit whose source made the typical library.
+     - tests/test_provenance.py.
+   * - F8
+     - The unseen check of the ff library found the sdlclkp_2 CLK minimum
+       pulse width 2.797 ps above the direct search at a CLK slew of
+       0.771 ns, over the 2 ps bound, the only miss of 6,163 points. The
+       table's slope changes inside the 0.707 to 0.8408 ns interval.
+     - Medium
+     - The table is left out of the ff library by its configuration and
+       stands on signoff/pending with its error. A grid point in that
+       interval, as U1 added for dlxtn_1, changes the cell file and so
+       every sdlclkp_2 library, and is left for the next rebuild of them.
+     - reports/unseen_sky130A_ff_n40C_1v95_before_leave_out.md (the check
+       that found it) and reports/unseen_sky130A_ff_n40C_1v95.md.
+   * - F9
+     - The step study at the other corners (W7): at ff, 5 of 56 constraint
+       corners move by 0.117 to 0.164 ps from a 0.25 ps step, the GATE and
+       SCE setups of sdlclkp_2 at the slowest clock and its CLK pulse width
+       at the slowest slew; at ss, 5 of 36 corners of sdlclkp_2 move by
+       0.054 to 0.078 ps. Every delay and slew corner is within 0.05 ps at
+       both.
+     - Medium
+     - None in this step; each corner stands on signoff/pending with its
+       figure, as the typical corner's four do. sedfxtp_4 has no study.
+     - reports/convergence_sky130_ff.md and reports/convergence_sky130_ss.md.

@@ -66,21 +66,91 @@ def test_whole_ci_exactly_at_the_limit(tmp_path, extra, verdict):
     assert sentence in (tmp_path / "budget.md").read_text()
 
 
-@pytest.mark.parametrize("extra, verdict, code", [(AT_LIMIT, "within", 0), (AT_LIMIT + 1, "over", 1)])
-def test_budget_command_exactly_at_the_limit(tmp_path, monkeypatch, capsys, extra, verdict, code):
+def _measured_config(tmp_path, monkeypatch, cells=("sky130_fd_sc_hd__dlxtn_1",), name="sky130A_budget"):
+    """A configuration whose run folder holds measured statistics of 120 s of decks."""
     from vodrift import cli
 
-    config = tmp_path / "sky130A_budget.toml"
+    config = tmp_path / f"{name}.toml"
     config.write_text('kit = "sky130A"\ncorner = "tt"\nvdd = 1.8\ntemp = 25\n'
-                      'cells = ["sky130_fd_sc_hd__dlxtn_1"]\n')
-    folder = tmp_path / "runs" / "sky130A_budget"
+                      f"cells = {json.dumps(list(cells))}\n")
+    folder = tmp_path / "runs" / name
     (folder / "unseen").mkdir(parents=True)
     (folder / "stats.json").write_text(json.dumps(_stats([60, 60])))
     (folder / "unseen" / "stats.json").write_text(json.dumps(_stats([60, 60])))
     monkeypatch.setattr(cli, "run_folder", lambda loaded: tmp_path / "runs" / loaded["name"])
+    return config
 
+
+@pytest.mark.parametrize("extra, verdict, code", [(AT_LIMIT, "within", 0), (AT_LIMIT + 1, "over", 1)])
+def test_budget_command_exactly_at_the_limit(tmp_path, monkeypatch, capsys, extra, verdict, code):
+    from vodrift import cli
+
+    config = _measured_config(tmp_path, monkeypatch)
     report = tmp_path / "budget.md"
     assert cli.main(["budget", str(config), "--stage", f"tests={extra}", "--report", str(report)]) == code
     assert capsys.readouterr().out.startswith("whole CI 60.0 min on 2 cores")
     sentence = f"The whole CI comes to 60.0 minutes on 2 cores, {verdict} the limit of 60 minutes."
     assert sentence in report.read_text()
+
+
+# -----------------------------------------------------------------------------
+# One cell's whole corner from its sample
+# -----------------------------------------------------------------------------
+
+def _cell():
+    from vodrift.config import load_cell
+    return load_cell("sky130A", "sky130_fd_sc_hd__sedfxtp_4")
+
+
+def test_whole_corner_points_of_the_scan_flop_by_hand():
+    run_points, unseen_points = budget.whole_points(_cell())
+    # 2 delay states of 7 x 7; 16 constraint tables of 11 x 11, DE and both SCE arcs over 2 states
+    # each (4 + 8 + 4 + 8 + 8 searches); CLK pulse of 21 slews, both data edges
+    assert run_points == {"delay": 98, "search": 32 * 121, "pulse": 42, "capacitance": 5}
+    # (7 + 7)^2 - 49 = 147 and (11 + 11)^2 - 121 = 363 points off the grid; 21 on a pulse row
+    assert unseen_points == {"delay": 2 * 147, "search": 32 * 363, "pulse": 2 * 21}
+
+
+def _cost_stats(kinds):
+    return {"cells": {"sky130_fd_sc_hd__sedfxtp_4": {"kinds": {
+        kind: {"decks": 1, "points": points, "transients": points * 5, "seconds": seconds}
+        for kind, (points, seconds) in kinds.items()}}}}
+
+
+def test_corner_cost_by_hand():
+    stats = _cost_stats({"delay": (49, 98.0), "search": (121, 242.0), "pulse": (21, 42.0),
+                         "capacitance": (5, 10.0)})
+    lines, seconds = budget.cell_cost("sample", stats, _cell())
+    # 2 s a point: (98 + 294) + (3872 + 11616) + (42 + 42) + 5 points
+    assert seconds == pytest.approx(2.0 * (392 + 15488 + 84 + 5))
+    assert any(line.startswith("| search | 121 | 605 | 242 | 2.00 | 3872 | 11616 | 8.6 |") for line in lines)
+
+
+def test_corner_cost_without_a_kind_fails():
+    stats = _cost_stats({"delay": (49, 98.0), "search": (121, 242.0), "capacitance": (5, 10.0)})
+    with pytest.raises(ValueError, match="no pulse point"):
+        budget.cell_cost("sample", stats, _cell())
+    with pytest.raises(ValueError, match="no run of"):
+        budget.cell_cost("sample", {"cells": {}}, _cell())
+
+
+def test_report_names_the_corner_cost(tmp_path):
+    stats = _cost_stats({"delay": (49, 98.0), "search": (121, 242.0), "pulse": (21, 42.0),
+                         "capacitance": (5, 10.0)})
+    budget.report(tmp_path / "budget.md", "nokit_tt", _stats([60, 60]), _stats([60, 60]), {},
+                  cost=("nokit_tt_flop", stats, _cell()))
+    text = (tmp_path / "budget.md").read_text()
+    assert "configs/budget/nokit_tt_flop.toml" in text
+    # 31,938 deck seconds by hand, over 2 cores
+    assert "about 8.9 hours of deck time on one core, 266 minutes on 2 cores" in text
+
+
+def test_budget_command_takes_the_cost_of_one_cell_only(tmp_path, monkeypatch, capsys):
+    from vodrift import cli
+
+    config = _measured_config(tmp_path, monkeypatch)
+    two = _measured_config(tmp_path, monkeypatch, ("sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__sedfxtp_4"),
+                           "sky130A_two")
+    assert cli.main(["budget", str(config), "--cost", str(two), "--report", str(tmp_path / "budget.md")]) == 2
+    assert "--cost takes a configuration of one cell" in capsys.readouterr().err
+    assert not (tmp_path / "budget.md").exists()

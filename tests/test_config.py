@@ -179,10 +179,24 @@ def test_bad_side_states_fail(tmp_path, line, message):
         _latch(tmp_path, STATE, line)
 
 
-def test_side_states_on_a_constraint_fail(tmp_path):
-    with pytest.raises(ConfigError, match="arc 3: only a delay arc"):
-        _latch(tmp_path, 'related_edge  = "rise"\n',
-               'related_edge  = "rise"\nstates        = [{ GATE_N = 0 }, { GATE_N = 1 }]\n')
+def test_side_states_on_a_constraint_load(tmp_path):
+    cell = _latch(tmp_path, 'related_edge  = "rise"\n',
+                  'related_edge  = "rise"\nstates        = [{ GATE_N = 0 }, { GATE_N = 1 }]\n')
+    assert cell["arc"][2]["states"] == [{"GATE_N": 0}, {"GATE_N": 1}]
+
+
+def test_side_states_on_a_pulse_width_fail(tmp_path):
+    with pytest.raises(ConfigError, match="arc 4: only delay and constraint arcs"):
+        _latch(tmp_path, 'pulse         = "low"\n',
+               'pulse         = "low"\nstates        = [{ D = 0 }, { D = 1 }]\n')
+
+
+def test_stored_value_in_a_state_loads_only_for_a_flop(tmp_path):
+    # IQ is the flop's stored value, not a pin; the latch file has no ff group
+    with pytest.raises(ConfigError, match="arc 3 names unknown pin 'IQ'"):
+        _latch(tmp_path, 'related_edge  = "rise"\n', 'related_edge  = "rise"\nstate         = { IQ = 1 }\n')
+    cell = load_cell("sky130A", "sky130_fd_sc_hd__sedfxtp_4")
+    assert {"SCE": 0, "D": 1, "IQ": 0} in next(a for a in cell["arc"] if a.get("pin") == "DE")["states"]
 
 
 def test_grids_are_fixed_per_cell_and_kit():

@@ -49,7 +49,60 @@ def _transient_rows(label, run_stats, unseen_stats):
     return lines
 
 
-def report(path, config_name, run_stats, unseen_stats, measured, full=None, where=""):
+def whole_points(cell):
+    """Points of a whole corner of one cell by kind of deck, for its run and for its unseen check.
+
+    A delay point holds all four tables of its side state.  An unseen
+    constraint or pulse point is searched once per side state of its table.
+    """
+    from vodrift.checks.unseen import table_points
+    from vodrift.measure import benches
+
+    grids = cell["grids"]
+    run_points, unseen_points = {}, {}
+    for task in benches.tasks_for_cell(cell):
+        run_points[task.kind] = run_points.get(task.kind, 0) + len(task.points)
+        if task.kind == "capacitance":
+            continue
+        if task.kind == "delay":
+            axes = {"index_1": grids["slew"], "index_2": grids["load"][task.spec["arc"]["pin"]]}
+        elif task.kind == "search":
+            axes = {"index_1": grids["constraint_slew"], "index_2": grids["constraint_slew"]}
+        else:
+            axes = {"index_1": grids.get("pulse_slew", grids["constraint_slew"]), "index_2": None}
+        unseen_points[task.kind] = unseen_points.get(task.kind, 0) + len(table_points(axes))
+    return run_points, unseen_points
+
+
+def cell_cost(label, run_stats, cell):
+    """Measured cost per point of one cell's sample, and the whole corner at that cost.
+
+    Returns the report lines and the estimated deck seconds of a whole corner's
+    run and unseen check.  The unseen check is priced at the run's deck time per point.
+    """
+    figures = run_stats["cells"].get(cell["name"])
+    if not figures:
+        raise ValueError(f"{label}: the statistics hold no run of {cell['name']}")
+    run_points, unseen_points = whole_points(cell)
+    lines = [
+        "| Kind | Sample points | Sample transients | Sample deck time (s) | Deck time per point (s) | "
+        "Points of a corner | Unseen points of a corner | Corner deck time, run and unseen (h) |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|",
+    ]
+    total = 0.0
+    for kind in sorted(run_points):
+        item = figures["kinds"].get(kind)
+        if not item or not item["points"]:
+            raise ValueError(f"{label}: the sample of {cell['name']} measured no {kind} point")
+        per = item["seconds"] / item["points"]
+        seconds = per * (run_points[kind] + unseen_points.get(kind, 0))
+        total += seconds
+        lines.append(f"| {kind} | {item['points']} | {item['transients']} | {item['seconds']:.0f} | {per:.2f} | "
+                     f"{run_points[kind]} | {unseen_points.get(kind, 0)} | {seconds / 3600:.1f} |")
+    return lines, total
+
+
+def report(path, config_name, run_stats, unseen_stats, measured, full=None, where="", cost=None):
     """measured: extra stage figures in seconds on CI_CORES (tests, signoff, installs).
 
     full: (configuration name, run statistics, unseen statistics) of the whole
@@ -71,9 +124,10 @@ def report(path, config_name, run_stats, unseen_stats, measured, full=None, wher
         "## 1. Transients",
         "",
         "Each deck reads the kit's models once and then runs its transients in turn. "
-        "The counts and CPU times measured per cell and kind of deck are listed below.",
+        "The counts and deck times measured per cell and kind of deck are listed below.",
         "",
-        "| Configuration | Stage | Cell | Kind | Decks | Points | Transients | CPU (s) | CPU per transient (s) |",
+        "| Configuration | Stage | Cell | Kind | Decks | Points | Transients | Deck time (s) | "
+        "Deck time per transient (s) |",
         "|---|---|---|---|---:|---:|---:|---:|---:|",
     ]
     lines += _transient_rows(config_name, run_stats, unseen_stats)
@@ -109,5 +163,24 @@ def report(path, config_name, run_stats, unseen_stats, measured, full=None, wher
         f"{CI_LIMIT_MINUTES} minutes.",
         "",
     ]
+    if cost:
+        label, cost_stats, cell = cost
+        rows, seconds = cell_cost(label, cost_stats, cell)
+        lines += [
+            f"## 3. One corner of {cell['name']}",
+            "",
+            f"`vodrift run configs/budget/{label}.toml` measured one table of every kind of the cell. "
+            "Each deck runs one ngspice process with one thread, and its time is counted from start to end. "
+            "Each kind's deck time per point is carried over to every point of a whole corner and of its "
+            "unseen check. That is an estimate: on the step 1 cells an unseen constraint point, which starts "
+            "from the library value, took 0.86 times the time of a run point.",
+            "",
+            *rows,
+            "",
+            f"A whole corner comes to about {seconds / 3600:.1f} hours of deck time on one core, "
+            f"{_minutes(seconds / CI_CORES):.0f} minutes on {CI_CORES} cores, so the cell stays out of CI's "
+            "sample, and its libraries, once make libs has built them, are held by signoff as committed.",
+            "",
+        ]
     Path(path).write_text("\n".join(lines))
     return _minutes(total)

@@ -137,8 +137,17 @@ def command_budget(arguments):
         other_folder = run_folder(other)
         full = (other["name"], budget.load_stats(other_folder / "stats.json"),
                 budget.load_stats(other_folder / "unseen" / "stats.json"))
+    cost = None
+    if arguments.cost:
+        from vodrift.config import load_cell
+        other = load_config(arguments.cost)
+        if len(other["cells"]) != 1:
+            raise ConfigError(f"{other['path']}: --cost takes a configuration of one cell")
+        cost = (other["name"], budget.load_stats(run_folder(other) / "stats.json"),
+                load_cell(other["kit"], other["cells"][0]))
     total = budget.report(arguments.report, config["name"], budget.load_stats(folder / "stats.json"),
-                          budget.load_stats(folder / "unseen" / "stats.json"), measured, full, arguments.where)
+                          budget.load_stats(folder / "unseen" / "stats.json"), measured, full, arguments.where,
+                          cost)
     print(f"whole CI {total:.1f} min on {budget.CI_CORES} cores; report {arguments.report}")
     return 0 if total <= budget.CI_LIMIT_MINUTES else 1
 
@@ -209,6 +218,7 @@ def main(argv=None):
     costs.add_argument("--report", default=str(ROOT / "reports" / "budget.md"))
     costs.add_argument("--full", help="configuration of the whole library, listed for comparison")
     costs.add_argument("--where", default="", help="a sentence on where the figures were measured")
+    costs.add_argument("--cost", help="configuration of one cell's sample, carried over to a whole corner")
     costs.set_defaults(handler=command_budget)
 
     side = commands.add_parser("speed", help="cost of two configurations' libraries side by side")

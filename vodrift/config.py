@@ -213,7 +213,8 @@ def load_cell(kit, name, root=ROOT):
             raise ConfigError(f"{path}: arc {number} has unknown kind {kind!r}")
         states = _arc_states(path, number, arc)
         named = arc.get("pins", []) + [arc[k] for k in ("pin", "related_pin", "related_output_pin") if k in arc]
-        named += [pin for state in states for pin in state]
+        stored = data.get("ff", {}).get("names", [None])[0]
+        named += [pin for state in states for pin in state if pin != stored]
         for pin in named:
             if pin not in pins:
                 raise ConfigError(f"{path}: arc {number} names unknown pin '{pin}'")
@@ -232,8 +233,8 @@ def _arc_states(path, number, arc):
         states = [arc.get("state", {})]
     else:
         states = arc["states"]
-        if arc["kind"] != "delay":
-            raise ConfigError(f"{path}: arc {number}: only a delay arc takes several side states")
+        if arc["kind"] not in ("delay", "constraint"):
+            raise ConfigError(f"{path}: arc {number}: only delay and constraint arcs take several side states")
         if not isinstance(states, list) or not states:
             raise ConfigError(f"{path}: arc {number}: states must be a non-empty list of pin levels")
     for state in states:

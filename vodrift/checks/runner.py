@@ -8,6 +8,7 @@ import time
 from pathlib import Path
 
 from vodrift.checks import unseen
+from vodrift.interpolate import lookup_2d
 from vodrift.liberty.reader import read_timing_tables, read_units
 from vodrift.measure import benches, run
 
@@ -16,9 +17,11 @@ PS = 1e-12
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
-def _arc(cell, kind, pin, related_pin, timing_type=None):
+def _arc(cell, kind, pin, related_pin, timing_type=None, when=None):
     for arc in cell["arc"]:
         if arc["kind"] != kind or arc.get("pin") != pin or arc.get("related_pin") != related_pin:
+            continue
+        if kind == "constraint" and arc.get("when") != when:
             continue
         if timing_type is None or arc.get("timing_type") == timing_type:
             return arc
@@ -30,13 +33,29 @@ def _arc(cell, kind, pin, related_pin, timing_type=None):
 # Tasks at the unseen points
 # -----------------------------------------------------------------------------
 
-def plan(rows, cells, bracket):
+def state_seeds(results):
+    """Each side state's own constraint table from a run's results, by table identity."""
+    seeds = {}
+    for cell_name, entry in (results or {}).items():
+        for timing in entry.get("timing", []):
+            for table, states in timing.get("states", {}).items():
+                key = (cell_name, timing["pin"], timing["timing_type"], timing.get("when"), table)
+                seeds[key] = {label: (timing["index_1"], timing["index_2"], values)
+                              for label, values in states.items()}
+    return seeds
+
+
+def plan(rows, cells, bracket, seeds=None):
     """One task per arc and table, keyed back to the rows.
 
     A constraint is searched from a bracket of the given half-width around the
     library value, doubled where both ends agree, so the direct value is found
-    to the search resolution wherever it lies.
+    to the search resolution wherever it lies.  Where a table holds the worst
+    of several side states, each state is searched and the largest taken; a
+    state starts from its own table of the run where seeds hold it, since the
+    library value is the worst state's only.
     """
+    seeds = seeds or {}
     tasks = {}
     lookup = {}
     for row in rows:
@@ -69,16 +88,27 @@ def plan(rows, cells, bracket):
                 lookup[row["key"]].append((row["cell"], name, len(task.points), "value"))
                 task.points.append((len(task.points), 0, row["x"], None))
         else:
-            arc = _arc(cell, "constraint", row["pin"], row["related_pin"])
+            arc = _arc(cell, "constraint", row["pin"], row["related_pin"], when=row.get("when"))
             check = row["timing_type"].split("_")[0]
             edge = row["table"].split("_")[0]
-            name = f"unseen_{row['pin']}_{check}_{edge}"
-            task = tasks.setdefault((row["cell"], name), benches.Task(
-                "search", name, row["cell"], [],
-                {"arc": arc, "check": check, "edge": edge, "seeds": [], "bracket": bracket}))
-            lookup[row["key"]] = [(row["cell"], name, len(task.points), "value")]
-            task.points.append((len(task.points), 0, row["x"], row["y"]))
-            task.spec["seeds"].append(row["model"])
+            states = benches.side_states(arc)
+            own = seeds.get((row["cell"], row["pin"], row["timing_type"], row.get("when"), row["table"]), {})
+            lookup[row["key"]] = []
+            for state in states:
+                name = f"unseen_{arc.get('label', row['pin'])}_{check}_{edge}"
+                label = benches.state_label(state)
+                if len(states) > 1:
+                    name += f"_{label}"
+                task = tasks.setdefault((row["cell"], name), benches.Task(
+                    "search", name, row["cell"], [],
+                    {"arc": arc, "check": check, "edge": edge, "state": state, "seeds": [], "bracket": bracket}))
+                lookup[row["key"]].append((row["cell"], name, len(task.points), "value"))
+                task.points.append((len(task.points), 0, row["x"], row["y"]))
+                if label in own:
+                    index_1, index_2, values = own[label]
+                    task.spec["seeds"].append(lookup_2d(index_1, index_2, values, row["x"], row["y"]))
+                else:
+                    task.spec["seeds"].append(row["model"])
     by_cell = {}
     for (cell_name, _), task in tasks.items():
         by_cell.setdefault(cell_name, []).append(task)
@@ -143,7 +173,10 @@ def check_unseen(config, lib, folder, workers, report=None):
         print(f"check unseen: {lib} holds no table of the configuration's cells", file=sys.stderr)
         return 1
 
-    tasks, lookup = plan(rows, cells, config["search"]["unseen_bracket"])
+    # The run's own per-state tables steer the searches of tables that hold a worst of states
+    results = Path(folder) / "results.json"
+    seeds = state_seeds(json.loads(results.read_text())) if results.is_file() else {}
+    tasks, lookup = plan(rows, cells, config["search"]["unseen_bracket"], seeds)
     started = time.monotonic()
     collected, stats = run.simulate(config, check_folder, tasks, adapter, cells, header, netlists,
                                     workers, "unseen")

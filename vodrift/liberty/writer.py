@@ -511,6 +511,10 @@ def _render_cell(out: Emitter, header: dict, description: dict, arcs: list[Arc],
         out.attribute("table", ", ".join(row.strip() for row in statetable["table"]))
         out.close()
 
+    test_cell = description.get("test_cell")
+    if test_cell:
+        _render_test_cell(out, description, test_cell)
+
     # Supply names for signal pins
     pg_names = {pg_pin["name"] for pg_pin in pg_pins}
     power = header.get("related_power_pin") or _first_pg(pg_pins, "primary_power")
@@ -562,6 +566,35 @@ def _render_cell(out: Emitter, header: dict, description: dict, arcs: list[Arc],
                 _render_arc(out, arc)
         out.close()
 
+    out.close()
+
+
+def _render_test_cell(out: Emitter, description: dict, test_cell: dict) -> None:
+    """The cell's function with its scan path off, and the role of each scan pin."""
+    pins = description.get("pins", {})
+    ff = description.get("ff")
+    if not ff:
+        raise ValueError(f"cell {description['name']}: a test_cell needs the cell's ff group")
+    signal_types = test_cell.get("signal_type", {})
+    for pin_name in signal_types:
+        if pins.get(pin_name, {}).get("direction") not in ("input", "output"):
+            raise ValueError(f"cell {description['name']}: test_cell names '{pin_name}', not a signal pin")
+    out.open("test_cell")
+    for pin_name in sorted(pins):
+        direction = pins[pin_name].get("direction")
+        if direction not in ("input", "output"):
+            continue
+        out.open("pin", _quote(pin_name))
+        out.line(f"direction : {direction};")
+        if pins[pin_name].get("function"):
+            out.attribute("function", pins[pin_name]["function"])
+        if pin_name in signal_types:
+            out.attribute("signal_type", signal_types[pin_name])
+        out.close()
+    out.open("ff", *(_quote(name) for name in ff["names"]))
+    out.attribute("clocked_on", ff["clocked_on"])
+    out.attribute("next_state", test_cell["next_state"])
+    out.close()
     out.close()
 
 

@@ -68,6 +68,10 @@ def family(cell):
     if bench == "latch":
         enable = cell["latch"]["enable"]
         return Family(clock_open=0 if enable.startswith("!") else 1, reference="data", output=outputs[0])
+    if bench == "flop":
+        # The master latch is open while the clock is away from its capturing edge
+        clocked_on = cell["ff"]["clocked_on"].replace(" ", "")
+        return Family(clock_open=1 if clocked_on.startswith("!") else 0, reference="clock", output=outputs[0])
     raise BenchError(f"{cell['name']}: no bench family '{bench}' yet")
 
 
@@ -112,6 +116,108 @@ def _fmt(value):
 
 def _static_pwl(level, vdd):
     return f"0 {_fmt(level * vdd)}"
+
+
+# -----------------------------------------------------------------------------
+# Liberty functions and the stored state of a flop
+# -----------------------------------------------------------------------------
+
+_OPERATORS = {"!": " not ", "&": " and ", "*": " and ", "|": " or ", "+": " or ", "(": "(", ")": ")"}
+
+
+def evaluate(expression, levels):
+    """Value 0 or 1 of a Liberty function of pins, with ! & * | + and brackets."""
+    words = []
+    name = ""
+    for char in expression + " ":
+        if char.isalnum() or char == "_":
+            name += char
+            continue
+        if name:
+            if name not in levels:
+                raise BenchError(f"'{expression}' names {name}, which has no level here")
+            words.append(f"_{name}")
+            name = ""
+        if char in _OPERATORS:
+            words.append(_OPERATORS[char])
+        elif not char.isspace():
+            raise BenchError(f"'{expression}': '{char}' is not a Liberty operator")
+    try:
+        return int(bool(eval("".join(words), {"__builtins__": {}},
+                             {f"_{pin}": bool(level) for pin, level in levels.items()})))
+    except SyntaxError:
+        raise BenchError(f"'{expression}' is not a Boolean function") from None
+
+
+def next_state(cell, levels, stored):
+    """Value the flop captures from input levels, with stored as its present state."""
+    ff = cell["ff"]
+    return evaluate(ff["next_state"], {**levels, ff["names"][0]: stored})
+
+
+def _input_levels(cell, state):
+    """Every input of the cell at its level in state, 0 where state is silent."""
+    return {pin: state.get(pin, 0) for pin in input_pins(cell)}
+
+
+def _captured(cell, levels, state):
+    """Value captured from levels, which may not hang on the stored value unless state gives it."""
+    stored = cell["ff"]["names"][0]
+    values = {next_state(cell, levels, q) for q in (0, 1)}
+    if len(values) == 1:
+        return values.pop()
+    if stored not in state:
+        raise BenchError(f"{cell['name']}: the captured value of {levels} follows {stored}, "
+                         f"which the state must give")
+    return next_state(cell, levels, state[stored])
+
+
+def flop_data_pin(cell, state):
+    """The input whose level the flop captures under state."""
+    clock = cell["ff"]["clocked_on"].strip("! ")
+    for pin in input_pins(cell):
+        if pin == clock or pin in state:
+            continue
+        levels = _input_levels(cell, state)
+        if all(next_state(cell, {**levels, pin: level}, stored) == level
+               for level in (0, 1) for stored in (0, 1)):
+            return pin
+    raise BenchError(f"{cell['name']}: no input is captured under {state}")
+
+
+def stored_before(cell, task):
+    """Value that the flop holds when a task's transient starts, or None for other cells."""
+    if cell["bench"] != "flop":
+        return None
+    spec = task.spec
+    state = dict(spec.get("state", spec.get("arc", {}).get("state", {})))
+    stored = cell["ff"]["names"][0]
+    if task.kind in ("delay", "capacitance"):
+        return state.get(stored, 0)
+    arc = spec["arc"]
+    pin = arc["pin"] if task.kind == "search" else flop_data_pin(cell, state)
+    old = 0 if spec["edge"] == "rise" else 1
+    if stored in state:
+        return state[stored]
+    return _captured(cell, {**_input_levels(cell, state), pin: old}, state)
+
+
+def initial_conditions(cell, task, vdd):
+    """.ic pairs of the flop's storage nodes for the value it holds at the start."""
+    value = stored_before(cell, task)
+    if value is None:
+        return []
+    names = cell["ff"]["names"]
+    nodes = cell["ff"].get("state_nodes")
+    if not nodes:
+        raise BenchError(f"{cell['name']}: ff.state_nodes must name the nodes that hold {names[0]}")
+    pairs = []
+    for node_name, holds in sorted(nodes.items()):
+        if holds not in names:
+            raise BenchError(f"{cell['name']}: state node {node_name} holds '{holds}', not one of {names}")
+        level = value if holds == names[0] else 1 - value
+        pairs.append((f"xdut.{node_name}", _fmt(level * vdd)))
+    return pairs
 
 
 # -----------------------------------------------------------------------------
@@ -167,12 +273,16 @@ def tasks_for_cell(cell, grids=None, predictor="neighbours"):
                 order = snake(len(slews), len(slews))
             else:
                 order = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
+            states = side_states(arc)
             for check in ("setup", "hold"):
                 for edge in ("rise", "fall"):
                     points = [(i, j, slews[i], slews[j]) for i, j in order]
-                    name = f"{arc['pin']}_{check}_{edge}"
-                    tasks.append(Task("search", name, cell["name"], points,
-                                      {"arc": arc, "check": check, "edge": edge}))
+                    table = f"{arc.get('label', arc['pin'])}_{check}_{edge}"
+                    for state in states:
+                        name = table if len(states) == 1 else f"{table}_{state_label(state)}"
+                        tasks.append(Task("search", name, cell["name"], list(points),
+                                          {"arc": arc, "check": check, "edge": edge, "state": state,
+                                           "table": table}))
         elif kind == "min_pulse_width":
             slews = pulse_slew
             points = [(i, None, slews[i], None) for i in range(len(slews))]
@@ -228,6 +338,31 @@ def delay_point(cell, task, point, header, vdd, max_step):
         sources[related] = _edge_list(0, [(first, rise, 1), (second, fall, 0)], vdd)
         rise_trig = ("rise", 1)
         fall_trig = ("fall", 1)
+    elif arc["timing_type"] in ("falling_edge", "rising_edge") and cell["bench"] == "flop":
+        fam = family(cell)
+        capturing = "rise" if fam.clock_open == 0 else "fall"
+        if arc["timing_type"] != ("rising_edge" if capturing == "rise" else "falling_edge"):
+            raise BenchError(f"{cell['name']}: {arc['timing_type']} is not the capturing edge")
+        data = flop_data_pin(cell, state)
+        fastest = cell["grids"]["slew"][0] * 1e-9
+        data_fall = ramp(fastest, header, "fall")
+        capture_ramp = rise if capturing == "rise" else fall
+        release_ramp = fall if capturing == "rise" else rise
+        idle = fam.clock_open
+
+        # The flop starts at 0 with the data at 1: capture (Q rises), release,
+        # data down, capture (Q falls)
+        capture_1 = START
+        release = capture_1 + gap
+        data_down = release + release_ramp + 0.2e-9
+        capture_2 = data_down + data_fall + gap
+        sources[related] = _edge_list(idle, [(capture_1, capture_ramp, 1 - idle),
+                                             (release, release_ramp, idle),
+                                             (capture_2, capture_ramp, 1 - idle)], vdd)
+        sources[data] = _edge_list(1, [(data_down, data_fall, 0)], vdd)
+        tstop = capture_2 + gap
+        rise_trig = (capturing, 1)
+        fall_trig = (capturing, 2)
     elif arc["timing_type"] in ("falling_edge", "rising_edge"):
         fam = family(cell)
         data = cell["latch"]["data_in"]
@@ -438,7 +573,7 @@ def predictions(task, predictor, bracket):
 def _search_values(cell, task, driven, vdd, max_step, first, seed, search, number):
     """Template values shared by setup, hold and pulse searches."""
     statics = []
-    state = task.spec["arc"].get("state", {})
+    state = task.spec.get("state", task.spec["arc"].get("state", {}))
     for pin in input_pins(cell):
         if node(pin) not in driven:
             statics.append((node(pin), _static_pwl(state.get(pin, 0), vdd)))
@@ -480,8 +615,20 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None, sea
         raise BenchError(f"{cell['name']}: constraint of {arc['pin']} must be against the closing edge")
 
     old, new = (0, 1) if edge == "rise" else (1, 0)
-    captured = new if check == "setup" else old
-    initial = 0 if cell["bench"] == "clock_gate" else old
+    if cell["bench"] == "flop":
+        # The flop holds its stored value and captures what the inputs select
+        state = task.spec.get("state", arc.get("state", {}))
+        initial = stored_before(cell, task)
+        levels = _input_levels(cell, state)
+        before = next_state(cell, {**levels, arc["pin"]: old}, initial)
+        after = next_state(cell, {**levels, arc["pin"]: new}, initial)
+        if before == after:
+            raise BenchError(f"{cell['name']}: {arc['pin']} {edge} under {state} does not change "
+                             f"what the flop captures")
+        captured = after if check == "setup" else before
+    else:
+        captured = new if check == "setup" else old
+        initial = 0 if cell["bench"] == "clock_gate" else old
     kind = "transition" if captured != initial else "stand"
     sign = -1 if check == "setup" else 1
     clock_edge, data_edge = direction(fam.clock_open, closed), direction(old, new)
@@ -538,6 +685,8 @@ def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None, sear
     if cell["bench"] == "clock_gate":
         data_pin = next(p for p, s in cell["pins"].items()
                         if s.get("attributes", {}).get("clock_gate_enable_pin"))
+    elif cell["bench"] == "flop":
+        data_pin = flop_data_pin(cell, arc.get("state", {}))
     else:
         data_pin = cell["latch"]["data_in"]
     data = node(data_pin)

@@ -105,6 +105,10 @@ def job_deck(job, cell, config, header, adapter, netlist_path, netlist_text):
             else:
                 raise ValueError(f"unknown task kind {task.kind}")
 
+    # A flop's stored value is set per deck, so every task of a job must start from the same one
+    initial = {tuple(benches.initial_conditions(cell, task, vdd)) for task in job}
+    if len(initial) != 1:
+        raise ValueError("the tasks of a deck start the flop from different stored values")
     inputs = [benches.node(pin) for pin in benches.input_pins(cell)]
     loads = benches.output_loads(cell, cell["grids"]["constraint_load"] * 1e-12)
     outputs = [output for output, _ in loads]
@@ -118,6 +122,7 @@ def job_deck(job, cell, config, header, adapter, netlist_path, netlist_text):
         vdd=f"{vdd:g}",
         inputs=inputs,
         loads=loads,
+        initial=list(initial.pop()),
         ports=" ".join(port_nodes(netlist_text, header, cell["name"], adapter)),
         cell=cell["name"],
         saved=" ".join(f"v({n})" for n in inputs + outputs) + " " + " ".join(f"i(v{n})" for n in inputs),

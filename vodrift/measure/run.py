@@ -194,6 +194,11 @@ def simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, wo
 # Stage 5: tables
 # -----------------------------------------------------------------------------
 
+def worst(tables):
+    """Entry by entry, the largest constraint over the side states that one table covers."""
+    return [[max(table[i][j] for table in tables) for j in range(len(row))] for i, row in enumerate(tables[0])]
+
+
 def slowest(states):
     """Entry by entry, the largest value over the side states of one arc."""
     first = states[0]
@@ -217,6 +222,7 @@ def assemble(cells, collected, header, vdd):
         pulse_groups = {}
         for arc in cell["arc"]:
             states = {}
+            searched = {}
             for task in benches.tasks_for_cell({**cell, "arc": [arc]}):
                 store = collected.get((name, task.name))
                 if store is None:
@@ -254,14 +260,23 @@ def assemble(cells, collected, header, vdd):
                     table = [[None] * len(slews) for _ in slews]
                     for (i, j), fields in values.items():
                         table[i][j] = fields["value"] * PS
+                    # A table is written once every side state it covers is searched
+                    searched.setdefault(task.table, []).append(table)
+                    if len(searched[task.table]) < len(benches.side_states(arc)):
+                        continue
                     check, edge = task.spec["check"], task.spec["edge"]
                     timing_type = f"{check}_{_closing(cell)}"
-                    group = constraint_groups.setdefault((arc["pin"], timing_type), {
+                    group = constraint_groups.setdefault((arc["pin"], timing_type, arc.get("when")), {
                         "pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": timing_type,
                         "when": arc.get("when"),
                         "index_1": [s * 1e-9 for s in slews], "index_2": [s * 1e-9 for s in slews],
                         "tables": {}})
-                    group["tables"][f"{edge}_constraint"] = table
+                    group["tables"][f"{edge}_constraint"] = worst(searched[task.table])
+                    if len(searched[task.table]) > 1:
+                        # Each state's own table, kept for the unseen check to start from
+                        labels = [benches.state_label(state) for state in benches.side_states(arc)]
+                        group.setdefault("states", {})[f"{edge}_constraint"] = \
+                            dict(zip(labels, searched[task.table]))
                 elif task.kind == "pulse":
                     # The width must pass either data value, so the wider of the two is written
                     slews = grids.get("pulse_slew", grids["constraint_slew"])
@@ -292,6 +307,11 @@ def assemble(cells, collected, header, vdd):
                 table = next(iter(states))
                 entry["failed"].append({"task": table, "point": [],
                                         "reason": f"{len(states)} of {expected} side states were simulated"})
+            for table, searches in searched.items():
+                if len(searches) < len(benches.side_states(arc)):
+                    entry["failed"].append({"task": table, "point": [],
+                                            "reason": f"{len(searches)} of {len(benches.side_states(arc))} "
+                                                      f"side states were searched"})
         entry["timing"].extend(constraint_groups.values())
         for pin, group in pulse_groups.items():
             # A pulse whose other data direction failed or was not run is left out with it

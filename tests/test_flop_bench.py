@@ -1,0 +1,366 @@
+# -----------------------------------------------------------------------------
+# tests/test_flop_bench.py : the scan flop's bench, tables and Liberty groups
+# -----------------------------------------------------------------------------
+
+import itertools
+import re
+
+import pytest
+
+from vodrift.checks import runner
+from vodrift.config import load_cell, load_config
+from vodrift.kits import sky130
+from vodrift.liberty.writer import render_library
+from vodrift.measure import benches, decks, run
+
+FLOP = load_cell("sky130A", "sky130_fd_sc_hd__sedfxtp_4")
+VDD = 1.8
+NS = 1e-9
+PS = 1e-12
+HEADER = sky130.header("tt", VDD, 25, [FLOP["name"]])
+HEADER["operating_conditions"] = {"name": "tt", "process": 1.0, "voltage": VDD, "temperature": 25.0}
+
+
+def task(name, cell=FLOP):
+    return next(t for t in benches.tasks_for_cell(cell) if t.name == name)
+
+
+def _with(cell, **changes):
+    return {**cell, **changes}
+
+
+# -----------------------------------------------------------------------------
+# Liberty functions
+# -----------------------------------------------------------------------------
+
+def test_next_state_follows_the_netlist_mux_at_every_input():
+    for d, de, scd, sce, iq in itertools.product((0, 1), repeat=5):
+        levels = {"CLK": 0, "D": d, "DE": de, "SCD": scd, "SCE": sce}
+        expected = scd if sce else (d if de else iq)
+        assert benches.next_state(FLOP, levels, iq) == expected
+
+
+@pytest.mark.parametrize("expression, message", [
+    ("D && DE", "not a Boolean function"),
+    ("D ^ DE", "not a Liberty operator"),
+    ("D & E", "names E"),
+    ("", "not a Boolean function"),
+])
+def test_garbled_function_fails(expression, message):
+    with pytest.raises(benches.BenchError, match=message):
+        benches.evaluate(expression, {"D": 1, "DE": 0})
+
+
+def test_or_and_and_of_both_spellings():
+    assert benches.evaluate("A*B + !C", {"A": 1, "B": 0, "C": 0}) == 1
+    assert benches.evaluate("A*B + !C", {"A": 1, "B": 0, "C": 1}) == 0
+    assert benches.evaluate("(A | B) & C", {"A": 0, "B": 1, "C": 1}) == 1
+
+
+# -----------------------------------------------------------------------------
+# Data pin and stored value of each task
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("state, pin", [({"DE": 1, "SCE": 0}, "D"), ({"DE": 0, "SCE": 1}, "SCD"),
+                                        ({"DE": 1, "SCE": 1}, "SCD")])
+def test_data_pin_is_the_one_the_state_selects(state, pin):
+    assert benches.flop_data_pin(FLOP, state) == pin
+
+
+def test_state_that_selects_no_input_fails():
+    with pytest.raises(benches.BenchError, match="no input is captured"):
+        benches.flop_data_pin(FLOP, {"DE": 0, "SCE": 0})
+
+
+@pytest.mark.parametrize("name, stored", [
+    ("D_setup_rise", 0), ("D_hold_fall", 1), ("SCD_setup_fall", 1),
+    ("DE_setup_rise_D1_IQ0_SCE0", 0), ("DE_hold_fall_D0_IQ1_SCE0", 1),
+    # SCE falls from selecting SCD=1, which the flop holds beforehand
+    ("SCE_DE_setup_fall_D0_DE1_SCD1", 1), ("SCE_DE_setup_rise_D0_DE1_SCD1", 0),
+    ("SCE_nDE_hold_fall_DE0_IQ0_SCD1", 0),
+    ("CLK_pulse_low_rise", 0), ("CLK_pulse_low_fall", 1),
+])
+def test_stored_value_at_the_start(name, stored):
+    assert benches.stored_before(FLOP, task(name)) == stored
+
+
+def test_stored_value_that_hangs_on_an_unnamed_state_fails():
+    arc = {"kind": "constraint", "pin": "DE", "related_pin": "CLK", "related_edge": "rise",
+           "state": {"SCE": 0, "D": 1}}
+    item = benches.Task("search", "DE_setup_rise", FLOP["name"], [],
+                        {"arc": arc, "check": "setup", "edge": "rise", "state": arc["state"]})
+    with pytest.raises(benches.BenchError, match="follows IQ, which the state must give"):
+        benches.stored_before(FLOP, item)
+
+
+def test_other_cells_hold_no_stored_value():
+    latch = load_cell("sky130A", "sky130_fd_sc_hd__dlxtn_1")
+    assert benches.stored_before(latch, task("D_setup_rise", latch)) is None
+    assert benches.initial_conditions(latch, task("D_setup_rise", latch), VDD) == []
+
+
+@pytest.mark.parametrize("name, q", [("D_setup_rise", 0), ("D_setup_fall", 1)])
+def test_initial_conditions_set_both_slave_nodes(name, q):
+    pairs = dict(benches.initial_conditions(FLOP, task(name), VDD))
+    assert float(pairs["xdut.a_791_264#"]) == pytest.approx(q * VDD)
+    assert float(pairs["xdut.a_2051_413#"]) == pytest.approx((1 - q) * VDD)
+
+
+def test_missing_or_unknown_state_nodes_fail():
+    bare = _with(FLOP, ff={k: v for k, v in FLOP["ff"].items() if k != "state_nodes"})
+    with pytest.raises(benches.BenchError, match="state_nodes"):
+        benches.initial_conditions(bare, task("D_setup_rise"), VDD)
+    wrong = _with(FLOP, ff={**FLOP["ff"], "state_nodes": {"a_791_264#": "QN"}})
+    with pytest.raises(benches.BenchError, match="holds 'QN'"):
+        benches.initial_conditions(wrong, task("D_setup_rise"), VDD)
+
+
+def test_deck_sets_the_stored_value_once():
+    config = load_config()
+    text = decks.job_deck([_short(task("D_setup_fall"))], FLOP, config, HEADER, sky130, "cell.sp",
+                          sky130.cell_netlist(FLOP["name"]))
+    assert ".ic v(xdut.a_2051_413#)=0.000000e+00 v(xdut.a_791_264#)=1.800000e+00" in text
+
+
+def test_deck_of_two_stored_values_fails():
+    config = load_config()
+    job = [_short(task("D_setup_rise")), _short(task("D_setup_fall"))]
+    with pytest.raises(ValueError, match="different stored values"):
+        decks.job_deck(job, FLOP, config, HEADER, sky130, "cell.sp", sky130.cell_netlist(FLOP["name"]))
+
+
+def _short(item, count=1):
+    return benches.Task(item.kind, item.name, item.cell, item.points[:count], item.spec)
+
+
+# -----------------------------------------------------------------------------
+# Pass rules of the searches
+# -----------------------------------------------------------------------------
+
+def _judge(name):
+    item = task(name)
+    return benches.search_point(FLOP, item, item.points[0], HEADER, VDD, 20 * PS, True)["judge"]
+
+
+@pytest.mark.parametrize("name, rule", [
+    ("D_setup_rise", "when v(q)=0.9 rise=1"),                 # captures 1 from 0
+    ("D_hold_rise", "max v(q)"),                              # keeps 0
+    ("D_setup_fall", "when v(q)=0.9 fall=1"),
+    ("D_hold_fall", "min v(q)"),
+    ("DE_setup_rise_D1_IQ0_SCE0", "when v(q)=0.9 rise=1"),    # DE selects D=1 over IQ=0
+    ("DE_hold_rise_D1_IQ0_SCE0", "max v(q)"),
+    ("DE_setup_fall_D1_IQ0_SCE0", "max v(q)"),                # DE falls in time: IQ=0 is kept
+    ("DE_hold_fall_D1_IQ0_SCE0", "when v(q)=0.9 rise=1"),     # DE held: D=1 captured
+    ("SCE_nDE_setup_rise_DE0_IQ1_SCD0", "when v(q)=0.9 fall=1"),
+    ("SCE_nDE_hold_rise_DE0_IQ1_SCD0", "min v(q)"),
+])
+def test_each_search_judges_the_value_the_netlist_captures(name, rule):
+    assert rule in _judge(name)
+
+
+def test_state_that_changes_nothing_fails():
+    arc = {"kind": "constraint", "pin": "DE", "related_pin": "CLK", "related_edge": "rise",
+           "state": {"SCE": 0, "D": 1, "IQ": 1}}
+    item = benches.Task("search", "DE_setup_rise", FLOP["name"], [(0, 0, 0.01 * NS, 0.01 * NS)],
+                        {"arc": arc, "check": "setup", "edge": "rise", "state": arc["state"]})
+    with pytest.raises(benches.BenchError, match="does not change what the flop captures"):
+        benches.search_point(FLOP, item, item.points[0], HEADER, VDD, 20 * PS, True)
+
+
+def test_each_state_sets_its_own_side_inputs():
+    item = task("SCE_DE_setup_rise_D1_DE1_SCD0")
+    values = benches.search_point(FLOP, item, item.points[0], HEADER, VDD, 20 * PS, True)
+    statics = dict(values["statics"])
+    assert statics == {"d": "0 1.800000e+00", "de": "0 1.800000e+00", "scd": "0 0.000000e+00"}
+
+
+# -----------------------------------------------------------------------------
+# CLK to Q delay
+# -----------------------------------------------------------------------------
+
+def _edges(pwl):
+    numbers = [float(v) for v in pwl.split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    return [(t, v) for (t, v), (_, before) in zip(points[1:], points) if v != before]
+
+
+@pytest.mark.parametrize("name, data", [("CLK_Q_rising_edge_DE1_SCE0", "d"), ("CLK_Q_rising_edge_DE0_SCE1", "scd")])
+def test_delay_captures_one_then_zero_through_the_selected_pin(name, data):
+    item = task(name)
+    values = benches.delay_point(FLOP, item, item.points[0], HEADER, VDD, 5 * PS)
+    sources = dict(values["sources"])
+    clock = _edges(sources["clk"])
+    assert [v for _, v in clock] == [VDD, 0.0, VDD]
+    falls = _edges(sources[data])
+    assert len(falls) == 1 and clock[1][0] < falls[0][0] < clock[2][0]
+    assert sources[data].split()[1] == f"{VDD:.6e}"
+    measures = dict(values["measures"])
+    assert measures["cell_rise"]["trig_count"] == 1 and measures["cell_fall"]["trig_count"] == 2
+    assert measures["cell_rise"]["trig_edge"] == measures["cell_fall"]["trig_edge"] == "rise"
+    assert benches.stored_before(FLOP, item) == 0
+
+
+def test_delay_on_the_other_clock_edge_fails():
+    arc = {**FLOP["arc"][0], "timing_type": "falling_edge"}
+    item = benches.Task("delay", "x", FLOP["name"], [(0, 0, 0.01 * NS, 0.001e-12)],
+                        {"arc": arc, "state": {"DE": 1, "SCE": 0}})
+    with pytest.raises(benches.BenchError, match="not the capturing edge"):
+        benches.delay_point(FLOP, item, item.points[0], HEADER, VDD, 5 * PS)
+
+
+# -----------------------------------------------------------------------------
+# Tables over side states
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_takes_the_larger_entry_of_either_state(order):
+    a = [[1.0, 5.0], [-3.0, 2.0]]
+    b = [[2.0, 4.0], [-4.0, 2.5]]
+    tables = [[a, b][k] for k in order]
+    assert run.worst(tables) == [[2.0, 5.0], [-3.0, 2.5]]
+
+
+def _collected(cell, names, value, failing=()):
+    collected = {}
+    for item in benches.tasks_for_cell(cell):
+        if item.table not in names:
+            continue
+        store = {"task": item, "values": {}, "failures": {}}
+        for n, point in enumerate(item.points):
+            if item.name in failing and n == 3:
+                store["failures"][point[:2]] = "search failed"
+            else:
+                store["values"][point[:2]] = {"value": value(item.name, point)}
+        collected[(cell["name"], item.name)] = store
+    return collected
+
+
+def _state_value(name, point):
+    # The IQ0 state is later by 3 ps at the first row and earlier elsewhere
+    i, j = point[:2]
+    bump = 3.0 if i == 0 else -3.0
+    return 100.0 + i + 0.1 * j + (bump if "IQ0" in name else 0.0)
+
+
+def test_table_over_states_holds_the_worst_and_each_state():
+    cells = {FLOP["name"]: FLOP}
+    results = run.assemble(cells, _collected(FLOP, {"DE_setup_rise"}, _state_value), HEADER, VDD)
+    timing = [t for t in results[FLOP["name"]]["timing"] if t["pin"] == "DE"]
+    assert len(timing) == 1 and timing[0]["when"] == "!SCE"
+    table = timing[0]["tables"]["rise_constraint"]
+    assert table[0][0] == pytest.approx(103.0 * PS) and table[1][0] == pytest.approx(101.0 * PS)
+    states = timing[0]["states"]["rise_constraint"]
+    assert sorted(states) == ["D0_IQ1_SCE0", "D1_IQ0_SCE0"]
+    assert states["D0_IQ1_SCE0"][1][0] == pytest.approx(101.0 * PS)
+    assert results[FLOP["name"]]["failed"] == []
+
+
+def test_table_with_a_failed_state_is_left_out():
+    cells = {FLOP["name"]: FLOP}
+    collected = _collected(FLOP, {"DE_setup_rise"}, _state_value, failing={"DE_setup_rise_D0_IQ1_SCE0"})
+    results = run.assemble(cells, collected, HEADER, VDD)
+    assert not [t for t in results[FLOP["name"]]["timing"] if t["pin"] == "DE"]
+    reasons = [item["reason"] for item in results[FLOP["name"]]["failed"]]
+    assert "search failed" in reasons[0]
+    assert "1 of 2 side states were searched" in reasons
+
+
+def test_two_arcs_of_one_pin_are_kept_apart_by_when():
+    cells = {FLOP["name"]: FLOP}
+    results = run.assemble(cells, _collected(FLOP, {"SCE_DE_setup_rise", "SCE_nDE_setup_rise"},
+                                             _state_value), HEADER, VDD)
+    whens = sorted(t["when"] for t in results[FLOP["name"]]["timing"] if t["pin"] == "SCE")
+    assert whens == ["!DE", "DE"]
+
+
+# -----------------------------------------------------------------------------
+# Unseen check of a table over states
+# -----------------------------------------------------------------------------
+
+def _rows(when="!SCE", pin="DE", model=50 * PS):
+    row = {"cell": FLOP["name"], "pin": pin, "related_pin": "CLK", "timing_type": "setup_rising",
+           "when": when, "table": "rise_constraint", "kind": "constraint", "x": 0.3 * NS, "y": 0.2 * NS,
+           "model": model}
+    row["key"] = ("k", pin, when)
+    return [row]
+
+
+def test_unseen_searches_each_state_from_its_own_table():
+    index = [0.1 * NS, 0.5 * NS]
+    seeds = {(FLOP["name"], "DE", "setup_rising", "!SCE", "rise_constraint"): {
+        "D1_IQ0_SCE0": (index, index, [[10 * PS, 10 * PS], [10 * PS, 10 * PS]]),
+        "D0_IQ1_SCE0": (index, index, [[20 * PS, 40 * PS], [20 * PS, 40 * PS]])}}
+    tasks, lookup = runner.plan(_rows(), {FLOP["name"]: FLOP}, 0.125 * PS, seeds)
+    by_name = {t.name: t for t in tasks[FLOP["name"]]}
+    assert sorted(by_name) == ["unseen_DE_setup_rise_D0_IQ1_SCE0", "unseen_DE_setup_rise_D1_IQ0_SCE0"]
+    assert by_name["unseen_DE_setup_rise_D1_IQ0_SCE0"].spec["seeds"] == [pytest.approx(10 * PS)]
+    # (0.2 - 0.1) / (0.5 - 0.1) of the way from 20 to 40 ps
+    assert by_name["unseen_DE_setup_rise_D0_IQ1_SCE0"].spec["seeds"] == [pytest.approx(25 * PS)]
+    assert by_name["unseen_DE_setup_rise_D0_IQ1_SCE0"].spec["state"] == {"SCE": 0, "D": 0, "IQ": 1}
+    assert len(lookup[("k", "DE", "!SCE")]) == 2
+
+
+def test_unseen_without_run_tables_starts_every_state_from_the_library():
+    tasks, _ = runner.plan(_rows(), {FLOP["name"]: FLOP}, 0.125 * PS)
+    assert [t.spec["seeds"] for t in tasks[FLOP["name"]]] == [[50 * PS], [50 * PS]]
+
+
+@pytest.mark.parametrize("when, label", [("DE", "SCE_DE"), ("!DE", "SCE_nDE")])
+def test_unseen_finds_the_arc_of_its_when(when, label):
+    tasks, _ = runner.plan(_rows(when, "SCE"), {FLOP["name"]: FLOP}, 0.125 * PS)
+    assert all(t.name.startswith(f"unseen_{label}_setup_rise_") for t in tasks[FLOP["name"]])
+    assert all(t.spec["arc"]["when"] == when for t in tasks[FLOP["name"]])
+
+
+def test_unseen_row_of_an_undescribed_when_fails():
+    with pytest.raises(ValueError, match="does not describe"):
+        runner.plan(_rows("SCE", "SCE"), {FLOP["name"]: FLOP}, 0.125 * PS)
+
+
+@pytest.mark.parametrize("values, expected", [((30.0, 40.0), 40.0), ((40.0, 30.0), 40.0)])
+def test_unseen_direct_value_is_the_larger_state(values, expected):
+    lookup = {"k": [("c", "a", 0, "value"), ("c", "b", 0, "value")]}
+    collected = {("c", "a"): {"values": {(0, 0): {"value": values[0]}}},
+                 ("c", "b"): {"values": {(0, 0): {"value": values[1]}}}}
+    assert runner.direct_values(collected, lookup, 1.0) == {"k": pytest.approx(expected * PS)}
+
+
+def test_unseen_point_with_a_failed_state_has_no_direct_value():
+    lookup = {"k": [("c", "a", 0, "value"), ("c", "b", 0, "value")]}
+    collected = {("c", "a"): {"values": {(0, 0): {"value": 30.0}}}, ("c", "b"): {"values": {}}}
+    assert runner.direct_values(collected, lookup, 1.0) == {}
+
+
+# -----------------------------------------------------------------------------
+# Liberty groups of a scan flop
+# -----------------------------------------------------------------------------
+
+def _library(cell=FLOP):
+    results = {"timing": [], "capacitance": {}}
+    return render_library("x", HEADER, [(cell, results)], "test")
+
+
+def test_flop_is_written_with_its_ff_and_test_cell():
+    text = _library()
+    ff = re.search(r'ff \("IQ", "IQ_N"\) \{(.*?)\}', text, re.S).group(1)
+    assert 'clocked_on : "CLK";' in ff
+    assert 'next_state : "(D&DE&!SCE) | (IQ&!DE&!SCE) | (SCD&SCE)";' in ff
+    test_cell = text[text.index("test_cell () {"):]
+    assert 'next_state : "(D&DE) | (IQ&!DE)";' in test_cell
+    assert re.search(r'pin \("SCD"\) \{\s*direction : input;\s*signal_type : "test_scan_in";', test_cell)
+    assert re.search(r'pin \("SCE"\) \{\s*direction : input;\s*signal_type : "test_scan_enable";', test_cell)
+    assert re.search(r'pin \("Q"\) \{\s*direction : output;\s*function : "IQ";\s*signal_type : "test_scan_out";',
+                     test_cell)
+    assert "state_nodes" not in text and "a_2051" not in text
+
+
+def test_test_cell_without_an_ff_fails():
+    cell = {k: v for k, v in FLOP.items() if k != "ff"}
+    with pytest.raises(ValueError, match="needs the cell's ff group"):
+        _library(cell)
+
+
+def test_test_cell_naming_an_unknown_pin_fails():
+    cell = _with(FLOP, test_cell={**FLOP["test_cell"], "signal_type": {"SI": "test_scan_in"}})
+    with pytest.raises(ValueError, match="names 'SI'"):
+        _library(cell)

@@ -76,7 +76,7 @@ The unseen-point check simulates each table again at the geometric midpoint of e
 
 The first step covers sky130_fd_sc_hd__sdlclkp_2 and sky130_fd_sc_hd__dlxtn_1 at tt, 25 C and 1.80 V. Their library is `lib/sky130A/tt_025C_1v80.lib`, written by `make libs` with bench source 4798177a525b and the neighbour-predicted search. That run of `vodrift run configs/sky130A_tt_025C_1v80.toml` took 8,413 transients in 23 decks, 4,068 CPU seconds and 669 s of wall time on 7 workers, and its unseen-point check (`reports/unseen_sky130A_tt_025C_1v80.md`) took 21,715 transients and 9,637 CPU seconds, with no miss and no failure. Side by side on the same machine, the step 1 search took 1.53 times the CPU of the new one for the run and the check together (`reports/speed_sky130.md`), against a target of 4, and the shortfall stands on `signoff/pending`.
 
-The scan flop step adds the ss and ff corners and the bench of sky130_fd_sc_hd__sedfxtp_4. `lib/sky130A/ss_100C_1v60.lib` and `lib/sky130A/ff_n40C_1v95.lib` were written by `make libs` in a clean clone at the same bench source, 4798177a525b, as the typical library. The ss library holds sdlclkp_2 alone: with dlxtn_1 beside it, signoff's reference check found the library 28.5% from the kit's ss tables at the median, over the 25% for plain netlists, and dlxtn_1 31.5% on its own, so dlxtn_1 is left out of that configuration and stands on `signoff/pending`. Its run took 5,595 transients, 2,588 CPU seconds and 526 s of wall time on 6 workers, and its unseen-point check (`reports/unseen_sky130A_ss_100C_1v60.md`) 15,101 transients and 6,126 CPU seconds, with no miss and no failure. The kit's netlists carry no wiring capacitance, and the libraries are faster than the kit's tables at every corner (design review, F5). The ff library holds both cells; its run took 8,295 transients, 3,900 CPU seconds and 690 s of wall time on 6 workers, and its unseen-point check (`reports/unseen_sky130A_ff_n40C_1v95.md`) 19,977 transients and 8,381 CPU seconds, with no miss and no failure, after the CLK minimum pulse width of sdlclkp_2, 2.797 ps off at one point (`reports/unseen_sky130A_ff_n40C_1v95_before_leave_out.md`), was left out by the configuration's `leave_out` and listed on `signoff/pending`. The step study was run at ss and ff as at tt (`reports/convergence_sky130_ss.md`, `reports/convergence_sky130_ff.md`); the corners that move by 0.05 ps or more stand on `signoff/pending`. In `signoff run signoff/sky130.toml` on these libraries, the delays and slews are 14.6% (tt), 23.3% (ss) and 12.7% (ff) from the kit's tables at the median, against the 25% for plain netlists, and every arc that signoff simulates agrees with its own ngspice run. sedfxtp_4 has no library yet. Its cell file, bench, `ff` and `test_cell` groups are built, and one table of every kind at tt (`configs/budget/sky130A_tt_025C_1v80_sedfxtp_4.toml`) was read by OpenSTA and Yosys and passed signoff's logic and arc checks, but a whole corner with its unseen check comes to about 33 hours of single-thread deck time (`reports/budget.md`, section 3), so it stays out of CI's sample. Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
+The scan flop step adds the ss and ff corners and the bench of sky130_fd_sc_hd__sedfxtp_4. `lib/sky130A/ss_100C_1v60.lib` and `lib/sky130A/ff_n40C_1v95.lib` were written by `make libs` in a clean clone at the same bench source, 4798177a525b, as the typical library. The ss library holds sdlclkp_2 alone: with dlxtn_1 beside it, signoff's reference check found the library 28.5% from the kit's ss tables at the median, over the 25% for plain netlists, and dlxtn_1 31.5% on its own, so dlxtn_1 is left out of that configuration and stands on `signoff/pending`. Its run took 5,595 transients, 2,588 CPU seconds and 526 s of wall time on 6 workers, and its unseen-point check (`reports/unseen_sky130A_ss_100C_1v60.md`) 15,101 transients and 6,126 CPU seconds, with no miss and no failure. The kit's netlists carry no wiring capacitance, and at tt and ss every cell_rise and cell_fall table is faster than the kit's at its median, by 10 to 26% (design review, F5). The ff library holds both cells; its run took 8,295 transients, 3,900 CPU seconds and 690 s of wall time on 6 workers, and its unseen-point check (`reports/unseen_sky130A_ff_n40C_1v95.md`) 19,977 transients and 8,381 CPU seconds, with no miss and no failure, after the CLK minimum pulse width of sdlclkp_2, 2.797 ps off at one point (`reports/unseen_sky130A_ff_n40C_1v95_before_leave_out.md`), was left out by the configuration's `leave_out` and listed on `signoff/pending`. The step study was run at ss and ff as at tt (`reports/convergence_sky130_ss.md`, `reports/convergence_sky130_ff.md`); the corners that move by 0.05 ps or more stand on `signoff/pending`. In `signoff run signoff/sky130.toml` on these libraries, the delays and slews are 14.6% (tt), 23.3% (ss) and 12.7% (ff) from the kit's tables at the median, against the 25% for plain netlists, and every arc that signoff simulates agrees with its own ngspice run. sedfxtp_4 has no library yet. Its cell file, bench, `ff` and `test_cell` groups are built, and one table of every kind at tt (`configs/budget/sky130A_tt_025C_1v80_sedfxtp_4.toml`) was read by OpenSTA and Yosys and passed signoff's logic and arc checks, but a whole corner with its unseen check comes to about 33 hours of single-thread deck time (`reports/budget.md`, section 3), so it stays out of CI's sample. Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
 
 ## 6. Layout
 

@@ -743,3 +743,14 @@ of it was made.
      - None in this step; each corner stands on signoff/pending with its
        figure, as the typical corner's four do. sedfxtp_4 has no study.
      - reports/convergence_sky130_ff.md and reports/convergence_sky130_ss.md.
+   * - F10
+     - The pin capacitance of sedfxtp_4 was measured with every other input
+       low. In signoff's run of the sample library, D gave 0.919 fF against
+       0.944 to 1.331 fF over the states signoff simulates, within its
+       factor of 1.35 but below every one of them, because DE low cuts D off
+       its stage.
+     - Medium
+     - Capacitance arcs take several side states; the scan flop's is measured
+       in all four states of DE and SCE and each pin takes the largest. A
+       pin left without a value in any state is left out.
+     - tests/test_flop_bench.py. No library of the cell is written yet.

@@ -105,8 +105,8 @@ def _cell():
 def test_whole_corner_points_of_the_scan_flop_by_hand():
     run_points, unseen_points = budget.whole_points(_cell())
     # 2 delay states of 7 x 7; 16 constraint tables of 11 x 11, DE and both SCE arcs over 2 states
-    # each (4 + 8 + 4 + 8 + 8 searches); CLK pulse of 21 slews, both data edges
-    assert run_points == {"delay": 98, "search": 32 * 121, "pulse": 42, "capacitance": 5}
+    # each (4 + 8 + 4 + 8 + 8 searches); CLK pulse of 21 slews, both data edges; 5 pins in 4 states
+    assert run_points == {"delay": 98, "search": 32 * 121, "pulse": 42, "capacitance": 20}
     # (7 + 7)^2 - 49 = 147 and (11 + 11)^2 - 121 = 363 points off the grid; 21 on a pulse row
     assert unseen_points == {"delay": 2 * 147, "search": 32 * 363, "pulse": 2 * 21}
 
@@ -121,8 +121,8 @@ def test_corner_cost_by_hand():
     stats = _cost_stats({"delay": (49, 98.0), "search": (121, 242.0), "pulse": (21, 42.0),
                          "capacitance": (5, 10.0)})
     lines, seconds = budget.cell_cost("sample", stats, _cell())
-    # 2 s a point: (98 + 294) + (3872 + 11616) + (42 + 42) + 5 points
-    assert seconds == pytest.approx(2.0 * (392 + 15488 + 84 + 5))
+    # 2 s a point: (98 + 294) + (3872 + 11616) + (42 + 42) + 20 points
+    assert seconds == pytest.approx(2.0 * (392 + 15488 + 84 + 20))
     assert any(line.startswith("| search | 121 | 605 | 242 | 2.00 | 3872 | 11616 | 8.6 |") for line in lines)
 
 
@@ -141,7 +141,7 @@ def test_report_names_the_corner_cost(tmp_path):
                   cost=("nokit_tt_flop", stats, _cell()))
     text = (tmp_path / "budget.md").read_text()
     assert "configs/budget/nokit_tt_flop.toml" in text
-    # 31,938 deck seconds by hand, over 2 cores
+    # 31,968 deck seconds by hand, over 2 cores
     assert "about 8.9 hours of deck time on one core, 266 minutes on 2 cores" in text
 
 

@@ -186,7 +186,7 @@ def test_side_states_on_a_constraint_load(tmp_path):
 
 
 def test_side_states_on_a_pulse_width_fail(tmp_path):
-    with pytest.raises(ConfigError, match="arc 4: only delay and constraint arcs"):
+    with pytest.raises(ConfigError, match="arc 4: only delay, constraint and capacitance arcs"):
         _latch(tmp_path, 'pulse         = "low"\n',
                'pulse         = "low"\nstates        = [{ D = 0 }, { D = 1 }]\n')
 

@@ -364,3 +364,52 @@ def test_test_cell_naming_an_unknown_pin_fails():
     cell = _with(FLOP, test_cell={**FLOP["test_cell"], "signal_type": {"SI": "test_scan_in"}})
     with pytest.raises(ValueError, match="names 'SI'"):
         _library(cell)
+
+
+# -----------------------------------------------------------------------------
+# Pin capacitance over side states
+# -----------------------------------------------------------------------------
+
+def _charges(cell, charge, failing=()):
+    collected = {}
+    for item in benches.tasks_for_cell(cell):
+        if item.kind != "capacitance":
+            continue
+        store = {"task": item, "values": {}, "failures": {}}
+        for n, point in enumerate(item.points):
+            if item.name in failing and point[3] == "D":
+                store["failures"][point[:2]] = "measure failed"
+            else:
+                rise, fall = charge(item.name, point[3])
+                store["values"][point[:2]] = {"charge_rise": -rise, "charge_fall": fall}
+        collected[(cell["name"], item.name)] = store
+    return collected
+
+
+def test_each_state_drives_its_own_selects_during_the_capacitance_run():
+    item = task("capacitance_DE1_SCE0")
+    values = benches.capacitance_point(FLOP, item, item.points[1], HEADER, VDD, 5 * PS)
+    statics = dict(values["sources"])
+    assert statics["de"] == "0 1.800000e+00" and statics["sce"] == "0 0.000000e+00"
+    assert values["pin"] == "d"
+
+
+@pytest.mark.parametrize("high", ["capacitance_DE1_SCE0", "capacitance_DE0_SCE1"])
+def test_capacitance_is_the_largest_of_the_states(high):
+    # 1.8 fC rise and 2.7 fC fall in the named state, 0.9 fC elsewhere, for every pin
+    def charge(name, pin):
+        return (1.8, 2.7) if name == high else (0.9, 0.9)
+    results = run.assemble({FLOP["name"]: FLOP}, _charges(FLOP, charge), HEADER, VDD)
+    capacitance = results[FLOP["name"]]["capacitance"]
+    # charge in fC over 1.8 V: 1 fF rising and 1.5 fF falling
+    assert capacitance["D"]["rise"] == pytest.approx(1e-15)
+    assert capacitance["D"]["fall"] == pytest.approx(1.5e-15)
+    assert results[FLOP["name"]]["failed"] == []
+
+
+def test_capacitance_with_a_failed_state_is_left_out():
+    collected = _charges(FLOP, lambda name, pin: (1.8, 1.8), failing={"capacitance_DE1_SCE0"})
+    results = run.assemble({FLOP["name"]: FLOP}, collected, HEADER, VDD)
+    assert results[FLOP["name"]]["capacitance"] == {}
+    reasons = [item["reason"] for item in results[FLOP["name"]]["failed"]]
+    assert "3 of 4 side states gave the capacitance of D" in reasons

@@ -233,8 +233,9 @@ def _arc_states(path, number, arc):
         states = [arc.get("state", {})]
     else:
         states = arc["states"]
-        if arc["kind"] not in ("delay", "constraint"):
-            raise ConfigError(f"{path}: arc {number}: only delay and constraint arcs take several side states")
+        if arc["kind"] not in ("delay", "constraint", "capacitance"):
+            raise ConfigError(f"{path}: arc {number}: only delay, constraint and capacitance arcs take "
+                              f"several side states")
         if not isinstance(states, list) or not states:
             raise ConfigError(f"{path}: arc {number}: states must be a non-empty list of pin levels")
     for state in states:

@@ -292,7 +292,11 @@ def tasks_for_cell(cell, grids=None, predictor="neighbours"):
         elif kind == "capacitance":
             middle = slew[len(slew) // 2]
             points = [(index, None, middle, pin) for index, pin in enumerate(arc["pins"])]
-            tasks.append(Task("capacitance", "capacitance", cell["name"], points, {"arc": arc}))
+            states = side_states(arc)
+            for state in states:
+                name = "capacitance" if len(states) == 1 else f"capacitance_{state_label(state)}"
+                tasks.append(Task("capacitance", name, cell["name"], list(points),
+                                  {"arc": arc, "state": state, "table": "capacitance"}))
     return tasks
 
 
@@ -437,9 +441,10 @@ def capacitance_point(cell, task, point, header, vdd, max_step):
     fall_start = rise_start + rise + settle
     tstop = fall_start + fall + settle
     sources = {pin: _edge_list(0, [(rise_start, rise, 1), (fall_start, fall, 0)], vdd)}
+    state = task.spec.get("state", arc.get("state", {}))
     for other in input_pins(cell):
         if other not in sources:
-            sources[other] = _static_pwl(arc.get("state", {}).get(other, 0), vdd)
+            sources[other] = _static_pwl(state.get(other, 0), vdd)
     return {
         "task": task.name,
         "pin": node(pin),

@@ -223,6 +223,7 @@ def assemble(cells, collected, header, vdd):
         for arc in cell["arc"]:
             states = {}
             searched = {}
+            charges = {}
             for task in benches.tasks_for_cell({**cell, "arc": [arc]}):
                 store = collected.get((name, task.name))
                 if store is None:
@@ -301,12 +302,24 @@ def assemble(cells, collected, header, vdd):
                             entry["failed"].append({"task": task.name, "point": [index],
                                                     "reason": f"charge of {pin} has the wrong sign"})
                             continue
-                        entry["capacitance"][pin] = {"rise": -rise * 1e-15 / vdd, "fall": fall * 1e-15 / vdd}
+                        charges.setdefault(pin, []).append((-rise * 1e-15 / vdd, fall * 1e-15 / vdd))
             expected = len(benches.side_states(arc)) if arc["kind"] == "delay" else 0
             if states and len(states) < expected:
                 table = next(iter(states))
                 entry["failed"].append({"task": table, "point": [],
                                         "reason": f"{len(states)} of {expected} side states were simulated"})
+            # A pin's capacitance is the largest over the side states, once every state gave one
+            ran = any((name, task.name) in collected for task in benches.tasks_for_cell({**cell, "arc": [arc]}))
+            for pin in arc.get("pins", []) if arc["kind"] == "capacitance" and ran else []:
+                measured = charges.get(pin, [])
+                expected = len(benches.side_states(arc))
+                if len(measured) == expected:
+                    entry["capacitance"][pin] = {"rise": max(r for r, _ in measured),
+                                                 "fall": max(f for _, f in measured)}
+                else:
+                    entry["failed"].append({"task": "capacitance", "point": [pin],
+                                            "reason": f"{len(measured)} of {expected} side states gave the "
+                                                      f"capacitance of {pin}"})
             for table, searches in searched.items():
                 if len(searches) < len(benches.side_states(arc)):
                     entry["failed"].append({"task": table, "point": [],

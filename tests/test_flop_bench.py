@@ -72,16 +72,74 @@ def test_state_that_selects_no_input_fails():
         benches.flop_data_pin(FLOP, {"DE": 0, "SCE": 0})
 
 
-@pytest.mark.parametrize("name, stored", [
-    ("D_setup_rise", 0), ("D_hold_fall", 1), ("SCD_setup_fall", 1),
-    ("DE_setup_rise_D1_IQ0_SCE0", 0), ("DE_hold_fall_D0_IQ1_SCE0", 1),
-    # SCE falls from selecting SCD=1, which the flop holds beforehand
-    ("SCE_DE_setup_fall_D0_DE1_SCD1", 1), ("SCE_DE_setup_rise_D0_DE1_SCD1", 0),
-    ("SCE_nDE_hold_fall_DE0_IQ0_SCD1", 0),
-    ("CLK_pulse_low_rise", 0), ("CLK_pulse_low_fall", 1),
-])
-def test_stored_value_at_the_start(name, stored):
-    assert benches.stored_before(FLOP, task(name)) == stored
+# Every search and pulse of the flop: the value held at the start and what Q
+# does in a passing trial.  Q switches wherever the state leaves the stored
+# value free; it stands only where a passing trial keeps the IQ the state names.
+STARTS = {
+    "D_setup_rise":                    (0, "rise"),
+    "D_setup_fall":                    (1, "fall"),
+    "D_hold_rise":                     (1, "fall"),
+    "D_hold_fall":                     (0, "rise"),
+    "SCD_setup_rise":                  (0, "rise"),
+    "SCD_setup_fall":                  (1, "fall"),
+    "SCD_hold_rise":                   (1, "fall"),
+    "SCD_hold_fall":                   (0, "rise"),
+    "DE_setup_rise_D1_IQ0_SCE0":       (0, "rise"),
+    "DE_setup_rise_D0_IQ1_SCE0":       (1, "fall"),
+    "DE_setup_fall_D1_IQ0_SCE0":       (0, "stand"),
+    "DE_setup_fall_D0_IQ1_SCE0":       (1, "stand"),
+    "DE_hold_rise_D1_IQ0_SCE0":        (0, "stand"),
+    "DE_hold_rise_D0_IQ1_SCE0":        (1, "stand"),
+    "DE_hold_fall_D1_IQ0_SCE0":        (0, "rise"),
+    "DE_hold_fall_D0_IQ1_SCE0":        (1, "fall"),
+    "SCE_DE_setup_rise_D0_DE1_SCD1":   (0, "rise"),
+    "SCE_DE_setup_rise_D1_DE1_SCD0":   (1, "fall"),
+    "SCE_DE_setup_fall_D0_DE1_SCD1":   (1, "fall"),
+    "SCE_DE_setup_fall_D1_DE1_SCD0":   (0, "rise"),
+    "SCE_DE_hold_rise_D0_DE1_SCD1":    (1, "fall"),
+    "SCE_DE_hold_rise_D1_DE1_SCD0":    (0, "rise"),
+    "SCE_DE_hold_fall_D0_DE1_SCD1":    (0, "rise"),
+    "SCE_DE_hold_fall_D1_DE1_SCD0":    (1, "fall"),
+    "SCE_nDE_setup_rise_DE0_IQ0_SCD1": (0, "rise"),
+    "SCE_nDE_setup_rise_DE0_IQ1_SCD0": (1, "fall"),
+    "SCE_nDE_setup_fall_DE0_IQ0_SCD1": (0, "stand"),
+    "SCE_nDE_setup_fall_DE0_IQ1_SCD0": (1, "stand"),
+    "SCE_nDE_hold_rise_DE0_IQ0_SCD1":  (0, "stand"),
+    "SCE_nDE_hold_rise_DE0_IQ1_SCD0":  (1, "stand"),
+    "SCE_nDE_hold_fall_DE0_IQ0_SCD1":  (0, "rise"),
+    "SCE_nDE_hold_fall_DE0_IQ1_SCD0":  (1, "fall"),
+    "CLK_pulse_low_rise":              (0, "rise"),
+    "CLK_pulse_low_fall":              (1, "fall"),
+}
+
+
+def test_every_search_of_the_flop_is_listed():
+    names = {t.name for t in benches.tasks_for_cell(FLOP) if t.kind in ("search", "pulse")}
+    assert names == set(STARTS)
+
+
+@pytest.mark.parametrize("name", sorted(STARTS))
+def test_stored_value_and_judge_of_every_search(name):
+    stored, q = STARTS[name]
+    item = task(name)
+    assert benches.stored_before(FLOP, item) == stored
+    point = benches.search_point if item.kind == "search" else benches.pulse_point
+    judge = point(FLOP, item, item.points[0], HEADER, VDD, 20 * PS, True)["judge"]
+    if q == "stand":
+        assert f"{'max' if stored == 0 else 'min'} v(q)" in judge and "m_x" not in judge
+    else:
+        # Q leaves the stored rail and is timed against the relaxed trial
+        assert f"when v(q)=0.9 {q}=1" in judge and "refdly" in judge
+        assert (q == "rise") == (stored == 0)
+
+
+def test_state_naming_a_stored_value_that_does_not_matter_fails():
+    arc = {"kind": "constraint", "pin": "D", "related_pin": "CLK", "related_edge": "rise",
+           "state": {"DE": 1, "SCE": 0, "IQ": 1}}
+    item = benches.Task("search", "D_hold_rise", FLOP["name"], [],
+                        {"arc": arc, "check": "hold", "edge": "rise", "state": arc["state"]})
+    with pytest.raises(benches.BenchError, match="names IQ, on which neither value"):
+        benches.stored_before(FLOP, item)
 
 
 def test_stored_value_that_hangs_on_an_unnamed_state_fails():
@@ -140,22 +198,6 @@ def _short(item, count=1):
 def _judge(name):
     item = task(name)
     return benches.search_point(FLOP, item, item.points[0], HEADER, VDD, 20 * PS, True)["judge"]
-
-
-@pytest.mark.parametrize("name, rule", [
-    ("D_setup_rise", "when v(q)=0.9 rise=1"),                 # captures 1 from 0
-    ("D_hold_rise", "max v(q)"),                              # keeps 0
-    ("D_setup_fall", "when v(q)=0.9 fall=1"),
-    ("D_hold_fall", "min v(q)"),
-    ("DE_setup_rise_D1_IQ0_SCE0", "when v(q)=0.9 rise=1"),    # DE selects D=1 over IQ=0
-    ("DE_hold_rise_D1_IQ0_SCE0", "max v(q)"),
-    ("DE_setup_fall_D1_IQ0_SCE0", "max v(q)"),                # DE falls in time: IQ=0 is kept
-    ("DE_hold_fall_D1_IQ0_SCE0", "when v(q)=0.9 rise=1"),     # DE held: D=1 captured
-    ("SCE_nDE_setup_rise_DE0_IQ1_SCD0", "when v(q)=0.9 fall=1"),
-    ("SCE_nDE_hold_rise_DE0_IQ1_SCD0", "min v(q)"),
-])
-def test_each_search_judges_the_value_the_netlist_captures(name, rule):
-    assert rule in _judge(name)
 
 
 def test_state_that_changes_nothing_fails():

@@ -185,21 +185,50 @@ def flop_data_pin(cell, state):
     raise BenchError(f"{cell['name']}: no input is captured under {state}")
 
 
+def task_state(task):
+    """Static side levels of one task, from its own state or else its arc's."""
+    return dict(task.spec.get("state", task.spec.get("arc", {}).get("state", {})))
+
+
+def _loaded(cell, task, state, stored):
+    """Values captured with the searched pin before and after its edge."""
+    pin = task.spec["arc"]["pin"]
+    old, new = (0, 1) if task.spec["edge"] == "rise" else (1, 0)
+    levels = _input_levels(cell, state)
+    return tuple(next_state(cell, {**levels, pin: level}, stored) for level in (old, new))
+
+
 def stored_before(cell, task):
-    """Value that the flop holds when a task's transient starts, or None for other cells."""
+    """Value that the flop holds when a task's transient starts, or None for other cells.
+
+    A search starts from the value opposite to the one that its trials load,
+    so Q switches at the clock edge and a trial is timed against the relaxed
+    delay.  Where the searched value hangs on the stored one, the state names
+    it and Q may stand.
+    """
     if cell["bench"] != "flop":
         return None
-    spec = task.spec
-    state = dict(spec.get("state", spec.get("arc", {}).get("state", {})))
+    state = task_state(task)
     stored = cell["ff"]["names"][0]
     if task.kind in ("delay", "capacitance"):
         return state.get(stored, 0)
-    arc = spec["arc"]
-    pin = arc["pin"] if task.kind == "search" else flop_data_pin(cell, state)
-    old = 0 if spec["edge"] == "rise" else 1
+    if task.kind == "pulse":
+        # The pulse loads the new data over the old, which the first closing edge stores
+        pin = flop_data_pin(cell, state)
+        old = 0 if task.spec["edge"] == "rise" else 1
+        return _captured(cell, {**_input_levels(cell, state), pin: old}, state)
+
+    free = {_loaded(cell, task, state, q) for q in (0, 1)}
     if stored in state:
+        if len(free) == 1:
+            raise BenchError(f"{cell['name']}: {task.name} names {stored}, on which neither value that "
+                             f"{task.spec['arc']['pin']} selects depends")
         return state[stored]
-    return _captured(cell, {**_input_levels(cell, state), pin: old}, state)
+    if len(free) != 1:
+        raise BenchError(f"{cell['name']}: the value that {task.name} captures follows {stored}, "
+                         f"which the state must give")
+    before, after = free.pop()
+    return 1 - (after if task.spec["check"] == "setup" else before)
 
 
 def initial_conditions(cell, task, vdd):
@@ -331,7 +360,7 @@ def delay_point(cell, task, point, header, vdd, max_step):
     lower_fall = vdd * header["thresholds"]["slew_lower_threshold_pct_fall"] / 100.0
     upper_fall = vdd * header["thresholds"]["slew_upper_threshold_pct_fall"] / 100.0
 
-    state = dict(task.spec.get("state", arc.get("state", {})))
+    state = task_state(task)
     sources = {}
     if arc["timing_type"] == "combinational":
         if arc["timing_sense"] != "positive_unate":
@@ -441,7 +470,7 @@ def capacitance_point(cell, task, point, header, vdd, max_step):
     fall_start = rise_start + rise + settle
     tstop = fall_start + fall + settle
     sources = {pin: _edge_list(0, [(rise_start, rise, 1), (fall_start, fall, 0)], vdd)}
-    state = task.spec.get("state", arc.get("state", {}))
+    state = task_state(task)
     for other in input_pins(cell):
         if other not in sources:
             sources[other] = _static_pwl(state.get(other, 0), vdd)
@@ -578,7 +607,7 @@ def predictions(task, predictor, bracket):
 def _search_values(cell, task, driven, vdd, max_step, first, seed, search, number):
     """Template values shared by setup, hold and pulse searches."""
     statics = []
-    state = task.spec.get("state", task.spec["arc"].get("state", {}))
+    state = task_state(task)
     for pin in input_pins(cell):
         if node(pin) not in driven:
             statics.append((node(pin), _static_pwl(state.get(pin, 0), vdd)))
@@ -622,11 +651,9 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None, sea
     old, new = (0, 1) if edge == "rise" else (1, 0)
     if cell["bench"] == "flop":
         # The flop holds its stored value and captures what the inputs select
-        state = task.spec.get("state", arc.get("state", {}))
+        state = task_state(task)
         initial = stored_before(cell, task)
-        levels = _input_levels(cell, state)
-        before = next_state(cell, {**levels, arc["pin"]: old}, initial)
-        after = next_state(cell, {**levels, arc["pin"]: new}, initial)
+        before, after = _loaded(cell, task, state, initial)
         if before == after:
             raise BenchError(f"{cell['name']}: {arc['pin']} {edge} under {state} does not change "
                              f"what the flop captures")
@@ -691,7 +718,7 @@ def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None, sear
         data_pin = next(p for p, s in cell["pins"].items()
                         if s.get("attributes", {}).get("clock_gate_enable_pin"))
     elif cell["bench"] == "flop":
-        data_pin = flop_data_pin(cell, arc.get("state", {}))
+        data_pin = flop_data_pin(cell, task_state(task))
     else:
         data_pin = cell["latch"]["data_in"]
     data = node(data_pin)

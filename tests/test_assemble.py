@@ -74,6 +74,18 @@ def test_capacitance_charge_sign(rise, fall, good):
         assert "wrong sign" in entry["failed"][0]["reason"]
 
 
+def test_capacitance_that_never_ran_is_left_out_without_a_failure():
+    # A sample without the capacitance table writes no pin capacitance and reports nothing missing
+    cell = _cell()
+    collected = {(cell["name"], task.name): {"values": {p[:2]: {"value": 120.0} for p in task.points},
+                                            "failures": {}}
+                 for task in benches.tasks_for_cell(cell) if task.kind == "pulse"}
+    entry = run.assemble({cell["name"]: cell}, collected, _header(), 1.8)[cell["name"]]
+    assert entry["capacitance"] == {}
+    assert entry["failed"] == []
+    assert [t["timing_type"] for t in entry["timing"]] == ["min_pulse_width"]
+
+
 @pytest.mark.parametrize("rise_width, fall_width", [(127.0, 125.0), (125.0, 127.0)])
 def test_pulse_width_takes_the_wider_direction(rise_width, fall_width):
     cell = _cell()

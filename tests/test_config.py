@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from vodrift.config import OPTION_KEYS, ConfigError, load_cell, load_config
+from vodrift.config import OPTION_KEYS, SEARCH, ConfigError, load_cell, load_config
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
@@ -338,7 +338,6 @@ def test_measured_reason_naming_a_missing_report_fails(unseen_report):
 # -----------------------------------------------------------------------------
 
 def test_search_defaults_to_the_bench_settings(tmp_path):
-    from vodrift.measure.benches import SEARCH
     assert _config(tmp_path, BASE)["search"] == SEARCH
 
 

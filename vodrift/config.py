@@ -16,6 +16,12 @@ CONFIG_KEYS = {"kit", "corner", "vdd", "temp", "options", "search", "cells", "mc
 OPTION_KEYS = {"method", "reltol", "abstol", "vntol", "chgtol", "trtol", "maxstep"}
 METHODS = {"gear", "trap"}
 
+# Search settings of a configuration without a [search] table.  A bracket of
+# plus and minus 0.125 ps needed the fewest trials over the plane's prediction
+# errors on the step 1 tables
+SEARCH = {"predictor": "neighbours", "bracket": 0.125e-12, "unseen_bracket": 0.125e-12, "window": 1e-9}
+PREDICTORS = ("neighbours", "previous")
+
 # Search keys of a configuration, with the unit that their values are given in
 SEARCH_UNITS = {"bracket_ps": 1e-12, "unseen_bracket_ps": 1e-12, "window_ns": 1e-9}
 
@@ -133,9 +139,7 @@ def load_config(path=None):
 
 
 def _search(path, table):
-    """Search settings in SI units, the bench defaults where the file is silent."""
-    from vodrift.measure.benches import PREDICTORS, SEARCH
-
+    """Search settings in SI units, the defaults where the file is silent."""
     if not isinstance(table, dict):
         raise ConfigError(f"{path}: search must be a table")
     unknown = set(table) - set(SEARCH_UNITS) - {"predictor"}

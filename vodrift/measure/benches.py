@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass, field
 
+from vodrift.config import PREDICTORS, SEARCH
+
 # Bisection
 # The wide bracket spans 2^14 resolutions, so its halvings land on the resolution grid
 WIDE = 2.048e-9
@@ -15,12 +17,6 @@ RELAX_BASE = 2e-9
 # A straight line through the two previous points of a row or column missed by
 # up to 13 ps on the step 1 tables, and 2 ps needed the fewest trials over them
 LINE_BRACKET = 2e-12
-
-# Search settings of a configuration without a [search] table.  A bracket of
-# plus and minus 0.125 ps needed the fewest trials over the plane's prediction
-# errors on the step 1 tables
-SEARCH = {"predictor": "neighbours", "bracket": 0.125e-12, "unseen_bracket": 0.125e-12, "window": 1e-9}
-PREDICTORS = ("neighbours", "previous")
 
 # A trial passes when the output stays within 10% of its relaxed delay and
 # settles within 10% of a rail, the kits' violation_delay_degrade_pct
@@ -329,6 +325,11 @@ def tasks_for_cell(cell, grids=None, predictor="neighbours"):
     return tasks
 
 
+def constraint_load(cell):
+    """Output load of constraint, pulse and capacitance decks, in farads."""
+    return cell["grids"]["constraint_load"] * 1e-12
+
+
 def output_loads(cell, load):
     """Every output of the cell carries the same capacitor, in farads."""
     return [(node(pin), _fmt(load)) for pin, spec in cell["pins"].items() if spec["direction"] == "output"]
@@ -446,8 +447,7 @@ def delay_point(cell, task, point, header, vdd, max_step):
     ]
     return {
         "task": task.name,
-        "loads": [(o, _fmt(load))] + [item for item in output_loads(cell, cell["grids"]["constraint_load"] * 1e-12)
-                                       if item[0] != o],
+        "loads": [(o, _fmt(load))] + [item for item in output_loads(cell, constraint_load(cell)) if item[0] != o],
         "sources": [(node(pin), pwl) for pin, pwl in sources.items()],
         "retry_step": _fmt(max_step * RETRY_STEP),
         "tstop": _fmt(tstop),
@@ -477,7 +477,7 @@ def capacitance_point(cell, task, point, header, vdd, max_step):
     return {
         "task": task.name,
         "pin": node(pin),
-        "loads": output_loads(cell, cell["grids"]["constraint_load"] * 1e-12),
+        "loads": output_loads(cell, constraint_load(cell)),
         "sources": [(node(p), pwl) for p, pwl in sources.items()],
         "tstop": _fmt(tstop),
         "tstop_check": _fmt(tstop - 1e-12),
@@ -604,7 +604,14 @@ def predictions(task, predictor, bracket):
     return result
 
 
-def _search_values(cell, task, driven, vdd, max_step, first, seed, search, number):
+def search_predictions(task, search):
+    """Prediction ways of every point of a search, or None where its points carry seeds."""
+    if task.spec.get("seeds"):
+        return None
+    return predictions(task, search["predictor"], task.spec.get("bracket", search["bracket"]))
+
+
+def _search_values(cell, task, driven, vdd, max_step, first, seed, search, number, predicted):
     """Template values shared by setup, hold and pulse searches."""
     statics = []
     state = task_state(task)
@@ -612,10 +619,12 @@ def _search_values(cell, task, driven, vdd, max_step, first, seed, search, numbe
         if node(pin) not in driven:
             statics.append((node(pin), _static_pwl(state.get(pin, 0), vdd)))
     bracket = task.spec.get("bracket", search["bracket"])
-    if seed is None:
+    if seed is not None:
+        ways = []
+    elif predicted is None:
         ways = predictions(task, search["predictor"], bracket)[number]
     else:
-        ways = []
+        ways = predicted[number]
     return {
         "task": task.name,
         "table": task.name,
@@ -632,11 +641,11 @@ def _search_values(cell, task, driven, vdd, max_step, first, seed, search, numbe
         "max_step": _fmt(max_step),
         "retry_step": _fmt(max_step * RETRY_STEP),
         "statics": statics,
-        "loads": output_loads(cell, cell["grids"]["constraint_load"] * 1e-12),
+        "loads": output_loads(cell, constraint_load(cell)),
     }
 
 
-def search_point(cell, task, point, header, vdd, max_step, first, seed=None, search=SEARCH):
+def search_point(cell, task, point, header, vdd, max_step, first, seed=None, search=SEARCH, predicted=None):
     arc = task.spec["arc"]
     check, edge = task.spec["check"], task.spec["edge"]
     fam = family(cell)
@@ -681,7 +690,7 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None, sea
         reference, reference_start = "tc", f"tc - {clock_share:.6g} * rc"
     else:
         reference, reference_start = "td", f"td - {data_share:.6g} * rd"
-    load = cell["grids"]["constraint_load"] * 1e-12
+    load = constraint_load(cell)
     timing += [
         f"  let tstop = tc + {1 - clock_share:.6g} * rc",
         f"  if td + {1 - data_share:.6g} * rd > tstop",
@@ -693,7 +702,7 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None, sea
     ]
 
     values = _search_values(cell, task, (clock, data), vdd, max_step, first, seed, search,
-                            task.points.index(point))
+                            task.points.index(point), predicted)
     values.update({
         "related_ramp": _fmt(ramp(related_slew, header, clock_edge)),
         "data_ramp": _fmt(ramp(data_slew, header, data_edge)),
@@ -708,7 +717,7 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None, sea
 # Minimum pulse width
 # -----------------------------------------------------------------------------
 
-def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None, search=SEARCH):
+def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None, search=SEARCH, predicted=None):
     arc = task.spec["arc"]
     fam = family(cell)
     _, _, related_slew, _ = point
@@ -767,7 +776,7 @@ def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None, sear
         f"  alter @v{clock}[pwl] = pw_{clock}",
     ]
     timing += _pwl_lines(data, old, new, "tb", "rd", data_share, vdd)
-    load = cell["grids"]["constraint_load"] * 1e-12
+    load = constraint_load(cell)
     if fam.reference == "clock":
         reference, reference_start = "tz", "sz"
     else:
@@ -779,7 +788,7 @@ def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None, sear
     ]
 
     values = _search_values(cell, task, (clock, data), vdd, max_step, first, seed, search,
-                            task.points.index(point))
+                            task.points.index(point), predicted)
     values.update({
         "related_ramp": _fmt(ramp(related_slew, header, close_edge)),
         "data_ramp": _fmt(ramp(fastest, header, data_edge)),

@@ -34,8 +34,7 @@ def library_values(lib):
 
 
 def _seed(values, cell, task, point):
-    closing = "rising" if benches.family(cell).clock_open == 0 else "falling"
-    key = (cell["name"], task.spec["arc"]["pin"], f"{task.spec['check']}_{closing}",
+    key = (cell["name"], task.spec["arc"]["pin"], f"{task.spec['check']}_{run.closing_edge(cell)}",
            f"{task.spec['edge']}_constraint")
     if key not in values:
         raise ValueError(f"the library holds no {key} to seed the study")

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import jinja2
 
+from vodrift.config import SEARCH
 from vodrift.kits.common import subckt_ports
 from vodrift.measure import benches
 
@@ -82,9 +83,11 @@ def job_deck(job, cell, config, header, adapter, netlist_path, netlist_text):
     options = simulator_options(config, adapter, kinds.pop())
     max_step = options["maxstep"]
     vdd = config["vdd"]
-    search = config.get("search", benches.SEARCH)
+    search = config.get("search", SEARCH)
     body = []
     for task in job:
+        # Predictions of a table are built once, not once per point
+        predicted = benches.search_predictions(task, search) if task.kind in ("search", "pulse") else None
         for number, point in enumerate(task.points):
             if task.kind == "delay":
                 values = benches.delay_point(cell, task, point, header, vdd, max_step)
@@ -96,11 +99,11 @@ def job_deck(job, cell, config, header, adapter, netlist_path, netlist_text):
                 body.append(render("capacitance.sp", **values))
             elif task.kind == "search":
                 values = benches.search_point(cell, task, point, header, vdd, max_step, number == 0,
-                                              seed(task, number), search)
+                                              seed(task, number), search, predicted)
                 body.append(render("search.sp", **values))
             elif task.kind == "pulse":
                 values = benches.pulse_point(cell, task, point, header, vdd, max_step, number == 0,
-                                             seed(task, number), search)
+                                             seed(task, number), search, predicted)
                 body.append(render("search.sp", **values))
             else:
                 raise ValueError(f"unknown task kind {task.kind}")
@@ -110,7 +113,7 @@ def job_deck(job, cell, config, header, adapter, netlist_path, netlist_text):
     if len(initial) != 1:
         raise ValueError("the tasks of a deck start the flop from different stored values")
     inputs = [benches.node(pin) for pin in benches.input_pins(cell)]
-    loads = benches.output_loads(cell, cell["grids"]["constraint_load"] * 1e-12)
+    loads = benches.output_loads(cell, benches.constraint_load(cell))
     outputs = [output for output, _ in loads]
     return render(
         "deck.sp",

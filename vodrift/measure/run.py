@@ -8,7 +8,7 @@ import math
 from pathlib import Path
 
 from vodrift import spice
-from vodrift.config import ROOT, ConfigError, load_cell
+from vodrift.config import ROOT, SEARCH, ConfigError, load_cell
 from vodrift.kits import adapter as kit_adapter
 from vodrift.measure import benches, decks
 
@@ -54,7 +54,7 @@ def source_hash(root=ROOT):
 def select_tasks(config, cells):
     """Tasks of every cell, cut to the configuration's sample where it names one."""
     sample = config.get("sample")
-    predictor = config.get("search", benches.SEARCH)["predictor"]
+    predictor = config.get("search", SEARCH)["predictor"]
     selected = {}
     for name, cell in cells.items():
         tasks = benches.tasks_for_cell(cell, predictor=predictor)
@@ -112,7 +112,7 @@ def prepare(config, folder):
         "config": {k: config[k] for k in ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search",
                                           "mc", "sample", "leave_out")},
         "flags": flags,
-        "max_step": decks.simulator_options(config, adapter)["maxstep"],
+        "max_step": options["search"]["maxstep"],
         "simulator_options": options,
         "files": {str(p): sha256(p) for p in files},
         "netlists": {n: hashlib.sha256(t.encode()).hexdigest() for n, (_, t) in netlists.items()},
@@ -206,9 +206,9 @@ def slowest(states):
                   for i, row in enumerate(first[key])] for key in first}
 
 
-def _closing(cell):
-    fam = benches.family(cell)
-    return "rising" if fam.clock_open == 0 else "falling"
+def closing_edge(cell):
+    """Clock edge that setup and hold are timed against, as Liberty names it."""
+    return "rising" if benches.family(cell).clock_open == 0 else "falling"
 
 
 def assemble(cells, collected, header, vdd):
@@ -224,7 +224,9 @@ def assemble(cells, collected, header, vdd):
             states = {}
             searched = {}
             charges = {}
+            ran = False
             for task in benches.tasks_for_cell({**cell, "arc": [arc]}):
+                ran = ran or (name, task.name) in collected
                 store = collected.get((name, task.name))
                 if store is None:
                     continue
@@ -244,18 +246,6 @@ def assemble(cells, collected, header, vdd):
                             scale = PS / derate if key.endswith("transition") else PS
                             tables[key][i][j] = fields[key] * scale
                     states[task.name] = tables
-                    if len(states) < len(benches.side_states(arc)):
-                        continue
-                    if any(tables is None for tables in states.values()):
-                        continue
-                    entry["timing"].append({
-                        "pin": arc["pin"], "related_pin": arc["related_pin"],
-                        "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
-                        "when": arc.get("when"),
-                        "index_1": [s * 1e-9 for s in grids["slew"]],
-                        "index_2": [c * 1e-12 for c in loads],
-                        "tables": slowest(list(states.values())),
-                    })
                 elif task.kind == "search":
                     slews = grids["constraint_slew"]
                     table = [[None] * len(slews) for _ in slews]
@@ -266,7 +256,7 @@ def assemble(cells, collected, header, vdd):
                     if len(searched[task.table]) < len(benches.side_states(arc)):
                         continue
                     check, edge = task.spec["check"], task.spec["edge"]
-                    timing_type = f"{check}_{_closing(cell)}"
+                    timing_type = f"{check}_{closing_edge(cell)}"
                     group = constraint_groups.setdefault((arc["pin"], timing_type, arc.get("when")), {
                         "pin": arc["pin"], "related_pin": arc["related_pin"], "timing_type": timing_type,
                         "when": arc.get("when"),
@@ -303,13 +293,24 @@ def assemble(cells, collected, header, vdd):
                                                     "reason": f"charge of {pin} has the wrong sign"})
                             continue
                         charges.setdefault(pin, []).append((-rise * 1e-15 / vdd, fall * 1e-15 / vdd))
+
+            # A delay is written once every side state gave its tables, and holds the slowest of them
             expected = len(benches.side_states(arc)) if arc["kind"] == "delay" else 0
             if states and len(states) < expected:
                 table = next(iter(states))
                 entry["failed"].append({"task": table, "point": [],
                                         "reason": f"{len(states)} of {expected} side states were simulated"})
+            elif states and all(tables is not None for tables in states.values()):
+                entry["timing"].append({
+                    "pin": arc["pin"], "related_pin": arc["related_pin"],
+                    "timing_type": arc["timing_type"], "timing_sense": arc["timing_sense"],
+                    "when": arc.get("when"),
+                    "index_1": [s * 1e-9 for s in grids["slew"]],
+                    "index_2": [c * 1e-12 for c in grids["load"][arc["pin"]]],
+                    "tables": slowest(list(states.values())),
+                })
+
             # A pin's capacitance is the largest over the side states, once every state gave one
-            ran = any((name, task.name) in collected for task in benches.tasks_for_cell({**cell, "arc": [arc]}))
             for pin in arc.get("pins", []) if arc["kind"] == "capacitance" and ran else []:
                 measured = charges.get(pin, [])
                 expected = len(benches.side_states(arc))

@@ -25,6 +25,7 @@ PG_PINS = [{"name": "VGND", "pg_type": "primary_ground", "voltage_name": "VGND"}
 
 CLOCK_GATE = load_cell("sky130A", "sky130_fd_sc_hd__sdlclkp_2")
 LATCH = load_cell("sky130A", "sky130_fd_sc_hd__dlxtn_1")
+FLOP = load_cell("sky130A", "sky130_fd_sc_hd__sedfxtp_4")
 
 
 def task(cell, name):
@@ -123,6 +124,33 @@ def test_latch_delay_edges_in_order():
     slew = task(LATCH, "GATE_N_Q_falling_edge").points[30][2]
     assert close_1[1] - close_1[0] == pytest.approx(benches.ramp(slew, HEADER, "rise"), rel=1e-5)
     assert open_1[1] - open_1[0] == pytest.approx(benches.ramp(slew, HEADER, "fall"), rel=1e-5)
+
+
+# -----------------------------------------------------------------------------
+# Flop delay stimulus
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, data", [("CLK_Q_rising_edge_DE1_SCE0", "d"), ("CLK_Q_rising_edge_DE0_SCE1", "scd")])
+def test_flop_delay_edges_in_order(name, data):
+    header = sky130.header("tt", VDD, 25, [FLOP["name"]])
+    item = task(FLOP, name)
+    for point in item.points:
+        values = benches.delay_point(FLOP, item, point, header, VDD, 5e-12)
+        sources = dict(values["sources"])
+        for pin in ("clk", data):
+            times = [t for t, _ in _pwl(sources[pin])]
+            assert times == sorted(times), (pin, point)
+
+        # Capture, release, data down, capture, with the data still while the clock moves
+        clock = _edges(_pwl(sources["clk"]))
+        falls = _edges(_pwl(sources[data]))
+        assert [(v0, v1) for _, _, v0, v1 in clock] == [(0, VDD), (VDD, 0), (0, VDD)]
+        assert [(v0, v1) for _, _, v0, v1 in falls] == [(VDD, 0)]
+        capture_1, release, capture_2 = clock
+        (data_down,) = falls
+        assert capture_1[1] < release[0]
+        assert release[1] < data_down[0] and data_down[1] < capture_2[0]
+        assert float(values["tstop"]) > capture_2[1]
 
 
 # -----------------------------------------------------------------------------
@@ -243,6 +271,78 @@ def test_clock_gate_pulse_capturing_zero_is_judged_from_the_closing_edge():
 def test_other_pulse_judges_wait_for_the_output_edge(cell, new, edge):
     text = benches._pulse_judge(cell, "out", new, VDD, "tz", HEADER)
     assert f"when v(out)={level('output', edge):.6g} {edge}=1 from=$&tfrom" in text
+
+
+# -----------------------------------------------------------------------------
+# Judges, simulated
+# -----------------------------------------------------------------------------
+
+# An RC of 1 ps stands in for the cell output, which moves from one rail to
+# the other at 0.2 ns, and the run stops at 0.5 ns
+JUDGE_DECK = """* judge testbench
+vin in 0 pwl(0 {before} 0.2n {before} 0.21n {after})
+r1 in out 1k
+c1 out 0 1f
+.control
+set num_threads=1
+tran 1p 0.5n
+let phase = 0
+let refdly = 0
+let tc = 0.2e-9
+let tfrom = {tfrom}
+let tend = {tend}
+{judge}
+echo "JUDGE pass=$&pass"
+quit
+.endc
+.end
+"""
+
+
+def _judged(tmp_path, judge, before, after, tfrom=0.1 * NS, tend=0.45 * NS):
+    text = JUDGE_DECK.format(before=before * VDD, after=after * VDD, tfrom=f"{tfrom:.6e}",
+                             tend=f"{tend:.6e}", judge=judge)
+    result = spice.run_deck(tmp_path / "judge", text, [], [])
+    assert result["returncode"] == 0
+    log = (tmp_path / "judge" / "ngspice.log").read_text()
+    found = re.findall(r"^JUDGE pass=(\S+)$", log, re.M)
+    assert len(found) == 1, log[-2000:]
+    return int(float(found[0]))
+
+
+@pytest.mark.parametrize("level_", [0, 1])
+def test_stand_judge_passes_an_output_held_at_its_rail(tmp_path, level_):
+    judge = benches._judge("stand", "out", level_, VDD, "tc", HEADER)
+    assert _judged(tmp_path, judge, level_, level_) == 1
+    assert _judged(tmp_path, judge, level_, 1 - level_) == 0
+
+
+@pytest.mark.parametrize("level_", [0, 1])
+def test_stand_judge_whose_measure_fails_fails(tmp_path, level_):
+    # ngspice 45 gives 0 for a max or min over a window outside the run, so
+    # only a node that the run lacks leaves m_ext at its sentinel
+    judge = benches._judge("stand", "nosuch", level_, VDD, "tc", HEADER)
+    assert _judged(tmp_path, judge, level_, level_) == 0
+
+
+@pytest.mark.parametrize("level_", [0, 1])
+def test_transition_judge_passes_an_output_that_settles_at_its_rail(tmp_path, level_):
+    judge = benches._judge("transition", "out", level_, VDD, "tc", HEADER)
+    assert _judged(tmp_path, judge, 1 - level_, level_) == 1
+    assert _judged(tmp_path, judge, 1 - level_, 1 - level_) == 0
+
+
+@pytest.mark.parametrize("level_", [0, 1])
+def test_transition_judge_without_a_crossing_after_tfrom_fails(tmp_path, level_):
+    judge = benches._judge("transition", "out", level_, VDD, "tc", HEADER)
+    assert _judged(tmp_path, judge, 1 - level_, level_, tfrom=0.6 * NS) == 0
+
+
+@pytest.mark.parametrize("level_", [0, 1])
+def test_transition_judge_with_tend_past_the_run_fails(tmp_path, level_):
+    # The find at tend misses without a control error, so m_end keeps its sentinel
+    judge = benches._judge("transition", "out", level_, VDD, "tc", HEADER)
+    assert _judged(tmp_path, judge, 1 - level_, level_, tend=0.6 * NS) == 0
 
 
 # -----------------------------------------------------------------------------

@@ -142,3 +142,48 @@ def test_header_without_a_cell_fails(tmp_path):
     path.write_text(HEADER + "}\n")
     with pytest.raises(KitError, match="no cell group"):
         common._header_text(path)
+
+
+# -----------------------------------------------------------------------------
+# Netlist values
+# -----------------------------------------------------------------------------
+
+def _width(value, scale=1.0):
+    text = f".subckt demo A Y VGND\nX0 Y A VGND VGND demo_nfet w={value} l=0.15u\n.ends\n"
+    (device,) = common.device_table(text, scale)
+    return device["w_um"]
+
+
+@pytest.mark.parametrize("value", ["420000000f", "420000p", "420n", "0.42u", "0.00042m", "4.2e-7", "0.42U"])
+def test_every_suffix_of_a_netlist_size_has_its_own_factor(value):
+    assert _width(value) == 0.42
+
+
+def test_netlist_size_under_the_kit_scale():
+    # The sky130 netlists give w=420000u under .option scale=1.0u
+    assert _width("420000u", 1e-6) == 0.42
+
+
+@pytest.mark.parametrize("value", ["abc", "0.4.2u", "u", "{w}", ""])
+def test_netlist_size_that_cannot_be_read_fails(value):
+    with pytest.raises(KitError, match="device X0: .* is not a SPICE number"):
+        _width(value)
+
+
+@pytest.mark.parametrize("value", ["infinity", "1e999u", "-0.42u", "0u", "0"])
+def test_size_that_is_not_a_positive_length_fails(value):
+    with pytest.raises(KitError, match="device X0"):
+        _width(value)
+
+
+@pytest.mark.parametrize("value, microns", [("0.42um", 0.42), ("4.2e-13meg", 0.42), ("1mil", 25.4),
+                                            ("0.42e-3mm", 0.42), ("420000000000a", 0.42)])
+def test_letters_after_a_scale_factor_are_ignored_as_spice_does(value, microns):
+    assert _width(value) == pytest.approx(microns)
+
+
+def test_device_multiplier_is_read_as_a_spice_number():
+    text = ".subckt demo A Y VGND\nX0 Y A VGND VGND demo_nfet w=0.42u l=0.15u m=2\n.ends\n"
+    assert common.device_table(text)[0]["m"] == 2.0
+    with pytest.raises(KitError, match="device X0"):
+        common.device_table(text.replace("m=2", "m=two"))

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from vodrift.liberty.writer import render_library, write_library
+from vodrift.liberty.writer import capacitance_scale, load_unit, render_library, time_scale, write_library
 
 CELLS_DIR = Path(__file__).resolve().parents[1] / "cells" / "sky130A"
 CLOCK_GATE = "sky130_fd_sc_hd__sdlclkp_2"
@@ -317,6 +317,45 @@ def test_units_converted(cells):
     text = render_library("vodrift_test", header, cells[:1], PROVENANCE)
     assert re.search(r'cell_rise \("\w+"\) \{.*?values \("123\.4000000000,', text, re.S)
     assert re.search(r'pin \("CLK"\) \{[^}]*?\bcapacitance : 2\.5000000000;', text)
+
+
+def test_load_unit_given_as_a_string(cells):
+    cells[0][1]["capacitance"]["CLK"] = {"rise": 2.5e-15, "fall": 2.5e-15}
+    header = copy.deepcopy(HEADER)
+    header["units"]["capacitive_load_unit"] = "1ff"
+    text = render_library("vodrift_test", header, cells[:1], PROVENANCE)
+    assert "capacitive_load_unit (1, ff);" in text
+    assert re.search(r'pin \("CLK"\) \{[^}]*?\bcapacitance : 2\.5000000000;', text)
+
+
+@pytest.mark.parametrize("unit, expected", [
+    ("1pf", (1.0, "pf")),
+    ("10fF", (10.0, "ff")),
+    (" 0.5 nf ", (0.5, "nf")),
+    ("1e-3uf", (1e-3, "uf")),
+    ([2.0, "PF"], (2.0, "pf")),
+])
+def test_load_unit_splits_factor_and_suffix(unit, expected):
+    assert load_unit(unit) == expected
+
+
+@pytest.mark.parametrize("suffix, farads", [("ff", 1e-15), ("pf", 1e-12), ("nf", 1e-9), ("uf", 1e-6), ("f", 1.0)])
+def test_every_load_unit_prefix_has_its_own_factor(suffix, farads):
+    assert capacitance_scale(f"1{suffix}") == farads
+    assert capacitance_scale([1.0, suffix]) == farads
+    assert capacitance_scale(f"3{suffix}") == pytest.approx(3 * farads, rel=1e-15)
+
+
+@pytest.mark.parametrize("unit", ["pf", "1", "1mf", "1 p f", [1.0, "xf"]])
+def test_unknown_load_unit_fails(unit):
+    with pytest.raises(ValueError, match="capacitive_load_unit"):
+        capacitance_scale(unit)
+
+
+@pytest.mark.parametrize("unit, seconds", [("1fs", 1e-15), ("1ps", 1e-12), ("1ns", 1e-9), ("1us", 1e-6),
+                                           ("1ms", 1e-3), ("1s", 1.0), ("10ps", 1e-11)])
+def test_every_time_unit_prefix_has_its_own_factor(unit, seconds):
+    assert time_scale(unit) == pytest.approx(seconds, rel=1e-15)
 
 
 @pytest.mark.parametrize("bad", [math.nan, None, math.inf])

@@ -51,6 +51,17 @@ def test_points_three_point_index():
     assert points[2] == pytest.approx(0.12125732532083186, rel=1e-12)
 
 
+def test_points_two_point_index():
+    # sqrt(0.1 * 0.4) and 0.1 * 4 ** 0.8
+    points = unseen_points([0.1, 0.4])
+    assert points == pytest.approx([0.2, 0.30314331330207966], rel=1e-12)
+
+
+def test_points_one_point_index_fails():
+    with pytest.raises(ValueError, match="no interval"):
+        unseen_points([0.1])
+
+
 def test_points_with_zero_end():
     # First interval starts at 0, so its midpoint is arithmetic
     points = unseen_points([0.0, 0.5, 2.0])

@@ -8,12 +8,13 @@ from vodrift.checks import runner
 from vodrift.config import load_cell
 
 CELL = "sky130_fd_sc_hd__dlxtn_1"
+FLOP = "sky130_fd_sc_hd__sedfxtp_4"
 
 
-def _row(table, timing_type, pin, related, x, y, model, kind):
-    row = {"cell": CELL, "pin": pin, "related_pin": related, "timing_type": timing_type,
-           "timing_sense": None, "when": None, "table": table, "x": x, "y": y, "model": model, "kind": kind}
-    row["key"] = (CELL, pin, related, timing_type, None, None, table, x, y)
+def _row(table, timing_type, pin, related, x, y, model, kind, cell=CELL, when=None):
+    row = {"cell": cell, "pin": pin, "related_pin": related, "timing_type": timing_type,
+           "timing_sense": None, "when": when, "table": table, "x": x, "y": y, "model": model, "kind": kind}
+    row["key"] = (cell, pin, related, timing_type, None, when, table, x, y)
     return row
 
 
@@ -42,6 +43,56 @@ def test_plan_maps_tables_to_searches_with_seeds():
     assert by_name["unseen_GATE_N_pulse_low_rise"].kind == "pulse"
     assert by_name["unseen_GATE_N_pulse_low_fall"].spec["edge"] == "fall"
     assert len(lookup[rows[2]["key"]]) == 2
+
+
+def test_pulse_plan_numbers_its_points_and_finds_them_again():
+    cells = {CELL: load_cell("sky130A", CELL)}
+    widths = [1e-10, 2.5e-10, 6e-10]
+    rows = [_row("fall_constraint", "min_pulse_width", "GATE_N", "GATE_N", x, None, 2e-10, "constraint")
+            for x in widths]
+    tasks, lookup = runner.plan(rows, cells, 0.25e-12)
+    by_name = {task.name: task for task in tasks[CELL]}
+    assert sorted(by_name) == ["unseen_GATE_N_pulse_low_fall", "unseen_GATE_N_pulse_low_rise"]
+    for task in by_name.values():
+        assert task.points == [(n, 0, x, None) for n, x in enumerate(widths)]
+
+    # Results come back keyed by the first two fields of each point
+    collected = {}
+    for name, task in by_name.items():
+        offset = 5.0 if name.endswith("_rise") else 0.0
+        collected[(CELL, name)] = {"values": {point[:2]: {"value": 100.0 * (point[0] + 1) + offset}
+                                              for point in task.points}}
+    values = runner.direct_values(collected, lookup, 1.0)
+    for n, row in enumerate(rows):
+        assert sorted(lookup[row["key"]]) == [(CELL, "unseen_GATE_N_pulse_low_fall", n, "value"),
+                                              (CELL, "unseen_GATE_N_pulse_low_rise", n, "value")]
+        assert values[row["key"]] == pytest.approx((100.0 * (n + 1) + 5.0) * 1e-12)
+
+
+def test_delay_plan_over_two_states_names_each_state():
+    cells = {FLOP: load_cell("sky130A", FLOP)}
+    rows = [_row("cell_rise", "rising_edge", "Q", "CLK", 1e-10, 2e-15, 3e-10, "delay", cell=FLOP)]
+    tasks, lookup = runner.plan(rows, cells, 0.25e-12)
+    states = {task.name: task.spec["state"] for task in tasks[FLOP]}
+    assert states == {"unseen_CLK_Q_rising_edge_DE0_SCE1": {"DE": 0, "SCE": 1},
+                      "unseen_CLK_Q_rising_edge_DE1_SCE0": {"DE": 1, "SCE": 0}}
+    assert sorted(part[1] for part in lookup[rows[0]["key"]]) == sorted(states)
+
+
+def test_constraint_plan_over_two_states_names_each_state():
+    cells = {FLOP: load_cell("sky130A", FLOP)}
+    rows = [_row("rise_constraint", "setup_rising", "D", "CLK", 1e-10, 2e-10, 7e-11, "constraint",
+                 cell=FLOP, when="DE&!SCE"),
+            _row("rise_constraint", "setup_rising", "DE", "CLK", 1e-10, 2e-10, 7e-11, "constraint",
+                 cell=FLOP, when="!SCE")]
+    tasks, lookup = runner.plan(rows, cells, 0.25e-12)
+    states = {task.name: task.spec["state"] for task in tasks[FLOP]}
+    assert states == {"unseen_D_setup_rise": {"DE": 1, "SCE": 0},
+                      "unseen_DE_setup_rise_D0_IQ1_SCE0": {"SCE": 0, "D": 0, "IQ": 1},
+                      "unseen_DE_setup_rise_D1_IQ0_SCE0": {"SCE": 0, "D": 1, "IQ": 0}}
+    assert [part[1] for part in lookup[rows[0]["key"]]] == ["unseen_D_setup_rise"]
+    assert sorted(part[1] for part in lookup[rows[1]["key"]]) == [
+        "unseen_DE_setup_rise_D0_IQ1_SCE0", "unseen_DE_setup_rise_D1_IQ0_SCE0"]
 
 
 def test_library_arc_missing_from_cell_file_fails():

@@ -2,6 +2,7 @@
 # vodrift/kits/common.py : netlist and Liberty header readers
 # -----------------------------------------------------------------------------
 
+import math
 import re
 from pathlib import Path
 
@@ -55,27 +56,41 @@ def device_table(text, scale=1.0):
             continue
         params = dict(w.split("=", 1) for w in words if "=" in w)
         nodes = [w for w in words[1:] if "=" not in w]
-        rows.append({
-            "name": words[0],
-            "model": nodes[-1],
-            "nodes": nodes[:-1],
-            "w_um": _microns(params.get("w"), scale),
-            "l_um": _microns(params.get("l"), scale),
-            "m": float(params.get("m", params.get("mult", 1))),
-        })
+        try:
+            rows.append({
+                "name": words[0],
+                "model": nodes[-1],
+                "nodes": nodes[:-1],
+                "w_um": _microns(params.get("w"), scale),
+                "l_um": _microns(params.get("l"), scale),
+                "m": _number(params.get("m", params.get("mult", "1"))),
+            })
+        except KitError as error:
+            raise KitError(f"device {words[0]}: {error}") from None
     return rows
 
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+# SPICE scale factors; letters after a number or its factor are ignored, as ngspice does
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+            "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_SPICE_NUMBER = re.compile(r"([0-9]+\.?[0-9]*|\.[0-9]+)(e[+-]?[0-9]+)?(meg|mil|[tgkmunpfa])?[a-z]*")
+
+
+def _number(text):
+    """A positive SPICE number with its scale factor."""
+    match = _SPICE_NUMBER.fullmatch(text.lower())
+    if not match:
+        raise KitError(f"'{text}' is not a SPICE number")
+    value = float(match.group(1) + (match.group(2) or "")) * SUFFIXES.get(match.group(3), 1.0)
+    if not math.isfinite(value) or value <= 0:
+        raise KitError(f"'{text}' is not a positive finite size")
+    return value
 
 
 def _microns(text, scale):
     if text is None:
         return None
-    text = text.lower()
-    factor = SUFFIXES.get(text[-1], 1.0)
-    number = float(text[:-1]) if text[-1] in SUFFIXES else float(text)
-    return round(number * factor * scale * 1e6, 6)
+    return round(_number(text) * scale * 1e6, 6)
 
 
 # -----------------------------------------------------------------------------

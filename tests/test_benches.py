@@ -250,8 +250,9 @@ def test_transition_judge(level_, edge, rail):
 
 @pytest.mark.parametrize("level_, extreme, held", [(0, "max", "m_ext < 0.18"), (1, "min", "m_ext > 1.62")])
 def test_stand_judge(level_, extreme, held):
-    text = benches._judge("stand", "q", level_, VDD, "td", HEADER, start="$&tz")
-    assert f"meas tran m_ext {extreme} v(q) from=$&tz to=$&tend" in text
+    text = benches._judge("stand", "q", level_, VDD, "td", HEADER, start="tz")
+    assert "let m_from = tz" in text
+    assert f"meas tran m_ext {extreme} v(q) from=$&m_from to=$&tend" in text
     assert f"if {held}" in text
 
 
@@ -263,7 +264,8 @@ def test_unknown_judge_fails():
 def test_clock_gate_pulse_capturing_zero_is_judged_from_the_closing_edge():
     # GCLK may still fall from the opening edge before tz; the latch is judged after it
     text = benches._pulse_judge(CLOCK_GATE, "gclk", 0, VDD, "tz", HEADER)
-    assert "meas tran m_ext max v(gclk) from=$&tz to=$&tend" in text
+    assert "let m_from = tz" in text
+    assert "meas tran m_ext max v(gclk) from=$&m_from to=$&tend" in text
     assert "$&tfrom" not in text
 
 
@@ -323,6 +325,16 @@ def test_stand_judge_whose_measure_fails_fails(tmp_path, level_):
     # only a node that the run lacks leaves m_ext at its sentinel
     judge = benches._judge("stand", "nosuch", level_, VDD, "tc", HEADER)
     assert _judged(tmp_path, judge, level_, level_) == 0
+
+
+@pytest.mark.parametrize("level_", [0, 1])
+@pytest.mark.parametrize("start, tend", [("0.46e-9", 0.45 * NS), ("0.45e-9", 0.45 * NS), ("0.55e-9", 0.6 * NS)])
+def test_stand_judge_over_an_empty_window_or_past_the_run_fails(tmp_path, level_, start, tend):
+    # The output is held at its rail, so only the window can fail the trial
+    judge = benches._judge("stand", "out", level_, VDD, "tc", HEADER, start=start)
+    assert _judged(tmp_path, judge, level_, level_, tend=tend) == 0
+    judge = benches._judge("stand", "out", level_, VDD, "tc", HEADER, start="0.44e-9")
+    assert _judged(tmp_path, judge, level_, level_) == 1
 
 
 @pytest.mark.parametrize("level_", [0, 1])

@@ -497,7 +497,8 @@ def _judge(kind, out, level, vdd, reference, header, start="0"):
     transition: the output crosses its output threshold towards level after
     tfrom, settles within RAIL_MARGIN of that rail by tend, and after the
     relaxed trial its delay from reference stays within DEGRADE of refdly.
-    stand: the output stays within RAIL_MARGIN of level from start to tend.
+    stand: the output stays within RAIL_MARGIN of level from start, a time
+    or a vector of the deck, to tend, inside the run.
     """
     high = (1 - RAIL_MARGIN) * vdd
     low = RAIL_MARGIN * vdd
@@ -529,13 +530,21 @@ def _judge(kind, out, level, vdd, reference, header, start="0"):
         extreme = "max" if level == 0 else "min"
         sentinel = 100 if level == 0 else -100
         held = f"m_ext < {low:.6g}" if level == 0 else f"m_ext > {high:.6g}"
+        # ngspice gives 0 for a max or min over an empty window or one past the
+        # run, which would pass a low output, so such a window fails the trial
         lines += [
+            f"  let m_from = {start}",
+            "  let m_last = time[length(time) - 1]",
             f"  let m_ext = {sentinel}",
-            f"  meas tran m_ext {extreme} v({out}) from={start} to=$&tend",
+            f"  meas tran m_ext {extreme} v({out}) from=$&m_from to=$&tend",
             "  let pass = 0",
             "  let dly = 0",
-            f"  if {held}",
-            "    let pass = 1",
+            "  if m_from < tend",
+            "    if tend <= m_last",
+            f"      if {held}",
+            "        let pass = 1",
+            "      end",
+            "    end",
             "  end",
         ]
     else:
@@ -804,5 +813,5 @@ def _pulse_judge(cell, out, new, vdd, reference, header):
     # crosses its threshold; GCLK may still be falling from the opening edge
     # before then, which says nothing of the latch
     if cell["bench"] == "clock_gate" and new == 0:
-        return _judge("stand", out, 0, vdd, reference, header, start="$&tz")
+        return _judge("stand", out, 0, vdd, reference, header, start="tz")
     return _judge("transition", out, new, vdd, reference, header)

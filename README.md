@@ -89,7 +89,8 @@ The repository is laid out as follows.
 | `cells/KIT/` | one TOML file per cell with its pins, grids and arcs |
 | `configs/` | one TOML file per configuration, built by `make libs` |
 | `configs/speed/` | the step 1 search settings, built by `make speed` only |
-| `configs/budget/` | a sample of one cell, run by hand to measure its cost |
+| `configs/budget/` | a sample of one cell, run on its own to measure its cost |
+| `configs/reference/` | the scan flop's CLK to Q and pin capacitances at each corner, run on their own for signoff's reference check |
 | `lib/KIT/` | committed libraries, generated, each naming its generator and run |
 | `reports/` | short committed reports, each naming the run that made it |
 | `signoff/` | sign-off configuration, locked limits and `pending` |

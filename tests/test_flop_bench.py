@@ -195,11 +195,6 @@ def _short(item, count=1):
 # Pass rules of the searches
 # -----------------------------------------------------------------------------
 
-def _judge(name):
-    item = task(name)
-    return benches.search_point(FLOP, item, item.points[0], HEADER, VDD, 20 * PS, True)["judge"]
-
-
 def test_state_that_changes_nothing_fails():
     arc = {"kind": "constraint", "pin": "DE", "related_pin": "CLK", "related_edge": "rise",
            "state": {"SCE": 0, "D": 1, "IQ": 1}}
@@ -214,6 +209,68 @@ def test_each_state_sets_its_own_side_inputs():
     values = benches.search_point(FLOP, item, item.points[0], HEADER, VDD, 20 * PS, True)
     statics = dict(values["statics"])
     assert statics == {"d": "0 1.800000e+00", "de": "0 1.800000e+00", "scd": "0 0.000000e+00"}
+
+
+# -----------------------------------------------------------------------------
+# Loading cycle before the edge under test
+# -----------------------------------------------------------------------------
+
+# Searches whose pin must load at its new level and moves to the old one
+# after the loading cycle: the holds of the free arcs, and the falling DE and
+# SCE under !DE, whose old level selects an input over the stored IQ
+MOVED = {name for name in STARTS if name.startswith(("D_hold", "SCD_hold", "SCE_DE_hold"))
+         or name.startswith(("DE_setup_fall", "DE_hold_fall", "SCE_nDE_setup_fall", "SCE_nDE_hold_fall"))}
+
+
+def _flat(corners):
+    return [value for corner in corners for value in corner]
+
+
+def _composed(timing, pin):
+    line = next(line for line in timing.splitlines() if line.strip().startswith(f"compose pw_{pin} "))
+    numbers = [float(v) for v in line.split("values")[1].split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+@pytest.mark.parametrize("name", sorted(n for n in STARTS if "_pulse_" not in n))
+def test_every_search_loads_its_stored_value_with_a_clock_cycle(name):
+    item = task(name)
+    point = next(p for p in item.points if p[:2] == (6, 6))
+    rise, fall = (benches.ramp(point[2], HEADER, edge) for edge in ("rise", "fall"))
+    timing = benches.search_point(FLOP, item, point, HEADER, VDD, 20 * PS, True)["timing"]
+
+    # CLK rises at 0.1 ns, is high for 0.5 ns and falls, then the edge under test
+    clock = _composed(timing, "clk")
+    assert _flat(clock[:5]) == pytest.approx(_flat([(0, 0), (0.1 * NS, 0), (0.1 * NS + rise, VDD),
+                                                    (0.6 * NS + rise, VDD), (0.6 * NS + rise + fall, 0)]), abs=1e-15)
+    assert [level for _, level in clock[5:]] == [0, VDD]
+    end = clock[4][0]
+
+    pin = item.spec["arc"]["pin"].lower()
+    data = _composed(timing, pin)
+    old = 0.0 if item.spec["edge"] == "rise" else VDD
+    if name in MOVED:
+        moving = benches.ramp(point[3], HEADER, item.spec["edge"])
+        assert _flat(data[:3]) == pytest.approx(_flat([(0, VDD - old), (end + 0.2 * NS, VDD - old),
+                                                       (end + 0.2 * NS + moving, old)]), abs=1e-15)
+        end = data[2][0]
+    assert [level for _, level in data[-3:]] == [old, old, VDD - old] and len(data) in (3, 5)
+    assert (len(data) == 5) == (name in MOVED)
+
+    # The edges under test start no earlier than 1 ns after the cycle
+    assert re.search(r"let tc = (\S+) \+", timing).group(1) == f"{end + 1 * NS:.6e}"
+
+
+def test_latch_and_gate_searches_have_no_loading_cycle():
+    for name, cell in (("D_hold_rise", "sky130_fd_sc_hd__dlxtn_1"), ("GATE_setup_rise", "sky130_fd_sc_hd__sdlclkp_2")):
+        other = load_cell("sky130A", cell)
+        header = sky130.header("tt", VDD, 25, [cell])
+        item = task(name, other)
+        timing = benches.search_point(other, item, item.points[0], header, VDD, 20 * PS, True)["timing"]
+        assert "let tc = 1e-10 + " in timing
+        for line in timing.splitlines():
+            if line.strip().startswith("compose pw_"):
+                assert len(line.split("values")[1].split()) == 6, line
 
 
 # -----------------------------------------------------------------------------

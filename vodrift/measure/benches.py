@@ -25,6 +25,12 @@ RAIL_MARGIN = 0.10
 
 START = 0.1e-9
 
+# Loading cycle of a flop's searches: the clock's high time, the pin's move to
+# its old level after the fall, and the quiet time before the edges under test
+LOAD_HIGH = 0.5e-9
+LOAD_GAP = 0.2e-9
+LOAD_SETTLE = 1e-9
+
 # A transient that stops on a collapsed time step at a source corner is
 # repeated once at this fraction of the largest step, which clears it
 RETRY_STEP = 0.5
@@ -552,14 +558,44 @@ def _judge(kind, out, level, vdd, reference, header, start="0"):
     return "\n".join(lines)
 
 
-def _pwl_lines(name, initial, final, cross, ramp_name, share, vdd):
-    """A single straight edge that crosses the input threshold at time cross."""
+def _pwl_lines(name, initial, final, cross, ramp_name, share, vdd, lead=()):
+    """A straight edge that crosses the input threshold at time cross.
+
+    lead holds fixed (time, level) corners before it, from the level of its
+    first corner to initial.
+    """
+    corners = [(0.0, lead[0][1] if lead else initial)] + list(lead)
+    values = " ".join(f"{_fmt(time)} {level * vdd:.6g}" if time else f"0 {level * vdd:.6g}"
+                      for time, level in corners)
+    edge = 2 * len(corners)
     return [
-        f"  compose pw_{name} values 0 {initial * vdd:.6g} 1 {initial * vdd:.6g} 1 {final * vdd:.6g}",
-        f"  let pw_{name}[2] = {cross} - {share:.6g} * {ramp_name}",
-        f"  let pw_{name}[4] = {cross} + {1 - share:.6g} * {ramp_name}",
+        f"  compose pw_{name} values {values} 1 {initial * vdd:.6g} 1 {final * vdd:.6g}",
+        f"  let pw_{name}[{edge}] = {cross} - {share:.6g} * {ramp_name}",
+        f"  let pw_{name}[{edge + 2}] = {cross} + {1 - share:.6g} * {ramp_name}",
         f"  alter @v{name}[pwl] = pw_{name}",
     ]
+
+
+def _loading_cycle(cell, header, related_slew, data_slew, loading, old):
+    """Corners of the clock cycle that loads a flop before the edge under test.
+
+    The clock rises, stays high for LOAD_HIGH and falls; where the searched
+    pin had to load at its other level, it moves to its old level LOAD_GAP
+    after the fall.  Returns the corners of the clock and of the pin, and the
+    time from which the edges under test may start.
+    """
+    opened = family(cell).clock_open
+    rise = ramp(related_slew, header, direction(opened, 1 - opened))
+    fall = ramp(related_slew, header, direction(1 - opened, opened))
+    clock = [(START, opened), (START + rise, 1 - opened), (START + rise + LOAD_HIGH, 1 - opened),
+             (START + rise + LOAD_HIGH + fall, opened)]
+    end = clock[-1][0]
+    data = []
+    if loading != old:
+        moved = end + LOAD_GAP
+        data = [(moved, loading), (moved + ramp(data_slew, header, direction(loading, old)), old)]
+        end = data[-1][0]
+    return clock, data, end + LOAD_SETTLE
 
 
 def _line(values, near, far, step, span):
@@ -667,6 +703,7 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None, sea
         raise BenchError(f"{cell['name']}: constraint of {arc['pin']} must be against the closing edge")
 
     old, new = (0, 1) if edge == "rise" else (1, 0)
+    origin, clock_lead, data_lead = START, (), ()
     if cell["bench"] == "flop":
         # The flop holds its stored value and captures what the inputs select
         state = task_state(task)
@@ -676,6 +713,12 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None, sea
             raise BenchError(f"{cell['name']}: {arc['pin']} {edge} under {state} does not change "
                              f"what the flop captures")
         captured = after if check == "setup" else before
+
+        # A clock cycle loads the stored value again before the edge under
+        # test, so the floating nodes of the clocked stacks carry the charge
+        # of a clocked flop and not their leakage levels at the operating point
+        loading = old if before == initial else new
+        clock_lead, data_lead, origin = _loading_cycle(cell, header, related_slew, data_slew, loading, old)
     else:
         captured = new if check == "setup" else old
         initial = 0 if cell["bench"] == "clock_gate" else old
@@ -686,15 +729,15 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None, sea
 
     # Offsets t count between the input threshold crossings of the two edges
     timing = [
-        f"  let tc = {START} + {clock_share:.6g} * rc",
-        f"  let tx = {START} + {data_share:.6g} * rd - ({sign}) * t",
+        f"  let tc = {_fmt(origin) if clock_lead else origin} + {clock_share:.6g} * rc",
+        f"  let tx = {_fmt(origin) if clock_lead else origin} + {data_share:.6g} * rd - ({sign}) * t",
         "  if tx > tc",
         "    let tc = tx",
         "  end",
         f"  let td = tc + ({sign}) * t",
     ]
-    timing += _pwl_lines(clock, fam.clock_open, closed, "tc", "rc", clock_share, vdd)
-    timing += _pwl_lines(data, old, new, "td", "rd", data_share, vdd)
+    timing += _pwl_lines(clock, fam.clock_open, closed, "tc", "rc", clock_share, vdd, clock_lead)
+    timing += _pwl_lines(data, old, new, "td", "rd", data_share, vdd, data_lead)
     if fam.reference == "clock":
         reference, reference_start = "tc", f"tc - {clock_share:.6g} * rc"
     else:

@@ -754,3 +754,208 @@ of it was made.
        in all four states of DE and SCE and each pin takes the largest. A
        pin left without a value in any state is left out.
      - tests/test_flop_bench.py. No library of the cell is written yet.
+
+7. Review of step 2
+===================
+
+The first landing of step 2 was reviewed at d008d81. CI was run on a clean
+clone with an empty HOME, an independent bench compared the three committed
+libraries at points that are neither index values nor the unseen check's
+points, the scan flop bench was read and tried with short ngspice runs, and
+32 random single-line changes of vodrift/ were run against the tests. The
+independent bench found no miss: 92 of 92 comparisons at tt, 36 of 36 at ss
+and 100 of 100 at ff, with constraints within 1.35 ps. The cases shown are
+listed in the following table with their repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - The flop's holds of D, SCD and SCE under DE started from the value
+       that the clock edge must keep, so Q never switched, every trial was
+       judged on a standing Q, and the 10% delay rule of ``hold_rising``
+       never applied. Rendered with the project's own decks and only the
+       stored value flipped, the point at 0.01 by 0.01 ns gave D
+       rise_constraint -108.25 against -101.25 ps, D fall_constraint
+       -217.75 against -200.25 ps and SCD fall_constraint -143.00 against
+       -134.75 ps. The holds were 7 to 17.5 ps too small, on the unsafe side.
+     - High
+     - Every search starts the flop from the value opposite to the one that
+       a passing trial loads, for setup and hold alike, so Q switches and its
+       delay is timed. Where the searched pin chooses between an input and
+       the stored value (DE, and SCE under !DE), the state names IQ, and the
+       setup fall and hold rise of those arcs are judged on a standing Q
+       because their passing value is that IQ. A state that names IQ where
+       neither value of the searched pin depends on it is refused. No
+       library of the flop had been written, so none was rebuilt.
+     - tests/test_flop_bench.py (stored value and judge of all 34 searches
+       of sedfxtp_4), tests/test_scan_second_simulation.py (H8).
+   * - H2
+     - sedfxtp_4 CLK to Q against the kit's tables. An independent deck
+       gave the project's own values (cell_rise 196.3 ps and cell_fall
+       431.1 ps at 0.01 ns and 0.5 fF, against the kit's 362.3 and
+       526.7 ps), so the flop's median was expected near the 25% bound for
+       plain netlists at tt and past it at ss.
+     - Medium
+     - None in the bench, because the kit's netlists carry no diffusion
+       areas and no wiring capacitance (F5). Before a corner is built,
+       signoff's reference check was run on the flop's CLK to Q and pin
+       capacitance sample of each corner (configs/reference/, built by
+       ``vodrift run`` in a clean clone of 930558a). Its delays and slews lie
+       16.8% (tt), 33.0% (ss) and 8.3% (ff) from the kit's tables at the
+       median of 196 entries, with cell_rise 37 to 45% faster than the kit's
+       at every corner. signoff's own ngspice runs agreed with all 39 arcs
+       of the three samples. The ss
+       corner misses the 25%, so the flop is left out of the ss
+       configuration and stands on signoff/pending with its median.
+       Extracted netlists are step 8 of the build order.
+     - signoff/pending (sedfxtp_4 at each corner).
+   * - H3
+     - The unseen check takes three quarters of a library's cost. Checking
+       only the 121 points off the grid in both axes would have put the
+       worst error of the sdlclkp_2 GATE setup 0.26 ps lower than the whole
+       set of 363 (1.526 against 1.784 ps).
+     - Medium
+     - The set is kept whole. Seeding each unseen search from a natural
+       cubic spline of its own state's table is the next change of the
+       unseen check, not built in this repair.
+     - Not built yet.
+   * - H4
+     - A sedfxtp_4 corner with its unseen check costs about 33 hours of
+       single-thread deck time. A trial at the fastest slews takes 2,100
+       accepted and 568 rejected timepoints, 76% of its time in device
+       evaluation, and KLU factors more slowly than the default solver.
+     - High
+     - Fewer transients, not a faster simulator: spline seeds, no relaxed
+       trial where the output must stand, and runs per cell that are merged
+       and resumed. Not built in this repair; the flop's corners stand on
+       signoff/pending.
+     - signoff/pending.
+   * - H5
+     - Random single-line changes of vodrift/ (seeds 5150 and 5151, 16
+       each, the tests alone) were killed 20 of 32 times. Four survivors
+       change nothing that a run shows. The eight that do are listed in the
+       next table.
+     - Medium
+     - Each gets a test that fails on it, shown by applying the change to a
+       copy of the repository and running the tests there.
+     - The next table.
+   * - H6
+     - Two closing notes left refactors undone (the closing edge worked out
+       twice, the predictions of a table rebuilt for every point, the
+       largest step computed twice for the manifest, a delay's states
+       appended when the last one arrives, the constraint load written out
+       in six places), because a change to a file of the bench source hash
+       would leave the committed libraries naming another source than main.
+     - Low
+     - Done. A library names the run that made it, and main may move on.
+       Every deck of every configuration and of the unseen checks rendered
+       the same before and after (283 of 283), and ``assemble`` gave the
+       same results on 119 synthetic cases, so no library was rebuilt.
+       CI's rebuilt sample shows whether main still gives its values.
+     - CI's ``[[rebuilt]]`` sample, tests/test_assemble.py.
+   * - H7
+     - vodrift/config.py imported the search defaults from
+       vodrift/measure/benches.py, the only import that climbed from the
+       ground floor.
+     - Low
+     - The defaults live in vodrift/config.py, which imports nothing from
+       vodrift/measure.
+     - tests/test_config.py.
+   * - H8
+     - Found while H1 was repaired, by the second simulation that it asked
+       for. A plain deck that loads sedfxtp_4 by clock edges, without
+       ``.ic``, failed the D and SCD holds of the repaired bench at 0.5 by
+       0.5 ns: at its -352.75 and -249.50 ps, Q rose 401.9 and
+       373.3 ps after the clock against a relaxed 286.0 ps, over the 10%.
+       The stack nodes of the clocked inverters (a_1537_413#, a_1960_413#
+       and a_729_369#) float between edges and keep the charge of the last
+       ones, about 2.18 V and 0.75 V in the plain deck against the 1.80 V
+       and 0.47 V of the operating point that ``.ic`` starts from. The same
+       deck put the bench of d008d81 at -360.0 and -253.5 ps, failing
+       likewise.
+     - High
+     - Every search trial of the flop loads the stored value again with a
+       whole clock cycle before the edge under test (0.5 ns high, the pin
+       moved to its old level 0.2 ns after the fall, 1 ns of quiet time),
+       keeping ``.ic`` so that Q does not switch in that cycle. The holds
+       at 0.5 by 0.5 ns became -345.00 and -243.75 ps. In the plain deck
+       with the same cycle the written values pass and 1 ps less fails, and
+       at 0.01 by 0.01 ns the D hold (-192.75 ps) passes down to 2 ps less
+       and the SCD hold (-130.00 ps) down to 1 ps less. The hold moves with
+       the quiet time (about 2 ps smaller at 5 ns than at 1.5 ns, 3 ps at
+       20 ns), so the short cycle gives the larger hold. The cycle costs
+       time: one row of each of D setup rise and D hold fall, at the fastest
+       and the slowest CLK slew, took 1.7 to 1.8 times the deck time of the
+       bench without it for the setup and 2.3 to 2.5 times for the hold,
+       with the same counts of transients (one worker per row, other runs
+       sharing the machine). A corner of the flop therefore costs about
+       twice the 33 hours of reports/budget.md, section 3. A start with the
+       clock high and the master latch set by ``.ic`` as well would save the
+       rising edge and the pin's move; it is not built.
+     - tests/test_flop_bench.py (the cycle of all 32 searches),
+       tests/test_scan_second_simulation.py (D and SCD hold fall at 0.5 by
+       0.5 ns: the written value passes, 2 ps less fails; it fails with the
+       bench of d008d81 and with that of d67408d, which starts from
+       ``.ic`` alone).
+
+The eight changes of H5 and the tests that now fail on them are listed in the
+following table. Each change was applied to a copy of the repository, whose
+tests failed as listed, while the unchanged copy passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - What it hid
+     - Failing test
+   * - benches.py, standing-output judge: ``sentinel = 100 if level == 1``
+     - A measure that finds nothing passes the trial.
+     - tests/test_benches.py::test_stand_judge_whose_measure_fails_fails
+   * - benches.py, flop CLK to Q: ``release = capture_1 - gap``
+     - The release edge placed before the first capture.
+     - tests/test_benches.py::test_flop_delay_edges_in_order
+   * - checks/runner.py: ``if len(states) > 2`` (delay and constraint
+       branches)
+     - An unseen plan over two side states names one task for both.
+     - tests/test_unseen_runner.py::test_delay_plan_over_two_states_names_each_state
+       and ::test_constraint_plan_over_two_states_names_each_state
+   * - checks/runner.py: pulse points keyed ``(n, 1, x, None)``
+     - Unseen pulse points that the lookup cannot find again.
+     - tests/test_unseen_runner.py::test_pulse_plan_numbers_its_points_and_finds_them_again
+   * - checks/unseen.py: ``len(axis) <= 2``
+     - A two-point axis, the smallest valid one, refused.
+     - tests/test_unseen.py::test_points_two_point_index
+   * - liberty/writer.py: ``factor, suffix = match.group(2), match.group(2)``
+     - A ``capacitive_load_unit`` given as a string read wrongly.
+     - tests/test_liberty_writer.py::test_load_unit_given_as_a_string
+   * - liberty/writer.py: ``"nf": 1e-10``
+     - A load unit of nF off by ten.
+     - tests/test_liberty_writer.py::test_every_load_unit_prefix_has_its_own_factor
+   * - kits/common.py: ``"p": 1e-12`` changed to ``1e-13``
+     - Netlist sizes in p off by ten, which devices.json keeps for the
+       mismatch step.
+     - tests/test_kit_sky130.py::test_every_suffix_of_a_netlist_size_has_its_own_factor
+
+The tests written for H5 found three further cases, repaired with them. A
+``max`` or ``min`` measure over an empty window, or over one past the end of
+the transient, gives 0 in ngspice 45, so a standing-low trial with such a
+window passed without looking at the output; the standing-output judge now
+fails a window that is empty or runs past the transient
+(tests/test_benches.py::test_stand_judge_over_an_empty_window_or_past_the_run_fails).
+In every deck the window ends 2 ps before the stop time that the transient
+must reach, or the trial fails, so no written value depended on it. Netlist sizes were read with ``float()``, which took
+``infinity``, ``1e999u`` and ``-0.42u`` and failed with no device name on an
+empty value; they are now read as positive SPICE numbers with their scale
+factor, letters after it ignored as ngspice does, and an error names the
+device (tests/test_kit_sky130.py). Every device of the three sky130 cells
+reads as before.
+
+No requirement of the specification was eased by any of these fixes.

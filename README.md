@@ -68,7 +68,7 @@ The transient step is controlled by the truncation-error check. The sky130 adapt
 
 A minimum pulse width is searched with the data rising and falling, and the wider of the two is written. The pulse opens the storage, the data changes while it is closed, and the pulse must load it. A latch passes when Q follows the data within 10% of its relaxed delay from the pulse's opening edge. A clock gate passes with the enable rising when GCLK rises within 10% of its relaxed delay from the pulse's closing edge, and with the enable falling when GCLK stays within 10% of ground from the midpoint of the closing edge to the end of the trial. GCLK may still be falling from the opening edge before that midpoint, which says nothing about the latch.
 
-The scan flop's bench (`bench = "flop"` in its cell file) reads the cell's `ff` group. For each arc and side state, the `next_state` function decides which input the flop captures and what it holds before the clock edge, and a state under which the edge cannot change the captured value is an error. The value held at the start of every transient is set by `.ic` on the two slave latch nodes that `ff.state_nodes` names, one value per deck. A search starts the flop from the value opposite to the one that a passing trial loads, for setup and hold alike, so Q switches at the clock edge and its delay is held to the 10% rule, as the kits judge `hold_rising`. Judged on a standing Q instead, the D hold at 0.01 ns slews came out 7 to 17.5 ps smaller (design review, H1). Where the searched pin chooses between an input and the stored value (DE, and SCE under !DE), the state names IQ, and the trials whose passing value is that IQ (the DE setup fall and hold rise, and the same two of SCE under !DE) are judged on a standing Q. A state that names IQ where neither value of the searched pin depends on it is refused. CLK to Q captures a 1 and then a 0, once through D (DE high, SCE low) and once through SCD (SCE high), and the slower of the two is written. Setup and hold of D, DE, SCD and SCE are searched against the rising CLK edge with the pass rule above. DE is searched with D unlike the stored value and SCE with SCD unlike what DE selects, each both ways round, and each table holds, entry by entry, the largest value of the states it covers. Each arc carries the `when` of its cell file: `DE&!SCE` for D, `!SCE` for DE, `SCE` for SCD, and `DE` and `!DE` for the two arcs of SCE. The minimum pulse width is that of the low CLK pulse, which opens the master latch, with D changing under DE high. Pin capacitance is measured in every state of DE and SCE, and each pin takes the largest. The library holds the `ff` group and a `test_cell` group, the same flop with its scan path off (`next_state` `(D&DE) | (IQ&!DE)`), in which SCD is `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out`.
+The scan flop's bench (`bench = "flop"` in its cell file) reads the cell's `ff` group. For each arc and side state, the `next_state` function decides which input the flop captures and what it holds before the clock edge, and a state under which the edge cannot change the captured value is an error. The value held at the start of every transient is set by `.ic` on the two slave latch nodes that `ff.state_nodes` names, one value per deck. A search starts the flop from the value opposite to the one that a passing trial loads, for setup and hold alike, so Q switches at the clock edge and its delay is held to the 10% rule, as the kits judge `hold_rising`. Judged on a standing Q instead, the D hold at 0.01 ns slews came out 7 to 17.5 ps smaller (design review, H1). Where the searched pin chooses between an input and the stored value (DE, and SCE under !DE), the state names IQ, and the trials whose passing value is that IQ (the DE setup fall and hold rise, and the same two of SCE under !DE) are judged on a standing Q. A state that names IQ where neither value of the searched pin depends on it is refused. Before the edge under test, every search trial loads the stored value again with a whole clock cycle: the clock rises 0.1 ns into the transient at the point's CLK slew, stays high for 0.5 ns and falls, the searched pin moves 0.2 ns later to its old level where it had to load at the other one, and the edges under test start 1 ns after that. The stack nodes of the clocked inverters (a_1537_413#, a_1960_413# and a_729_369# of sedfxtp_4) float between edges and keep the charge of the last ones, and at the operating point they sit at their leakage levels instead, which put the D hold at 0.5 by 0.5 ns 7.75 ps below that of a flop loaded by clock edges (design review, H8). The hold moves with the quiet time before the edge under test: in a plain deck the D hold at that point came out about 2 ps smaller with 5 ns of quiet time than with 1.5 ns, and about 3 ps smaller with 20 ns, so the short cycle gives the larger hold. CLK to Q captures a 1 and then a 0, once through D (DE high, SCE low) and once through SCD (SCE high), and the slower of the two is written. Setup and hold of D, DE, SCD and SCE are searched against the rising CLK edge with the pass rule above. DE is searched with D unlike the stored value and SCE with SCD unlike what DE selects, each both ways round, and each table holds, entry by entry, the largest value of the states it covers. Each arc carries the `when` of its cell file: `DE&!SCE` for D, `!SCE` for DE, `SCE` for SCD, and `DE` and `!DE` for the two arcs of SCE. The minimum pulse width is that of the low CLK pulse, which opens the master latch, with D changing under DE high. Pin capacitance is measured in every state of DE and SCE, and each pin takes the largest. The library holds the `ff` group and a `test_cell` group, the same flop with its scan path off (`next_state` `(D&DE) | (IQ&!DE)`), in which SCD is `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out`.
 
 The unseen-point check simulates each table again at the geometric midpoint of every interval and at 80% of the last one, crossed with the grid values of the other axis as well as with its own unseen values. Each constraint point is searched from a bracket of plus and minus 0.125 ps around the library value, doubled as above, so its direct value is found to the 0.25 ps resolution. Where a table holds the largest of several side states, each state is searched and the largest is compared; a state starts from its own table in the run's `results.json`, or from the library value where the run folder holds none. A point that does not close after six doublings counts as a failure, and any failure fails the check. Delays and slews must agree within 5% or 2 ps, whichever is larger, and constraints within 2 ps. A table that misses is left out of the written library by a `leave_out` entry of its configuration, which holds the measured error, and the table stands on `signoff/pending`.
 
@@ -76,7 +76,7 @@ The unseen-point check simulates each table again at the geometric midpoint of e
 
 The first step covers sky130_fd_sc_hd__sdlclkp_2 and sky130_fd_sc_hd__dlxtn_1 at tt, 25 C and 1.80 V. Their library is `lib/sky130A/tt_025C_1v80.lib`, written by `make libs` with bench source 4798177a525b and the neighbour-predicted search. That run of `vodrift run configs/sky130A_tt_025C_1v80.toml` took 8,413 transients in 23 decks, 4,068 CPU seconds and 669 s of wall time on 7 workers, and its unseen-point check (`reports/unseen_sky130A_tt_025C_1v80.md`) took 21,715 transients and 9,637 CPU seconds, with no miss and no failure. Side by side on the same machine, the step 1 search took 1.53 times the CPU of the new one for the run and the check together (`reports/speed_sky130.md`), against a target of 4, and the shortfall stands on `signoff/pending`.
 
-The scan flop step adds the ss and ff corners and the bench of sky130_fd_sc_hd__sedfxtp_4. `lib/sky130A/ss_100C_1v60.lib` and `lib/sky130A/ff_n40C_1v95.lib` were written by `make libs` in a clean clone at the same bench source, 4798177a525b, as the typical library. The ss library holds sdlclkp_2 alone: with dlxtn_1 beside it, signoff's reference check found the library 28.5% from the kit's ss tables at the median, over the 25% for plain netlists, and dlxtn_1 31.5% on its own, so dlxtn_1 is left out of that configuration and stands on `signoff/pending`. Its run took 5,595 transients, 2,588 CPU seconds and 526 s of wall time on 6 workers, and its unseen-point check (`reports/unseen_sky130A_ss_100C_1v60.md`) 15,101 transients and 6,126 CPU seconds, with no miss and no failure. The kit's netlists carry no wiring capacitance, and at tt and ss every cell_rise and cell_fall table is faster than the kit's at its median, by 10 to 26% (design review, F5). The ff library holds both cells; its run took 8,295 transients, 3,900 CPU seconds and 690 s of wall time on 6 workers, and its unseen-point check (`reports/unseen_sky130A_ff_n40C_1v95.md`) 19,977 transients and 8,381 CPU seconds, with no miss and no failure, after the CLK minimum pulse width of sdlclkp_2, 2.797 ps off at one point (`reports/unseen_sky130A_ff_n40C_1v95_before_leave_out.md`), was left out by the configuration's `leave_out` and listed on `signoff/pending`. The step study was run at ss and ff as at tt (`reports/convergence_sky130_ss.md`, `reports/convergence_sky130_ff.md`); the corners that move by 0.05 ps or more stand on `signoff/pending`. In `signoff run signoff/sky130.toml` on these libraries, the delays and slews are 14.6% (tt), 23.3% (ss) and 12.7% (ff) from the kit's tables at the median, against the 25% for plain netlists, and every arc that signoff simulates agrees with its own ngspice run. sedfxtp_4 has no library yet. Its cell file, bench, `ff` and `test_cell` groups are built, and one table of every kind at tt (`configs/budget/sky130A_tt_025C_1v80_sedfxtp_4.toml`) was read by OpenSTA and Yosys and passed signoff's logic and arc checks, but a whole corner with its unseen check comes to about 33 hours of single-thread deck time (`reports/budget.md`, section 3), so it stays out of CI's sample. Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
+The scan flop step adds the ss and ff corners and the bench of sky130_fd_sc_hd__sedfxtp_4. `lib/sky130A/ss_100C_1v60.lib` and `lib/sky130A/ff_n40C_1v95.lib` were written by `make libs` in a clean clone at the same bench source, 4798177a525b, as the typical library. The ss library holds sdlclkp_2 alone: with dlxtn_1 beside it, signoff's reference check found the library 28.5% from the kit's ss tables at the median, over the 25% for plain netlists, and dlxtn_1 31.5% on its own, so dlxtn_1 is left out of that configuration and stands on `signoff/pending`. Its run took 5,595 transients, 2,588 CPU seconds and 526 s of wall time on 6 workers, and its unseen-point check (`reports/unseen_sky130A_ss_100C_1v60.md`) 15,101 transients and 6,126 CPU seconds, with no miss and no failure. The kit's netlists carry no wiring capacitance, and at tt and ss every cell_rise and cell_fall table is faster than the kit's at its median, by 10 to 26% (design review, F5). The ff library holds both cells; its run took 8,295 transients, 3,900 CPU seconds and 690 s of wall time on 6 workers, and its unseen-point check (`reports/unseen_sky130A_ff_n40C_1v95.md`) 19,977 transients and 8,381 CPU seconds, with no miss and no failure, after the CLK minimum pulse width of sdlclkp_2, 2.797 ps off at one point (`reports/unseen_sky130A_ff_n40C_1v95_before_leave_out.md`), was left out by the configuration's `leave_out` and listed on `signoff/pending`. The step study was run at ss and ff as at tt (`reports/convergence_sky130_ss.md`, `reports/convergence_sky130_ff.md`); the corners that move by 0.05 ps or more stand on `signoff/pending`. In `signoff run signoff/sky130.toml` on these libraries, the delays and slews are 14.6% (tt), 23.3% (ss) and 12.7% (ff) from the kit's tables at the median, against the 25% for plain netlists, and every arc that signoff simulates agrees with its own ngspice run. sedfxtp_4 has no library yet. Its cell file, bench, `ff` and `test_cell` groups are built, and one table of every kind at tt (`configs/budget/sky130A_tt_025C_1v80_sedfxtp_4.toml`) was read by OpenSTA and Yosys and passed signoff's logic and arc checks, but a whole corner with its unseen check comes to about 33 hours of single-thread deck time (`reports/budget.md`, section 3), so it stays out of CI's sample. Its CLK to Q and pin capacitances alone were built at each corner (`configs/reference/`) for signoff's reference check, which put its delays and slews 16.8% (tt), 33.0% (ss) and 8.3% (ff) from the kit's tables at the median, so the flop is left out of the ss configuration like dlxtn_1 and stands on `signoff/pending` with its 33.0% (design review, H2). Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
 
 ## 6. Layout
 

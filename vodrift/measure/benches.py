@@ -666,10 +666,8 @@ def _search_values(cell, task, driven, vdd, max_step, first, seed, search, numbe
     bracket = task.spec.get("bracket", search["bracket"])
     if seed is not None:
         ways = []
-    elif predicted is None:
-        ways = predictions(task, search["predictor"], bracket)[number]
     else:
-        ways = predicted[number]
+        ways = (predicted if predicted is not None else search_predictions(task, search))[number]
     return {
         "task": task.name,
         "table": task.name,
@@ -728,9 +726,10 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None, sea
     clock_share, data_share = crossing(header, clock_edge), crossing(header, data_edge)
 
     # Offsets t count between the input threshold crossings of the two edges
+    start = _fmt(origin) if clock_lead else origin
     timing = [
-        f"  let tc = {_fmt(origin) if clock_lead else origin} + {clock_share:.6g} * rc",
-        f"  let tx = {_fmt(origin) if clock_lead else origin} + {data_share:.6g} * rd - ({sign}) * t",
+        f"  let tc = {start} + {clock_share:.6g} * rc",
+        f"  let tx = {start} + {data_share:.6g} * rd - ({sign}) * t",
         "  if tx > tc",
         "    let tc = tx",
         "  end",

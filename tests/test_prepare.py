@@ -92,6 +92,7 @@ def test_manifest_records_config_files_and_tools(prepared):
     banner = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
     assert f"ngspice-{written['ngspice']} " in banner
     assert written["source"] == run.source_hash()
+    assert written["writer"] == run.source_hash(names=run.WRITER_SOURCES) != written["source"]
 
 
 def test_returned_views(prepared):

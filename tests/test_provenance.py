@@ -19,7 +19,7 @@ SOURCE = re.compile(r"bench source ([0-9a-f]{12})")
 
 
 def _copy_sources(target):
-    for path in run.source_files():
+    for path in run.source_files() + run.source_files(names=run.WRITER_SOURCES):
         destination = target / path.relative_to(ROOT)
         destination.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(path, destination)
@@ -30,20 +30,24 @@ def _copy_sources(target):
 # Source hash
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name, old, new", [
-    ("vodrift/measure/run.py", "PS / derate", "PS * derate"),
-    ("vodrift/liberty/writer.py", 'out.line("delay_model : table_lookup;")', 'out.line("delay_model : table;")'),
-    ("vodrift/config.py", "TEMP_RANGE = (-40.0, 125.0)", "TEMP_RANGE = (-45.0, 125.0)"),
-    ("templates/search.sp", "let phase = 0", "let phase = 1"),
+@pytest.mark.parametrize("name, old, new, names", [
+    ("vodrift/measure/run.py", "PS / derate", "PS * derate", run.BENCH_SOURCES),
+    ("vodrift/config.py", "TEMP_RANGE = (-40.0, 125.0)", "TEMP_RANGE = (-45.0, 125.0)", run.BENCH_SOURCES),
+    ("templates/search.sp", "let phase = 0", "let phase = 1", run.BENCH_SOURCES),
+    ("vodrift/liberty/writer.py", 'out.line("delay_model : table_lookup;")', 'out.line("delay_model : table;")',
+     run.WRITER_SOURCES),
 ])
-def test_source_hash_follows_every_file_that_shapes_a_library(tmp_path, name, old, new):
+def test_source_hash_follows_every_file_that_shapes_a_library(tmp_path, name, old, new, names):
     root = _copy_sources(tmp_path)
-    before = run.source_hash(root)
-    assert before == run.source_hash()
+    before = run.source_hash(root, names)
+    assert before == run.source_hash(names=names)
+    other = [group for group in (run.BENCH_SOURCES, run.WRITER_SOURCES) if group != names][0]
+    untouched = run.source_hash(root, other)
     path = root / name
     assert old in path.read_text()
     path.write_text(path.read_text().replace(old, new))
-    assert run.source_hash(root) != before
+    assert run.source_hash(root, names) != before
+    assert run.source_hash(root, other) == untouched
 
 
 def test_missing_source_fails(tmp_path):
@@ -59,7 +63,7 @@ def test_every_module_behind_a_library_is_hashed():
               "print('\\n'.join(m.__file__ for n, m in sys.modules.items() if n.startswith('vodrift')))")
     out = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True).stdout
     loaded = {Path(line).resolve() for line in out.split()}
-    hashed = {path.resolve() for path in run.source_files()}
+    hashed = {path.resolve() for path in run.source_files() + run.source_files(names=run.WRITER_SOURCES)}
     assert loaded and loaded <= hashed, sorted(str(p) for p in loaded - hashed)
 
 

@@ -26,15 +26,19 @@ def sha256(path):
     return digest.hexdigest()
 
 
-# Files that shape a deck, a measured value or the written Liberty text
+# Files that shape a deck or a measured value, and those that shape the Liberty text
 BENCH_SOURCES = ("templates", "cells", "vodrift/__init__.py", "vodrift/config.py", "vodrift/kits",
-                 "vodrift/measure", "vodrift/spice.py", "vodrift/liberty/__init__.py", "vodrift/liberty/writer.py")
+                 "vodrift/measure", "vodrift/spice.py")
+WRITER_SOURCES = ("vodrift/liberty/__init__.py", "vodrift/liberty/writer.py")
 SOURCE_SUFFIXES = (".py", ".sp", ".toml")
 
+# Files of a run folder that a library is written from, kept beside a written library
+RECORD_FILES = ("manifest.json", "header.json", "results.json")
 
-def source_files(root=ROOT):
+
+def source_files(root=ROOT, names=BENCH_SOURCES):
     files = []
-    for name in BENCH_SOURCES:
+    for name in names:
         base = Path(root) / name
         if not base.exists():
             raise FileNotFoundError(f"bench source {base} is missing")
@@ -43,9 +47,9 @@ def source_files(root=ROOT):
     return files
 
 
-def source_hash(root=ROOT):
+def source_hash(root=ROOT, names=BENCH_SOURCES):
     digest = hashlib.sha256()
-    for path in source_files(root):
+    for path in source_files(root, names):
         digest.update(str(path.relative_to(root)).encode())
         digest.update(path.read_bytes())
     return digest.hexdigest()
@@ -118,6 +122,7 @@ def prepare(config, folder):
         "netlists": {n: hashlib.sha256(t.encode()).hexdigest() for n, (_, t) in netlists.items()},
         "ngspice": spice.ngspice_version(),
         "source": source_hash(),
+        "writer": source_hash(names=WRITER_SOURCES),
         "header_sources": header["sources"],
     }
     (folder / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
@@ -362,8 +367,21 @@ def leave_out(results, keys):
     return results
 
 
+def record_folder(path):
+    """Run record kept beside a written library, so it can be rewritten and diffed."""
+    path = Path(path)
+    return path.with_name(path.stem + ".run")
+
+
+def embedded_manifest(manifest):
+    """Manifest carried in a library's file comment, with the writer that wrote the text."""
+    kept = {key: value for key, value in manifest.items() if key != "header_sources"}
+    kept["writer"] = source_hash(names=WRITER_SOURCES)
+    return kept
+
+
 def write_liberty(config, folder, path):
-    from vodrift.liberty.writer import write_library
+    from vodrift.liberty.writer import MANIFEST_PREFIX, write_library
 
     folder = Path(folder)
     header = json.loads((folder / "header.json").read_text())
@@ -375,6 +393,16 @@ def write_liberty(config, folder, path):
         if name not in results:
             raise ValueError(f"{folder}: results hold no cell {name}")
         cells.append((load_cell(config["kit"], name), results[name]))
-    provenance = (f"Run: vodrift run configs/{config['name']}.toml, ngspice {manifest['ngspice']}, "
-                  f"bench source {manifest['source'][:12]}")
-    return write_library(path, f"vodrift_{config['name']}", header, cells, provenance, manifest["flags"])
+    provenance = [f"Run: vodrift run configs/{config['name']}.toml, ngspice {manifest['ngspice']}, "
+                  f"bench source {manifest['source'][:12]}",
+                  MANIFEST_PREFIX + json.dumps(embedded_manifest(manifest), sort_keys=True)]
+    written = write_library(path, f"vodrift_{config['name']}", header, cells, "\n".join(provenance),
+                            manifest["flags"])
+
+    # Run record beside the library
+    record = record_folder(path)
+    if record.resolve() != folder.resolve():
+        record.mkdir(parents=True, exist_ok=True)
+        for name in RECORD_FILES:
+            (record / name).write_bytes((folder / name).read_bytes())
+    return written

@@ -75,7 +75,8 @@ def test_manifest_records_config_files_and_tools(prepared):
     written = _json(folder, "manifest.json")
     assert written == json.loads(json.dumps(manifest))
 
-    fields = ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search", "mc", "sample", "leave_out")
+    fields = ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search", "mc", "sample", "block",
+              "leave_out")
     assert written["config"] == {key: config[key] for key in fields}
     assert written["config"]["options"] == {"method": "gear", "reltol": 1e-4}
     assert written["flags"] == []

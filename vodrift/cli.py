@@ -43,7 +43,7 @@ def command_run(arguments):
     tasks = run.select_tasks(config, cells)
     collected, stats = run.simulate(config, folder, tasks, adapter, cells, header, netlists,
                                     _workers(arguments.workers), config["name"])
-    results = run.assemble(cells, collected, header, config["vdd"])
+    results = run.assemble(cells, collected, header, config["vdd"], run.blocks_of(config))
     (folder / "results.json").write_text(json.dumps(results, indent=1) + "\n")
 
     elapsed = time.monotonic() - started
@@ -82,6 +82,27 @@ def command_write(arguments):
     run.write_liberty(config, folder, path)
     print(f"library: {path}")
     return 0
+
+
+# -----------------------------------------------------------------------------
+# vodrift diff
+# -----------------------------------------------------------------------------
+
+def command_diff(arguments):
+    from vodrift import diff
+    try:
+        tolerances = diff.load_tolerances(arguments.tolerances or diff.TOLERANCES)
+        first, second = diff.load_side(arguments.a), diff.load_side(arguments.b)
+        found, counts, _ = diff.lines(first, second, tolerances)
+    except diff.DiffError as error:
+        raise ConfigError(str(error)) from None
+    for line in found:
+        print(line)
+    print(f"diff: A {arguments.a}, B {arguments.b}: {counts['entries']} entries compared, "
+          f"{counts['out_of_tolerance']} out of tolerance, {counts['missing']} arcs missing from one side, "
+          f"{counts['uncovered']} points outside the other grid, {counts['outside_sample']} arcs outside "
+          f"the sample of one run", file=sys.stderr)
+    return 1 if found else 0
 
 
 # -----------------------------------------------------------------------------
@@ -195,6 +216,12 @@ def main(argv=None):
     write_parser.add_argument("config", nargs="?")
     write_parser.add_argument("--lib-dir", default="build/lib", help="folder of the written library (default build/lib)")
     write_parser.set_defaults(handler=command_write)
+
+    differ = commands.add_parser("diff", help="compare two runs arc by arc, with the causes of each shift")
+    differ.add_argument("a", help="run folder, or a library written by vodrift")
+    differ.add_argument("b", help="run folder, or a library written by vodrift")
+    differ.add_argument("--tolerances", help="tolerance file (default vodrift/tolerances.toml)")
+    differ.set_defaults(handler=command_diff)
 
     check_parser = commands.add_parser("check", help="accuracy gates")
     check_parser.add_argument("gate", choices=["unseen"])

@@ -12,7 +12,7 @@ DEFAULT_CONFIG = ROOT / "configs" / "sky130A_tt_025C_1v80.toml"
 KITS = ("sky130A", "ihp-sg13g2", "asap7")
 TEMP_RANGE = (-40.0, 125.0)
 
-CONFIG_KEYS = {"kit", "corner", "vdd", "temp", "options", "search", "cells", "mc", "sample", "leave_out"}
+CONFIG_KEYS = {"kit", "corner", "vdd", "temp", "options", "search", "cells", "mc", "sample", "block", "leave_out"}
 OPTION_KEYS = {"method", "reltol", "abstol", "vntol", "chgtol", "trtol", "maxstep"}
 METHODS = {"gear", "trap"}
 
@@ -106,6 +106,8 @@ def load_config(path=None):
             if not isinstance(names, list) or not names or not all(isinstance(n, str) for n in names):
                 raise ConfigError(f"{path}: sample of {cell} must be a non-empty list of table names")
 
+    block = _block(path, data.get("block"), sample)
+
     leave_out = data.get("leave_out", {})
     if not isinstance(leave_out, dict):
         raise ConfigError(f"{path}: leave_out must map CELL/PIN/TIMING_TYPE/TABLE to a reason")
@@ -133,9 +135,40 @@ def load_config(path=None):
         "search": search,
         "mc": data.get("mc"),
         "sample": sample,
+        "block": block,
         "leave_out": leave_out,
         "flags": flags,
     }
+
+
+def _block(path, data, sample):
+    """Part of the grid to build of sample tables, as first and last indices of each axis."""
+    if data is None:
+        return None
+    if not isinstance(data, dict) or not data:
+        raise ConfigError(f"{path}: block must map cells to tables")
+    if sample is None:
+        raise ConfigError(f"{path}: a block needs a sample that names its table")
+    blocks = {}
+    for cell, tables in data.items():
+        if not isinstance(tables, dict) or not tables:
+            raise ConfigError(f"{path}: block of {cell} must map table names to rows and columns")
+        for table, spec in tables.items():
+            if table not in sample.get(cell, []):
+                raise ConfigError(f"{path}: block names {cell} {table}, which the sample does not")
+            if not isinstance(spec, dict) or "rows" not in spec or set(spec) - {"rows", "columns"}:
+                raise ConfigError(f"{path}: block of {cell} {table} takes rows and, for a table of two "
+                                  f"axes, columns")
+            ranges = {}
+            for axis, bounds in spec.items():
+                if (not isinstance(bounds, list) or len(bounds) != 2
+                        or not all(isinstance(b, int) and not isinstance(b, bool) and b >= 0 for b in bounds)
+                        or bounds[0] > bounds[1]):
+                    raise ConfigError(f"{path}: block {axis} of {cell} {table} must be [FIRST, LAST] grid "
+                                      f"indices from 0, FIRST <= LAST")
+                ranges[axis] = list(bounds)
+            blocks.setdefault(cell, {})[table] = {"rows": ranges["rows"], "columns": ranges.get("columns")}
+    return blocks
 
 
 def _search(path, table):

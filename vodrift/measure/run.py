@@ -69,9 +69,56 @@ def select_tasks(config, cells):
             if unknown:
                 raise ConfigError(f"{config['path']}: {name} has no tables {unknown} (known: {sorted(known)})")
             tasks = [task for task in tasks if task.table in names]
+        tasks = [_in_block(config, name, task) for task in tasks]
         if tasks:
             selected[name] = tasks
     return selected
+
+
+def _in_block(config, cell, task):
+    """Task cut to the block of its table where the configuration names one."""
+    spec = (config.get("block") or {}).get(cell, {}).get(task.table)
+    if spec is None:
+        return task
+    where = f"{config['path']}: block of {cell} {task.table}"
+    if task.kind == "capacitance":
+        raise ConfigError(f"{where}: capacitance has no grid to cut")
+    rows = sorted({point[0] for point in task.points})
+    columns = sorted({point[1] for point in task.points if point[1] is not None})
+    if (spec["columns"] is None) != (not columns):
+        raise ConfigError(f"{where}: columns are given for a table of two axes and only there")
+    if spec["rows"][1] >= len(rows) or (columns and spec["columns"][1] >= len(columns)):
+        raise ConfigError(f"{where} reaches past the grid of {len(rows)} rows"
+                          + (f" and {len(columns)} columns" if columns else ""))
+    first, last = spec["rows"]
+    kept = [point for point in task.points if first <= point[0] <= last
+            and (point[1] is None or spec["columns"][0] <= point[1] <= spec["columns"][1])]
+    return benches.Task(task.kind, task.name, task.cell, kept, task.spec)
+
+
+def blocks_of(config):
+    """Blocks by cell and table, as (rows, columns) ranges."""
+    return {(cell, table): (spec["rows"], spec["columns"])
+            for cell, tables in (config.get("block") or {}).items() for table, spec in tables.items()}
+
+
+def _crop(group, block):
+    rows, columns = block
+    keep_rows = slice(rows[0], rows[1] + 1)
+    keep_columns = slice(columns[0], columns[1] + 1) if columns else None
+
+    def cut(table):
+        if isinstance(table[0], list):
+            return [row[keep_columns] for row in table[keep_rows]]
+        return table[keep_rows]
+
+    group["index_1"] = group["index_1"][keep_rows]
+    if keep_columns is not None:
+        group["index_2"] = group["index_2"][keep_columns]
+    group["tables"] = {key: cut(table) for key, table in group["tables"].items()}
+    for states in group.get("states", {}).values():
+        for label in states:
+            states[label] = cut(states[label])
 
 
 def library_stem(config):
@@ -114,7 +161,7 @@ def prepare(config, folder):
     files = [Path(p) for p in adapter.model_files()] + [adapter.netlist_file(), Path(header["source"])]
     manifest = {
         "config": {k: config[k] for k in ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search",
-                                          "mc", "sample", "leave_out")},
+                                          "mc", "sample", "block", "leave_out")},
         "flags": flags,
         "max_step": options["search"]["maxstep"],
         "simulator_options": options,
@@ -216,7 +263,36 @@ def closing_edge(cell):
     return "rising" if benches.family(cell).clock_open == 0 else "falling"
 
 
-def assemble(cells, collected, header, vdd):
+def liberty_keys(cell):
+    """Liberty tables that each task table fills, as (pin, related pin, timing type, when, table)."""
+    keys = {}
+    for task in benches.tasks_for_cell(cell):
+        arc = task.spec["arc"]
+        if task.kind == "delay":
+            filled = {(arc["pin"], arc["related_pin"], arc["timing_type"], arc.get("when"), table)
+                      for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        elif task.kind == "search":
+            filled = {(arc["pin"], arc["related_pin"], f"{task.spec['check']}_{closing_edge(cell)}",
+                       arc.get("when"), f"{task.spec['edge']}_constraint")}
+        elif task.kind == "pulse":
+            table = "fall_constraint" if arc["pulse"] == "low" else "rise_constraint"
+            filled = {(arc["pin"], arc["related_pin"], "min_pulse_width", None, table)}
+        else:
+            filled = {(pin, "", "capacitance", None, f"{edge}_capacitance")
+                      for pin in arc["pins"] for edge in ("rise", "fall")}
+        keys.setdefault(task.table, set()).update(filled)
+    return keys
+
+
+def _block_of(group, blocks, name, table):
+    """One block per timing group, since its tables share their index values."""
+    block = blocks.get((name, table))
+    if group.setdefault("block", block) != block:
+        raise ValueError(f"{name}: {table} is cut to another block than the rest of its timing group")
+
+
+def assemble(cells, collected, header, vdd, blocks=None):
+    blocks = blocks or {}
     derate = header["slew_derate_from_library"]
     results = {}
     for name, cell in cells.items():
@@ -267,6 +343,7 @@ def assemble(cells, collected, header, vdd):
                         "when": arc.get("when"),
                         "index_1": [s * 1e-9 for s in slews], "index_2": [s * 1e-9 for s in slews],
                         "tables": {}})
+                    _block_of(group, blocks, name, task.table)
                     group["tables"][f"{edge}_constraint"] = worst(searched[task.table])
                     if len(searched[task.table]) > 1:
                         # Each state's own table, kept for the unseen check to start from
@@ -283,6 +360,7 @@ def assemble(cells, collected, header, vdd):
                         "related_output_pin": arc.get("related_output_pin"),
                         "index_1": [s * 1e-9 for s in slews], "tables": {key: [None] * len(slews)},
                         "searches": 0})
+                    _block_of(group, blocks, name, task.table)
                     row = group["tables"][key]
                     for (i, _), fields in values.items():
                         value = fields["value"] * PS
@@ -313,6 +391,7 @@ def assemble(cells, collected, header, vdd):
                     "index_1": [s * 1e-9 for s in grids["slew"]],
                     "index_2": [c * 1e-12 for c in grids["load"][arc["pin"]]],
                     "tables": slowest(list(states.values())),
+                    "block": blocks.get((name, f"{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}")),
                 })
 
             # A pin's capacitance is the largest over the side states, once every state gave one
@@ -340,6 +419,9 @@ def assemble(cells, collected, header, vdd):
                 entry["failed"].append({"task": f"{pin}_pulse", "point": [],
                                         "reason": "min_pulse_width needs both data directions"})
         for timing in entry["timing"]:
+            block = timing.pop("block")
+            if block is not None:
+                _crop(timing, block)
             for table in timing["tables"].values():
                 flat = table if not isinstance(table[0], list) else [v for row in table for v in row]
                 if any(v is None or not math.isfinite(v) for v in flat):

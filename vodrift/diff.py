@@ -1,0 +1,475 @@
+# -----------------------------------------------------------------------------
+# vodrift/diff.py : arc-by-arc comparison of two runs
+# -----------------------------------------------------------------------------
+
+import json
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from vodrift.config import TEMP_RANGE, ConfigError, load_cell
+from vodrift.interpolate import lookup_1d, lookup_2d
+
+TOLERANCES = Path(__file__).with_name("tolerances.toml")
+CLASSES = ("delay", "slew", "constraint", "pulse_width", "capacitance")
+UNITS = {"delay": 1e-12, "slew": 1e-12, "constraint": 1e-12, "pulse_width": 1e-12, "capacitance": 1e-15}
+UNIT_NAMES = {1e-12: "ps", 1e-15: "fF"}
+
+# Index values of two runs are the same grid point within this share
+SAME_POINT = 1e-9
+
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
+               "fall_constraint")
+
+
+class DiffError(ValueError):
+    pass
+
+
+@dataclass
+class Side:
+    path: str
+    kind: str
+    manifest: dict
+    tables: dict
+    failed: dict = field(default_factory=dict)
+
+
+@dataclass
+class Shift:
+    key: tuple
+    point: tuple
+    a: float
+    b: float
+    interpolated: str
+    shift: float
+    tolerance: float
+    arc_class: str
+
+
+# -----------------------------------------------------------------------------
+# Tolerances
+# -----------------------------------------------------------------------------
+
+def load_tolerances(path=TOLERANCES):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DiffError(f"{path}: no such tolerance file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DiffError(f"{path}: not valid TOML ({error})") from None
+    tolerances = {}
+    for name in CLASSES:
+        spec = data.get(name)
+        absolute = "absolute_ff" if name == "capacitance" else "absolute_ps"
+        if not isinstance(spec, dict) or set(spec) != {absolute, "relative"}:
+            raise DiffError(f"{path}: [{name}] must give {absolute} and relative")
+        values = []
+        for key in (absolute, "relative"):
+            value = spec[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value < 0:
+                raise DiffError(f"{path}: {name}.{key} must be a number of at least 0, not {value!r}")
+            values.append(float(value))
+        if values == [0.0, 0.0]:
+            raise DiffError(f"{path}: [{name}] allows no shift at all")
+        tolerances[name] = (values[0] * UNITS[name], values[1])
+    unknown = set(data) - set(CLASSES)
+    if unknown:
+        raise DiffError(f"{path}: unknown arc classes {sorted(unknown)}")
+    return tolerances
+
+
+def arc_class(key):
+    timing_type, table = key[3], key[5]
+    if timing_type == "capacitance":
+        return "capacitance"
+    if timing_type == "min_pulse_width":
+        return "pulse_width"
+    if table.endswith("_constraint"):
+        return "constraint"
+    return "slew" if table.endswith("_transition") else "delay"
+
+
+def tolerance(tolerances, name, a, b):
+    absolute, relative = tolerances[name]
+    return max(absolute, relative * max(abs(a), abs(b)))
+
+
+# -----------------------------------------------------------------------------
+# Reading a run folder or a written library
+# -----------------------------------------------------------------------------
+
+def _json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise DiffError(f"{path}: missing") from None
+    except json.JSONDecodeError as error:
+        raise DiffError(f"{path}: not JSON ({error})") from None
+
+
+def _check_manifest(manifest, where):
+    config = manifest.get("config") if isinstance(manifest, dict) else None
+    needed = ("name", "kit", "corner", "vdd", "temp", "cells")
+    if not isinstance(config, dict) or any(key not in config for key in needed):
+        raise DiffError(f"{where}: the manifest has no configuration with {', '.join(needed)}")
+    for key in ("files", "netlists", "simulator_options", "source", "ngspice"):
+        if key not in manifest:
+            raise DiffError(f"{where}: the manifest has no {key}")
+    return manifest
+
+
+def _numbers(values, where):
+    flat = values if not values or not isinstance(values[0], list) else [v for row in values for v in row]
+    if not flat or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+                           for v in flat):
+        raise DiffError(f"{where}: not a table of finite numbers")
+    return values
+
+
+def _run_tables(results, where):
+    if not isinstance(results, dict) or not results:
+        raise DiffError(f"{where}: holds no cells")
+    tables, failed = {}, {}
+    for cell, entry in results.items():
+        here = f"{where}: cell {cell}"
+        if not isinstance(entry, dict) or not all(k in entry for k in ("timing", "capacitance", "failed")):
+            raise DiffError(f"{here}: needs timing, capacitance and failed")
+        failed[cell] = entry["failed"]
+        for group in entry["timing"]:
+            try:
+                arc = (cell, group["pin"], group["related_pin"], group["timing_type"], group.get("when"))
+                index_1, index_2 = group["index_1"], group.get("index_2")
+                items = group["tables"].items()
+            except (KeyError, TypeError, AttributeError):
+                raise DiffError(f"{here}: a timing group lacks pin, related_pin, timing_type, index_1 or "
+                                f"tables") from None
+            for name, values in items:
+                key = arc + (name,)
+                if key in tables:
+                    raise DiffError(f"{here}: {name} of {arc[1:4]} is given twice")
+                tables[key] = (_numbers(index_1, f"{here} {name} index_1"),
+                               None if group["timing_type"] == "min_pulse_width" or index_2 is None
+                               else _numbers(index_2, f"{here} {name} index_2"),
+                               _numbers(values, f"{here} {name}"))
+        for pin, values in entry["capacitance"].items():
+            for edge in ("rise", "fall"):
+                if edge in values:
+                    tables[(cell, pin, "", "capacitance", None, f"{edge}_capacitance")] = \
+                        (None, None, _numbers([values[edge]], f"{here} capacitance of {pin}")[0])
+    return tables, failed
+
+
+def _library_manifest(path):
+    from vodrift.liberty.writer import MANIFEST_PREFIX
+    comment = path.read_text().split("*/", 1)[0]
+    lines = [line[len(" " + MANIFEST_PREFIX):] for line in comment.splitlines()
+             if line.startswith(" " + MANIFEST_PREFIX)]
+    if len(lines) != 1:
+        raise DiffError(f"{path}: the file comment carries no manifest line; libraries written before the "
+                        f"writer carried one cannot be diffed")
+    try:
+        return json.loads(lines[0])
+    except json.JSONDecodeError as error:
+        raise DiffError(f"{path}: the manifest line is not JSON ({error})") from None
+
+
+def _library_tables(path):
+    from vodrift.liberty.reader import read_pin_capacitances, read_timing_tables, read_units
+    try:
+        units = read_units(path)
+        timing = read_timing_tables(path)
+        capacitances = read_pin_capacitances(path)
+    except ValueError as error:
+        raise DiffError(str(error)) from None
+    seconds, farads = units.time_unit, units.capacitive_load_unit
+    tables = {}
+    for table in timing:
+        key = (table["cell"], table["pin"], table["related_pin"], table["timing_type"], table["when"],
+               table["table"])
+        index_2 = table["index_2"]
+        second = farads if table["variable_2"] == "total_output_net_capacitance" else seconds
+        values = table["values"]
+        values = [[v * seconds for v in row] for row in values] if index_2 is not None \
+            else [v * seconds for v in values]
+        tables[key] = ([v * seconds for v in table["index_1"]],
+                       None if index_2 is None else [v * second for v in index_2], values)
+    for cell, pins in capacitances.items():
+        for pin, values in pins.items():
+            for edge in ("rise", "fall"):
+                value = values.get(f"{edge}_capacitance")
+                if value is not None:
+                    tables[(cell, pin, "", "capacitance", None, f"{edge}_capacitance")] = (None, None,
+                                                                                           value * farads)
+    return tables
+
+
+def load_side(path):
+    """A run folder (manifest.json and results.json) or a library written by vodrift."""
+    path = Path(path)
+    if path.is_dir():
+        manifest = _check_manifest(_json(path / "manifest.json"), path / "manifest.json")
+        tables, failed = _run_tables(_json(path / "results.json"), path / "results.json")
+        return Side(str(path), "run", manifest, tables, failed)
+    if path.is_file():
+        manifest = _check_manifest(_library_manifest(path), path)
+        return Side(str(path), "library", manifest, _library_tables(path))
+    raise DiffError(f"{path}: no such run folder or library")
+
+
+# -----------------------------------------------------------------------------
+# Scope of a run
+# -----------------------------------------------------------------------------
+
+class Scope:
+    """What a run set out to build: its cells, and the tables and blocks of its sample."""
+
+    def __init__(self, side):
+        config = side.manifest["config"]
+        self.cells = set(config["cells"])
+        self.kit = config["kit"]
+        self.sample = config.get("sample")
+        self.block = config.get("block") or {}
+        self.leave_out = (config.get("leave_out") or {}) if side.kind == "library" else {}
+        self._keys = {}
+
+    def _task_tables(self, cell):
+        if cell not in self._keys:
+            from vodrift.measure.run import liberty_keys
+            try:
+                keys = liberty_keys(load_cell(self.kit, cell))
+            except ConfigError as error:
+                raise DiffError(f"the sample of {cell} cannot be mapped to its tables: {error}") from None
+            self._keys[cell] = keys
+        return self._keys[cell]
+
+    def tables_of(self, key):
+        cell, rest = key[0], key[1:]
+        return sorted(table for table, keys in self._task_tables(cell).items() if rest in keys)
+
+    def sampled(self, key):
+        """False where a sample leaves the arc out on purpose."""
+        if self.sample is None or key[0] not in self.cells:
+            return True
+        return all(table in self.sample.get(key[0], []) for table in self.tables_of(key))
+
+    def cut(self, key):
+        """True where the run built only a block of this table's grid."""
+        if key[0] not in self.block:
+            return False
+        return any(table in self.block[key[0]] for table in self.tables_of(key))
+
+    def left_out(self, key):
+        cell, pin, _, timing_type, _, table = key
+        return self.leave_out.get(f"{cell}/{pin}/{timing_type}/{table}")
+
+
+# -----------------------------------------------------------------------------
+# Comparison
+# -----------------------------------------------------------------------------
+
+def _points(table):
+    index_1, index_2, values = table
+    if index_1 is None:
+        return [((), values)]
+    if index_2 is None:
+        return [((x,), value) for x, value in zip(index_1, values)]
+    return [((x, y), values[i][j]) for i, x in enumerate(index_1) for j, y in enumerate(index_2)]
+
+
+def _near(value, axis):
+    return next((k for k, v in enumerate(axis) if abs(v - value) <= SAME_POINT * max(abs(v), abs(value))),
+                None)
+
+
+def _inside(value, axis):
+    low, high = axis[0], axis[-1]
+    margin = SAME_POINT * max(abs(low), abs(high))
+    return low - margin <= value <= high + margin
+
+
+def _value_at(table, point):
+    """The table's value at a point: held, interpolated, or None outside its grid."""
+    index_1, index_2, values = table
+    if not point:
+        return values, False
+    if len(point) == 1:
+        k = _near(point[0], index_1)
+        if k is not None:
+            return values[k], False
+        if not _inside(point[0], index_1):
+            return None, False
+        return lookup_1d(index_1, values, point[0]), True
+    i, j = _near(point[0], index_1), _near(point[1], index_2)
+    if i is not None and j is not None:
+        return values[i][j], False
+    if not (_inside(point[0], index_1) and _inside(point[1], index_2)):
+        return None, False
+    return lookup_2d(index_1, index_2, values, point[0], point[1]), True
+
+
+def compare(a, b, tolerances):
+    """Every entry of both runs, each run's points against the other's table."""
+    scopes = {"A": Scope(a), "B": Scope(b)}
+    sides = {"A": a, "B": b}
+    shifts, missing, uncovered = [], [], []
+    skipped = 0
+    for key in sorted(set(a.tables) | set(b.tables), key=lambda k: tuple("" if v is None else str(v) for v in k)):
+        held = [name for name in ("A", "B") if key in sides[name].tables]
+        if len(held) == 1:
+            other = "B" if held == ["A"] else "A"
+            if not scopes[other].sampled(key):
+                skipped += 1
+                continue
+            missing.append((key, held[0], other, _why_missing(sides[other], scopes[other], key)))
+            continue
+        if not (scopes["A"].sampled(key) and scopes["B"].sampled(key)):
+            skipped += 1
+            continue
+        name = arc_class(key)
+        seen = set()
+        for mine, theirs in (("A", "B"), ("B", "A")):
+            for point, value in _points(sides[mine].tables[key]):
+                other, interpolated = _value_at(sides[theirs].tables[key], point)
+                if other is None:
+                    if not scopes[theirs].cut(key):
+                        uncovered.append((key, point, mine, theirs))
+                    continue
+                # A grid point that both runs hold is compared once
+                held = tuple(float(f"{v:.9g}") for v in point)
+                if not interpolated and held in seen:
+                    continue
+                if not interpolated:
+                    seen.add(held)
+                values = {mine: value, theirs: other}
+                shift = values["B"] - values["A"]
+                shifts.append(Shift(key, point, values["A"], values["B"], theirs if interpolated else "",
+                                    shift, tolerance(tolerances, name, values["A"], values["B"]), name))
+    return shifts, missing, uncovered, skipped
+
+
+def _why_missing(side, scope, key):
+    if key[0] not in scope.cells:
+        return "not among its cells"
+    reason = scope.left_out(key)
+    if reason:
+        return f"left out by its configuration: {reason}"
+    tables = scope.tables_of(key)
+    failures = [item for item in side.failed.get(key[0], [])
+                if any(item.get("task", "").startswith(table) for table in tables)]
+    if failures:
+        first = failures[0]
+        return f"failed: {first.get('task')} {first.get('point')} {first.get('reason')}"
+    return "not written"
+
+
+# -----------------------------------------------------------------------------
+# Causes
+# -----------------------------------------------------------------------------
+
+def _short(value):
+    return value[:12] if isinstance(value, str) and len(value) == 64 else value
+
+
+def _extrapolated(manifest):
+    low, high = TEMP_RANGE
+    return not low <= float(manifest["config"]["temp"]) <= high
+
+
+def causes(ma, mb, cell):
+    """Every manifest field that differs between two runs, for one cell's entries."""
+    found = []
+    ca, cb = ma["config"], mb["config"]
+    for key, label, unit in (("corner", "corner", ""), ("vdd", "supply", " V"), ("temp", "temperature", " C")):
+        if ca[key] != cb[key]:
+            found.append(f"{label} {ca[key]:g}{unit} -> {cb[key]:g}{unit}" if unit
+                         else f"{label} {ca[key]} -> {cb[key]}")
+    flags = [name for name, manifest in (("A", ma), ("B", mb)) if _extrapolated(manifest)]
+    if len(flags) == 1:
+        found.append(f"model extrapolation in {flags[0]} (temperature outside {TEMP_RANGE[0]:g} to "
+                     f"{TEMP_RANGE[1]:g} C)")
+
+    options_a, options_b = ma["simulator_options"], mb["simulator_options"]
+    names = sorted({option for options in (options_a, options_b) for kind in options
+                    for option in options[kind]})
+    for option in names:
+        kinds = sorted(kind for kind in set(options_a) | set(options_b)
+                       if options_a.get(kind, {}).get(option) != options_b.get(kind, {}).get(option))
+        if kinds:
+            old = options_a.get(kinds[0], {}).get(option)
+            new = options_b.get(kinds[0], {}).get(option)
+            found.append(f"option {option} {old} -> {new} ({', '.join(kinds)} decks)")
+
+    files_a, files_b = ma["files"], mb["files"]
+    for path in sorted(set(files_a) | set(files_b)):
+        if path not in files_b:
+            found.append(f"kit file {path} only in A")
+        elif path not in files_a:
+            found.append(f"kit file {path} only in B")
+        elif files_a[path] != files_b[path]:
+            found.append(f"kit file {path} hash {_short(files_a[path])} -> {_short(files_b[path])}")
+    netlist_a, netlist_b = ma["netlists"].get(cell), mb["netlists"].get(cell)
+    if netlist_a != netlist_b:
+        found.append(f"netlist of {cell} {_short(netlist_a)} -> {_short(netlist_b)}")
+    for key, label in (("source", "bench source"), ("writer", "writer source"), ("ngspice", "ngspice")):
+        if ma.get(key) != mb.get(key):
+            found.append(f"{label} {_short(ma.get(key))} -> {_short(mb.get(key))}")
+    return found
+
+
+# -----------------------------------------------------------------------------
+# Report
+# -----------------------------------------------------------------------------
+
+def _arc_text(key):
+    cell, pin, related_pin, timing_type, when, table = key
+    if timing_type == "capacitance":
+        return f"{cell} {pin} {table}"
+    return f"{cell} {pin} {related_pin} {timing_type} when {when or '-'} {table}"
+
+
+def _point_text(key, point):
+    if not point:
+        return ""
+    if len(point) == 1:
+        return f" at {point[0] * 1e9:.4f} ns"
+    second = f"{point[1] * 1e12:.5f} pF" if key[5] in ("cell_rise", "cell_fall", "rise_transition",
+                                                         "fall_transition") else f"{point[1] * 1e9:.4f} ns"
+    return f" at ({point[0] * 1e9:.4f} ns, {second})"
+
+
+def lines(a, b, tolerances):
+    """Printed findings, and the counts of the comparison."""
+    shifts, missing, uncovered, skipped = compare(a, b, tolerances)
+    found = []
+    cause_cache = {}
+
+    def cause_text(cell):
+        if cell not in cause_cache:
+            listed = causes(a.manifest, b.manifest, cell)
+            cause_cache[cell] = ", ".join(listed) if listed else "no manifest field differs"
+        return cause_cache[cell]
+
+    for item in shifts:
+        if abs(item.shift) <= item.tolerance:
+            continue
+        unit = UNITS[item.arc_class]
+        name = UNIT_NAMES[unit]
+        marks = {"A": " (interpolated)" if item.interpolated == "A" else "",
+                 "B": " (interpolated)" if item.interpolated == "B" else ""}
+        found.append(f"SHIFT {_arc_text(item.key)}{_point_text(item.key, item.point)}: "
+                     f"A {item.a / unit:.3f} {name}{marks['A']}, B {item.b / unit:.3f} {name}{marks['B']}, "
+                     f"shift {item.shift / unit:+.3f} {name} out of tolerance {item.tolerance / unit:.3f} {name}; "
+                     f"causes: {cause_text(item.key[0])}")
+    for key, held, absent, reason in missing:
+        found.append(f"MISSING {_arc_text(key)}: in {held}, not in {absent} ({reason}); "
+                     f"causes: {cause_text(key[0])}")
+    for key, point, held, absent in uncovered:
+        found.append(f"UNCOVERED {_arc_text(key)}{_point_text(key, point)}: a point of {held} outside "
+                     f"the grid of {absent}; causes: {cause_text(key[0])}")
+    counts = {"entries": len(shifts), "out_of_tolerance": sum(abs(s.shift) > s.tolerance for s in shifts),
+              "missing": len(missing), "uncovered": len(uncovered), "outside_sample": skipped}
+    return found, counts, shifts

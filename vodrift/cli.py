@@ -71,13 +71,19 @@ def command_write(arguments):
     from vodrift.measure import run
 
     config = load_config(arguments.config)
-    folder = run_folder(config)
-    for name in ("manifest.json", "header.json", "results.json"):
+    folder = Path(arguments.run) if arguments.run else run_folder(config)
+    for name in run.RECORD_FILES:
         if not (folder / name).is_file():
             raise ConfigError(f"{folder}: no {name}; run 'vodrift run {config['path']}' first")
-    manifest = json.loads((folder / "manifest.json").read_text())
-    if manifest["config"]["cells"] != config["cells"] or manifest["config"].get("sample") != config["sample"]:
-        raise ConfigError(f"{folder}: the run was made with other cells or tables than {config['path']} names")
+    try:
+        manifest = json.loads((folder / "manifest.json").read_text())
+        made = manifest["config"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise ConfigError(f"{folder}: manifest.json is not a run manifest") from None
+    if (made.get("name"), made.get("cells"), made.get("sample"), made.get("block")) != \
+            (config["name"], config["cells"], config["sample"], config["block"]):
+        raise ConfigError(f"{folder}: the run was made from another configuration, or other cells or tables, "
+                          f"than {config['path']} names")
     path = library_path(config, arguments.lib_dir)
     run.write_liberty(config, folder, path)
     print(f"library: {path}")
@@ -93,16 +99,49 @@ def command_diff(arguments):
     try:
         tolerances = diff.load_tolerances(arguments.tolerances or diff.TOLERANCES)
         first, second = diff.load_side(arguments.a), diff.load_side(arguments.b)
-        found, counts, _ = diff.lines(first, second, tolerances)
+        found, counts, shifts = diff.lines(first, second, tolerances)
     except diff.DiffError as error:
         raise ConfigError(str(error)) from None
     for line in found:
         print(line)
+    if arguments.report:
+        diff.write_report(arguments.report, first, second, found, counts, shifts, tolerances, arguments.note)
     print(f"diff: A {arguments.a}, B {arguments.b}: {counts['entries']} entries compared, "
           f"{counts['out_of_tolerance']} out of tolerance, {counts['missing']} arcs missing from one side, "
           f"{counts['uncovered']} points outside the other grid, {counts['outside_sample']} arcs outside "
           f"the sample of one run", file=sys.stderr)
     return 1 if found else 0
+
+
+# -----------------------------------------------------------------------------
+# vodrift spread
+# -----------------------------------------------------------------------------
+
+def command_spread(arguments):
+    from vodrift import diff
+    try:
+        tolerances = diff.load_tolerances(arguments.tolerances or diff.TOLERANCES)
+        sides = [diff.load_side(path) for path in arguments.runs]
+        for side in sides[1:]:
+            differs = diff.repeated(sides[0], side)
+            if differs:
+                raise diff.DiffError(f"{side.path} is no repeated run of {sides[0].path}: {'; '.join(differs)}")
+        figures = diff.spread(sides, tolerances)
+    except diff.DiffError as error:
+        raise ConfigError(str(error)) from None
+    wide = []
+    for name, entry in figures.items():
+        unit = diff.UNITS[name]
+        print(f"{name}: {entry['entries']} entries, largest shift {entry['absolute'] / unit:.3f} "
+              f"{diff.UNIT_NAMES[unit]}, largest relative {entry['relative'] * 100:.3f}%")
+        if entry["reached"]:
+            wide.append(name)
+    if arguments.report:
+        diff.write_spread_report(arguments.report, sides, figures, tolerances, arguments.note)
+    for name in wide:
+        print(f"SPREAD {name}: {figures[name]['reached']} entries of repeated runs moved as far as the "
+              f"tolerance allows")
+    return 1 if wide else 0
 
 
 # -----------------------------------------------------------------------------
@@ -215,13 +254,25 @@ def main(argv=None):
     write_parser = commands.add_parser("write", help="write the library again from a run's results")
     write_parser.add_argument("config", nargs="?")
     write_parser.add_argument("--lib-dir", default="build/lib", help="folder of the written library (default build/lib)")
+    write_parser.add_argument("--run", help="run folder or run record to write from (default: the configuration's "
+                                            "run folder)")
     write_parser.set_defaults(handler=command_write)
 
     differ = commands.add_parser("diff", help="compare two runs arc by arc, with the causes of each shift")
     differ.add_argument("a", help="run folder, or a library written by vodrift")
     differ.add_argument("b", help="run folder, or a library written by vodrift")
     differ.add_argument("--tolerances", help="tolerance file (default vodrift/tolerances.toml)")
+    differ.add_argument("--report", help="also write a short Markdown report here")
+    differ.add_argument("--note", default="", help="a sentence on how the two runs were made, for the report")
     differ.set_defaults(handler=command_diff)
+
+    spreads = commands.add_parser("spread", help="largest shift per arc class over repeated runs")
+    spreads.add_argument("runs", nargs="+", help="run folders or libraries written by vodrift, the first the "
+                                                 "reference")
+    spreads.add_argument("--tolerances", help="tolerance file (default vodrift/tolerances.toml)")
+    spreads.add_argument("--report", help="also write a short Markdown report here")
+    spreads.add_argument("--note", default="", help="a sentence on how the runs were made, for the report")
+    spreads.set_defaults(handler=command_spread)
 
     check_parser = commands.add_parser("check", help="accuracy gates")
     check_parser.add_argument("gate", choices=["unseen"])

@@ -1,0 +1,395 @@
+# -----------------------------------------------------------------------------
+# tests/test_diff.py : arc-by-arc comparison of two runs
+# -----------------------------------------------------------------------------
+
+import copy
+import json
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from vodrift import cli, diff
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases" / "diff"
+LATCH = "sky130_fd_sc_hd__dlxtn_1"
+GATE = "sky130_fd_sc_hd__sdlclkp_2"
+PS = 1e-12
+FF = 1e-15
+
+MANIFEST = {
+    "config": {"name": "case", "kit": "sky130A", "corner": "tt", "vdd": 1.8, "temp": 25.0,
+               "cells": [LATCH, GATE], "options": {"method": "gear", "reltol": 1e-4}, "sample": None,
+               "block": None, "leave_out": {}},
+    "flags": [],
+    "simulator_options": {"search": {"reltol": 1e-4, "maxstep": 2e-11}, "delay": {"reltol": 1e-4, "maxstep": 5e-12}},
+    "files": {"/kit/models.spice": "1" * 64, "/kit/cells.spice": "2" * 64, "/kit/tt.lib": "3" * 64},
+    "netlists": {LATCH: "4" * 64, GATE: "5" * 64},
+    "ngspice": "45",
+    "source": "6" * 64,
+    "writer": "7" * 64,
+}
+
+DELAY = (LATCH, "Q", "D", "combinational", None, "cell_rise")
+SLEW = (LATCH, "Q", "D", "combinational", None, "rise_transition")
+SETUP = (LATCH, "D", "GATE_N", "setup_rising", None, "rise_constraint")
+PULSE = (LATCH, "GATE_N", "GATE_N", "min_pulse_width", None, "fall_constraint")
+CAPACITANCE = (LATCH, "D", "", "capacitance", None, "rise_capacitance")
+
+SLEWS = [0.01e-9, 0.5e-9, 1.5e-9]
+LOADS = [0.5e-15, 10e-15]
+
+
+def _side(tables, manifest=None, failed=None, kind="run"):
+    return diff.Side("A", kind, copy.deepcopy(manifest or MANIFEST), tables, failed or {})
+
+
+def _one(key, value):
+    """A table whose every entry is value, in the units of its class."""
+    if key[3] == "capacitance":
+        return (None, None, value * FF)
+    if key[3] == "min_pulse_width":
+        return (SLEWS, None, [value * PS] * 3)
+    second = LOADS if key[5].startswith(("cell", "rise_tr", "fall_tr")) else SLEWS
+    return (SLEWS, second, [[value * PS] * len(second) for _ in SLEWS])
+
+
+def _found(a, b):
+    found, counts, _ = diff.lines(a, b, diff.load_tolerances())
+    return found, counts
+
+
+# -----------------------------------------------------------------------------
+# Tolerances
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("key, value, inside, past", [
+    (DELAY, 50.0, 0.499, 0.501),          # 0.5 ps floor
+    (DELAY, 400.0, 1.999, 2.001),         # 0.5% of 400 ps
+    (SLEW, 20.0, 0.499, 0.501),
+    (SLEW, 1000.0, 4.99, 5.01),
+    (SETUP, 150.0, 0.999, 1.001),         # 1 ps, whatever the size
+    (SETUP, -900.0, 0.999, 1.001),
+    (PULSE, 300.0, 0.999, 1.001),
+    (CAPACITANCE, 0.1, 0.00099, 0.00101),  # 0.001 fF floor
+    (CAPACITANCE, 2.0, 0.00999, 0.01001),  # 0.5% of 2 fF
+])
+def test_shift_just_inside_and_just_past_each_tolerance(key, value, inside, past):
+    for shift, printed in ((inside, False), (past, True), (-inside, False), (-past, True)):
+        # The relative part is taken of the larger value, which is value itself here
+        start = value - shift if shift > 0 else value
+        a = _side({key: _one(key, start)})
+        b = _side({key: _one(key, start + shift)})
+        found, counts = _found(a, b)
+        assert bool(found) == printed, (key, shift)
+        assert counts["out_of_tolerance"] == (counts["entries"] if printed else 0)
+
+
+def test_tolerance_file_values():
+    tolerances = diff.load_tolerances()
+    assert tolerances["delay"] == (0.5 * PS, 0.005)
+    assert tolerances["slew"] == (0.5 * PS, 0.005)
+    assert tolerances["constraint"] == (1.0 * PS, 0.0)
+    assert tolerances["pulse_width"] == (1.0 * PS, 0.0)
+    assert tolerances["capacitance"] == (0.001 * FF, 0.005)
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda t: t.replace("[pulse_width]", "[pulse]"), "pulse_width"),
+    (lambda t: t.replace("relative    = 0.005\n\n[slew]", "\n[slew]"), "absolute_ps and relative"),
+    (lambda t: t.replace("absolute_ps = 1.0\nrelative    = 0.0\n\n[pulse_width]",
+                         "absolute_ps = -1.0\nrelative    = 0.0\n\n[pulse_width]"), "at least 0"),
+    (lambda t: t.replace("absolute_ps = 1.0\nrelative    = 0.0\n\n[pulse_width]",
+                         "absolute_ps = 0.0\nrelative    = 0.0\n\n[pulse_width]"), "no shift at all"),
+    (lambda t: t.replace("absolute_ps = 1.0\nrelative    = 0.0\n\n[pulse_width]",
+                         'absolute_ps = "1"\nrelative    = 0.0\n\n[pulse_width]'), "at least 0"),
+    (lambda t: t + "\n[sigma]\nrelative = 0.1\n", "unknown arc classes"),
+    (lambda t: t.replace("[delay]", "[delay"), "not valid TOML"),
+])
+def test_garbled_tolerance_file_fails(tmp_path, edit, words):
+    path = tmp_path / "tolerances.toml"
+    path.write_text(edit(diff.TOLERANCES.read_text()))
+    with pytest.raises(diff.DiffError, match=words):
+        diff.load_tolerances(path)
+
+
+def test_missing_tolerance_file_fails(tmp_path):
+    with pytest.raises(diff.DiffError, match="no such tolerance file"):
+        diff.load_tolerances(tmp_path / "none.toml")
+
+
+# -----------------------------------------------------------------------------
+# Arcs and points held by one run
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", ["A", "B"])
+def test_arc_on_one_side_only_is_printed(order):
+    held = _side({DELAY: _one(DELAY, 100.0), SETUP: _one(SETUP, 50.0)})
+    short = _side({DELAY: _one(DELAY, 100.0)})
+    a, b = (held, short) if order == "A" else (short, held)
+    found, counts = _found(a, b)
+    other = "B" if order == "A" else "A"
+    assert counts["missing"] == 1
+    assert found == [f"MISSING {LATCH} D GATE_N setup_rising when - rise_constraint: in {order}, not in {other} "
+                     f"(not written); causes: no manifest field differs"]
+
+
+def test_missing_arc_names_the_failure_of_its_run():
+    failed = {LATCH: [{"task": "D_setup_rise", "point": [3, 4], "reason": "search failed code=2"}]}
+    a = _side({DELAY: _one(DELAY, 100.0), SETUP: _one(SETUP, 50.0)})
+    b = _side({DELAY: _one(DELAY, 100.0)}, failed=failed)
+    found, _ = _found(a, b)
+    assert "(failed: D_setup_rise [3, 4] search failed code=2)" in found[0]
+
+
+def test_missing_cell_is_named():
+    manifest = copy.deepcopy(MANIFEST)
+    manifest["config"]["cells"] = [GATE]
+    found, _ = _found(_side({SETUP: _one(SETUP, 50.0)}), _side({}, manifest))
+    assert "(not among its cells)" in found[0]
+
+
+def test_point_held_by_one_run_is_compared_with_the_other_interpolated():
+    # B holds an extra related slew of 1.0 ns between A's 0.5 and 1.5 ns
+    a_values = [[10.0, 20.0, 30.0], [40.0, 60.0, 90.0], [100.0, 130.0, 170.0]]
+    a = _side({SETUP: (SLEWS, SLEWS, [[v * PS for v in row] for row in a_values])})
+    b_slews = [0.01e-9, 0.5e-9, 1.0e-9, 1.5e-9]
+    b_values = a_values[:2] + [[70.5, 95.0, 133.0]] + a_values[2:]
+    b = _side({SETUP: (b_slews, SLEWS, [[v * PS for v in row] for row in b_values])})
+    shifts, missing, uncovered, _ = diff.compare(a, b, diff.load_tolerances())
+    assert not missing and not uncovered
+    extra = [s for s in shifts if s.interpolated]
+    assert len(extra) == 3 and all(s.interpolated == "A" for s in extra)
+
+    # Halfway between rows 1 and 2 of A: 70, 95 and 130 ps
+    by_column = {round(s.point[1] * 1e12): s for s in extra}
+    assert math.isclose(by_column[10].a, 70.0 * PS)
+    assert math.isclose(by_column[500].a, 95.0 * PS)
+    assert math.isclose(by_column[1500].a, 130.0 * PS)
+    assert math.isclose(by_column[1500].shift, 3.0 * PS)
+    found, _ = _found(a, b)
+    assert found == [f"SHIFT {LATCH} D GATE_N setup_rising when - rise_constraint at (1.0000 ns, 1.5000 ns): "
+                     f"A 130.000 ps (interpolated), B 133.000 ps, shift +3.000 ps out of tolerance 1.000 ps; "
+                     f"causes: no manifest field differs"]
+
+
+def test_interpolation_off_the_grid_in_both_axes_and_in_the_last_interval():
+    # Corners all differ; the point lies in the last interval of both axes
+    index_1, index_2 = [1.0, 2.0, 4.0], [10.0, 20.0, 40.0]
+    values = [[1.0, 2.0, 5.0], [3.0, 7.0, 11.0], [13.0, 17.0, 29.0]]
+    value, interpolated = diff._value_at((index_1, index_2, values), (3.0, 25.0))
+    # Between rows 2 and 4 at one half, between columns 20 and 40 at one quarter
+    low = 7.0 + 0.25 * (11.0 - 7.0)
+    high = 17.0 + 0.25 * (29.0 - 17.0)
+    assert interpolated and math.isclose(value, 0.5 * (low + high))
+    assert diff._value_at((index_1, index_2, values), (4.0, 40.0)) == (29.0, False)
+    assert diff._value_at((index_1, index_2, values), (4.5, 30.0)) == (None, False)
+    assert diff._value_at((index_1, None, [1.0, 3.0, 13.0]), (3.0,)) == (8.0, True)
+
+
+def test_point_outside_the_other_grid_is_printed():
+    a = _side({SETUP: _one(SETUP, 50.0)})
+    wide = [0.01e-9, 0.5e-9, 1.5e-9, 2.0e-9]
+    b = _side({SETUP: (wide, SLEWS, [[50.0 * PS] * 3 for _ in wide])})
+    found, counts = _found(a, b)
+    assert counts["uncovered"] == 3
+    assert found[0].startswith(f"UNCOVERED {LATCH} D GATE_N setup_rising when - rise_constraint at (2.0000 ns, "
+                               f"0.0100 ns): a point of B outside the grid of A")
+
+
+def test_sample_leaves_other_arcs_out_and_block_other_points():
+    manifest = copy.deepcopy(MANIFEST)
+    manifest["config"]["sample"] = {LATCH: ["D_setup_rise"]}
+    manifest["config"]["block"] = {LATCH: {"D_setup_rise": {"rows": [1, 1], "columns": [2, 2]}}}
+    a = _side({DELAY: _one(DELAY, 100.0), SETUP: _one(SETUP, 50.0), PULSE: _one(PULSE, 300.0)})
+    b = _side({SETUP: ([0.5e-9], [1.5e-9], [[52.0 * PS]])}, manifest)
+    found, counts = _found(a, b)
+    assert counts["outside_sample"] == 2 and counts["uncovered"] == 0 and counts["entries"] == 1
+    assert len(found) == 1 and "at (0.5000 ns, 1.5000 ns): A 50.000 ps, B 52.000 ps" in found[0]
+
+    # An arc of the sample that B lacks is still missing
+    found, counts = _found(a, _side({}, manifest))
+    assert counts["missing"] == 1 and found[0].startswith("MISSING")
+
+
+# -----------------------------------------------------------------------------
+# Causes
+# -----------------------------------------------------------------------------
+
+def _changed(edit):
+    manifest = copy.deepcopy(MANIFEST)
+    edit(manifest)
+    return manifest
+
+
+@pytest.mark.parametrize("edit, expected", [
+    (lambda m: m["config"].update(corner="ss"), ["corner tt -> ss"]),
+    (lambda m: m["config"].update(vdd=1.6), ["supply 1.8 V -> 1.6 V"]),
+    (lambda m: m["config"].update(temp=100.0), ["temperature 25 C -> 100 C"]),
+    (lambda m: m["config"].update(temp=150.0),
+     ["temperature 25 C -> 150 C", "model extrapolation in B (temperature outside -40 to 125 C)"]),
+    (lambda m: m["simulator_options"]["search"].update(reltol=1e-3),
+     ["option reltol 0.0001 -> 0.001 (search decks)"]),
+    (lambda m: [m["simulator_options"][k].update(reltol=1e-3) for k in ("search", "delay")],
+     ["option reltol 0.0001 -> 0.001 (delay, search decks)"]),
+    (lambda m: m["simulator_options"]["delay"].update(trtol=7), ["option trtol None -> 7 (delay decks)"]),
+    (lambda m: m["files"].update({"/kit/tt.lib": "8" * 64}), ["kit file /kit/tt.lib hash 333333333333 -> 888888888888"]),
+    (lambda m: m["files"].update({"/kit/ss.lib": m["files"].pop("/kit/tt.lib")}),
+     ["kit file /kit/ss.lib only in B", "kit file /kit/tt.lib only in A"]),
+    (lambda m: m["netlists"].update({LATCH: "9" * 64}), ["netlist of sky130_fd_sc_hd__dlxtn_1 444444444444 -> 999999999999"]),
+    (lambda m: m["netlists"].update({GATE: "9" * 64}), []),
+    (lambda m: m.update(source="a" * 64), ["bench source 666666666666 -> aaaaaaaaaaaa"]),
+    (lambda m: m.update(writer="b" * 64), ["writer source 777777777777 -> bbbbbbbbbbbb"]),
+    (lambda m: m.update(ngspice="46"), ["ngspice 45 -> 46"]),
+])
+def test_causes_name_exactly_the_fields_that_differ(edit, expected):
+    assert diff.causes(MANIFEST, _changed(edit), LATCH) == expected
+
+
+def test_extrapolation_in_both_runs_is_no_cause():
+    hot = _changed(lambda m: m["config"].update(temp=150.0))
+    hotter = _changed(lambda m: m["config"].update(temp=160.0))
+    assert diff.causes(hot, hotter, LATCH) == ["temperature 150 C -> 160 C"]
+    assert diff.causes(hot, MANIFEST, LATCH)[1] == "model extrapolation in A (temperature outside -40 to 125 C)"
+
+
+def test_causes_are_printed_with_each_shift():
+    manifest = _changed(lambda m: (m["netlists"].update({LATCH: "9" * 64}), m.update(source="a" * 64)))
+    found, _ = _found(_side({DELAY: _one(DELAY, 100.0)}), _side({DELAY: _one(DELAY, 103.0)}, manifest))
+    assert len(found) == 6
+    assert all(line.endswith("causes: netlist of sky130_fd_sc_hd__dlxtn_1 444444444444 -> 999999999999, "
+                             "bench source 666666666666 -> aaaaaaaaaaaa") for line in found)
+
+
+# -----------------------------------------------------------------------------
+# Hand-made pair of run folders
+# -----------------------------------------------------------------------------
+
+def test_hand_made_pair_prints_the_expected_lines(capsys):
+    code = cli.main(["diff", str(CASES / "a"), str(CASES / "b")])
+    out, err = capsys.readouterr()
+    expected = (CASES / "expected.txt").read_text()
+    assert out.splitlines() == expected.splitlines()
+    assert code == 1
+    assert "16 entries compared, 3 out of tolerance, 2 arcs missing from one side" in err
+
+
+def test_run_against_itself_prints_nothing(capsys):
+    assert cli.main(["diff", str(CASES / "a"), str(CASES / "a")]) == 0
+    out, err = capsys.readouterr()
+    assert out == "" and "0 out of tolerance, 0 arcs missing" in err
+
+
+# -----------------------------------------------------------------------------
+# Garbled or missing input
+# -----------------------------------------------------------------------------
+
+def _copy(tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "a", folder)
+    return folder
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda f: shutil.rmtree(f), "no such run folder or library"),
+    (lambda f: (f / "results.json").unlink(), "results.json: missing"),
+    (lambda f: (f / "manifest.json").unlink(), "manifest.json: missing"),
+    (lambda f: (f / "results.json").write_text('{"cell": '), "not JSON"),
+    (lambda f: (f / "manifest.json").write_text("[]"), "no configuration"),
+    (lambda f: (f / "results.json").write_text("{}"), "holds no cells"),
+    (lambda f: (f / "results.json").write_text(json.dumps({LATCH: {"timing": []}})), "needs timing"),
+    (lambda f: (f / "results.json").write_text((f / "results.json").read_text().replace('"pin"', '"pins"', 1)),
+     "lacks pin"),
+    (lambda f: (f / "results.json").write_text((f / "results.json").read_text().replace("1.1e-10", '"x"', 1)),
+     "finite numbers"),
+    (lambda f: (f / "manifest.json").write_text((f / "manifest.json").read_text().replace('"netlists"', '"nets"')),
+     "no netlists"),
+])
+def test_garbled_run_folder_fails(tmp_path, capsys, damage, words):
+    folder = _copy(tmp_path)
+    damage(folder)
+    assert cli.main(["diff", str(folder), str(CASES / "b")]) == 2
+    assert words in capsys.readouterr().err
+
+
+def test_library_without_a_manifest_fails(tmp_path):
+    library = tmp_path / "old.lib"
+    library.write_text("/*\n Generated by hand\n*/\n\nlibrary (old) {\n}\n")
+    with pytest.raises(diff.DiffError, match="carries no manifest"):
+        diff.load_side(library)
+
+
+def test_library_with_a_garbled_manifest_fails(tmp_path):
+    library = tmp_path / "bad.lib"
+    library.write_text('/*\n Manifest: {"config": \n*/\n\nlibrary (bad) {\n}\n')
+    with pytest.raises(diff.DiffError, match="not JSON"):
+        diff.load_side(library)
+
+
+# -----------------------------------------------------------------------------
+# Spread of repeated runs
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [(0.2, 0.7), (0.7, 0.2)])
+def test_spread_takes_the_largest_shift_in_either_order(order):
+    first = _side({DELAY: _one(DELAY, 100.0)})
+    others = [_side({DELAY: _one(DELAY, 100.0 + shift)}) for shift in order]
+    figures = diff.spread([first, *others], diff.load_tolerances())
+    assert math.isclose(figures["delay"]["absolute"], 0.7 * PS)
+    assert math.isclose(figures["delay"]["relative"], 0.7 / 100.7)
+    assert figures["delay"]["entries"] == 12 and figures["delay"]["reached"] == 6
+
+
+def test_spread_needs_two_runs_of_one_configuration():
+    with pytest.raises(diff.DiffError, match="at least two runs"):
+        diff.spread([_side({})], diff.load_tolerances())
+    other = _side({}, _changed(lambda m: m["config"].update(temp=100.0)))
+    assert diff.repeated(_side({}), other) == ["temperature 25 C -> 100 C"]
+    assert diff.repeated(_side({}), _side({}, _changed(lambda m: m.update(source="a" * 64)))) == []
+
+
+# -----------------------------------------------------------------------------
+# Reports
+# -----------------------------------------------------------------------------
+
+def test_diff_report_lists_runs_causes_and_moved_tables(tmp_path):
+    a, b = diff.load_side(CASES / "a"), diff.load_side(CASES / "b")
+    tolerances = diff.load_tolerances()
+    found, counts, shifts = diff.lines(a, b, tolerances)
+    path = tmp_path / "report.md"
+    diff.write_report(path, a, b, found, counts, shifts, tolerances, "Both runs are hand-made.")
+    text = path.read_text()
+    for section in ("## 1. Runs", "## 2. Causes", "## 3. Shifts", "## 4. Moved arcs", "## 5. Arcs and points"):
+        assert section in text
+    assert "| Options | method gear, reltol 0.0001 | method gear, reltol 0.001 |" in text
+    assert "option reltol 0.0001 -> 0.001 (delay, search decks)" in text
+    assert "| constraint | 1 ps or 0% | 6 | 1 | +6.779 ps |" in text
+    assert "| sky130_fd_sc_hd__dlxtn_1 | D to Q combinational | cell_rise | 1 of 4 | +2.000 ps | 110.000 ps | " \
+           "112.000 ps |" in text
+    assert "Both runs are hand-made." in text
+
+
+def test_spread_report_and_command(tmp_path, capsys):
+    report = tmp_path / "spread.md"
+    assert cli.main(["spread", str(CASES / "a"), str(CASES / "a"), "--report", str(report)]) == 0
+    text = report.read_text()
+    assert "| delay | 4 | 0.000 ps | 0.000% | 0.5 ps or 0.5% |" in text
+    assert "| pulse_width | 2 | 0.000 ps |" in text
+
+    # b moved past its tolerances and holds other arcs, so it is no repeat of a
+    assert cli.main(["spread", str(CASES / "a"), str(CASES / "b")]) == 2
+    assert "no repeated run" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("shifted, code", [("1.0100001e-10", 1), ("1.0099999e-10", 0)])
+def test_spread_fails_when_a_repeat_reaches_its_tolerance(tmp_path, capsys, shifted, code):
+    # The setup entry of 100 ps moves by just past 1 ps and by just inside it
+    folder = _copy(tmp_path)
+    results = (folder / "results.json").read_text()
+    assert results.count("\n       1e-10,\n") == 1
+    (folder / "results.json").write_text(results.replace("\n       1e-10,\n", f"\n       {shifted},\n"))
+    assert cli.main(["spread", str(CASES / "a"), str(folder)]) == code
+    out = capsys.readouterr().out
+    assert ("SPREAD constraint: 1 entries" in out) == bool(code)

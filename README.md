@@ -13,7 +13,9 @@ python3 -m pytest -q
 
 `vodrift run CONFIG` characterises one configuration from `configs/` and writes `build/lib/KIT/CORNER.lib`, with its decks, logs, `manifest.json` and `results.json` under `build/runs/CONFIG/`. `vodrift check unseen CONFIG` simulates every table of that library again at points that no table was built from and fails when one misses its bound. `vodrift write CONFIG` writes the library again from the run's results without simulating.
 
-`make libs` runs every configuration in `configs/`, writes its library to `lib/KIT/` and its unseen-point report to `reports/unseen_CONFIG.md`, and commits nothing. Each library names the command and the bench source hash of the run that made it, and carries a SHA-256 stamp of its own text, so an edit after generation is found by the tests. The bench source hash covers every file that shapes a deck, a measured value or the written text (templates, cell files, the kit adapters, the measurement stages and the Liberty writer).
+`make libs` runs every configuration in `configs/`, writes its library to `lib/KIT/` and its unseen-point report to `reports/unseen_CONFIG.md`, and commits nothing. Each library names the command and the bench source hash of the run that made it, carries that run's manifest as one JSON line in its file comment, and carries a SHA-256 stamp of its own text, so an edit after generation is found by the tests. The bench source hash covers every file that shapes a deck or a measured value (templates, cell files, the kit adapters and the measurement stages), and the writer source hash the Liberty writer, which shapes only the text. Beside every library its run record is kept as `CONFIG.run/` (`manifest.json`, `header.json` and `results.json`), so `vodrift write CONFIG --run lib/KIT/CONFIG.run` writes the committed library again without a run folder.
+
+`vodrift diff A B` compares two runs arc by arc and prints every entry that moved by more than its tolerance, with the causes (section 4). A and B are run folders, run records or libraries written by Vodrift. `make regression` runs the CI sample at two values of `reltol` and writes `reports/regression_sky130.md` from their diff. `vodrift spread RUN RUN ...` gives the largest shift of each arc class over repeated runs of one configuration, against the tolerances (`reports/tolerances_sky130.md`).
 
 CI rebuilds `configs/sky130A_tt_025C_1v80_sample.toml`, a fixed sample of the typical corner holding one table of every kind of each cell, checks its unseen points and holds it to the committed library. `vodrift budget` writes `reports/budget.md` from the measured deck times. `vodrift convergence CONFIG` runs the step study of section 4, and `make speed` compares the cost of two search settings (section 4).
 
@@ -70,6 +72,22 @@ A minimum pulse width is searched with the data rising and falling, and the wide
 
 The scan flop's bench (`bench = "flop"` in its cell file) reads the cell's `ff` group. For each arc and side state, the `next_state` function decides which input the flop captures and what it holds before the clock edge, and a state under which the edge cannot change the captured value is an error. The value held at the start of every transient is set by `.ic` on the two slave latch nodes that `ff.state_nodes` names, one value per deck. A search starts the flop from the value opposite to the one that a passing trial loads, for setup and hold alike, so Q switches at the clock edge and its delay is held to the 10% rule, as the kits judge `hold_rising`. Judged on a standing Q instead, the D hold at 0.01 ns slews came out 7 to 17.5 ps smaller (design review, H1). Where the searched pin chooses between an input and the stored value (DE, and SCE under !DE), the state names IQ, and the trials whose passing value is that IQ (the DE setup fall and hold rise, and the same two of SCE under !DE) are judged on a standing Q. A state that names IQ where neither value of the searched pin depends on it is refused. Before the edge under test, every search trial loads the stored value again with a whole clock cycle: the clock rises 0.1 ns into the transient at the point's CLK slew, stays high for 0.5 ns and falls, the searched pin moves 0.2 ns later to its old level where it had to load at the other one, and the edges under test start 1 ns after that. The stack nodes of the clocked inverters (a_1537_413#, a_1960_413# and a_729_369# of sedfxtp_4) float between edges and keep the charge of the last ones, and at the operating point they sit at their leakage levels instead, which put the D hold at 0.5 by 0.5 ns 7.75 ps below that of a flop loaded by clock edges (design review, H8). The hold moves with the quiet time before the edge under test: in a plain deck the D hold at that point came out about 2 ps smaller with 5 ns of quiet time than with 1.5 ns, and about 3 ps smaller with 20 ns, so the short cycle gives the larger hold. CLK to Q captures a 1 and then a 0, once through D (DE high, SCE low) and once through SCD (SCE high), and the slower of the two is written. Setup and hold of D, DE, SCD and SCE are searched against the rising CLK edge with the pass rule above. DE is searched with D unlike the stored value and SCE with SCD unlike what DE selects, each both ways round, and each table holds, entry by entry, the largest value of the states it covers. Each arc carries the `when` of its cell file: `DE&!SCE` for D, `!SCE` for DE, `SCE` for SCD, and `DE` and `!DE` for the two arcs of SCE. The minimum pulse width is that of the low CLK pulse, which opens the master latch, with D changing under DE high. Pin capacitance is measured in every state of DE and SCE, and each pin takes the largest. The library holds the `ff` group and a `test_cell` group, the same flop with its scan path off (`next_state` `(D&DE) | (IQ&!DE)`), in which SCD is `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out`.
 
+The diff keys every table entry by cell, pin, related pin, timing type, `when`, table and index values, and pin capacitances by cell, pin and edge. Because the grids are fixed in the cell files, two runs of one kit hold the same index values. A point that only one run holds is compared with the other run's table interpolated bilinearly there, and a point outside the other run's grid is printed as uncovered, unless that run built only a block of the table. An entry is printed when its shift exceeds the tolerance of its class in `vodrift/tolerances.toml`, the larger of an absolute figure and a share of the larger of the two values, as listed below.
+
+| Class | Absolute | Relative |
+|---|---|---|
+| delay (`cell_rise`, `cell_fall`) | 0.5 ps | 0.5% |
+| slew (`rise_transition`, `fall_transition`) | 0.5 ps | 0.5% |
+| constraint (setup and hold) | 1 ps | none |
+| pulse width (`min_pulse_width`) | 1 ps | none |
+| pin capacitance | 0.001 fF | 0.5% |
+
+Each printed line names the causes, which are every manifest field that differs between the two runs: corner, supply, temperature, model extrapolation where one run lies outside -40 to 125 C, each simulator option, each kit file by path and hash, the netlist hash of the entry's cell, the bench and writer source hashes and the ngspice version. An arc that one run holds and the other does not is always printed, with the reason where the other run records one (a cell it does not hold, a `leave_out` of its configuration, a failed point). An arc outside the sample of a sample run is not compared, and only counted. The command exits with 1 when it prints anything and with 2 on a missing or garbled run.
+
+A configuration can cut a sample table to a block of its grid with `[block.CELL]`, `TABLE = {rows = [FIRST, LAST], columns = [FIRST, LAST]}` in grid indices from 0. Only the block's points are simulated, and the table is written with the block's own index values. A block that reaches past the grid is refused. The latch fault below builds two tables at one point each this way.
+
+The faults of the specification that need no variability are `[[fault]]` entries of `signoff/sky130.toml`, each a patch under `tests/faults/` that signoff applies to a copy of the project. `latch_feedback_length.patch` doubles the length of X2 of dlxtn_1, the nfet_01v8 pull-down of its feedback inverter, in the netlist stage, and its build runs `configs/faults/sky130A_tt_025C_1v80_latch_point.toml`, D to Q at 0.01 ns and 0.5 fF and the rising-D setup at 0.316 by 0.316 ns. `gate_setup_hold_swap.patch` makes the Liberty writer swap `setup_rising` for `hold_rising` on pin GATE, and its build writes the typical library again from its committed run record. Each is then diffed against `lib/sky130A/tt_025C_1v80.run`, which must print nothing on a clean copy and an entry out of tolerance on the patched one.
+
 The unseen-point check simulates each table again at the geometric midpoint of every interval and at 80% of the last one, crossed with the grid values of the other axis as well as with its own unseen values. Each constraint point is searched from a bracket of plus and minus 0.125 ps around the library value, doubled as above, so its direct value is found to the 0.25 ps resolution. Where a table holds the largest of several side states, each state is searched and the largest is compared; a state starts from its own table in the run's `results.json`, or from the library value where the run folder holds none. A point that does not close after six doublings counts as a failure, and any failure fails the check. Delays and slews must agree within 5% or 2 ps, whichever is larger, and constraints within 2 ps. A table that misses is left out of the written library by a `leave_out` entry of its configuration, which holds the measured error, and the table stands on `signoff/pending`.
 
 ## 5. Status
@@ -91,9 +109,11 @@ The repository is laid out as follows.
 | `configs/speed/` | the step 1 search settings, built by `make speed` only |
 | `configs/budget/` | a sample of one cell, run on its own to measure its cost |
 | `configs/reference/` | the scan flop's CLK to Q and pin capacitances at each corner, run on their own for signoff's reference check |
-| `lib/KIT/` | committed libraries, generated, each naming its generator and run |
+| `configs/regression/` | the CI sample at another option set, built by `make regression` |
+| `configs/faults/` | the tables that a fault build remakes |
+| `lib/KIT/` | committed libraries, generated, each naming its generator and run, with each run's record in `CONFIG.run/` |
 | `reports/` | short committed reports, each naming the run that made it |
 | `signoff/` | sign-off configuration, locked limits and `pending` |
-| `tests/` | tests, `tests/cases/` for own inputs |
+| `tests/` | tests, `tests/cases/` for own inputs, `tests/faults/` for the planted patches |
 | `doc/` | design review table |
 | `shared/` | the reference documents and their index |

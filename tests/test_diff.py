@@ -89,22 +89,27 @@ def test_shift_just_inside_and_just_past_each_tolerance(key, value, inside, past
 
 def test_tolerance_file_values():
     tolerances = diff.load_tolerances()
-    assert tolerances["delay"] == (0.5 * PS, 0.005)
-    assert tolerances["slew"] == (0.5 * PS, 0.005)
-    assert tolerances["constraint"] == (1.0 * PS, 0.0)
-    assert tolerances["pulse_width"] == (1.0 * PS, 0.0)
-    assert tolerances["capacitance"] == (0.001 * FF, 0.005)
+    assert tolerances["delay"] == (0.5 * PS, 0.005, 2.0 * PS, 0.05)
+    assert tolerances["slew"] == (0.5 * PS, 0.005, 2.0 * PS, 0.05)
+    assert tolerances["constraint"] == (1.0 * PS, 0.0, 2.0 * PS, 0.0)
+    assert tolerances["pulse_width"] == (1.0 * PS, 0.0, 2.0 * PS, 0.0)
+    assert tolerances["capacitance"] == (0.001 * FF, 0.005, 0.0, 0.0)
 
 
 @pytest.mark.parametrize("edit, words", [
-    (lambda t: t.replace("[pulse_width]", "[pulse]"), "pulse_width"),
-    (lambda t: t.replace("relative    = 0.005\n\n[slew]", "\n[slew]"), "absolute_ps and relative"),
-    (lambda t: t.replace("absolute_ps = 1.0\nrelative    = 0.0\n\n[pulse_width]",
-                         "absolute_ps = -1.0\nrelative    = 0.0\n\n[pulse_width]"), "at least 0"),
-    (lambda t: t.replace("absolute_ps = 1.0\nrelative    = 0.0\n\n[pulse_width]",
-                         "absolute_ps = 0.0\nrelative    = 0.0\n\n[pulse_width]"), "no shift at all"),
-    (lambda t: t.replace("absolute_ps = 1.0\nrelative    = 0.0\n\n[pulse_width]",
-                         'absolute_ps = "1"\nrelative    = 0.0\n\n[pulse_width]'), "at least 0"),
+    (lambda t: t.replace("[pulse_width]", "[pulse]"), "unknown arc classes"),
+    (lambda t: t.replace("between_relative    = 0.05\n\n[slew]", "\n[slew]"), "must give absolute_ps"),
+    (lambda t: t.replace("absolute_ff = 0.001", "absolute_ps = 0.001"), "must give absolute_ff"),
+    (lambda t: t.replace("absolute_ps         = 1.0\nrelative            = 0.0\nbetween_absolute_ps = 2.0\n"
+                         "between_relative    = 0.0\n\n[pulse_width]",
+                         "absolute_ps         = -1.0\nrelative            = 0.0\nbetween_absolute_ps = 2.0\n"
+                         "between_relative    = 0.0\n\n[pulse_width]"), "at least 0"),
+    (lambda t: t.replace("absolute_ps         = 1.0\nrelative            = 0.0\nbetween_absolute_ps = 2.0\n"
+                         "between_relative    = 0.0\n\n[pulse_width]",
+                         "absolute_ps         = 0.0\nrelative            = 0.0\nbetween_absolute_ps = 2.0\n"
+                         "between_relative    = 0.0\n\n[pulse_width]"), "no shift at all"),
+    (lambda t: t.replace("between_absolute_ps = 2.0\nbetween_relative    = 0.0\n\n[pulse_width]",
+                         'between_absolute_ps = "2"\nbetween_relative    = 0.0\n\n[pulse_width]'), "at least 0"),
     (lambda t: t + "\n[sigma]\nrelative = 0.1\n", "unknown arc classes"),
     (lambda t: t.replace("[delay]", "[delay"), "not valid TOML"),
 ])
@@ -156,7 +161,7 @@ def test_point_held_by_one_run_is_compared_with_the_other_interpolated():
     a_values = [[10.0, 20.0, 30.0], [40.0, 60.0, 90.0], [100.0, 130.0, 170.0]]
     a = _side({SETUP: (SLEWS, SLEWS, [[v * PS for v in row] for row in a_values])})
     b_slews = [0.01e-9, 0.5e-9, 1.0e-9, 1.5e-9]
-    b_values = a_values[:2] + [[70.5, 95.0, 133.0]] + a_values[2:]
+    b_values = a_values[:2] + [[70.5, 95.0, 133.5]] + a_values[2:]
     b = _side({SETUP: (b_slews, SLEWS, [[v * PS for v in row] for row in b_values])})
     shifts, missing, uncovered, _ = diff.compare(a, b, diff.load_tolerances())
     assert not missing and not uncovered
@@ -168,11 +173,23 @@ def test_point_held_by_one_run_is_compared_with_the_other_interpolated():
     assert math.isclose(by_column[10].a, 70.0 * PS)
     assert math.isclose(by_column[500].a, 95.0 * PS)
     assert math.isclose(by_column[1500].a, 130.0 * PS)
-    assert math.isclose(by_column[1500].shift, 3.0 * PS)
+    assert math.isclose(by_column[1500].shift, 3.5 * PS)
+
+    # The bilinear value may be off by the 2 ps bound between points, so 0.5 ps and 3 ps would pass
+    assert [round(s.tolerance / PS, 6) for s in extra] == [3.0, 3.0, 3.0]
     found, _ = _found(a, b)
     assert found == [f"SHIFT {LATCH} D GATE_N setup_rising when - rise_constraint at (1.0000 ns, 1.5000 ns): "
-                     f"A 130.000 ps (interpolated), B 133.000 ps, shift +3.000 ps out of tolerance 1.000 ps; "
+                     f"A 130.000 ps (interpolated), B 133.500 ps, shift +3.500 ps out of tolerance 3.000 ps; "
                      f"causes: no manifest field differs"]
+
+
+@pytest.mark.parametrize("steps, printed", [(3, False), (4, False), (5, True)])
+def test_constraint_steps_of_a_quarter_picosecond_at_the_tolerance(steps, printed):
+    # 25.25 to 26.25 ps is 9.999999999999965e-13 s in floating point, 27.75 to 28.75 ps 1.0000000000000002e-12 s
+    for start in (25.25, 27.75):
+        for a_value, b_value in ((start, start + steps * 0.25), (start + steps * 0.25, start)):
+            found, _ = _found(_side({SETUP: _one(SETUP, a_value)}), _side({SETUP: _one(SETUP, b_value)}))
+            assert bool(found) == printed, (start, steps, a_value, b_value)
 
 
 def test_interpolation_off_the_grid_in_both_axes_and_in_the_last_interval():
@@ -214,6 +231,41 @@ def test_sample_leaves_other_arcs_out_and_block_other_points():
     assert counts["missing"] == 1 and found[0].startswith("MISSING")
 
 
+def test_sample_run_leaves_out_other_cells_and_tables():
+    # A fault build of two latch tables against the whole committed library
+    manifest = copy.deepcopy(MANIFEST)
+    manifest["config"]["sample"] = {LATCH: ["D_Q_combinational", "D_setup_rise"]}
+    gate_setup = (GATE, "GATE", "CLK", "setup_rising", None, "rise_constraint")
+    setup_fall = SETUP[:5] + ("fall_constraint",)
+    whole = {DELAY: _one(DELAY, 100.0), SETUP: _one(SETUP, 50.0), setup_fall: _one(setup_fall, 60.0),
+             CAPACITANCE: _one(CAPACITANCE, 1.7), gate_setup: _one(gate_setup, 80.0)}
+    found, counts = _found(_side(whole), _side({DELAY: _one(DELAY, 100.0), SETUP: _one(SETUP, 50.0)}, manifest))
+    assert found == [] and counts["outside_sample"] == 3 and counts["entries"] == 6 + 9
+
+
+def test_left_out_table_is_dropped_from_its_run_and_named(tmp_path):
+    folder = _copy(tmp_path)
+    manifest = json.loads((folder / "manifest.json").read_text())
+    manifest["config"]["leave_out"] = {f"{LATCH}/GATE_N/min_pulse_width/fall_constraint": "2.8 ps off"}
+    (folder / "manifest.json").write_text(json.dumps(manifest))
+    side = diff.load_side(folder)
+    assert PULSE not in side.tables and side.left_out == {PULSE: "2.8 ps off"}
+
+    found, _ = _found(diff.load_side(CASES / "a"), side)
+    assert found == [f"MISSING {LATCH} GATE_N GATE_N min_pulse_width when - fall_constraint: in A, not in B "
+                     f"(left out by its configuration: 2.8 ps off); causes: no manifest field differs"]
+
+    # b lacks it too, so nothing is missing on either side
+    found, _ = _found(side, diff.load_side(CASES / "b"))
+    assert not any("min_pulse_width" in line for line in found)
+
+
+def test_table_without_a_class_fails():
+    key = (LATCH, "Q", "D", "combinational", None, "ocv_sigma_cell_rise")
+    with pytest.raises(diff.DiffError, match="no tolerance class"):
+        _found(_side({key: _one(DELAY, 1.0)}), _side({key: _one(DELAY, 1.0)}))
+
+
 # -----------------------------------------------------------------------------
 # Causes
 # -----------------------------------------------------------------------------
@@ -248,11 +300,16 @@ def test_causes_name_exactly_the_fields_that_differ(edit, expected):
     assert diff.causes(MANIFEST, _changed(edit), LATCH) == expected
 
 
-def test_extrapolation_in_both_runs_is_no_cause():
+def test_extrapolation_is_named_for_each_run_outside_the_range():
     hot = _changed(lambda m: m["config"].update(temp=150.0))
     hotter = _changed(lambda m: m["config"].update(temp=160.0))
-    assert diff.causes(hot, hotter, LATCH) == ["temperature 150 C -> 160 C"]
+    assert diff.causes(hot, hotter, LATCH) == ["temperature 150 C -> 160 C",
+                                               "model extrapolation in A and B (temperature outside -40 to 125 C)"]
     assert diff.causes(hot, MANIFEST, LATCH)[1] == "model extrapolation in A (temperature outside -40 to 125 C)"
+    assert diff.causes(hot, hot, LATCH) == ["model extrapolation in A and B (temperature outside -40 to 125 C)"]
+    edge = _changed(lambda m: m["config"].update(temp=125.0))
+    cold = _changed(lambda m: m["config"].update(temp=-40.0))
+    assert diff.causes(edge, cold, LATCH) == ["temperature 125 C -> -40 C"]
 
 
 def test_causes_are_printed_with_each_shift():
@@ -383,7 +440,7 @@ def test_spread_report_and_command(tmp_path, capsys):
     assert "no repeated run" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("shifted, code", [("1.0100001e-10", 1), ("1.0099999e-10", 0)])
+@pytest.mark.parametrize("shifted, code", [("1.0101e-10", 1), ("1.0099e-10", 0)])
 def test_spread_fails_when_a_repeat_reaches_its_tolerance(tmp_path, capsys, shifted, code):
     # The setup entry of 100 ps moves by just past 1 ps and by just inside it
     folder = _copy(tmp_path)

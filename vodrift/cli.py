@@ -80,10 +80,12 @@ def command_write(arguments):
         made = manifest["config"]
     except (json.JSONDecodeError, KeyError, TypeError):
         raise ConfigError(f"{folder}: manifest.json is not a run manifest") from None
-    if (made.get("name"), made.get("cells"), made.get("sample"), made.get("block")) != \
-            (config["name"], config["cells"], config["sample"], config["block"]):
-        raise ConfigError(f"{folder}: the run was made from another configuration, or other cells or tables, "
-                          f"than {config['path']} names")
+    # Only leave_out may have changed since the run, because it shapes the text alone
+    fields = ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search", "sample", "block")
+    differ = [key for key in fields if made.get(key) != config[key]]
+    if differ:
+        raise ConfigError(f"{folder}: the run was made with other {', '.join(differ)} than {config['path']} "
+                          f"names")
     path = library_path(config, arguments.lib_dir)
     run.write_liberty(config, folder, path)
     print(f"library: {path}")

@@ -16,6 +16,9 @@ CLASSES = ("delay", "slew", "constraint", "pulse_width", "capacitance")
 UNITS = {"delay": 1e-12, "slew": 1e-12, "constraint": 1e-12, "pulse_width": 1e-12, "capacitance": 1e-15}
 UNIT_NAMES = {1e-12: "ps", 1e-15: "fF"}
 
+# Shifts and tolerances are compared in whole femtoseconds and zeptofarads
+QUANTA = {"delay": 1e-15, "slew": 1e-15, "constraint": 1e-15, "pulse_width": 1e-15, "capacitance": 1e-21}
+
 # Index values of two runs are the same grid point within this share
 SAME_POINT = 1e-9
 
@@ -34,6 +37,7 @@ class Side:
     manifest: dict
     tables: dict
     failed: dict = field(default_factory=dict)
+    left_out: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -52,7 +56,14 @@ class Shift:
 # Tolerances
 # -----------------------------------------------------------------------------
 
+def _non_negative(path, where, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise DiffError(f"{path}: {where} must be a number of at least 0, not {value!r}")
+    return float(value)
+
+
 def load_tolerances(path=TOLERANCES):
+    """Per class: absolute and relative tolerance, and the allowance of a value between grid points."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -60,32 +71,31 @@ def load_tolerances(path=TOLERANCES):
         raise DiffError(f"{path}: no such tolerance file") from None
     except tomllib.TOMLDecodeError as error:
         raise DiffError(f"{path}: not valid TOML ({error})") from None
-    tolerances = {}
-    for name in CLASSES:
-        spec = data.get(name)
-        absolute = "absolute_ff" if name == "capacitance" else "absolute_ps"
-        if not isinstance(spec, dict) or set(spec) != {absolute, "relative"}:
-            raise DiffError(f"{path}: [{name}] must give {absolute} and relative")
-        values = []
-        for key in (absolute, "relative"):
-            value = spec[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                    or value < 0:
-                raise DiffError(f"{path}: {name}.{key} must be a number of at least 0, not {value!r}")
-            values.append(float(value))
-        if values == [0.0, 0.0]:
-            raise DiffError(f"{path}: [{name}] allows no shift at all")
-        tolerances[name] = (values[0] * UNITS[name], values[1])
     unknown = set(data) - set(CLASSES)
     if unknown:
         raise DiffError(f"{path}: unknown arc classes {sorted(unknown)}")
+    tolerances = {}
+    for name in CLASSES:
+        spec = data.get(name)
+        unit = "ff" if name == "capacitance" else "ps"
+        keys = [f"absolute_{unit}", "relative"]
+        if name != "capacitance":
+            keys += [f"between_absolute_{unit}", "between_relative"]
+        if not isinstance(spec, dict) or set(spec) != set(keys):
+            raise DiffError(f"{path}: [{name}] must give {', '.join(keys)}")
+        values = [_non_negative(path, f"{name}.{key}", spec[key]) for key in keys] + [0.0, 0.0]
+        if values[:2] == [0.0, 0.0]:
+            raise DiffError(f"{path}: [{name}] allows no shift at all")
+        tolerances[name] = (values[0] * UNITS[name], values[1], values[2] * UNITS[name], values[3])
     return tolerances
 
 
 def arc_class(key):
     timing_type, table = key[3], key[5]
-    if timing_type == "capacitance":
+    if timing_type == "capacitance" and table in ("rise_capacitance", "fall_capacitance"):
         return "capacitance"
+    if table not in TIME_TABLES:
+        raise DiffError(f"{key[0]} {key[1]}: no tolerance class for table {table}")
     if timing_type == "min_pulse_width":
         return "pulse_width"
     if table.endswith("_constraint"):
@@ -93,9 +103,24 @@ def arc_class(key):
     return "slew" if table.endswith("_transition") else "delay"
 
 
-def tolerance(tolerances, name, a, b):
-    absolute, relative = tolerances[name]
-    return max(absolute, relative * max(abs(a), abs(b)))
+def tolerance(tolerances, name, a, b, between=False):
+    """Allowed shift; a value interpolated between grid points may also carry its own bound."""
+    absolute, relative, between_absolute, between_relative = tolerances[name]
+    larger = max(abs(a), abs(b))
+    allowed = max(absolute, relative * larger)
+    if between:
+        allowed += max(between_absolute, between_relative * larger)
+    return allowed
+
+
+def exceeds(shift, allowed, name):
+    """Shift past its tolerance, both counted in thousandths of the class unit.
+
+    Constraints are found to 0.25 ps, so four steps equal the 1 ps tolerance,
+    and a shift of exactly that must not turn on a rounding error.
+    """
+    quantum = QUANTA[name]
+    return round(abs(shift) / quantum) > round(allowed / quantum)
 
 
 # -----------------------------------------------------------------------------
@@ -213,7 +238,15 @@ def load_side(path):
     if path.is_dir():
         manifest = _check_manifest(_json(path / "manifest.json"), path / "manifest.json")
         tables, failed = _run_tables(_json(path / "results.json"), path / "results.json")
-        return Side(str(path), "run", manifest, tables, failed)
+
+        # Tables that the configuration keeps out of its library are no part of the run's models
+        left_out = {}
+        for key in list(tables):
+            reason = (manifest["config"].get("leave_out") or {}).get(f"{key[0]}/{key[1]}/{key[3]}/{key[5]}")
+            if reason:
+                left_out[key] = reason
+                del tables[key]
+        return Side(str(path), "run", manifest, tables, failed, left_out)
     if path.is_file():
         manifest = _check_manifest(_library_manifest(path), path)
         return Side(str(path), "library", manifest, _library_tables(path))
@@ -233,7 +266,7 @@ class Scope:
         self.kit = config["kit"]
         self.sample = config.get("sample")
         self.block = config.get("block") or {}
-        self.leave_out = (config.get("leave_out") or {}) if side.kind == "library" else {}
+        self.leave_out = config.get("leave_out") or {}
         self._keys = {}
 
     def _task_tables(self, cell):
@@ -251,10 +284,12 @@ class Scope:
         return sorted(table for table, keys in self._task_tables(cell).items() if rest in keys)
 
     def sampled(self, key):
-        """False where a sample leaves the arc out on purpose."""
-        if self.sample is None or key[0] not in self.cells:
+        """False where a sample run leaves the entry out on purpose, other cells included."""
+        if self.sample is None:
             return True
-        return all(table in self.sample.get(key[0], []) for table in self.tables_of(key))
+        if key[0] not in self.sample:
+            return False
+        return all(table in self.sample[key[0]] for table in self.tables_of(key))
 
     def cut(self, key):
         """True where the run built only a block of this table's grid."""
@@ -346,8 +381,9 @@ def compare(a, b, tolerances):
                     seen.add(held)
                 values = {mine: value, theirs: other}
                 shift = values["B"] - values["A"]
+                allowed = tolerance(tolerances, name, values["A"], values["B"], interpolated)
                 shifts.append(Shift(key, point, values["A"], values["B"], theirs if interpolated else "",
-                                    shift, tolerance(tolerances, name, values["A"], values["B"]), name))
+                                    shift, allowed, name))
     return shifts, missing, uncovered, skipped
 
 
@@ -388,8 +424,8 @@ def causes(ma, mb, cell):
             found.append(f"{label} {ca[key]:g}{unit} -> {cb[key]:g}{unit}" if unit
                          else f"{label} {ca[key]} -> {cb[key]}")
     flags = [name for name, manifest in (("A", ma), ("B", mb)) if _extrapolated(manifest)]
-    if len(flags) == 1:
-        found.append(f"model extrapolation in {flags[0]} (temperature outside {TEMP_RANGE[0]:g} to "
+    if flags:
+        found.append(f"model extrapolation in {' and '.join(flags)} (temperature outside {TEMP_RANGE[0]:g} to "
                      f"{TEMP_RANGE[1]:g} C)")
 
     options_a, options_b = ma["simulator_options"], mb["simulator_options"]
@@ -454,7 +490,7 @@ def lines(a, b, tolerances):
         return cause_cache[cell]
 
     for item in shifts:
-        if abs(item.shift) <= item.tolerance:
+        if not exceeds(item.shift, item.tolerance, item.arc_class):
             continue
         unit = UNITS[item.arc_class]
         name = UNIT_NAMES[unit]
@@ -470,7 +506,8 @@ def lines(a, b, tolerances):
     for key, point, held, absent in uncovered:
         found.append(f"UNCOVERED {_arc_text(key)}{_point_text(key, point)}: a point of {held} outside "
                      f"the grid of {absent}; causes: {cause_text(key[0])}")
-    counts = {"entries": len(shifts), "out_of_tolerance": sum(abs(s.shift) > s.tolerance for s in shifts),
+    counts = {"entries": len(shifts),
+              "out_of_tolerance": sum(exceeds(s.shift, s.tolerance, s.arc_class) for s in shifts),
               "missing": len(missing), "uncovered": len(uncovered), "outside_sample": skipped}
     return found, counts, shifts
 
@@ -529,18 +566,18 @@ def write_report(path, a, b, found, counts, shifts, tolerances, note=""):
         if not mine:
             continue
         unit = UNITS[name]
-        absolute, relative = tolerances[name]
+        absolute, relative = tolerances[name][:2]
         worst = max(mine, key=lambda s: abs(s.shift))
         worst_relative = max(abs(s.shift) / max(abs(s.a), abs(s.b)) if max(abs(s.a), abs(s.b)) else 0.0
                              for s in mine)
         lines_out.append(f"| {name} | {absolute / unit:g} {UNIT_NAMES[unit]} or {relative * 100:g}% | {len(mine)} | "
-                         f"{sum(abs(s.shift) > s.tolerance for s in mine)} | "
+                         f"{sum(exceeds(s.shift, s.tolerance, name) for s in mine)} | "
                          f"{worst.shift / unit:+.3f} {UNIT_NAMES[unit]} | {worst_relative * 100:.2f}% |")
     lines_out.append("")
 
     moved = {}
     for item in shifts:
-        if abs(item.shift) > item.tolerance:
+        if exceeds(item.shift, item.tolerance, item.arc_class):
             moved.setdefault(item.key, []).append(item)
     lines_out += ["## 4. Moved arcs", ""]
     if moved:
@@ -590,7 +627,7 @@ def spread(sides, tolerances):
                 continue
             entry = figures[name]
             entry["entries"] += len(mine)
-            entry["reached"] += sum(abs(s.shift) >= s.tolerance for s in mine)
+            entry["reached"] += sum(not exceeds(s.tolerance, s.shift, name) for s in mine)
             entry["absolute"] = max(entry["absolute"], max(abs(s.shift) for s in mine))
             entry["relative"] = max(entry["relative"], max(abs(s.shift) / max(abs(s.a), abs(s.b))
                                                            for s in mine if max(abs(s.a), abs(s.b)) > 0))
@@ -627,7 +664,7 @@ def write_spread_report(path, sides, figures, tolerances, note=""):
     for name in CLASSES:
         entry = figures[name]
         unit = UNITS[name]
-        absolute, relative = tolerances[name]
+        absolute, relative = tolerances[name][:2]
         held = (f"{entry['absolute'] / unit:.3f} {UNIT_NAMES[unit]}", f"{entry['relative'] * 100:.3f}%") \
             if entry["entries"] else ("none compared", "none compared")
         out.append(f"| {name} | {entry['entries']} | {held[0]} | {held[1]} | {absolute / unit:g} "

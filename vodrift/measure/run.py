@@ -134,6 +134,10 @@ def library_stem(config):
 def prepare(config, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+
+    # A run that stops part way must not leave an older run's results beside its manifest
+    for name in ("results.json", "stats.json"):
+        (folder / name).unlink(missing_ok=True)
     adapter = kit_adapter(config["kit"])
     cells = {name: load_cell(config["kit"], name) for name in config["cells"]}
     header = adapter.header(config["corner"], config["vdd"], config["temp"], list(cells))
@@ -455,10 +459,11 @@ def record_folder(path):
     return path.with_name(path.stem + ".run")
 
 
-def embedded_manifest(manifest):
-    """Manifest carried in a library's file comment, with the writer that wrote the text."""
-    kept = {key: value for key, value in manifest.items() if key != "header_sources"}
+def embedded_manifest(manifest, leave_out):
+    """Manifest carried in a library's file comment, with the writer and leave_out of the text."""
+    kept = json.loads(json.dumps({key: value for key, value in manifest.items() if key != "header_sources"}))
     kept["writer"] = source_hash(names=WRITER_SOURCES)
+    kept["config"]["leave_out"] = dict(leave_out)
     return kept
 
 
@@ -477,7 +482,8 @@ def write_liberty(config, folder, path):
         cells.append((load_cell(config["kit"], name), results[name]))
     provenance = [f"Run: vodrift run configs/{config['name']}.toml, ngspice {manifest['ngspice']}, "
                   f"bench source {manifest['source'][:12]}",
-                  MANIFEST_PREFIX + json.dumps(embedded_manifest(manifest), sort_keys=True)]
+                  MANIFEST_PREFIX + json.dumps(embedded_manifest(manifest, config.get("leave_out", {})),
+                                               sort_keys=True)]
     written = write_library(path, f"vodrift_{config['name']}", header, cells, "\n".join(provenance),
                             manifest["flags"])
 

@@ -109,3 +109,16 @@ def test_step_control_other_than_the_studied_one_is_flagged(tmp_path, option):
     *_, manifest = run.prepare(load_config(path), tmp_path / "run")
     assert len(manifest["flags"]) == 1
     assert manifest["flags"][0].startswith("step control:") and sky130.STUDY_REPORT in manifest["flags"][0]
+
+
+def test_stale_results_of_an_earlier_run_are_removed(tmp_path):
+    # A run that stops after prepare must not leave an older run's results beside the new manifest
+    path = tmp_path / "sky130A_tt_025C_1v80.toml"
+    path.write_text(CONFIG)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name in ("results.json", "stats.json"):
+        (folder / name).write_text("{}")
+    run.prepare(load_config(path), folder)
+    assert not (folder / "results.json").exists() and not (folder / "stats.json").exists()
+    assert (folder / "manifest.json").is_file()

@@ -8,8 +8,9 @@ from pathlib import Path
 CI_CORES = 2
 CI_LIMIT_MINUTES = 60
 
-# Stages of CI that are not built yet, listed so the total is read as partial
-NOT_BUILT = ("Monte Carlo and sensitivity", "Fault builds", "OpenSTA, Yosys and timed paths")
+# Stages of CI that are not built yet, listed so the total is read as partial. The
+# fault builds run inside signoff and are timed with it
+NOT_BUILT = ("Monte Carlo and sensitivity", "OpenSTA, Yosys and timed paths")
 
 
 def makespan(durations, workers):

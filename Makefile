@@ -9,9 +9,9 @@ WORKERS ?= $(shell nproc)
 SPEED_OLD := configs/speed/sky130A_tt_025C_1v80_step1.toml
 SPEED_NEW := configs/sky130A_tt_025C_1v80.toml
 
-# The CI sample at two option sets, diffed
-REGRESSION_OLD := configs/sky130A_tt_025C_1v80_sample.toml
-REGRESSION_NEW := configs/regression/sky130A_tt_025C_1v80_sample_reltol_1e-3.toml
+# The CI sample against itself at other option sets
+REGRESSION_BASE := configs/sky130A_tt_025C_1v80_sample.toml
+REGRESSIONS     := $(wildcard configs/regression/*.toml)
 
 .PHONY: libs speed regression test
 
@@ -32,13 +32,17 @@ speed:
 	vodrift speed $(SPEED_OLD) $(SPEED_NEW) --lib-dir build/speed --report reports/speed_sky130.md \
 	    --where "$(WHERE)"
 
-# vodrift diff exits 1 when anything moved, which is what the report is for
+# vodrift diff exits 1 when anything moved, which is what the reports are for
 regression:
-	@for config in $(REGRESSION_OLD) $(REGRESSION_NEW); do \
+	@for config in $(REGRESSION_BASE) $(REGRESSIONS); do \
 	    vodrift run $$config --workers $(WORKERS) --lib-dir build/regression || exit 1; \
 	done
-	vodrift diff build/runs/$(basename $(notdir $(REGRESSION_OLD))) build/runs/$(basename $(notdir $(REGRESSION_NEW))) \
-	    --report reports/regression_sky130.md --note "$(WHERE)"; test $$? -le 1
+	@base=$$(basename $(REGRESSION_BASE) .toml); \
+	for config in $(REGRESSIONS); do \
+	    name=$$(basename $$config .toml); \
+	    vodrift diff build/runs/$$base build/runs/$$name --report reports/regression_$$name.md \
+	        --note "$(WHERE)"; test $$? -le 1 || exit 1; \
+	done
 
 test:
 	python3 -m pytest -q

@@ -450,3 +450,21 @@ def test_spread_fails_when_a_repeat_reaches_its_tolerance(tmp_path, capsys, shif
     assert cli.main(["spread", str(CASES / "a"), str(folder)]) == code
     out = capsys.readouterr().out
     assert ("SPREAD constraint: 1 entries" in out) == bool(code)
+
+
+@pytest.mark.parametrize("shifts", [(2.0, -5.0), (-5.0, 2.0)])
+def test_report_takes_the_largest_shift_in_either_order(tmp_path, shifts):
+    # Two points of one table move by unequal amounts; the report names the larger
+    values_a = [[60.0, 60.0, 60.0] for _ in SLEWS]
+    values_b = [row[:] for row in values_a]
+    values_b[0][0] += shifts[0]
+    values_b[2][2] += shifts[1]
+    a = _side({SETUP: (SLEWS, SLEWS, [[v * PS for v in row] for row in values_a])})
+    b = _side({SETUP: (SLEWS, SLEWS, [[v * PS for v in row] for row in values_b])})
+    tolerances = diff.load_tolerances()
+    found, counts, listed = diff.lines(a, b, tolerances)
+    path = tmp_path / "report.md"
+    diff.write_report(path, a, b, found, counts, listed, tolerances)
+    text = path.read_text()
+    assert "| constraint | 1 ps or 0% | 9 | 2 | -5.000 ps | 8.33% |" in text
+    assert "| rise_constraint | 2 of 9 | -5.000 ps | 60.000 ps | 55.000 ps |" in text

@@ -603,7 +603,7 @@ def write_report(path, a, b, found, counts, shifts, tolerances, note=""):
         lines_out += ["## 5. Arcs and points held by one run", "",
                       "The lines below were printed for arcs or points that only one run holds.", "", "```",
                       *others, "```", ""]
-    Path(path).write_text("\n".join(lines_out))
+    Path(path).write_text("\n".join(lines_out).rstrip("\n") + "\n")
 
 
 # -----------------------------------------------------------------------------
@@ -669,5 +669,4 @@ def write_spread_report(path, sides, figures, tolerances, note=""):
             if entry["entries"] else ("none compared", "none compared")
         out.append(f"| {name} | {entry['entries']} | {held[0]} | {held[1]} | {absolute / unit:g} "
                    f"{UNIT_NAMES[unit]} or {relative * 100:g}% |")
-    out.append("")
-    Path(path).write_text("\n".join(out))
+    Path(path).write_text("\n".join(out) + "\n")

@@ -15,7 +15,7 @@ python3 -m pytest -q
 
 `make libs` runs every configuration in `configs/`, writes its library to `lib/KIT/` and its unseen-point report to `reports/unseen_CONFIG.md`, and commits nothing. Each library names the command and the bench source hash of the run that made it, carries that run's manifest as one JSON line in its file comment, and carries a SHA-256 stamp of its own text, so an edit after generation is found by the tests. The bench source hash covers every file that shapes a deck or a measured value (templates, cell files, the kit adapters and the measurement stages), and the writer source hash the Liberty writer, which shapes only the text. Beside every library its run record is kept as `CONFIG.run/` (`manifest.json`, `header.json` and `results.json`), so `vodrift write CONFIG --run lib/KIT/CONFIG.run` writes the committed library again without a run folder.
 
-`vodrift diff A B` compares two runs arc by arc and prints every entry that moved by more than its tolerance, with the causes (section 4). A and B are run folders, run records or libraries written by Vodrift. `make regression` runs the CI sample at two values of `reltol` and writes `reports/regression_sky130.md` from their diff. `vodrift spread RUN RUN ...` gives the largest shift of each arc class over repeated runs of one configuration, against the tolerances (`reports/tolerances_sky130.md`).
+`vodrift diff A B` compares two runs arc by arc and prints every entry that moved by more than its tolerance, with the causes (section 4). A and B are run folders, run records or libraries written by Vodrift. `make regression` runs the CI sample at its own options and at each option set of `configs/regression/`, and writes `reports/regression_CONFIG.md` from each diff. `vodrift spread RUN RUN ...` gives the largest shift of each arc class over repeated runs of one configuration, against the tolerances (`reports/tolerances_sky130.md`).
 
 CI rebuilds `configs/sky130A_tt_025C_1v80_sample.toml`, a fixed sample of the typical corner holding one table of every kind of each cell, checks its unseen points and holds it to the committed library. `vodrift budget` writes `reports/budget.md` from the measured deck times. `vodrift convergence CONFIG` runs the step study of section 4, and `make speed` compares the cost of two search settings (section 4).
 

@@ -959,3 +959,156 @@ device (tests/test_kit_sky130.py). Every device of the three sky130 cells
 reads as before.
 
 No requirement of the specification was eased by any of these fixes.
+
+8. Review of the diff step
+==========================
+
+The diff step added the following to the plan: each written library carries
+its run's manifest in its file comment, the Liberty writer has a source hash
+of its own, the run record (``manifest.json``, ``header.json`` and
+``results.json``) is kept and committed beside each library as
+``CONFIG.run/``, a sample table can be cut to a block of its grid, and
+``vodrift spread`` measures repeated runs against the tolerances. The
+amendment, with the specification and the plan, was given to one reviewer who
+had no part in it and who did not read the code. The reviewer worked cases
+through it and ran short Python, OpenSTA and Yosys checks. The cases shown
+are listed in the following table with their repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - Index values keyed as exact floats: 1e-11 s in ``results.json``
+       against 0.01 ns read from the library gives
+       1.0000000000000001e-11, so every entry of a record against its own
+       library would be held by one side only.
+     - High
+     - None needed. Index values are matched within a share of 1e-9, and
+       the writer prints them with ten decimals (0.0230506000).
+     - tests/test_record.py (each committed library against its record
+       prints nothing).
+   * - D2
+     - A point that one run holds alone is compared with a bilinear value,
+       whose own error reached 1.784 ps on the sdlclkp_2 GATE setup, against
+       a tolerance of 1 ps, so a cell file that gains grid points would
+       print false shifts.
+     - High
+     - The accuracy bound between grid points (5% or 2 ps for delays and
+       slews, 2 ps for constraints and pulse widths) is added to the
+       tolerance of such a point, and the line marks the interpolated value.
+     - tests/test_diff.py::test_point_held_by_one_run_is_compared_with_the_other_interpolated
+   * - D3
+     - A record holds the tables that ``leave_out`` keeps out of its
+       library, so a record against its own library prints them as missing
+       as soon as the configuration leaves one out.
+     - High
+     - A run's left-out tables are dropped when it is read, and an arc that
+       one side lacks for that reason is printed with the reason. The diff
+       reads a library with the Liberty reader and never calls the writer.
+       A failed arc is left out of the results whole, so no table has a
+       hole.
+     - tests/test_diff.py::test_left_out_table_is_dropped_from_its_run_and_named,
+       tests/test_record.py (the ff record and library, which leave out
+       one table).
+   * - D4
+     - The latch fault's build holds two dlxtn_1 tables, so against the
+       whole committed library the sdlclkp_2 entries and the latch's pin
+       capacitances would be printed and the clean copy would fail.
+     - High
+     - A sample run covers the tables of its sample alone, other cells
+       included. An entry outside them is counted, not compared.
+     - tests/test_diff.py::test_sample_run_leaves_out_other_cells_and_tables;
+       signoff's faults check (the clean copy prints nothing).
+   * - D5
+     - The manifest hashes sky130.lib.spice, the cell netlist file and the
+       kit's Liberty, but not the model parameter files that the corner's
+       ``.lib`` section includes, so an edit of those moves entries with no
+       kit file among the causes.
+     - High
+     - Not fixed in this step: every file that ngspice reads is hashed with
+       the resumed runs (design review of the amended plan, A2). Listed on
+       ``signoff/pending`` as ``vodrift:diff:model_includes``.
+     - signoff/pending.
+   * - D6
+     - One manifest per library. A cell rebuilt alone under a newer bench
+       source and merged into the library would take the causes of the
+       other cells.
+     - High
+     - None in this step, where every library is written by one run of all
+       its cells. Each cell block takes its own manifest with the runs per
+       cell (design review of the amended plan, A2).
+     - Not built yet.
+   * - D7
+     - A run that stops after it has written its manifest leaves the last
+       run's ``results.json`` beside it, and the diff reads the pair as one
+       run with wrong causes.
+     - Medium
+     - A run removes ``results.json`` and ``stats.json`` before it writes
+       its manifest.
+     - tests/test_prepare.py::test_stale_results_of_an_earlier_run_are_removed
+   * - D8
+     - A failed point leaves a hole that the other run's point is
+       interpolated over.
+     - Medium
+     - None needed: an arc with any failed point is left out of the results
+       whole.
+     - tests/test_assemble.py::test_failed_point_leaves_arc_out
+   * - D9
+     - Constraints move in steps of 0.25 ps, so a shift of four steps equals
+       the 1 ps tolerance, and rounding decides the verdict (25.25 to 26.25
+       ps is 9.999999999999965e-13 s, 27.75 to 28.75 ps is
+       1.0000000000000002e-12 s).
+     - Medium
+     - Shift and tolerance are compared in whole femtoseconds (zeptofarads
+       for capacitance).
+     - tests/test_diff.py::test_constraint_steps_of_a_quarter_picosecond_at_the_tolerance
+   * - D10
+     - A manifest written into the ``comment`` attribute would break the
+       Liberty parse on its quotes.
+     - Medium
+     - None needed: the manifest is one line of the ``/* */`` file comment.
+     - signoff's liberty check (OpenSTA and Yosys read every committed
+       library).
+   * - D11
+     - A table with no tolerance class (a later sigma or power table) would
+       be compared as a delay.
+     - Medium
+     - A table without a class fails the diff. The sigma class comes with
+       the variability step.
+     - tests/test_diff.py::test_table_without_a_class_fails
+   * - D12
+     - ``vodrift write --run`` takes the configuration from its file, so a
+       library rewritten after the file's options changed would claim other
+       options than its values were made with.
+     - Medium
+     - The write refuses a record whose configuration differs in anything
+       but ``leave_out``, and the library's manifest names the
+       ``leave_out`` applied.
+     - tests/test_record.py::test_write_refuses_a_record_made_with_other_settings
+       and ::test_write_takes_a_new_leave_out_and_names_it
+   * - D13
+     - The model extrapolation flag was named only where one run lay
+       outside -40 to 125 C.
+     - Medium
+     - It is named for each run outside the range. The counts go to
+       standard error and the exit code follows the printed findings.
+     - tests/test_diff.py::test_extrapolation_is_named_for_each_run_outside_the_range
+   * - D14
+     - Repeated runs of one deck are identical in ngspice, so their spread
+       says nothing of what a clean fault build meets: a block searched from
+       the wide bracket against a table searched from neighbour
+       predictions.
+     - Low
+     - The spread was measured over runs made with 2 and 6 workers at four
+       bench sources, and over the latch fault's block against the whole
+       table (reports/tolerances_sky130.md). Bracket ends sit on the 0.25 ps
+       grid, so a search's value does not depend on where it starts.
+     - reports/tolerances_sky130.md.
+
+No requirement of the specification was eased by any of these fixes.

@@ -72,7 +72,7 @@ A minimum pulse width is searched with the data rising and falling, and the wide
 
 The scan flop's bench (`bench = "flop"` in its cell file) reads the cell's `ff` group. For each arc and side state, the `next_state` function decides which input the flop captures and what it holds before the clock edge, and a state under which the edge cannot change the captured value is an error. The value held at the start of every transient is set by `.ic` on the two slave latch nodes that `ff.state_nodes` names, one value per deck. A search starts the flop from the value opposite to the one that a passing trial loads, for setup and hold alike, so Q switches at the clock edge and its delay is held to the 10% rule, as the kits judge `hold_rising`. Judged on a standing Q instead, the D hold at 0.01 ns slews came out 7 to 17.5 ps smaller (design review, H1). Where the searched pin chooses between an input and the stored value (DE, and SCE under !DE), the state names IQ, and the trials whose passing value is that IQ (the DE setup fall and hold rise, and the same two of SCE under !DE) are judged on a standing Q. A state that names IQ where neither value of the searched pin depends on it is refused. Before the edge under test, every search trial loads the stored value again with a whole clock cycle: the clock rises 0.1 ns into the transient at the point's CLK slew, stays high for 0.5 ns and falls, the searched pin moves 0.2 ns later to its old level where it had to load at the other one, and the edges under test start 1 ns after that. The stack nodes of the clocked inverters (a_1537_413#, a_1960_413# and a_729_369# of sedfxtp_4) float between edges and keep the charge of the last ones, and at the operating point they sit at their leakage levels instead, which put the D hold at 0.5 by 0.5 ns 7.75 ps below that of a flop loaded by clock edges (design review, H8). The hold moves with the quiet time before the edge under test: in a plain deck the D hold at that point came out about 2 ps smaller with 5 ns of quiet time than with 1.5 ns, and about 3 ps smaller with 20 ns, so the short cycle gives the larger hold. CLK to Q captures a 1 and then a 0, once through D (DE high, SCE low) and once through SCD (SCE high), and the slower of the two is written. Setup and hold of D, DE, SCD and SCE are searched against the rising CLK edge with the pass rule above. DE is searched with D unlike the stored value and SCE with SCD unlike what DE selects, each both ways round, and each table holds, entry by entry, the largest value of the states it covers. Each arc carries the `when` of its cell file: `DE&!SCE` for D, `!SCE` for DE, `SCE` for SCD, and `DE` and `!DE` for the two arcs of SCE. The minimum pulse width is that of the low CLK pulse, which opens the master latch, with D changing under DE high. Pin capacitance is measured in every state of DE and SCE, and each pin takes the largest. The library holds the `ff` group and a `test_cell` group, the same flop with its scan path off (`next_state` `(D&DE) | (IQ&!DE)`), in which SCD is `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out`.
 
-The diff keys every table entry by cell, pin, related pin, timing type, `when`, table and index values, and pin capacitances by cell, pin and edge. Because the grids are fixed in the cell files, two runs of one kit hold the same index values. A point that only one run holds is compared with the other run's table interpolated bilinearly there, and a point outside the other run's grid is printed as uncovered, unless that run built only a block of the table. An entry is printed when its shift exceeds the tolerance of its class in `vodrift/tolerances.toml`, the larger of an absolute figure and a share of the larger of the two values, as listed below.
+The diff keys every table entry by cell, pin, related pin, timing type, `when`, table and index values, and pin capacitances by cell, pin and edge. Because the grids are fixed in the cell files, two runs of one kit hold the same index values. A point that only one run holds is compared with the other run's table interpolated bilinearly there, and a point outside the other run's grid is printed as uncovered, unless that run built only a block of the table. An entry is printed when its shift exceeds the tolerance of its class in `vodrift/tolerances.toml`, the larger of an absolute figure and a share of the larger of the two values, as listed below. Shift and tolerance are compared in whole femtoseconds, so a constraint that moves by exactly four steps of 0.25 ps is not printed whatever the rounding of its values. An interpolated value may itself be off by the accuracy bound between grid points, so that bound (5% or 2 ps for delays and slews, 2 ps for constraints) is added to the tolerance of a point that one run holds alone.
 
 | Class | Absolute | Relative |
 |---|---|---|
@@ -82,7 +82,7 @@ The diff keys every table entry by cell, pin, related pin, timing type, `when`, 
 | pulse width (`min_pulse_width`) | 1 ps | none |
 | pin capacitance | 0.001 fF | 0.5% |
 
-Each printed line names the causes, which are every manifest field that differs between the two runs: corner, supply, temperature, model extrapolation where one run lies outside -40 to 125 C, each simulator option, each kit file by path and hash, the netlist hash of the entry's cell, the bench and writer source hashes and the ngspice version. An arc that one run holds and the other does not is always printed, with the reason where the other run records one (a cell it does not hold, a `leave_out` of its configuration, a failed point). An arc outside the sample of a sample run is not compared, and only counted. The command exits with 1 when it prints anything and with 2 on a missing or garbled run.
+Each printed line names the causes, which are every manifest field that differs between the two runs: corner, supply, temperature, model extrapolation where one run lies outside -40 to 125 C, each simulator option, each kit file by path and hash, the netlist hash of the entry's cell, the bench and writer source hashes and the ngspice version. A table that a configuration's `leave_out` keeps out of its library is dropped from its run as well. An arc that one run holds and the other does not is always printed, with the reason where the other run records one (a cell it does not hold, a `leave_out` of its configuration, a failed point). A sample run covers the tables of its sample alone, so an entry outside them, other cells included, is not compared and only counted. The counts go to standard error. The command exits with 1 when it prints anything and with 2 on a missing or garbled run.
 
 A configuration can cut a sample table to a block of its grid with `[block.CELL]`, `TABLE = {rows = [FIRST, LAST], columns = [FIRST, LAST]}` in grid indices from 0. Only the block's points are simulated, and the table is written with the block's own index values. A block that reaches past the grid is refused. The latch fault below builds two tables at one point each this way.
 

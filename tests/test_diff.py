@@ -330,13 +330,13 @@ def test_hand_made_pair_prints_the_expected_lines(capsys):
     expected = (CASES / "expected.txt").read_text()
     assert out.splitlines() == expected.splitlines()
     assert code == 1
-    assert "16 entries compared, 3 out of tolerance, 2 arcs missing from one side" in err
+    assert "16 entries compared, 3 shifted past their tolerance, 2 arcs missing from one side" in err
 
 
 def test_run_against_itself_prints_nothing(capsys):
     assert cli.main(["diff", str(CASES / "a"), str(CASES / "a")]) == 0
     out, err = capsys.readouterr()
-    assert out == "" and "0 out of tolerance, 0 arcs missing" in err
+    assert out == "" and "0 shifted past their tolerance, 0 arcs missing" in err
 
 
 # -----------------------------------------------------------------------------
@@ -468,3 +468,12 @@ def test_report_takes_the_largest_shift_in_either_order(tmp_path, shifts):
     text = path.read_text()
     assert "| constraint | 1 ps or 0% | 9 | 2 | -5.000 ps | 8.33% |" in text
     assert "| rise_constraint | 2 of 9 | -5.000 ps | 60.000 ps | 55.000 ps |" in text
+
+
+def test_only_a_shifted_entry_prints_the_words_of_the_faults(capsys):
+    # signoff's faults check looks for these words in the whole output of a clean copy too
+    assert cli.main(["diff", str(CASES / "a"), str(CASES / "a")]) == 0
+    out, err = capsys.readouterr()
+    assert "out of tolerance" not in out + err
+    assert cli.main(["diff", str(CASES / "a"), str(CASES / "b")]) == 1
+    assert "out of tolerance" in capsys.readouterr().out

@@ -42,7 +42,7 @@ def test_committed_library_and_its_record_diff_clean(path, capsys):
     # Only the tables that the configuration leaves out differ, and the record drops those too
     assert cli.main(["diff", str(run.record_folder(path)), str(path)]) == 0
     out, err = capsys.readouterr()
-    assert out == "" and " 0 out of tolerance, 0 arcs missing" in err
+    assert out == "" and " 0 shifted past their tolerance, 0 arcs missing" in err
 
 
 def test_library_written_again_from_its_record_holds_the_same_entries(tmp_path, capsys):

@@ -109,7 +109,7 @@ def command_diff(arguments):
     if arguments.report:
         diff.write_report(arguments.report, first, second, found, counts, shifts, tolerances, arguments.note)
     print(f"diff: A {arguments.a}, B {arguments.b}: {counts['entries']} entries compared, "
-          f"{counts['out_of_tolerance']} out of tolerance, {counts['missing']} arcs missing from one side, "
+          f"{counts['out_of_tolerance']} shifted past their tolerance, {counts['missing']} arcs missing from one side, "
           f"{counts['uncovered']} points outside the other grid, {counts['outside_sample']} arcs outside "
           f"the sample of one run", file=sys.stderr)
     return 1 if found else 0

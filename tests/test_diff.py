@@ -406,6 +406,12 @@ def test_spread_needs_two_runs_of_one_configuration():
     assert diff.repeated(_side({}), other) == ["temperature 25 C -> 100 C"]
     assert diff.repeated(_side({}), _side({}, _changed(lambda m: m.update(source="a" * 64)))) == []
 
+    # A run of one cell repeats the runs of that cell, whatever the other cells' netlists
+    latch_only = _changed(lambda m: (m["config"].update(cells=[LATCH]), m["netlists"].pop(GATE)))
+    assert diff.repeated(_side({}), _side({}, latch_only)) == []
+    gate_only = _changed(lambda m: m["config"].update(cells=[GATE]))
+    assert diff.repeated(_side({}, latch_only), _side({}, gate_only)) == ["no cell in common"]
+
 
 # -----------------------------------------------------------------------------
 # Reports

@@ -637,7 +637,10 @@ def spread(sides, tolerances):
 def repeated(first, other):
     """Causes that keep two runs from being repeats of one configuration, if any."""
     allowed = ("bench source ", "writer source ")
-    found = [cause for cell in sorted(first.manifest["config"]["cells"])
+    shared = sorted(set(first.manifest["config"]["cells"]) & set(other.manifest["config"]["cells"]))
+    if not shared:
+        return ["no cell in common"]
+    found = [cause for cell in shared
              for cause in causes(first.manifest, other.manifest, cell) if not cause.startswith(allowed)]
     return list(dict.fromkeys(found))
 

@@ -363,6 +363,13 @@ def _copy(tmp_path):
      "finite numbers"),
     (lambda f: (f / "manifest.json").write_text((f / "manifest.json").read_text().replace('"netlists"', '"nets"')),
      "no netlists"),
+    (lambda f: (f / "results.json").write_text((f / "results.json").read_text().replace(
+        '"index_2": [\n     5e-16,\n     1e-14\n    ]', '"index_2": [\n     5e-16\n    ]', 1)), "do not fill 2 by 1"),
+    (lambda f: (f / "results.json").write_text((f / "results.json").read_text().replace(
+        '"fall_constraint": [\n      2e-10,\n      3e-10\n     ]', '"fall_constraint": [\n      2e-10\n     ]', 1)),
+     "1 values for 2 index values"),
+    (lambda f: (f / "results.json").write_text((f / "results.json").read_text().replace('"failed": []', '"failed": [3]')),
+     "list of failed points"),
 ])
 def test_garbled_run_folder_fails(tmp_path, capsys, damage, words):
     folder = _copy(tmp_path)

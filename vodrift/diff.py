@@ -155,6 +155,16 @@ def _numbers(values, where):
     return values
 
 
+def _check_shape(table, where):
+    index_1, index_2, values = table
+    rows = len(index_1)
+    if index_2 is None:
+        if len(values) != rows or any(isinstance(v, list) for v in values):
+            raise DiffError(f"{where}: {len(values)} values for {rows} index values")
+    elif len(values) != rows or any(not isinstance(row, list) or len(row) != len(index_2) for row in values):
+        raise DiffError(f"{where}: the values do not fill {rows} by {len(index_2)} index values")
+
+
 def _run_tables(results, where):
     if not isinstance(results, dict) or not results:
         raise DiffError(f"{where}: holds no cells")
@@ -163,6 +173,8 @@ def _run_tables(results, where):
         here = f"{where}: cell {cell}"
         if not isinstance(entry, dict) or not all(k in entry for k in ("timing", "capacitance", "failed")):
             raise DiffError(f"{here}: needs timing, capacitance and failed")
+        if not isinstance(entry["failed"], list) or not all(isinstance(item, dict) for item in entry["failed"]):
+            raise DiffError(f"{here}: failed must be a list of failed points")
         failed[cell] = entry["failed"]
         for group in entry["timing"]:
             try:
@@ -176,10 +188,12 @@ def _run_tables(results, where):
                 key = arc + (name,)
                 if key in tables:
                     raise DiffError(f"{here}: {name} of {arc[1:4]} is given twice")
-                tables[key] = (_numbers(index_1, f"{here} {name} index_1"),
-                               None if group["timing_type"] == "min_pulse_width" or index_2 is None
-                               else _numbers(index_2, f"{here} {name} index_2"),
-                               _numbers(values, f"{here} {name}"))
+                table = (_numbers(index_1, f"{here} {name} index_1"),
+                         None if group["timing_type"] == "min_pulse_width" or index_2 is None
+                         else _numbers(index_2, f"{here} {name} index_2"),
+                         _numbers(values, f"{here} {name}"))
+                _check_shape(table, f"{here} {name} of {arc[1:4]}")
+                tables[key] = table
         for pin, values in entry["capacitance"].items():
             for edge in ("rise", "fall"):
                 if edge in values:

@@ -6,17 +6,13 @@ import math
 
 import pytest
 
+from test_config import BASE as LATCH_CONFIG
 from vodrift.config import ConfigError, load_cell, load_config
 from vodrift.measure import benches, run
 
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
 
-BASE = '''kit    = "sky130A"
-corner = "tt"
-vdd    = 1.8
-temp   = 25
-cells  = ["sky130_fd_sc_hd__dlxtn_1"]
-
+BASE = LATCH_CONFIG + '''
 [sample]
 sky130_fd_sc_hd__dlxtn_1 = ["D_Q_combinational", "D_setup_rise", "D_setup_fall", "GATE_N_pulse_low_rise",
                             "GATE_N_pulse_low_fall", "capacitance"]

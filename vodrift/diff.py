@@ -114,7 +114,7 @@ def tolerance(tolerances, name, a, b, between=False):
 
 
 def exceeds(shift, allowed, name):
-    """Shift past its tolerance, both counted in thousandths of the class unit.
+    """Shift past its tolerance, both counted in whole quanta of the class (fs or zF).
 
     Constraints are found to 0.25 ps, so four steps equal the 1 ps tolerance,
     and a shift of exactly that must not turn on a rounding error.
@@ -246,6 +246,12 @@ def _library_tables(path):
     return tables
 
 
+def leave_out_key(key):
+    """An entry's table as a configuration's leave_out names it, CELL/PIN/TIMING_TYPE/TABLE."""
+    cell, pin, _, timing_type, _, table = key
+    return f"{cell}/{pin}/{timing_type}/{table}"
+
+
 def load_side(path):
     """A run folder (manifest.json and results.json) or a library written by vodrift."""
     path = Path(path)
@@ -256,7 +262,7 @@ def load_side(path):
         # Tables that the configuration keeps out of its library are no part of the run's models
         left_out = {}
         for key in list(tables):
-            reason = (manifest["config"].get("leave_out") or {}).get(f"{key[0]}/{key[1]}/{key[3]}/{key[5]}")
+            reason = (manifest["config"].get("leave_out") or {}).get(leave_out_key(key))
             if reason:
                 left_out[key] = reason
                 del tables[key]
@@ -312,8 +318,7 @@ class Scope:
         return any(table in self.block[key[0]] for table in self.tables_of(key))
 
     def left_out(self, key):
-        cell, pin, _, timing_type, _, table = key
-        return self.leave_out.get(f"{cell}/{pin}/{timing_type}/{table}")
+        return self.leave_out.get(leave_out_key(key))
 
 
 # -----------------------------------------------------------------------------
@@ -388,11 +393,11 @@ def compare(a, b, tolerances):
                         uncovered.append((key, point, mine, theirs))
                     continue
                 # A grid point that both runs hold is compared once
-                held = tuple(float(f"{v:.9g}") for v in point)
-                if not interpolated and held in seen:
+                grid_point = tuple(float(f"{v:.9g}") for v in point)
+                if not interpolated and grid_point in seen:
                     continue
                 if not interpolated:
-                    seen.add(held)
+                    seen.add(grid_point)
                 values = {mine: value, theirs: other}
                 shift = values["B"] - values["A"]
                 allowed = tolerance(tolerances, name, values["A"], values["B"], interpolated)

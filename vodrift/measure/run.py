@@ -310,8 +310,11 @@ def assemble(cells, collected, header, vdd, blocks=None):
             searched = {}
             charges = {}
             ran = False
+            delay_table = None
             for task in benches.tasks_for_cell({**cell, "arc": [arc]}):
                 ran = ran or (name, task.name) in collected
+                if task.kind == "delay":
+                    delay_table = task.table
                 store = collected.get((name, task.name))
                 if store is None:
                     continue
@@ -395,7 +398,7 @@ def assemble(cells, collected, header, vdd, blocks=None):
                     "index_1": [s * 1e-9 for s in grids["slew"]],
                     "index_2": [c * 1e-12 for c in grids["load"][arc["pin"]]],
                     "tables": slowest(list(states.values())),
-                    "block": blocks.get((name, f"{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}")),
+                    "block": blocks.get((name, delay_table)),
                 })
 
             # A pin's capacitance is the largest over the side states, once every state gave one

@@ -155,3 +155,88 @@ def test_2d_nan_value():
 def test_2d_nan_point():
     with pytest.raises(ValueError):
         lookup_2d(INDEX_1, INDEX_2, VALUES, 0.1, math.nan)
+
+
+# -----------------------------------------------------------------------------
+# Natural cubic spline
+# -----------------------------------------------------------------------------
+
+# Knots 0, 1, 3 give one inner curvature: 6 M1 = 6 (slope right - slope left),
+# M1 = -2.5 for a = 0, 2, 1 and M1 = -1.5 for c = 1, 3, 4.  By hand, a(0.5) =
+# -2.5 / 48 + 2.4167 / 2 = 37/32, a(2.6) = -0.16 / 12 + 0.7333 + 0.8 = 1.52,
+# c(0.5) = -0.03125 + 0.5 + 1.625 = 2.09375 and c(2.6) = -0.008 + 0.8 + 3.2 = 3.992
+KNOTS = [0.0, 1.0, 3.0]
+A = [0.0, 2.0, 1.0]
+C = [1.0, 3.0, 4.0]
+SPLINE_VALUES = [[10 * a + c + a * c for c in C] for a in A]
+
+
+def test_spline_hand_values_1d():
+    from vodrift.interpolate import spline_1d
+    assert spline_1d(KNOTS, A, 0.5) == pytest.approx(37 / 32, abs=1e-12)
+    assert spline_1d(KNOTS, A, 2.6) == pytest.approx(1.52, abs=1e-12)
+    assert spline_1d(KNOTS, C, 0.5) == pytest.approx(2.09375, abs=1e-12)
+    assert spline_1d(KNOTS, C, 2.6) == pytest.approx(3.992, abs=1e-12)
+    for x, value in zip(KNOTS, A):
+        assert spline_1d(KNOTS, A, x) == pytest.approx(value, abs=1e-12)
+
+
+def test_spline_corners_all_differ():
+    corners = [SPLINE_VALUES[i][j] for i in (0, 2) for j in (0, 2)]
+    assert len(set(corners)) == 4
+
+
+@pytest.mark.parametrize("x, y, expected", [
+    # Off the grid in both axes, the second in its last interval
+    (0.5, 2.6, 10 * 37 / 32 + 3.992 + 37 / 32 * 3.992),
+    # The first in its last interval
+    (2.6, 0.5, 10 * 1.52 + 2.09375 + 1.52 * 2.09375),
+])
+def test_spline_hand_values_2d(x, y, expected):
+    from vodrift.interpolate import spline_2d
+    assert spline_2d(KNOTS, KNOTS, SPLINE_VALUES, x, y) == pytest.approx(expected, abs=1e-12)
+    assert spline_2d(KNOTS, KNOTS, SPLINE_VALUES, x, y) != pytest.approx(
+        lookup_2d(KNOTS, KNOTS, SPLINE_VALUES, x, y), abs=1e-3)
+
+
+def test_spline_of_two_points_is_the_line():
+    from vodrift.interpolate import spline_1d
+    assert spline_1d([1.0, 3.0], [4.0, 8.0], 2.5) == pytest.approx(7.0, abs=1e-12)
+
+
+def test_spline_longer_axis_against_a_cubic_free_table():
+    # A straight line is its own natural spline on any grid
+    from vodrift.interpolate import spline_1d
+    axis = [0.01, 0.02, 0.05, 0.1, 0.3, 0.7, 1.5]
+    values = [3.0 - 2.0 * x for x in axis]
+    for x in (0.015, 0.4, 1.34):
+        assert spline_1d(axis, values, x) == pytest.approx(3.0 - 2.0 * x, abs=1e-12)
+
+
+@pytest.mark.parametrize("x", [-0.1, 3.0001])
+def test_spline_refuses_points_outside_the_grid(x):
+    from vodrift.interpolate import spline_1d
+    with pytest.raises(ValueError, match="outside the grid"):
+        spline_1d(KNOTS, A, x)
+
+
+@pytest.mark.parametrize("values", [[0.0, 2.0], [0.0, "x", 1.0], [0.0, float("nan"), 1.0], "abc", None])
+def test_spline_refuses_garbled_tables(values):
+    from vodrift.interpolate import spline_1d
+    with pytest.raises(ValueError):
+        spline_1d(KNOTS, values, 0.5)
+
+
+def test_spline_2d_refuses_a_missing_row():
+    from vodrift.interpolate import spline_2d
+    with pytest.raises(ValueError, match="rows"):
+        spline_2d(KNOTS, KNOTS, SPLINE_VALUES[:2], 0.5, 0.5)
+
+
+def test_spline_with_two_inner_knots():
+    # Knots 0 to 3 on 0, 1, 0, 1: 4 M1 + M2 = -12 and M1 + 4 M2 = 12, so M1 = -4
+    # and M2 = 4, giving 0.75, 0.5 and 0.25 at the middle of the three intervals
+    from vodrift.interpolate import spline_1d
+    axis, values = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.0, 1.0]
+    for x, expected in ((0.5, 0.75), (1.5, 0.5), (2.5, 0.25)):
+        assert spline_1d(axis, values, x) == pytest.approx(expected, abs=1e-12)

@@ -96,3 +96,68 @@ def lookup_2d(index_1: Sequence[float], index_2: Sequence[float],
             + dx * (1.0 - dy) * table[i + 1][j]
             + (1.0 - dx) * dy * table[i][j + 1]
             + dx * dy * table[i + 1][j + 1])
+
+
+# -----------------------------------------------------------------------------
+# Natural cubic spline
+# -----------------------------------------------------------------------------
+
+def _curvatures(axis: list[float], values: list[float]) -> list[float]:
+    """Second derivatives at the knots, zero at both ends."""
+    count = len(axis)
+    curvature = [0.0] * count
+    if count < 3:
+        return curvature
+    steps = [upper - lower for lower, upper in zip(axis, axis[1:])]
+    slopes = [(values[k + 1] - values[k]) / steps[k] for k in range(count - 1)]
+
+    # Tridiagonal system of the inner knots, by forward sweep and back substitution
+    diagonal, right = [], []
+    for k in range(1, count - 1):
+        main = 2.0 * (steps[k - 1] + steps[k])
+        rhs = 6.0 * (slopes[k] - slopes[k - 1])
+        if diagonal:
+            factor = steps[k - 1] / diagonal[-1]
+            main -= factor * steps[k - 1]
+            rhs -= factor * right[-1]
+        diagonal.append(main)
+        right.append(rhs)
+    for k in range(count - 2, 0, -1):
+        following = curvature[k + 1] * steps[k] if k < count - 2 else 0.0
+        curvature[k] = (right[k - 1] - following) / diagonal[k - 1]
+    return curvature
+
+
+def _spline(axis: list[float], values: list[float], value: float) -> float:
+    if len(axis) < 2:
+        raise ValueError("a spline needs at least two grid points")
+    if not axis[0] <= value <= axis[-1]:
+        raise ValueError(f"{value!r} lies outside the grid {axis[0]!r} to {axis[-1]!r}")
+    curvature = _curvatures(axis, values)
+    k = min(bisect.bisect_right(axis, value) - 1, len(axis) - 2)
+    step = axis[k + 1] - axis[k]
+    left, right = axis[k + 1] - value, value - axis[k]
+    return (curvature[k] * left ** 3 / (6.0 * step) + curvature[k + 1] * right ** 3 / (6.0 * step)
+            + (values[k] / step - curvature[k] * step / 6.0) * left
+            + (values[k + 1] / step - curvature[k + 1] * step / 6.0) * right)
+
+
+def spline_1d(index: Sequence[float], values: Sequence[float], x: float) -> float:
+    """Natural cubic spline through the table at x, inside the grid only."""
+    axis = _axis(index, "index_1")
+    return _spline(axis, _row(values, len(axis), "values"), _number(x, "x"))
+
+
+def spline_2d(index_1: Sequence[float], index_2: Sequence[float],
+              values: Sequence[Sequence[float]], x: float, y: float) -> float:
+    """Natural cubic spline along each axis in turn, inside the grid only."""
+    axis_1 = _axis(index_1, "index_1")
+    axis_2 = _axis(index_2, "index_2")
+    if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
+        raise ValueError(f"values: {values!r} is not a list of rows")
+    if len(values) != len(axis_1):
+        raise ValueError(f"values: {len(values)} rows for index_1 of {len(axis_1)}")
+    table = [_row(row, len(axis_2), f"values row {i}") for i, row in enumerate(values)]
+    y = _number(y, "y")
+    column = [_spline(axis_2, row, y) for row in table]
+    return _spline(axis_1, column, _number(x, "x"))

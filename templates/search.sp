@@ -16,22 +16,31 @@ let guessed = 1
   end
 end
 {% endfor %}* bracket ends on the resolution grid, so a value does not depend on its prediction
+* A prediction is of the passing end, so a bracket of one resolution closes on
+* the grid point nearest to it, and a wider one keeps that point above its middle
 if guessed = 1
-  let width = floor(2 * half / {{ resolution }} + 0.5) * {{ resolution }}
-  if width < {{ resolution }}
-    let width = {{ resolution }}
+  let steps = floor(2 * half / {{ resolution }} + 0.5)
+  if steps < 1
+    let steps = 1
   end
-  let lo = floor((guess - half) / {{ resolution }} + 0.5) * {{ resolution }}
-  let hi = lo + width
+  let lo = (floor(guess / {{ resolution }} + 0.5) - floor((steps + 1) / 2)) * {{ resolution }}
+  let hi = lo + steps * {{ resolution }}
 else
   let lo = {{ wide_lo }}
   let hi = {{ wide_hi }}
 end
-if lo < {{ floor }}
-  let lo = {{ floor }}
+if lo < {{ wide_lo }}
+  let lo = {{ wide_lo }}
+end
+if hi > {{ wide_hi }}
+  let hi = {{ wide_hi }}
+end
+if hi <= lo
+  let lo = {{ wide_lo }}
+  let hi = {{ wide_hi }}
 end
 let relax = {{ relax_base }} + rc + rd
-let phase = 0
+let phase = {{ 0 if relaxed else 1 }}
 let grow = 0
 let hiknown = 0
 let refdly = 0
@@ -68,7 +77,7 @@ alter @v{{ node }}[pwl] = pw_{{ node }}
     let t = hi
   end
   if phase = 3
-    let t = (lo + hi) / 2
+    let t = floor((lo + hi) / (2 * {{ resolution }}) + 0.5) * {{ resolution }}
   end
 
   * edge times
@@ -109,7 +118,8 @@ alter @v{{ node }}[pwl] = pw_{{ node }}
       if pass = 0
         let phase = 2
       else
-        if grow >= {{ max_grow }}
+        * a miss widens the bracket until it reaches the wide bracket's end
+        if lo <= {{ wide_lo }}
           let ok = 0
           let why = 2
           let phase = 4
@@ -117,8 +127,8 @@ alter @v{{ node }}[pwl] = pw_{{ node }}
           let width = hi - lo
           let hi = lo
           let lo = lo - 2 * width
-          if lo < {{ floor }}
-            let lo = {{ floor }}
+          if lo < {{ wide_lo }}
+            let lo = {{ wide_lo }}
           end
           let hiknown = 1
           let grow = grow + 1
@@ -129,7 +139,7 @@ alter @v{{ node }}[pwl] = pw_{{ node }}
         if pass = 1
           let phase = 3
         else
-          if grow >= {{ max_grow }}
+          if hi >= {{ wide_hi }}
             let ok = 0
             let why = 2
             let phase = 4
@@ -137,6 +147,9 @@ alter @v{{ node }}[pwl] = pw_{{ node }}
             let width = hi - lo
             let lo = hi
             let hi = hi + 2 * width
+            if hi > {{ wide_hi }}
+              let hi = {{ wide_hi }}
+            end
             let grow = grow + 1
           end
         end

@@ -2,6 +2,8 @@
 # tests/test_constraint_search.py : bisection limits of the search template
 # -----------------------------------------------------------------------------
 
+import pytest
+
 from vodrift import spice
 from vodrift.measure import benches, decks
 
@@ -19,14 +21,15 @@ quit
 """
 
 
-def search_body(task, threshold, first=True, seed=None, floor="-1", relax_base=2e-9, bracket=32e-12):
+def search_body(task, threshold, first=True, seed=None, wide_lo=-benches.WIDE, relax_base=2e-9, bracket=32e-12,
+                relaxed=True):
     values = {
         "task": task, "table": task, "point": 0, "count": 2, "first": first,
         "seed": None if seed is None else f"{seed:.6e}", "predictions": [],
         "related_ramp": "1e-11", "data_ramp": "1e-11",
-        "wide_lo": f"{-benches.WIDE:.6e}", "wide_hi": f"{benches.WIDE:.6e}", "floor": floor,
+        "wide_lo": f"{wide_lo:.6e}", "wide_hi": f"{benches.WIDE:.6e}", "relaxed": relaxed,
         "bracket": f"{bracket:.6e}", "relax_base": f"{relax_base:.6e}",
-        "resolution": f"{benches.RESOLUTION:.6e}", "max_grow": benches.MAX_GROW,
+        "resolution": f"{benches.RESOLUTION:.6e}",
         "max_step": "1e-10", "retry_step": "5e-11", "statics": [], "loads": [],
         "timing": "  let tstop = 1e-9",
         "judge": "\n".join([
@@ -69,19 +72,48 @@ def test_trial_count_of_seeded_search(tmp_path):
     assert threshold <= fields["value"] * 1e-12 <= threshold + benches.RESOLUTION
 
 
-def test_bracket_grows_up_to_six_times(tmp_path):
-    # Six doublings from 4.096 ns take the lower end to -518.144 ns
-    inside = -518e-9
-    result = run_search(tmp_path, inside)
-    fields = result["values"][("probe", 0)]
-    assert fields["grow"] == 6
-    assert inside <= fields["value"] * 1e-12 <= inside + benches.RESOLUTION
-
-
-def test_bracket_just_past_six_doublings_fails(tmp_path):
-    result = run_search(tmp_path, -518.3e-9)
-    assert ("probe", 0) in result["failures"]
+@pytest.mark.parametrize("threshold", [-2.049e-9, 2.049e-9])
+def test_boundary_beyond_the_wide_bracket_fails(tmp_path, threshold):
+    result = run_search(tmp_path, threshold, relax_base=3e-9)
+    assert ("probe", 0) not in result["values"]
     assert "search failed code=2" in result["failures"][("probe", 0)]
+
+
+@pytest.mark.parametrize("threshold", [-2.0479e-9, 2.0479e-9])
+def test_boundary_just_inside_the_wide_bracket_is_found(tmp_path, threshold):
+    result = run_search(tmp_path, threshold, relax_base=3e-9)
+    value = result["values"][("probe", 0)]["value"] * 1e-12
+    assert threshold <= value <= threshold + benches.RESOLUTION + 1e-15
+
+
+@pytest.mark.parametrize("threshold, grows", [(2.047e-9, 12), (2.0479e-9, 13), (-2.0479e-9, 13)])
+def test_seeded_bracket_widens_to_the_wide_bracket(tmp_path, threshold, grows):
+    # From a seed of 0 the bracket of one resolution doubles outwards, its
+    # upper end at 0.5 (2^k - 1) ps after k doublings, clipped at 2.048 ns
+    result = run_search(tmp_path, threshold, first=False, seed=0.0, bracket=0.125e-12, relax_base=3e-9)
+    fields = result["values"][("probe", 0)]
+    assert fields["grow"] == grows
+    assert threshold <= fields["value"] * 1e-12 <= threshold + benches.RESOLUTION + 1e-15
+
+
+@pytest.mark.parametrize("threshold", [-2.049e-9, 2.049e-9])
+def test_seeded_bracket_fails_past_the_wide_bracket(tmp_path, threshold):
+    result = run_search(tmp_path, threshold, first=False, seed=0.0, bracket=0.125e-12, relax_base=3e-9)
+    assert "search failed code=2" in result["failures"][("probe", 0)]
+
+
+def test_standing_search_runs_no_relaxed_trial(tmp_path):
+    # Both ends of a bracket of one resolution and nothing else
+    result = run_search(tmp_path, 10.1e-12, first=False, seed=10.25e-12, bracket=0.125e-12, relaxed=False)
+    fields = result["values"][("probe", 0)]
+    assert fields["trials"] == 2 and fields["grow"] == 0
+    assert fields["value"] == pytest.approx(10.25, abs=1e-9)
+
+
+def test_standing_search_with_a_threshold_past_the_relaxed_offset_is_found(tmp_path):
+    # Nothing is timed against a relaxed trial, so no relaxed offset bounds the search
+    result = run_search(tmp_path, 2.03e-9, first=False, seed=2.03e-9, bracket=0.125e-12, relaxed=False)
+    assert result["values"][("probe", 0)]["value"] == pytest.approx(2030.0, abs=0.25)
 
 
 def test_relaxed_trial_must_pass(tmp_path):
@@ -101,7 +133,7 @@ def test_seed_outside_bracket_still_found(tmp_path):
 
 def test_pulse_floor_fails_when_lower_end_passes(tmp_path):
     # A pulse search cannot go below its floor, so a passing floor is a failure
-    result = run_search(tmp_path, -1e-9, floor="2e-12")
+    result = run_search(tmp_path, -1e-9, wide_lo=2e-12)
     assert "code=2" in result["failures"][("probe", 0)]
 
 

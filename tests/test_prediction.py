@@ -145,8 +145,8 @@ def _body(task, thresholds, bracket=0.25e-12):
             "search.sp", task=task.name, table=task.name, point=number, count=max(2, len(task.points)),
             first=number == 0, seed=None, predictions=all_ways[number],
             related_ramp="1e-11", data_ramp="1e-11", wide_lo=f"{-benches.WIDE:.6e}",
-            wide_hi=f"{benches.WIDE:.6e}", floor="-1", bracket=f"{bracket:.6e}",
-            relax_base="2e-9", resolution=f"{benches.RESOLUTION:.6e}", max_grow=benches.MAX_GROW,
+            wide_hi=f"{benches.WIDE:.6e}", relaxed=True, bracket=f"{bracket:.6e}",
+            relax_base="2e-9", resolution=f"{benches.RESOLUTION:.6e}",
             max_step="1e-10", retry_step="5e-11", statics=[], loads=[], timing="  let tstop = 1e-9",
             judge="\n".join(["  let pass = 0", "  let dly = 0", f"  if t >= {threshold:.9e}",
                              "    let pass = 1", "  end"])))
@@ -165,24 +165,24 @@ def _value(result, number):
 
 
 def test_plane_prediction_saves_the_wide_bracket(tmp_path):
-    # Points (0, 0), (0, 1), (1, 0), (1, 1) lie on a plane; the written values
-    # sit up to one resolution above it, so (1, 1) may need one doubling
+    # Points (0, 0), (0, 1), (1, 0), (1, 1) lie on a plane, so the written
+    # values 100.25, 130.25 and 90.25 ps predict 120.25 ps, the passing end of
+    # (1, 1), which a bracket of two resolutions holds in its middle: the
+    # relaxed trial, both ends and one halving
     thresholds = [100.1 * PS, 130.1 * PS, 90.1 * PS, 120.1 * PS]
     result = run_table(tmp_path, thresholds)
     for number, threshold in enumerate(thresholds):
         assert threshold <= _value(result, number) <= threshold + benches.RESOLUTION
     assert result["values"][("probe", 0)]["trials"] == 17
     fields = result["values"][("probe", 3)]
-    assert fields["grow"] <= 1 and fields["trials"] <= 6
+    assert fields["grow"] == 0 and fields["trials"] == 4
 
 
 BRACKET = benches.SEARCH["bracket"]
+RES = benches.RESOLUTION
 
-# Six doublings of a bracket of half-width h carry its ends 2h (2^6 - 1) further out
-REACH = BRACKET + 2 * (2 * BRACKET) * (2 ** benches.MAX_GROW - 1)
-
-# A prediction in the middle of a resolution step, so its bracket is symmetric
-GUESS = 120.125 * PS
+# A prediction of a passing end on the resolution grid
+GUESS = 120.0 * PS
 
 
 def run_point(tmp_path, guess, threshold, bracket=BRACKET):
@@ -192,42 +192,46 @@ def run_point(tmp_path, guess, threshold, bracket=BRACKET):
     return spice.run_deck(tmp_path / "probe", DECK.format(body=body), [], [("probe", 0)])
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_prediction_off_by_just_more_than_the_bracket_doubles(tmp_path, sign):
-    threshold = GUESS + sign * (BRACKET + 0.01 * PS)
+def wide_value(tmp_path, threshold):
+    task = benches.Task("search", "probe", "cell", [(0, 0, 1, 1)], {})
+    result = spice.run_deck(tmp_path / "wide", DECK.format(body=_body(task, [threshold])), [], [("probe", 0)])
+    return result["values"][("probe", 0)]["value"]
+
+
+@pytest.mark.parametrize("threshold", [GUESS + RES + 0.01 * PS, GUESS - RES - 0.01 * PS])
+def test_prediction_off_by_just_more_than_one_resolution_widens_once(tmp_path, threshold):
+    # The passing ends are 120.5 and 119.75 ps, one step past the bracket 119.75 to 120 ps
     fields = run_point(tmp_path, GUESS, threshold)["values"][("probe", 0)]
     assert fields["grow"] == 1
-    assert threshold <= fields["value"] * PS <= threshold + benches.RESOLUTION
+    assert fields["value"] == wide_value(tmp_path, threshold)
+    assert threshold <= fields["value"] * PS <= threshold + RES
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_prediction_just_inside_the_bracket_needs_no_doubling(tmp_path, sign):
-    # A bracket one resolution wide needs no halving: the relaxed trial and both ends
-    threshold = GUESS + sign * (BRACKET - 0.01 * PS)
+@pytest.mark.parametrize("threshold", [GUESS - 0.01 * PS, GUESS - RES + 0.01 * PS])
+def test_prediction_within_its_resolution_needs_no_widening(tmp_path, threshold):
+    # The relaxed trial and both ends of the bracket 119.75 to 120 ps
     fields = run_point(tmp_path, GUESS, threshold)["values"][("probe", 0)]
-    assert fields["grow"] == 0
-    assert fields["trials"] == 3 + max(0, math.ceil(math.log2(2 * BRACKET / benches.RESOLUTION) - 1e-9))
-    assert threshold <= fields["value"] * PS <= threshold + benches.RESOLUTION
+    assert fields["grow"] == 0 and fields["trials"] == 3
+    assert fields["value"] == pytest.approx(120.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_doubling_exhausted_fails_the_point(tmp_path, sign):
-    result = run_point(tmp_path, GUESS, GUESS + sign * (REACH + 0.1 * PS))
+@pytest.mark.parametrize("guess", [100.0 * PS, 140.0 * PS])
+def test_prediction_20_ps_off_closes_on_the_wide_value(tmp_path, guess):
+    threshold = 120.1 * PS
+    fields = run_point(tmp_path, guess, threshold)["values"][("probe", 0)]
+    assert fields["grow"] >= 1
+    assert fields["value"] == wide_value(tmp_path, threshold) == pytest.approx(120.25, abs=1e-6)
+
+
+@pytest.mark.parametrize("threshold", [-2.049e-9, 2.049e-9])
+def test_prediction_with_the_boundary_past_the_wide_bracket_fails(tmp_path, threshold):
+    task = benches.Task("search", "probe", "cell", [(0, 0, 1, 1)], {"seeds": [GUESS]})
+    body = _body(task, [threshold]).replace("let guessed = 0\nlet guess = 0\n",
+                                            f"let guessed = 1\nlet guess = {GUESS:.9e}\n")
+    body = body.replace("let relax = 2e-9", "let relax = 3e-9")
+    result = spice.run_deck(tmp_path / "probe", DECK.format(body=body), [], [("probe", 0)])
     assert ("probe", 0) not in result["values"]
     assert "code=2" in result["failures"][("probe", 0)]
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_doubling_just_inside_six_finds_the_point(tmp_path, sign):
-    threshold = GUESS + sign * (REACH - 0.1 * PS)
-    fields = run_point(tmp_path, GUESS, threshold)["values"][("probe", 0)]
-    assert fields["grow"] == 6
-    assert threshold <= fields["value"] * PS <= threshold + benches.RESOLUTION
-
-
-def test_reach_of_six_doublings_by_hand():
-    # From 120.125 +- 0.125 ps the upper end moves to 120.75, 121.75, 123.75, 127.75, 135.75 and 151.75 ps
-    assert GUESS + REACH == pytest.approx(151.75 * PS)
 
 
 def test_failed_neighbour_leaves_the_wide_bracket(tmp_path):

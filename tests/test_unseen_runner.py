@@ -18,12 +18,48 @@ def _row(table, timing_type, pin, related, x, y, model, kind, cell=CELL, when=No
     return row
 
 
+AXIS = [0.01e-9, 0.5e-9, 1.5e-9]
+
+
+def _plane(base, slope_1=20.0, slope_2=-8.0):
+    """Table of values in seconds, straight in both axes, so its spline is known."""
+    return [[base + slope_1 * x + slope_2 * y for y in AXIS] for x in AXIS]
+
+
+def _timing(pin, related, timing_type, tables, when=None, states=None, two_axes=True):
+    timing = {"pin": pin, "related_pin": related, "timing_type": timing_type, "when": when,
+              "index_1": list(AXIS), "tables": tables}
+    if two_axes:
+        timing["index_2"] = list(AXIS)
+    if states:
+        timing["states"] = states
+    return timing
+
+
+def _results(cell, *timings):
+    return {cell: {"capacitance": {}, "timing": list(timings), "failed": []}}
+
+
+def _pulse_timing(rise_base, fall_base):
+    rise = [rise_base + 30.0 * x for x in AXIS]
+    fall = [fall_base + 30.0 * x for x in AXIS]
+    return _timing("GATE_N", "GATE_N", "min_pulse_width", {"fall_constraint": [max(a, b) for a, b in zip(rise, fall)]},
+                   states={"fall_constraint": {"rise": rise, "fall": fall}}, two_axes=False)
+
+
+LATCH_RESULTS = _results(
+    CELL,
+    _timing("D", "GATE_N", "hold_rising", {"fall_constraint": _plane(-50e-12)}),
+    _timing("D", "GATE_N", "setup_rising", {"rise_constraint": _plane(70e-12)}),
+    _pulse_timing(200e-12, 190e-12))
+
+
 def test_plan_groups_delay_tables_by_point():
     cells = {CELL: load_cell("sky130A", CELL)}
     rows = [_row(table, "combinational", "Q", "D", 1e-10, 2e-15, 3e-10, "delay")
             for table in runner.DELAY_TABLES]
     rows.append(_row("cell_rise", "combinational", "Q", "D", 2e-10, 2e-15, 3e-10, "delay"))
-    tasks, lookup = runner.plan(rows, cells, 0.25e-12)
+    tasks, lookup = runner.plan(rows, cells, 0.25e-12, {})
     (task,) = tasks[CELL]
     assert task.kind == "delay" and len(task.points) == 2
     assert lookup[rows[0]["key"]][0][3] == "cell_rise"
@@ -34,12 +70,17 @@ def test_plan_maps_tables_to_searches_with_seeds():
     rows = [_row("fall_constraint", "hold_rising", "D", "GATE_N", 1e-10, 2e-10, -5e-11, "constraint"),
             _row("rise_constraint", "setup_rising", "D", "GATE_N", 1e-10, 2e-10, 7e-11, "constraint"),
             _row("fall_constraint", "min_pulse_width", "GATE_N", "GATE_N", 1e-10, None, 2e-10, "constraint")]
-    tasks, lookup = runner.plan(rows, cells, 0.25e-12)
+    tasks, lookup = runner.plan(rows, cells, 0.25e-12, runner.state_tables(LATCH_RESULTS))
     by_name = {task.name: task for task in tasks[CELL]}
     assert by_name["unseen_D_hold_fall"].spec["check"] == "hold"
     assert by_name["unseen_D_hold_fall"].spec["edge"] == "fall"
-    assert by_name["unseen_D_setup_rise"].spec["seeds"] == [7e-11]
+
+    # Seeds are the spline of the run's own table, not the library value of the row
+    assert by_name["unseen_D_setup_rise"].spec["seeds"] == [pytest.approx(70e-12 + 20.0 * 1e-10 - 8.0 * 2e-10)]
+    assert by_name["unseen_D_hold_fall"].spec["seeds"] == [pytest.approx(-50e-12 + 20.0 * 1e-10 - 8.0 * 2e-10)]
     assert by_name["unseen_D_setup_rise"].spec["bracket"] == 0.25e-12
+    assert by_name["unseen_GATE_N_pulse_low_rise"].spec["seeds"] == [pytest.approx(200e-12 + 30.0 * 1e-10)]
+    assert by_name["unseen_GATE_N_pulse_low_fall"].spec["seeds"] == [pytest.approx(190e-12 + 30.0 * 1e-10)]
     assert by_name["unseen_GATE_N_pulse_low_rise"].kind == "pulse"
     assert by_name["unseen_GATE_N_pulse_low_fall"].spec["edge"] == "fall"
     assert len(lookup[rows[2]["key"]]) == 2
@@ -50,7 +91,7 @@ def test_pulse_plan_numbers_its_points_and_finds_them_again():
     widths = [1e-10, 2.5e-10, 6e-10]
     rows = [_row("fall_constraint", "min_pulse_width", "GATE_N", "GATE_N", x, None, 2e-10, "constraint")
             for x in widths]
-    tasks, lookup = runner.plan(rows, cells, 0.25e-12)
+    tasks, lookup = runner.plan(rows, cells, 0.25e-12, runner.state_tables(LATCH_RESULTS))
     by_name = {task.name: task for task in tasks[CELL]}
     assert sorted(by_name) == ["unseen_GATE_N_pulse_low_fall", "unseen_GATE_N_pulse_low_rise"]
     for task in by_name.values():
@@ -72,7 +113,7 @@ def test_pulse_plan_numbers_its_points_and_finds_them_again():
 def test_delay_plan_over_two_states_names_each_state():
     cells = {FLOP: load_cell("sky130A", FLOP)}
     rows = [_row("cell_rise", "rising_edge", "Q", "CLK", 1e-10, 2e-15, 3e-10, "delay", cell=FLOP)]
-    tasks, lookup = runner.plan(rows, cells, 0.25e-12)
+    tasks, lookup = runner.plan(rows, cells, 0.25e-12, {})
     states = {task.name: task.spec["state"] for task in tasks[FLOP]}
     assert states == {"unseen_CLK_Q_rising_edge_DE0_SCE1": {"DE": 0, "SCE": 1},
                       "unseen_CLK_Q_rising_edge_DE1_SCE0": {"DE": 1, "SCE": 0}}
@@ -85,7 +126,7 @@ def test_constraint_plan_over_two_states_names_each_state():
                  cell=FLOP, when="DE&!SCE"),
             _row("rise_constraint", "setup_rising", "DE", "CLK", 1e-10, 2e-10, 7e-11, "constraint",
                  cell=FLOP, when="!SCE")]
-    tasks, lookup = runner.plan(rows, cells, 0.25e-12)
+    tasks, lookup = runner.plan(rows, cells, 0.25e-12, runner.state_tables(_flop_results(10e-12, 40e-12)))
     states = {task.name: task.spec["state"] for task in tasks[FLOP]}
     assert states == {"unseen_D_setup_rise": {"DE": 1, "SCE": 0},
                       "unseen_DE_setup_rise_D0_IQ1_SCE0": {"SCE": 0, "D": 0, "IQ": 1},
@@ -99,7 +140,68 @@ def test_library_arc_missing_from_cell_file_fails():
     cells = {CELL: load_cell("sky130A", CELL)}
     rows = [_row("cell_rise", "combinational", "Q", "GATE_N", 1e-10, 2e-15, 3e-10, "delay")]
     with pytest.raises(ValueError, match="does not describe"):
-        runner.plan(rows, cells, 0.25e-12)
+        runner.plan(rows, cells, 0.25e-12, {})
+
+
+def _flop_results(first, second):
+    return _results(
+        FLOP,
+        _timing("D", "CLK", "setup_rising", {"rise_constraint": _plane(30e-12)}, when="DE&!SCE"),
+        _timing("DE", "CLK", "setup_rising", {"rise_constraint": _plane(max(first, second))}, when="!SCE",
+                states={"rise_constraint": {"D0_IQ1_SCE0": _plane(first), "D1_IQ0_SCE0": _plane(second)}}))
+
+
+FLOP_ROWS = [_row("rise_constraint", "setup_rising", "DE", "CLK", 1e-10, 2e-10, 99e-12, "constraint",
+                  cell=FLOP, when="!SCE")]
+
+
+@pytest.mark.parametrize("first, second", [(10e-12, 40e-12), (40e-12, 10e-12)])
+def test_each_state_is_seeded_from_its_own_table(first, second):
+    cells = {FLOP: load_cell("sky130A", FLOP)}
+    tasks, _ = runner.plan(FLOP_ROWS, cells, 0.125e-12, runner.state_tables(_flop_results(first, second)))
+    seeds = {task.name: task.spec["seeds"][0] for task in tasks[FLOP]}
+    offset = 20.0 * 1e-10 - 8.0 * 2e-10
+    assert seeds["unseen_DE_setup_rise_D0_IQ1_SCE0"] == pytest.approx(first + offset)
+    assert seeds["unseen_DE_setup_rise_D1_IQ0_SCE0"] == pytest.approx(second + offset)
+
+
+def test_missing_results_table_fails():
+    cells = {FLOP: load_cell("sky130A", FLOP)}
+    with pytest.raises(ValueError, match="no table"):
+        runner.plan(FLOP_ROWS, cells, 0.125e-12, runner.state_tables(_results(FLOP)))
+
+
+def test_missing_state_table_fails():
+    # The worst table alone is no seed for a table that covers two states
+    results = _flop_results(10e-12, 40e-12)
+    del results[FLOP]["timing"][1]["states"]
+    cells = {FLOP: load_cell("sky130A", FLOP)}
+    with pytest.raises(ValueError, match="state"):
+        runner.plan(FLOP_ROWS, cells, 0.125e-12, runner.state_tables(results))
+
+
+@pytest.mark.parametrize("garble", ["text", "short row", "nan"])
+def test_garbled_state_table_fails(garble):
+    results = _flop_results(10e-12, 40e-12)
+    table = results[FLOP]["timing"][1]["states"]["rise_constraint"]["D0_IQ1_SCE0"]
+    if garble == "text":
+        table[1][1] = "x"
+    elif garble == "short row":
+        table[2].pop()
+    else:
+        table[0][2] = float("nan")
+    cells = {FLOP: load_cell("sky130A", FLOP)}
+    with pytest.raises(ValueError):
+        runner.plan(FLOP_ROWS, cells, 0.125e-12, runner.state_tables(results))
+
+
+def test_missing_pulse_direction_fails():
+    results = _results(CELL, _pulse_timing(200e-12, 190e-12))
+    del results[CELL]["timing"][0]["states"]["fall_constraint"]["fall"]
+    rows = [_row("fall_constraint", "min_pulse_width", "GATE_N", "GATE_N", 1e-10, None, 2e-10, "constraint")]
+    cells = {CELL: load_cell("sky130A", CELL)}
+    with pytest.raises(ValueError, match="state fall"):
+        runner.plan(rows, cells, 0.125e-12, runner.state_tables(results))
 
 
 @pytest.mark.parametrize("derate", [1.0, 0.5])

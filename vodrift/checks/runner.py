@@ -8,7 +8,7 @@ import time
 from pathlib import Path
 
 from vodrift.checks import unseen
-from vodrift.interpolate import lookup_2d
+from vodrift.interpolate import spline_1d, spline_2d
 from vodrift.liberty.reader import read_timing_tables, read_units
 from vodrift.measure import benches, run
 
@@ -33,29 +33,53 @@ def _arc(cell, kind, pin, related_pin, timing_type=None, when=None):
 # Tasks at the unseen points
 # -----------------------------------------------------------------------------
 
-def state_seeds(results):
-    """Each side state's own constraint table from a run's results, by table identity."""
-    seeds = {}
+def state_tables(results):
+    """Each side state's own table from a run's results, by table identity and state label.
+
+    A table that covers one state is filed under the label None.  The labels
+    of a pulse width are its two data directions.
+    """
+    tables = {}
     for cell_name, entry in (results or {}).items():
         for timing in entry.get("timing", []):
-            for table, states in timing.get("states", {}).items():
+            for table, values in timing.get("tables", {}).items():
+                if not table.endswith("_constraint"):
+                    continue
                 key = (cell_name, timing["pin"], timing["timing_type"], timing.get("when"), table)
-                seeds[key] = {label: (timing["index_1"], timing["index_2"], values)
-                              for label, values in states.items()}
-    return seeds
+                own = timing.get("states", {}).get(table)
+                labelled = own.items() if own else [(None, values)]
+                tables[key] = {label: (timing["index_1"], timing.get("index_2"), table_values)
+                               for label, table_values in labelled}
+    return tables
 
 
-def plan(rows, cells, bracket, seeds=None):
+def spline_seed(tables, key, label, single, x, y):
+    """Natural cubic spline of one state's own table at (x, y); no table is an error."""
+    own = tables.get(key)
+    if own is None:
+        raise ValueError(f"the run's results hold no table {'/'.join(str(part) for part in key)} to seed from")
+    if label in own:
+        index_1, index_2, values = own[label]
+    elif single and None in own:
+        index_1, index_2, values = own[None]
+    else:
+        raise ValueError(f"the run's results hold no table of state {label} for "
+                         f"{'/'.join(str(part) for part in key)}")
+    if y is None:
+        return spline_1d(index_1, values, x)
+    return spline_2d(index_1, index_2, values, x, y)
+
+
+def plan(rows, cells, bracket, tables):
     """One task per arc and table, keyed back to the rows.
 
-    A constraint is searched from a bracket of the given half-width around the
-    library value, doubled where both ends agree, so the direct value is found
-    to the search resolution wherever it lies.  Where a table holds the worst
-    of several side states, each state is searched and the largest taken; a
-    state starts from its own table of the run where seeds hold it, since the
-    library value is the worst state's only.
+    A constraint or pulse width is searched from a bracket of the given
+    half-width around a natural cubic spline of its own state's table in the
+    run's results, widened where both ends agree, so the direct value is
+    found to the search resolution wherever it lies.  Where a table holds the
+    worst of several side states or data directions, each is searched and
+    the largest taken.
     """
-    seeds = seeds or {}
     tasks = {}
     lookup = {}
     for row in rows:
@@ -76,39 +100,33 @@ def plan(rows, cells, bracket, seeds=None):
                     task.spec["keys"][point] = len(task.points)
                     task.points.append((len(task.points), 0, row["x"], row["y"]))
                 lookup[row["key"]].append((row["cell"], name, task.spec["keys"][point], row["table"]))
-        elif row["timing_type"] == "min_pulse_width":
-            # The library holds the wider of two data directions, which is no seed for
-            # the narrower one, so each direction is searched from its own last point
+            continue
+
+        key = (row["cell"], row["pin"], row["timing_type"], row.get("when"), row["table"])
+        if row["timing_type"] == "min_pulse_width":
             arc = _arc(cell, "min_pulse_width", row["pin"], row["related_pin"])
-            lookup[row["key"]] = []
-            for edge in ("rise", "fall"):
-                name = f"unseen_{row['pin']}_pulse_{arc['pulse']}_{edge}"
-                task = tasks.setdefault((row["cell"], name), benches.Task(
-                    "pulse", name, row["cell"], [], {"arc": arc, "edge": edge}))
-                lookup[row["key"]].append((row["cell"], name, len(task.points), "value"))
-                task.points.append((len(task.points), 0, row["x"], None))
+            searches = [(f"unseen_{row['pin']}_pulse_{arc['pulse']}_{edge}", "pulse", edge, {"edge": edge}, False)
+                        for edge in ("rise", "fall")]
         else:
             arc = _arc(cell, "constraint", row["pin"], row["related_pin"], when=row.get("when"))
             check = row["timing_type"].split("_")[0]
             edge = row["table"].split("_")[0]
             states = benches.side_states(arc)
-            own = seeds.get((row["cell"], row["pin"], row["timing_type"], row.get("when"), row["table"]), {})
-            lookup[row["key"]] = []
+            searches = []
             for state in states:
-                name = f"unseen_{arc.get('label', row['pin'])}_{check}_{edge}"
                 label = benches.state_label(state)
+                name = f"unseen_{arc.get('label', row['pin'])}_{check}_{edge}"
                 if len(states) > 1:
                     name += f"_{label}"
-                task = tasks.setdefault((row["cell"], name), benches.Task(
-                    "search", name, row["cell"], [],
-                    {"arc": arc, "check": check, "edge": edge, "state": state, "seeds": [], "bracket": bracket}))
-                lookup[row["key"]].append((row["cell"], name, len(task.points), "value"))
-                task.points.append((len(task.points), 0, row["x"], row["y"]))
-                if label in own:
-                    index_1, index_2, values = own[label]
-                    task.spec["seeds"].append(lookup_2d(index_1, index_2, values, row["x"], row["y"]))
-                else:
-                    task.spec["seeds"].append(row["model"])
+                searches.append((name, "search", label, {"check": check, "edge": edge, "state": state},
+                                 len(states) == 1))
+        lookup[row["key"]] = []
+        for name, kind, label, spec, single in searches:
+            task = tasks.setdefault((row["cell"], name), benches.Task(
+                kind, name, row["cell"], [], {"arc": arc, **spec, "seeds": [], "bracket": bracket}))
+            lookup[row["key"]].append((row["cell"], name, len(task.points), "value"))
+            task.points.append((len(task.points), 0, row["x"], row["y"]))
+            task.spec["seeds"].append(spline_seed(tables, key, label, single, row["x"], row["y"]))
     by_cell = {}
     for (cell_name, _), task in tasks.items():
         by_cell.setdefault(cell_name, []).append(task)
@@ -173,10 +191,17 @@ def check_unseen(config, lib, folder, workers, report=None):
         print(f"check unseen: {lib} holds no table of the configuration's cells", file=sys.stderr)
         return 1
 
-    # The run's own per-state tables steer the searches of tables that hold a worst of states
+    # Every search starts from a spline of its own state's table in the run's results
     results = Path(folder) / "results.json"
-    seeds = state_seeds(json.loads(results.read_text())) if results.is_file() else {}
-    tasks, lookup = plan(rows, cells, config["search"]["unseen_bracket"], seeds)
+    try:
+        tables = state_tables(json.loads(results.read_text()))
+        tasks, lookup = plan(rows, cells, config["search"]["unseen_bracket"], tables)
+    except FileNotFoundError:
+        print(f"check unseen: no results {results} of the run to seed the searches from", file=sys.stderr)
+        return 1
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        print(f"check unseen: cannot seed the searches from {results}: {error!r}", file=sys.stderr)
+        return 1
     started = time.monotonic()
     collected, stats = run.simulate(config, check_folder, tasks, adapter, cells, header, netlists,
                                     workers, "unseen")

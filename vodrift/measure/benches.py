@@ -10,7 +10,6 @@ from vodrift.config import PREDICTORS, SEARCH
 # The wide bracket spans 2^14 resolutions, so its halvings land on the resolution grid
 WIDE = 2.048e-9
 RESOLUTION = 0.25e-12
-MAX_GROW = 6
 PULSE_FLOOR = 2e-12
 RELAX_BASE = 2e-9
 
@@ -680,12 +679,87 @@ def _search_values(cell, task, driven, vdd, max_step, first, seed, search, numbe
         "bracket": _fmt(bracket),
         "relax_base": _fmt(RELAX_BASE),
         "resolution": _fmt(task.spec.get("resolution", RESOLUTION)),
-        "max_grow": MAX_GROW,
         "max_step": _fmt(max_step),
         "retry_step": _fmt(max_step * RETRY_STEP),
         "statics": statics,
         "loads": output_loads(cell, constraint_load(cell)),
     }
+
+
+def _trial_levels(cell, task):
+    """Old and new data level, the value a trial must capture, the value held at the start
+    and, for a flop, the level that its loading cycle stores."""
+    arc = task.spec["arc"]
+    check, edge = task.spec["check"], task.spec["edge"]
+    old, new = (0, 1) if edge == "rise" else (1, 0)
+    if cell["bench"] != "flop":
+        captured = new if check == "setup" else old
+        initial = 0 if cell["bench"] == "clock_gate" else old
+        return old, new, captured, initial, None
+
+    # The flop holds its stored value and captures what the inputs select
+    state = task_state(task)
+    initial = stored_before(cell, task)
+    before, after = _loaded(cell, task, state, initial)
+    if before == after:
+        raise BenchError(f"{cell['name']}: {arc['pin']} {edge} under {state} does not change "
+                         f"what the flop captures")
+    captured = after if check == "setup" else before
+    loading = old if before == initial else new
+    return old, new, captured, initial, loading
+
+
+def standing(cell, task):
+    """True where a search's trials are judged on an output that must keep its level."""
+    if task.kind == "search":
+        _, _, captured, initial, _ = _trial_levels(cell, task)
+        return captured == initial
+    if task.kind == "pulse":
+        return cell["bench"] == "clock_gate" and task.spec["edge"] == "fall"
+    return False
+
+
+def standing_slews(cell, task):
+    """Input slew by which each point of a standing search is timed, the larger of its two."""
+    if task.kind == "pulse":
+        return [point[2] for point in task.points]
+    return [max(point[2], point[3]) for point in task.points]
+
+
+def _after_edges(task, search, load, kind, slew):
+    """Time from the last input edge to the end of a trial, as ngspice text.
+
+    A switching output is timed against its relaxed trial.  A standing output
+    has none, so it is watched for three times the cell's slowest delay at the
+    slew, measured beforehand, on top of the same window.
+    """
+    window = search["window"] + SETTLE_PER_FARAD * load
+    if kind == "transition":
+        return f"{window:.6e} + 3 * refdly"
+    windows = task.spec.get("windows") or {}
+    if slew not in windows:
+        raise BenchError(f"{task.name}: no measured delay at a slew of {slew:.6g} s to time its standing "
+                         f"output by")
+    return _fmt((window + 3 * windows[slew]) * task.spec.get("window_scale", 1))
+
+
+def window_tasks(cell, slews):
+    """Delay tasks at the constraint load, one per delay arc and side state, at every slew given."""
+    load = constraint_load(cell)
+    points = [(k, 0, slew, load) for k, slew in enumerate(sorted(set(slews)))]
+    tasks = []
+    for arc in cell["arc"]:
+        if arc["kind"] != "delay":
+            continue
+        table = f"window_{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}"
+        states = side_states(arc)
+        for state in states:
+            name = table if len(states) == 1 else f"{table}_{state_label(state)}"
+            tasks.append(Task("delay", name, cell["name"], list(points),
+                              {"arc": arc, "state": state, "table": table}))
+    if not tasks:
+        raise BenchError(f"{cell['name']}: no delay arc to time a standing output by")
+    return tasks
 
 
 def search_point(cell, task, point, header, vdd, max_step, first, seed=None, search=SEARCH, predicted=None):
@@ -700,26 +774,13 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None, sea
     if arc.get("related_edge") != ("rise" if closed == 1 else "fall"):
         raise BenchError(f"{cell['name']}: constraint of {arc['pin']} must be against the closing edge")
 
-    old, new = (0, 1) if edge == "rise" else (1, 0)
+    old, new, captured, initial, loading = _trial_levels(cell, task)
     origin, clock_lead, data_lead = START, (), ()
     if cell["bench"] == "flop":
-        # The flop holds its stored value and captures what the inputs select
-        state = task_state(task)
-        initial = stored_before(cell, task)
-        before, after = _loaded(cell, task, state, initial)
-        if before == after:
-            raise BenchError(f"{cell['name']}: {arc['pin']} {edge} under {state} does not change "
-                             f"what the flop captures")
-        captured = after if check == "setup" else before
-
         # A clock cycle loads the stored value again before the edge under
         # test, so the floating nodes of the clocked stacks carry the charge
         # of a clocked flop and not their leakage levels at the operating point
-        loading = old if before == initial else new
         clock_lead, data_lead, origin = _loading_cycle(cell, header, related_slew, data_slew, loading, old)
-    else:
-        captured = new if check == "setup" else old
-        initial = 0 if cell["bench"] == "clock_gate" else old
     kind = "transition" if captured != initial else "stand"
     sign = -1 if check == "setup" else 1
     clock_edge, data_edge = direction(fam.clock_open, closed), direction(old, new)
@@ -747,7 +808,7 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None, sea
         f"  if td + {1 - data_share:.6g} * rd > tstop",
         f"    let tstop = td + {1 - data_share:.6g} * rd",
         "  end",
-        f"  let tstop = tstop + {search['window'] + SETTLE_PER_FARAD * load:.6e} + 3 * refdly",
+        f"  let tstop = tstop + {_after_edges(task, search, load, kind, max(related_slew, data_slew))}",
         "  let tend = tstop - 2e-12",
         f"  let tfrom = {reference_start}",
     ]
@@ -755,9 +816,10 @@ def search_point(cell, task, point, header, vdd, max_step, first, seed=None, sea
     values = _search_values(cell, task, (clock, data), vdd, max_step, first, seed, search,
                             task.points.index(point), predicted)
     values.update({
+        "relaxed": kind == "transition",
         "related_ramp": _fmt(ramp(related_slew, header, clock_edge)),
         "data_ramp": _fmt(ramp(data_slew, header, data_edge)),
-        "wide_lo": _fmt(-WIDE), "wide_hi": _fmt(WIDE), "floor": "-1",
+        "wide_lo": _fmt(-WIDE), "wide_hi": _fmt(WIDE),
         "timing": "\n".join(timing),
         "judge": _judge(kind, out, captured if kind == "transition" else initial, vdd, reference, header),
     })
@@ -832,8 +894,9 @@ def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None, sear
         reference, reference_start = "tz", "sz"
     else:
         reference, reference_start = "to", "so"
+    kind = "stand" if standing(cell, task) else "transition"
     timing += [
-        f"  let tstop = sz + rc + {search['window'] + SETTLE_PER_FARAD * load:.6e} + 3 * refdly",
+        f"  let tstop = sz + rc + {_after_edges(task, search, load, kind, related_slew)}",
         "  let tend = tstop - 2e-12",
         f"  let tfrom = {reference_start}",
     ]
@@ -841,19 +904,20 @@ def pulse_point(cell, task, point, header, vdd, max_step, first, seed=None, sear
     values = _search_values(cell, task, (clock, data), vdd, max_step, first, seed, search,
                             task.points.index(point), predicted)
     values.update({
+        "relaxed": kind == "transition",
         "related_ramp": _fmt(ramp(related_slew, header, close_edge)),
         "data_ramp": _fmt(ramp(fastest, header, data_edge)),
-        "wide_lo": _fmt(PULSE_FLOOR), "wide_hi": _fmt(PULSE_FLOOR + 2 * WIDE), "floor": _fmt(PULSE_FLOOR),
+        "wide_lo": _fmt(PULSE_FLOOR), "wide_hi": _fmt(PULSE_FLOOR + 2 * WIDE),
         "timing": "\n".join(timing),
-        "judge": _pulse_judge(cell, out, new, vdd, reference, header),
+        "judge": _pulse_judge(kind, out, new, vdd, reference, header),
     })
     return values
 
 
-def _pulse_judge(cell, out, new, vdd, reference, header):
+def _pulse_judge(kind, out, new, vdd, reference, header):
     # A gate that captures 0 must keep GCLK low once the pulse's closing edge
     # crosses its threshold; GCLK may still be falling from the opening edge
     # before then, which says nothing of the latch
-    if cell["bench"] == "clock_gate" and new == 0:
+    if kind == "stand":
         return _judge("stand", out, 0, vdd, reference, header, start="tz")
     return _judge("transition", out, new, vdd, reference, header)

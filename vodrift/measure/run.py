@@ -18,6 +18,10 @@ SEEDED_POINTS_PER_DECK = 121
 PS = 1e-12
 
 
+class RunError(RuntimeError):
+    pass
+
+
 def sha256(path):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
@@ -202,6 +206,72 @@ def split_jobs(tasks):
 
 
 def simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label):
+    """Every task's decks, after the delays that time the cells' standing outputs."""
+    windows = time_windows(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label)
+    collected, stats = _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label)
+    if windows is not None:
+        _add_stats(stats, windows)
+    return collected, stats
+
+
+def time_windows(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label):
+    """Slowest delay of each cell at every slew of its standing searches, handed to those searches.
+
+    Returns the statistics of the window decks, or None where no search
+    watches a standing output.
+    """
+    standing = {}
+    for cell_name, tasks in tasks_by_cell.items():
+        cell = cells[cell_name]
+        kept = [task for task in tasks if benches.standing(cell, task)]
+        if kept:
+            standing[cell_name] = kept
+    if not standing:
+        return None
+    delays = {name: benches.window_tasks(cells[name], [slew for task in kept
+                                                       for slew in benches.standing_slews(cells[name], task)])
+              for name, kept in standing.items()}
+    # One deck per cell and stored value, so each reads the models once
+    def packed(tasks):
+        jobs = {}
+        for task in tasks:
+            jobs.setdefault(benches.stored_before(cells[task.cell], task), []).append(task)
+        return list(jobs.values())
+
+    collected, stats = _simulate(config, folder, delays, adapter, cells, header, netlists, workers,
+                                 f"{label} windows", prefix="window_", jobs_of=packed)
+
+    for name, kept in standing.items():
+        slowest = {}
+        for task in delays[name]:
+            store = collected[(name, task.name)]
+            if store["failures"]:
+                point, reason = sorted(store["failures"].items(), key=str)[0]
+                raise RunError(f"{name}: the delay {task.name} that times its standing outputs failed at "
+                               f"{point}: {reason}")
+            for k, _, slew, _ in task.points:
+                fields = store["values"][(k, 0)]
+                slowest[slew] = max(slowest.get(slew, -math.inf), fields["cell_rise"] * PS, fields["cell_fall"] * PS)
+        for task in kept:
+            task.spec["windows"] = slowest
+    for per_cell in stats["cells"].values():
+        per_cell["kinds"]["window"] = per_cell["kinds"].pop("delay")
+    return stats
+
+
+def _add_stats(stats, extra):
+    for key in ("decks", "transients", "seconds", "cpu"):
+        stats[key] += extra[key]
+    stats["deck_seconds"] += extra["deck_seconds"]
+    for cell_name, per_cell in extra["cells"].items():
+        into = stats["cells"].setdefault(cell_name, {"decks": 0, "transients": 0, "seconds": 0.0, "kinds": {}})
+        for key in ("decks", "transients", "seconds"):
+            into[key] += per_cell[key]
+        into["kinds"].update(per_cell["kinds"])
+
+
+def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label, prefix="",
+              jobs_of=split_jobs):
     folder = Path(folder)
     spiceinit = adapter.spiceinit_lines() + ["set num_threads=1"]
     work = []
@@ -209,11 +279,11 @@ def simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, wo
     for cell_name, tasks in tasks_by_cell.items():
         cell = cells[cell_name]
         path, text = netlists[cell_name]
-        for job in split_jobs(tasks):
+        for job in jobs_of(tasks):
             index = len(work)
             deck = decks.job_deck(job, cell, config, header, adapter, str(Path(path).resolve()), text)
             expected = [(task.name, n) for task in job for n in range(len(task.points))]
-            work.append((folder / "work" / f"{index:03d}", deck, spiceinit, expected))
+            work.append((folder / "work" / f"{prefix}{index:03d}", deck, spiceinit, expected))
             meta.append((cell_name, job))
     results = spice.run_jobs(work, workers, label)
 
@@ -369,10 +439,15 @@ def assemble(cells, collected, header, vdd, blocks=None):
                         "searches": 0})
                     _block_of(group, blocks, name, task.table)
                     row = group["tables"][key]
+                    own = [None] * len(slews)
                     for (i, _), fields in values.items():
                         value = fields["value"] * PS
                         row[i] = value if row[i] is None else max(row[i], value)
+                        own[i] = value
                     group["searches"] += 1
+
+                    # Each data direction's own widths, kept for the unseen check to start from
+                    group.setdefault("states", {}).setdefault(key, {})[task.spec["edge"]] = own
                 elif task.kind == "capacitance":
                     for (index, _), fields in values.items():
                         pin = arc["pins"][index]

@@ -28,8 +28,15 @@ LATCH = load_cell("sky130A", "sky130_fd_sc_hd__dlxtn_1")
 FLOP = load_cell("sky130A", "sky130_fd_sc_hd__sedfxtp_4")
 
 
+WINDOW_DELAY = 0.3e-9
+
+
 def task(cell, name):
-    return next(t for t in benches.tasks_for_cell(cell) if t.name == name)
+    found = next(t for t in benches.tasks_for_cell(cell) if t.name == name)
+    if benches.standing(cell, found):
+        # A run measures these delays first; any value serves a deck's text
+        found.spec["windows"] = {slew: WINDOW_DELAY for slew in benches.standing_slews(cell, found)}
+    return found
 
 
 def level(kind, edge):
@@ -263,15 +270,19 @@ def test_unknown_judge_fails():
 
 def test_clock_gate_pulse_capturing_zero_is_judged_from_the_closing_edge():
     # GCLK may still fall from the opening edge before tz; the latch is judged after it
-    text = benches._pulse_judge(CLOCK_GATE, "gclk", 0, VDD, "tz", HEADER)
+    assert benches.standing(CLOCK_GATE, task(CLOCK_GATE, "CLK_pulse_low_fall"))
+    text = benches._pulse_judge("stand", "gclk", 0, VDD, "tz", HEADER)
     assert "let m_from = tz" in text
     assert "meas tran m_ext max v(gclk) from=$&m_from to=$&tend" in text
     assert "$&tfrom" not in text
 
 
-@pytest.mark.parametrize("cell, new, edge", [(CLOCK_GATE, 1, "rise"), (LATCH, 1, "rise"), (LATCH, 0, "fall")])
-def test_other_pulse_judges_wait_for_the_output_edge(cell, new, edge):
-    text = benches._pulse_judge(cell, "out", new, VDD, "tz", HEADER)
+@pytest.mark.parametrize("cell, name, new, edge", [(CLOCK_GATE, "CLK_pulse_low_rise", 1, "rise"),
+                                                   (LATCH, "GATE_N_pulse_low_rise", 1, "rise"),
+                                                   (LATCH, "GATE_N_pulse_low_fall", 0, "fall")])
+def test_other_pulse_judges_wait_for_the_output_edge(cell, name, new, edge):
+    assert not benches.standing(cell, task(cell, name))
+    text = benches._pulse_judge("transition", "out", new, VDD, "tz", HEADER)
     assert f"when v(out)={level('output', edge):.6g} {edge}=1 from=$&tfrom" in text
 
 

@@ -21,8 +21,15 @@ HEADER = sky130.header("tt", VDD, 25, [FLOP["name"]])
 HEADER["operating_conditions"] = {"name": "tt", "process": 1.0, "voltage": VDD, "temperature": 25.0}
 
 
+WINDOW_DELAY = 0.3e-9
+
+
 def task(name, cell=FLOP):
-    return next(t for t in benches.tasks_for_cell(cell) if t.name == name)
+    found = next(t for t in benches.tasks_for_cell(cell) if t.name == name)
+    if benches.standing(cell, found):
+        # A run measures these delays first; any value serves a deck's text
+        found.spec["windows"] = {slew: WINDOW_DELAY for slew in benches.standing_slews(cell, found)}
+    return found
 
 
 def _with(cell, **changes):
@@ -399,21 +406,30 @@ def test_unseen_searches_each_state_from_its_own_table():
     assert len(lookup[("k", "DE", "!SCE")]) == 2
 
 
-def test_unseen_without_run_tables_starts_every_state_from_the_library():
-    tasks, _ = runner.plan(_rows(), {FLOP["name"]: FLOP}, 0.125 * PS)
-    assert [t.spec["seeds"] for t in tasks[FLOP["name"]]] == [[50 * PS], [50 * PS]]
+def test_unseen_without_run_tables_fails():
+    with pytest.raises(ValueError, match="no table"):
+        runner.plan(_rows(), {FLOP["name"]: FLOP}, 0.125 * PS, {})
+
+
+def _tables(pin, when):
+    # Every state of every arc of the pin, so only the arc's own when is tested
+    index = [0.1 * NS, 0.5 * NS]
+    own = (index, index, [[10 * PS, 10 * PS], [10 * PS, 10 * PS]])
+    labels = {benches.state_label(state) for arc in FLOP["arc"] if arc.get("pin") == pin
+              for state in benches.side_states(arc)}
+    return {(FLOP["name"], pin, "setup_rising", when, "rise_constraint"): {label: own for label in labels}}
 
 
 @pytest.mark.parametrize("when, label", [("DE", "SCE_DE"), ("!DE", "SCE_nDE")])
 def test_unseen_finds_the_arc_of_its_when(when, label):
-    tasks, _ = runner.plan(_rows(when, "SCE"), {FLOP["name"]: FLOP}, 0.125 * PS)
+    tasks, _ = runner.plan(_rows(when, "SCE"), {FLOP["name"]: FLOP}, 0.125 * PS, _tables("SCE", when))
     assert all(t.name.startswith(f"unseen_{label}_setup_rise_") for t in tasks[FLOP["name"]])
     assert all(t.spec["arc"]["when"] == when for t in tasks[FLOP["name"]])
 
 
 def test_unseen_row_of_an_undescribed_when_fails():
     with pytest.raises(ValueError, match="does not describe"):
-        runner.plan(_rows("SCE", "SCE"), {FLOP["name"]: FLOP}, 0.125 * PS)
+        runner.plan(_rows("SCE", "SCE"), {FLOP["name"]: FLOP}, 0.125 * PS, _tables("SCE", "SCE"))
 
 
 @pytest.mark.parametrize("values, expected", [((30.0, 40.0), 40.0), ((40.0, 30.0), 40.0)])

@@ -33,7 +33,7 @@ def _copy_sources(target):
 @pytest.mark.parametrize("name, old, new, names", [
     ("vodrift/measure/run.py", "PS / derate", "PS * derate", run.BENCH_SOURCES),
     ("vodrift/config.py", "TEMP_RANGE = (-40.0, 125.0)", "TEMP_RANGE = (-45.0, 125.0)", run.BENCH_SOURCES),
-    ("templates/search.sp", "let phase = 0", "let phase = 1", run.BENCH_SOURCES),
+    ("templates/search.sp", "let grow = 0", "let grow = 1", run.BENCH_SOURCES),
     ("vodrift/liberty/writer.py", 'out.line("delay_model : table_lookup;")', 'out.line("delay_model : table;")',
      run.WRITER_SOURCES),
 ])

@@ -242,21 +242,32 @@ def time_windows(config, folder, tasks_by_cell, adapter, cells, header, netlists
                                  f"{label} windows", prefix="window_", jobs_of=packed)
 
     for name, kept in standing.items():
-        slowest = {}
-        for task in delays[name]:
-            store = collected[(name, task.name)]
-            if store["failures"]:
-                point, reason = sorted(store["failures"].items(), key=str)[0]
-                raise RunError(f"{name}: the delay {task.name} that times its standing outputs failed at "
-                               f"{point}: {reason}")
-            for k, _, slew, _ in task.points:
-                fields = store["values"][(k, 0)]
-                slowest[slew] = max(slowest.get(slew, -math.inf), fields["cell_rise"] * PS, fields["cell_fall"] * PS)
+        slowest = slowest_delays(name, delays[name], collected)
         for task in kept:
             task.spec["windows"] = slowest
     for per_cell in stats["cells"].values():
         per_cell["kinds"]["window"] = per_cell["kinds"].pop("delay")
     return stats
+
+
+def slowest_delays(name, tasks, collected):
+    """Largest cell_rise or cell_fall over the delay tasks of one cell, by input slew, in seconds."""
+    slowest = {}
+    for task in tasks:
+        store = collected.get((name, task.name))
+        if store is None:
+            raise RunError(f"{name}: the delay {task.name} that times its standing outputs was not run")
+        if store["failures"]:
+            point, reason = sorted(store["failures"].items(), key=str)[0]
+            raise RunError(f"{name}: the delay {task.name} that times its standing outputs failed at "
+                           f"{point}: {reason}")
+        for k, _, slew, _ in task.points:
+            fields = store["values"][(k, 0)]
+            delays = [fields["cell_rise"] * PS, fields["cell_fall"] * PS]
+            if not all(math.isfinite(delay) and delay > 0 for delay in delays):
+                raise RunError(f"{name}: {task.name} gave delays {delays} at a slew of {slew:.6g} s")
+            slowest[slew] = max(slowest.get(slew, 0.0), *delays)
+    return slowest
 
 
 def _add_stats(stats, extra):

@@ -1,0 +1,2 @@
+* Parameters that every section shares
+.param rshared = 2k

@@ -24,8 +24,10 @@ libs:
 	        --report reports/unseen_$$name.md || exit 1; \
 	done
 
+# Both runs start from empty run folders, since read-back decks would cost nothing
 speed:
 	@for config in $(SPEED_OLD) $(SPEED_NEW); do \
+	    rm -rf build/runs/$$(basename $$config .toml); \
 	    vodrift run $$config --workers $(WORKERS) --lib-dir build/speed || exit 1; \
 	    vodrift check unseen $$config --workers $(WORKERS) --lib-dir build/speed || exit 1; \
 	done

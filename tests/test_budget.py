@@ -32,6 +32,15 @@ def test_missing_statistics_fail(tmp_path):
         budget.load_stats(tmp_path / "stats.json")
 
 
+def test_statistics_of_a_resumed_run_fail(tmp_path):
+    stats = {"decks": 3, "transients": 4, "seconds": 2.0, "cells": {}, "deck_seconds": [1.0, 1.0], "read_back": 1}
+    (tmp_path / "stats.json").write_text(json.dumps(stats))
+    with pytest.raises(ValueError, match="1 of 3 decks were read back"):
+        budget.load_stats(tmp_path / "stats.json")
+    (tmp_path / "stats.json").write_text(json.dumps({**stats, "read_back": 0}))
+    assert budget.load_stats(tmp_path / "stats.json")["decks"] == 3
+
+
 def _stats(seconds):
     return {"decks": len(seconds), "transients": 10, "seconds": sum(seconds), "deck_seconds": seconds,
             "cells": {"cell": {"kinds": {"search": {"decks": len(seconds), "points": 9, "transients": 10,

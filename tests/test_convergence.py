@@ -66,8 +66,8 @@ UNDER_LIMIT = math.nextafter(0.05, 0.0)
 
 
 def _results(finest, chosen):
-    return {"finest": {"values": {KEY: finest}, "cpu": 10.0, "transients": 20},
-            "chosen": {"values": {KEY: chosen}, "cpu": 5.0, "transients": 20}}
+    return {"finest": {"values": {KEY: finest}, "cpu": 10.0, "transients": 20, "read_back": 0},
+            "chosen": {"values": {KEY: chosen}, "cpu": 5.0, "transients": 20, "read_back": 0}}
 
 
 @pytest.mark.parametrize("chosen, met", [(0.05, False), (-0.05, False), (UNDER_LIMIT, True), (-UNDER_LIMIT, True),

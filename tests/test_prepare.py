@@ -5,9 +5,11 @@
 import hashlib
 import json
 import subprocess
+from pathlib import Path
 
 import pytest
 
+from vodrift import diff, inputs
 from vodrift.config import load_cell, load_config
 from vodrift.kits import sky130
 from vodrift.measure import run
@@ -83,10 +85,16 @@ def test_manifest_records_config_files_and_tools(prepared):
     assert written["max_step"] == sky130.MAX_STEP
     assert written["simulator_options"] == sky130.STUDIED
 
-    read = [*sky130.model_files(), sky130.netlist_file(), sky130.liberty_file("tt", 1.8, 25)]
-    assert sorted(written["files"]) == sorted(str(path) for path in read)
-    for path in read:
-        assert written["files"][str(path)] == hashlib.sha256(path.read_bytes()).hexdigest(), path
+    # The kit views, the tt section's own includes and ngspice's spinit, but no file of another corner
+    combined = sky130.model_files()[0].parent
+    read = [*sky130.model_files(), sky130.netlist_file(), sky130.liberty_file("tt", 1.8, 25),
+            combined / "continuous" / "parameters_fet_tt.spice", combined / "corners" / "tt" / "nonfet.spice",
+            combined.parent.parent / "libs.ref" / "sky130_fd_pr" / "spice" /
+            "sky130_fd_pr__special_nfet_01v8__tt.pm3.spice", inputs.init_script()]
+    assert set(str(path) for path in read) <= set(written["files"])
+    assert not [path for path in written["files"] if "parameters_fet_ss" in path or "/corners/ff" in path]
+    for path in written["files"]:
+        assert written["files"][path] == hashlib.sha256(Path(path).read_bytes()).hexdigest(), path
     text = (folder / f"{LATCH}.sp").read_text()
     assert written["netlists"] == {LATCH: hashlib.sha256(text.encode()).hexdigest()}
 
@@ -122,3 +130,29 @@ def test_stale_results_of_an_earlier_run_are_removed(tmp_path):
     run.prepare(load_config(path), folder)
     assert not (folder / "results.json").exists() and not (folder / "stats.json").exists()
     assert (folder / "manifest.json").is_file()
+
+
+def test_edited_parameter_file_of_the_corner_is_a_diff_cause(tmp_path, monkeypatch):
+    # A copy of the kit whose tt FET parameters can be edited, the rest linked to the kit
+    kit = sky130.pdk_root()
+    copy = tmp_path / "pdk" / "sky130A"
+    combined = copy / "libs.tech" / "combined"
+    (combined / "continuous").mkdir(parents=True)
+    (copy / "libs.ref").symlink_to(kit / "libs.ref")
+    for entry in (kit / "libs.tech" / "combined").iterdir():
+        if entry.name != "continuous":
+            (combined / entry.name).symlink_to(entry)
+    for entry in (kit / "libs.tech" / "combined" / "continuous").iterdir():
+        (combined / "continuous" / entry.name).symlink_to(entry)
+    edited = combined / "continuous" / "parameters_fet_tt.spice"
+    edited.unlink()
+    edited.write_bytes((kit / "libs.tech" / "combined" / "continuous" / edited.name).read_bytes())
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+
+    path = tmp_path / "sky130A_tt_025C_1v80.toml"
+    path.write_text(CONFIG)
+    *_, before = run.prepare(load_config(path), tmp_path / "before")
+    edited.write_bytes(edited.read_bytes() + b"* one more line\n")
+    *_, after = run.prepare(load_config(path), tmp_path / "after")
+    old, new = before["files"][str(edited)], after["files"][str(edited)]
+    assert diff.causes(before, after, LATCH) == [f"kit file {edited} hash {old[:12]} -> {new[:12]}"]

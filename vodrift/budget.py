@@ -32,6 +32,11 @@ def load_stats(path, keys=("decks", "transients", "seconds", "cells", "deck_seco
     for key in keys:
         if key not in stats:
             raise ValueError(f"{path}: statistics lack '{key}'")
+
+    # Decks read back from an earlier run cost this run nothing, so its figures cover part of the work
+    if stats.get("read_back"):
+        raise ValueError(f"{path}: {stats['read_back']} of {stats['decks']} decks were read back from an earlier "
+                         f"run; remove the run folder's work/ and run the stage again to measure it")
     return stats
 
 

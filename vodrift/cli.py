@@ -34,7 +34,7 @@ def command_run(arguments):
     from vodrift.measure import run
 
     config = load_config(arguments.config)
-    folder = run_folder(config)
+    folder = Path(arguments.run_dir) if arguments.run_dir else run_folder(config)
     started = time.monotonic()
     adapter, cells, header, netlists, manifest = run.prepare(config, folder)
     for flag in manifest["flags"]:
@@ -55,8 +55,8 @@ def command_run(arguments):
     path = library_path(config, arguments.lib_dir)
     run.write_liberty(config, folder, path)
 
-    print(f"{config['name']}: {stats['decks']} decks, {stats['transients']} transients, "
-          f"{elapsed:.0f} s wall on {stats['workers']} workers")
+    print(f"{config['name']}: {stats['decks']} decks, {stats['read_back']} of them read back, "
+          f"{stats['transients']} transients, {elapsed:.0f} s wall on {stats['workers']} workers")
     print(f"library: {path}")
     for name, item in failed:
         print(f"FAILED {name} {item['task']} {item['point']}: {item['reason']}")
@@ -251,6 +251,8 @@ def main(argv=None):
     run_parser.add_argument("config", nargs="?", help="configuration TOML (default: sky130A typical)")
     run_parser.add_argument("--workers", type=int, default=0)
     run_parser.add_argument("--lib-dir", default="build/lib", help="folder of the written library (default build/lib)")
+    run_parser.add_argument("--run-dir", help="run folder (default build/runs/NAME); finished decks in its work/ "
+                                              "are read back")
     run_parser.set_defaults(handler=command_run)
 
     write_parser = commands.add_parser("write", help="write the library again from a run's results")

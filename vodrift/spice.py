@@ -2,6 +2,9 @@
 # vodrift/spice.py : ngspice worker pool and result parsing
 # -----------------------------------------------------------------------------
 
+import hashlib
+import json
+import math
 import os
 import re
 import resource
@@ -11,6 +14,8 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
+
+from vodrift import inputs
 
 RESULT = re.compile(r"^VR (\S+) (\d+)((?: \S+=\S+)*)\s*$")
 FAILURE = re.compile(r"^VF (\S+) (\d+) (.*)$")
@@ -75,13 +80,94 @@ def parse_output(text, expected):
     return values, failures
 
 
-def run_deck(folder, deck_text, spiceinit, expected):
+# -----------------------------------------------------------------------------
+# Decks and their finished markers
+# -----------------------------------------------------------------------------
+
+MARKER = "finished.json"
+MARKER_FIELDS = {"key": str, "returncode": int, "seconds": float, "cpu": float, "transients": int}
+
+
+def deck_key(deck_text, spiceinit_text, version, files):
+    """SHA-256 over everything that decides what ngspice prints for a deck."""
+    content = {"deck": deck_text, "spiceinit": spiceinit_text, "ngspice": version,
+               "files": sorted([str(path), digest] for path, digest in files.items())}
+    return hashlib.sha256(json.dumps(content, sort_keys=True).encode()).hexdigest()
+
+
+def read_marker(folder, key):
+    """Figures of a finished run of this exact deck, or None where anything is amiss."""
     folder = Path(folder)
+    if not (folder / "ngspice.log").is_file():
+        return None
+    try:
+        marker = json.loads((folder / MARKER).read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError):
+        return None
+    if not isinstance(marker, dict) or set(marker) != set(MARKER_FIELDS):
+        return None
+    for name, kind in MARKER_FIELDS.items():
+        value = marker[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float) if kind is float else kind):
+            return None
+        if kind is not str and not (math.isfinite(value) and value >= 0):
+            return None
+    if marker["key"] != key:
+        return None
+    return marker
+
+
+def write_marker(folder, marker):
+    # Written under another name and renamed, so a stop part way leaves no marker
+    folder = Path(folder)
+    part = folder / (MARKER + ".part")
+    part.write_text(json.dumps(marker, indent=1) + "\n")
+    os.replace(part, folder / MARKER)
+
+
+def judge(text, expected, returncode, folder):
+    """Values and failures of a deck's log, after its exit code and control errors."""
+    log = Path(folder) / "ngspice.log"
+    values, failures = parse_output(text, expected)
+    if returncode != 0:
+        for key in expected:
+            values.pop(key, None)
+            failures.setdefault(key, f"ngspice exit {returncode}, see {log}")
+    errors = control_errors(text)
+    if errors:
+        for key in expected:
+            values.pop(key, None)
+            failures[key] = f"ngspice control error '{errors[0]}', see {log}"
+    return values, failures
+
+
+def run_deck(folder, deck_text, spiceinit, expected, files=None):
+    """One deck in its own folder, read back where that folder holds a finished run of it.
+
+    files maps every file that ngspice reads for the deck to its SHA-256, as inputs.deck_inputs
+    gives it. Without them they are found from the deck's own include lines.
+    """
+    folder = Path(folder)
+    spiceinit_text = "\n".join(spiceinit) + "\n"
+    if files is None:
+        files = inputs.deck_inputs(deck_text.splitlines(), spiceinit, folder)
+    key = deck_key(deck_text, spiceinit_text, ngspice_version(), files)
+
+    # Read back a finished run of the same deck
+    marker = read_marker(folder, key)
+    if marker is not None:
+        text = (folder / "ngspice.log").read_text(errors="replace")
+        if text.count("Initial Transient Solution") == marker["transients"]:
+            values, failures = judge(text, expected, marker["returncode"], folder)
+            return {"values": values, "failures": failures, "seconds": marker["seconds"], "cpu": marker["cpu"],
+                    "transients": marker["transients"], "folder": str(folder),
+                    "returncode": marker["returncode"], "read_back": True}
+
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     (folder / "deck.sp").write_text(deck_text)
-    (folder / ".spiceinit").write_text("\n".join(spiceinit) + "\n")
+    (folder / ".spiceinit").write_text(spiceinit_text)
     started = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(folder / "ngspice.log", "w") as log:
@@ -91,19 +177,15 @@ def run_deck(folder, deck_text, spiceinit, expected):
     elapsed = time.monotonic() - started
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = (folder / "ngspice.log").read_text(errors="replace")
-    values, failures = parse_output(text, expected)
-    if result.returncode != 0:
-        for key in expected:
-            values.pop(key, None)
-            failures.setdefault(key, f"ngspice exit {result.returncode}, see {folder / 'ngspice.log'}")
-    errors = control_errors(text)
-    if errors:
-        for key in expected:
-            values.pop(key, None)
-            failures[key] = f"ngspice control error '{errors[0]}', see {folder / 'ngspice.log'}"
+    values, failures = judge(text, expected, result.returncode, folder)
     trials = text.count("Initial Transient Solution")
+
+    # A deck killed by a signal has a negative code and is run again next time
+    if result.returncode >= 0:
+        write_marker(folder, {"key": key, "returncode": result.returncode, "seconds": elapsed, "cpu": cpu,
+                              "transients": trials})
     return {"values": values, "failures": failures, "seconds": elapsed, "cpu": cpu, "transients": trials,
-            "folder": str(folder), "returncode": result.returncode}
+            "folder": str(folder), "returncode": result.returncode, "read_back": False}
 
 
 def _worker(arguments):
@@ -111,17 +193,20 @@ def _worker(arguments):
 
 
 def run_jobs(jobs, workers, label=""):
-    """jobs: list of (folder, deck_text, spiceinit, expected). Returns results in order."""
+    """jobs: list of (folder, deck_text, spiceinit, expected[, files]). Returns results in order."""
     results = [None] * len(jobs)
     done = 0
+    read_back = 0
     with ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = {pool.submit(_worker, job): index for index, job in enumerate(jobs)}
         for future in as_completed(futures):
             results[futures[future]] = future.result()
             done += 1
+            read_back += results[futures[future]]["read_back"]
             width = 30
             filled = width * done // len(jobs)
-            sys.stderr.write(f"\r{label} [{'#' * filled}{'.' * (width - filled)}] {done}/{len(jobs)} decks")
+            sys.stderr.write(f"\r{label} [{'#' * filled}{'.' * (width - filled)}] {done}/{len(jobs)} decks, "
+                             f"{read_back} read back")
             sys.stderr.flush()
     sys.stderr.write("\n")
     return results

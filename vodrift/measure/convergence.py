@@ -92,7 +92,10 @@ def study(config, folder, lib, workers, finest=FINEST):
     for label, setting in settings.items():
         collected, stats = run.simulate(setting, folder / label, tasks, adapter, cells, header, netlists,
                                         workers, label)
-        results[label] = {"values": measured(collected), "cpu": stats["cpu"], "transients": stats["transients"]}
+        # A read-back deck counts with the figures recorded when it ran
+        results[label] = {"values": measured(collected), "cpu": stats["cpu"] + stats["read_back_cpu"],
+                          "transients": stats["transients"] + stats["read_back_transients"],
+                          "read_back": stats["read_back"]}
     points = {(cell, task.name): task for cell, items in tasks.items() for task in items}
     return results, points, manifest, options
 
@@ -130,6 +133,7 @@ def report(path, config, results, points, manifest, options):
     unmet = [row for row in rows if not row["met"]]
     constraints = [row for row in rows if row["key"][3] == "value"]
     delays = [row for row in rows if row["key"][3] != "value"]
+    read_back = results["chosen"]["read_back"] + results["finest"]["read_back"]
     lines = [
         f"# Transient step convergence, {config['kit']}",
         "",
@@ -142,7 +146,9 @@ def report(path, config, results, points, manifest, options):
         f"the configuration's own step control ({_describe(options)}) and again with a largest step "
         f"of {FINEST / PS:g} ps. Setup and hold were searched to {FINE_RESOLUTION / PS:g} ps from a bracket of "
         f"{SEED_BRACKET / PS:g} ps around the committed library value, and pulse widths from the wide bracket. "
-        "The cost of each is listed below.",
+        "The cost of each is listed below." + (f" {read_back} decks were read back from an earlier run of the "
+                                               "study, with the transients and CPU time recorded when they ran."
+                                               if read_back else ""),
         "",
         "| Step control | Transients | CPU (s) |",
         "|---|---:|---:|",

@@ -7,7 +7,7 @@ import json
 import math
 from pathlib import Path
 
-from vodrift import spice
+from vodrift import inputs, spice
 from vodrift.config import ROOT, SEARCH, ConfigError, load_cell
 from vodrift.kits import adapter as kit_adapter
 from vodrift.measure import benches, decks
@@ -28,7 +28,7 @@ def sha256(path):
 
 # Files that shape a deck or a measured value, and those that shape the Liberty text
 BENCH_SOURCES = ("templates", "cells", "vodrift/__init__.py", "vodrift/config.py", "vodrift/kits",
-                 "vodrift/measure", "vodrift/spice.py")
+                 "vodrift/measure", "vodrift/spice.py", "vodrift/inputs.py")
 WRITER_SOURCES = ("vodrift/liberty/__init__.py", "vodrift/liberty/writer.py")
 SOURCE_SUFFIXES = (".py", ".sp", ".toml")
 
@@ -163,13 +163,16 @@ def prepare(config, folder):
                      f"{adapter.STUDY_REPORT}")
 
     files = [Path(p) for p in adapter.model_files()] + [adapter.netlist_file(), Path(header["source"])]
+    hashes = {str(p): sha256(p) for p in files}
+    for path, digest in deck_files(config, adapter, folder, adapter.spiceinit_lines()).items():
+        hashes.setdefault(path, digest)
     manifest = {
         "config": {k: config[k] for k in ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search",
                                           "mc", "sample", "block", "leave_out")},
         "flags": flags,
         "max_step": options["search"]["maxstep"],
         "simulator_options": options,
-        "files": {str(p): sha256(p) for p in files},
+        "files": hashes,
         "netlists": {n: hashlib.sha256(t.encode()).hexdigest() for n, (_, t) in netlists.items()},
         "ngspice": spice.ngspice_version(),
         "source": source_hash(),
@@ -183,6 +186,12 @@ def prepare(config, folder):
 # -----------------------------------------------------------------------------
 # Stage 3 and 4: decks and simulation
 # -----------------------------------------------------------------------------
+
+def deck_files(config, adapter, folder, spiceinit):
+    """Files that every deck of a run folder reads besides its cell netlist, with their SHA-256."""
+    # Decks run in work/NNN, so relative paths in model and .spiceinit lines are taken from there
+    return inputs.deck_inputs(adapter.model_lines(config["corner"]), spiceinit, Path(folder) / "work" / "000")
+
 
 def split_jobs(tasks):
     """Delay points and separately seeded search points are shared out over decks."""
@@ -204,23 +213,42 @@ def split_jobs(tasks):
 def simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label):
     folder = Path(folder)
     spiceinit = adapter.spiceinit_lines() + ["set num_threads=1"]
+    shared = deck_files(config, adapter, folder, spiceinit)
     work = []
     meta = []
     for cell_name, tasks in tasks_by_cell.items():
         cell = cells[cell_name]
         path, text = netlists[cell_name]
+        files = {**shared, str(Path(path).resolve()): sha256(path)}
         for job in split_jobs(tasks):
             index = len(work)
             deck = decks.job_deck(job, cell, config, header, adapter, str(Path(path).resolve()), text)
             expected = [(task.name, n) for task in job for n in range(len(task.points))]
-            work.append((folder / "work" / f"{index:03d}", deck, spiceinit, expected))
+            work.append((folder / "work" / f"{index:03d}", deck, spiceinit, expected, files))
             meta.append((cell_name, job))
     results = spice.run_jobs(work, workers, label)
 
     collected = {}
     stats = {"decks": len(work), "transients": 0, "seconds": 0.0, "cpu": 0.0, "cells": {},
-             "deck_seconds": [result["seconds"] for result in results]}
+             "deck_seconds": [result["seconds"] for result in results if not result["read_back"]],
+             "read_back": 0, "read_back_transients": 0, "read_back_seconds": 0.0, "read_back_cpu": 0.0}
     for (cell_name, job), result in zip(meta, results):
+        for task in job:
+            store = collected.setdefault((cell_name, task.name), {"task": task, "values": {}, "failures": {}})
+            for n, point in enumerate(task.points):
+                key = (task.name, n)
+                if key in result["values"]:
+                    store["values"][point[:2]] = result["values"][key]
+                else:
+                    store["failures"][point[:2]] = result["failures"].get(key, "missing") + \
+                        f" ({result['folder']})"
+
+        # A deck read back from an earlier run is no work of this one
+        if result["read_back"]:
+            stats["read_back"] += 1
+            for name in ("transients", "seconds", "cpu"):
+                stats[f"read_back_{name}"] += result[name]
+            continue
         stats["transients"] += result["transients"]
         stats["seconds"] += result["seconds"]
         stats["cpu"] += result["cpu"]
@@ -234,15 +262,6 @@ def simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, wo
         per_kind["points"] += sum(len(task.points) for task in job)
         per_kind["transients"] += result["transients"]
         per_kind["seconds"] += result["seconds"]
-        for task in job:
-            store = collected.setdefault((cell_name, task.name), {"task": task, "values": {}, "failures": {}})
-            for n, point in enumerate(task.points):
-                key = (task.name, n)
-                if key in result["values"]:
-                    store["values"][point[:2]] = result["values"][key]
-                else:
-                    store["failures"][point[:2]] = result["failures"].get(key, "missing") + \
-                        f" ({result['folder']})"
     return collected, stats
 
 

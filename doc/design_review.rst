@@ -1031,10 +1031,17 @@ are listed in the following table with their repairs.
        ``.lib`` section includes, so an edit of those moves entries with no
        kit file among the causes.
      - High
-     - Not fixed in this step: every file that ngspice reads is hashed with
-       the resumed runs (design review of the amended plan, A2). Listed on
-       ``signoff/pending`` as ``vodrift:diff:model_includes``.
-     - signoff/pending.
+     - The manifest lists every file that ngspice reads for the corner, each
+       with its SHA-256: the model library, every file that its corner
+       section includes through nested ``.include`` and ``.lib`` statements,
+       the OSDI files of the kit's spinit and ngspice's own spinit. The diff
+       names an edited one as a kit file. ngspice 45 also opens the includes
+       of the other sections of sky130.lib.spice (190 files for tt against
+       the 119 of the tt section), but their content never reaches a tt
+       deck, so they are not listed. The same list keys the finished decks
+       that a resumed run reads back.
+     - tests/test_prepare.py::test_edited_parameter_file_of_the_corner_is_a_diff_cause,
+       tests/test_resume.py::test_walk_lists_the_named_section_and_its_includes_only
    * - D6
      - One manifest per library. A cell rebuilt alone under a newer bench
        source and merged into the library would take the causes of the

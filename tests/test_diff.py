@@ -300,6 +300,16 @@ def test_causes_name_exactly_the_fields_that_differ(edit, expected):
     assert diff.causes(MANIFEST, _changed(edit), LATCH) == expected
 
 
+def test_many_files_held_by_one_manifest_are_counted_and_changed_ones_named():
+    # A manifest of every model include against one of the three kit files alone
+    walked = _changed(lambda m: m["files"].update({f"/kit/include_{n:03d}.spice": "a" * 64 for n in range(117)}))
+    walked["files"]["/kit/tt.lib"] = "8" * 64
+    assert diff.causes(MANIFEST, walked, LATCH) == [
+        "117 kit files only in B, the first /kit/include_000.spice",
+        "kit file /kit/tt.lib hash 333333333333 -> 888888888888"]
+    assert diff.causes(walked, MANIFEST, LATCH)[0] == "117 kit files only in A, the first /kit/include_000.spice"
+
+
 def test_extrapolation_is_named_for_each_run_outside_the_range():
     hot = _changed(lambda m: m["config"].update(temp=150.0))
     hotter = _changed(lambda m: m["config"].update(temp=160.0))

@@ -22,6 +22,9 @@ QUANTA = {"delay": 1e-15, "slew": 1e-15, "constraint": 1e-15, "pulse_width": 1e-
 # Index values of two runs are the same grid point within this share
 SAME_POINT = 1e-9
 
+# Kit files that one manifest holds alone are named up to this count, and counted past it
+FILES_NAMED = 5
+
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint",
                "fall_constraint")
 
@@ -459,11 +462,19 @@ def causes(ma, mb, cell):
             found.append(f"option {option} {old} -> {new} ({', '.join(kinds)} decks)")
 
     files_a, files_b = ma["files"], mb["files"]
+    only = {"A": sorted(set(files_a) - set(files_b)), "B": sorted(set(files_b) - set(files_a))}
+
+    # A manifest written before every model include was hashed holds three files
+    counted = {side for side, paths in only.items() if len(paths) > FILES_NAMED}
+    for side in sorted(counted):
+        found.append(f"{len(only[side])} kit files only in {side}, the first {only[side][0]}")
     for path in sorted(set(files_a) | set(files_b)):
         if path not in files_b:
-            found.append(f"kit file {path} only in A")
+            if "A" not in counted:
+                found.append(f"kit file {path} only in A")
         elif path not in files_a:
-            found.append(f"kit file {path} only in B")
+            if "B" not in counted:
+                found.append(f"kit file {path} only in B")
         elif files_a[path] != files_b[path]:
             found.append(f"kit file {path} hash {_short(files_a[path])} -> {_short(files_b[path])}")
     netlist_a, netlist_b = ma["netlists"].get(cell), mb["netlists"].get(cell)

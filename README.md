@@ -13,6 +13,8 @@ python3 -m pytest -q
 
 `vodrift run CONFIG` characterises one configuration from `configs/` and writes `build/lib/KIT/CORNER.lib`, with its decks, logs, `manifest.json` and `results.json` under `build/runs/CONFIG/`. `vodrift check unseen CONFIG` simulates every table of that library again at points that no table was built from and fails when one misses its bound. `vodrift write CONFIG` writes the library again from the run's results without simulating.
 
+A run that stops part way is started again with the same command, and the decks that ngspice finished are read back instead of simulated. Each deck runs in its own folder `work/NNN/` of the run folder, and when ngspice exits normally `finished.json` is written there with a SHA-256 key over the deck, its `.spiceinit`, the ngspice version and the path and hash of every file that ngspice reads for it. A deck whose folder holds that key and its log is judged from the log again. A deck that differs in any of them, whose marker is garbled or whose log is missing is simulated again, and a deck killed by a signal leaves no marker. `--run-dir` runs in another folder than `build/runs/CONFIG/`. The statistics of a run count the decks read back apart from the work done (`read_back`, `read_back_transients`, `read_back_cpu` and `read_back_seconds`), and `vodrift budget` and `vodrift speed` refuse the statistics of a resumed run, so `make speed` starts from empty run folders.
+
 `make libs` runs every configuration in `configs/`, writes its library to `lib/KIT/` and its unseen-point report to `reports/unseen_CONFIG.md`, and commits nothing. Each library names the command and the bench source hash of the run that made it, carries that run's manifest as one JSON line in its file comment, and carries a SHA-256 stamp of its own text, so an edit after generation is found by the tests. The bench source hash covers every file that shapes a deck or a measured value (templates, cell files, the kit adapters and the measurement stages), and the writer source hash the Liberty writer, which shapes only the text. Beside every library its run record is kept as `CONFIG.run/` (`manifest.json`, `header.json` and `results.json`), so `vodrift write CONFIG --run lib/KIT/CONFIG.run` writes the committed library again without a run folder.
 
 `vodrift diff A B` compares two runs arc by arc and prints every entry that moved by more than its tolerance, with the causes (section 4). A and B are run folders, run records or libraries written by Vodrift. `make regression` runs the CI sample at its own options and at each option set of `configs/regression/`, and writes `reports/regression_CONFIG.md` from each diff. `vodrift spread RUN RUN ...` gives the largest shift of each arc class over repeated runs of one configuration, against the tolerances (`reports/tolerances_sky130.md`).
@@ -82,7 +84,7 @@ The diff keys every table entry by cell, pin, related pin, timing type, `when`, 
 | pulse width (`min_pulse_width`) | 1 ps | none |
 | pin capacitance | 0.001 fF | 0.5% |
 
-Each printed line names the causes, which are every manifest field that differs between the two runs: corner, supply, temperature, model extrapolation where one run lies outside -40 to 125 C, each simulator option, each kit file by path and hash, the netlist hash of the entry's cell, the bench and writer source hashes and the ngspice version. A table that a configuration's `leave_out` keeps out of its library is dropped from its run as well. An arc that one run holds and the other does not is always printed, with the reason where the other run records one (a cell it does not hold, a `leave_out` of its configuration, a failed point). A sample run covers the tables of its sample alone, so an entry outside them, other cells included, is not compared and only counted. The counts go to standard error. The command exits with 1 when it prints anything and with 2 on a missing or garbled run.
+Each printed line names the causes, which are every manifest field that differs between the two runs: corner, supply, temperature, model extrapolation where one run lies outside -40 to 125 C, each simulator option, each kit file by path and hash (the kit's netlist and Liberty files, ngspice's spinit, and the model library with every file that the corner's section includes), the netlist hash of the entry's cell, the bench and writer source hashes and the ngspice version. A table that a configuration's `leave_out` keeps out of its library is dropped from its run as well. An arc that one run holds and the other does not is always printed, with the reason where the other run records one (a cell it does not hold, a `leave_out` of its configuration, a failed point). A sample run covers the tables of its sample alone, so an entry outside them, other cells included, is not compared and only counted. The counts go to standard error. The command exits with 1 when it prints anything and with 2 on a missing or garbled run.
 
 A configuration can cut a sample table to a block of its grid with `[block.CELL]`, `TABLE = {rows = [FIRST, LAST], columns = [FIRST, LAST]}` in grid indices from 0. Only the block's points are simulated, and the table is written with the block's own index values. A block that reaches past the grid is refused. The latch fault below builds two tables at one point each this way.
 

@@ -7,7 +7,7 @@ import json
 import math
 from pathlib import Path
 
-from vodrift import spice
+from vodrift import inputs, spice
 from vodrift.config import ROOT, SEARCH, ConfigError, load_cell
 from vodrift.kits import adapter as kit_adapter
 from vodrift.measure import benches, decks
@@ -32,7 +32,7 @@ def sha256(path):
 
 # Files that shape a deck or a measured value, and those that shape the Liberty text
 BENCH_SOURCES = ("templates", "cells", "vodrift/__init__.py", "vodrift/config.py", "vodrift/kits",
-                 "vodrift/measure", "vodrift/spice.py")
+                 "vodrift/measure", "vodrift/spice.py", "vodrift/inputs.py")
 WRITER_SOURCES = ("vodrift/liberty/__init__.py", "vodrift/liberty/writer.py")
 SOURCE_SUFFIXES = (".py", ".sp", ".toml")
 
@@ -167,13 +167,16 @@ def prepare(config, folder):
                      f"{adapter.STUDY_REPORT}")
 
     files = [Path(p) for p in adapter.model_files()] + [adapter.netlist_file(), Path(header["source"])]
+    hashes = {str(p): sha256(p) for p in files}
+    for path, digest in deck_files(config, adapter, folder, adapter.spiceinit_lines()).items():
+        hashes.setdefault(path, digest)
     manifest = {
         "config": {k: config[k] for k in ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search",
                                           "mc", "sample", "block", "leave_out")},
         "flags": flags,
         "max_step": options["search"]["maxstep"],
         "simulator_options": options,
-        "files": {str(p): sha256(p) for p in files},
+        "files": hashes,
         "netlists": {n: hashlib.sha256(t.encode()).hexdigest() for n, (_, t) in netlists.items()},
         "ngspice": spice.ngspice_version(),
         "source": source_hash(),
@@ -187,6 +190,12 @@ def prepare(config, folder):
 # -----------------------------------------------------------------------------
 # Stage 3 and 4: decks and simulation
 # -----------------------------------------------------------------------------
+
+def deck_files(config, adapter, folder, spiceinit):
+    """Files that every deck of a run folder reads besides its cell netlist, with their SHA-256."""
+    # Decks run in work/NNN, so relative paths in model and .spiceinit lines are taken from there
+    return inputs.deck_inputs(adapter.model_lines(config["corner"]), spiceinit, Path(folder) / "work" / "000")
+
 
 def split_jobs(tasks):
     """Delay points and separately seeded search points are shared out over decks."""
@@ -246,7 +255,8 @@ def time_windows(config, folder, tasks_by_cell, adapter, cells, header, netlists
         for task in kept:
             task.spec["windows"] = slowest
     for per_cell in stats["cells"].values():
-        per_cell["kinds"]["window"] = per_cell["kinds"].pop("delay")
+        if "delay" in per_cell["kinds"]:
+            per_cell["kinds"]["window"] = per_cell["kinds"].pop("delay")
     return stats
 
 
@@ -271,7 +281,8 @@ def slowest_delays(name, tasks, collected):
 
 
 def _add_stats(stats, extra):
-    for key in ("decks", "transients", "seconds", "cpu"):
+    for key in ("decks", "transients", "seconds", "cpu", "read_back", "read_back_transients",
+                "read_back_seconds", "read_back_cpu"):
         stats[key] += extra[key]
     stats["deck_seconds"] += extra["deck_seconds"]
     for cell_name, per_cell in extra["cells"].items():
@@ -285,23 +296,42 @@ def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, w
               jobs_of=split_jobs):
     folder = Path(folder)
     spiceinit = adapter.spiceinit_lines() + ["set num_threads=1"]
+    shared = deck_files(config, adapter, folder, spiceinit)
     work = []
     meta = []
     for cell_name, tasks in tasks_by_cell.items():
         cell = cells[cell_name]
         path, text = netlists[cell_name]
+        files = {**shared, str(Path(path).resolve()): sha256(path)}
         for job in jobs_of(tasks):
             index = len(work)
             deck = decks.job_deck(job, cell, config, header, adapter, str(Path(path).resolve()), text)
             expected = [(task.name, n) for task in job for n in range(len(task.points))]
-            work.append((folder / "work" / f"{prefix}{index:03d}", deck, spiceinit, expected))
+            work.append((folder / "work" / f"{prefix}{index:03d}", deck, spiceinit, expected, files))
             meta.append((cell_name, job))
     results = spice.run_jobs(work, workers, label)
 
     collected = {}
     stats = {"decks": len(work), "transients": 0, "seconds": 0.0, "cpu": 0.0, "cells": {},
-             "deck_seconds": [result["seconds"] for result in results]}
+             "deck_seconds": [result["seconds"] for result in results if not result["read_back"]],
+             "read_back": 0, "read_back_transients": 0, "read_back_seconds": 0.0, "read_back_cpu": 0.0}
     for (cell_name, job), result in zip(meta, results):
+        for task in job:
+            store = collected.setdefault((cell_name, task.name), {"task": task, "values": {}, "failures": {}})
+            for n, point in enumerate(task.points):
+                key = (task.name, n)
+                if key in result["values"]:
+                    store["values"][point[:2]] = result["values"][key]
+                else:
+                    store["failures"][point[:2]] = result["failures"].get(key, "missing") + \
+                        f" ({result['folder']})"
+
+        # A deck read back from an earlier run is no work of this one
+        if result["read_back"]:
+            stats["read_back"] += 1
+            for name in ("transients", "seconds", "cpu"):
+                stats[f"read_back_{name}"] += result[name]
+            continue
         stats["transients"] += result["transients"]
         stats["seconds"] += result["seconds"]
         stats["cpu"] += result["cpu"]
@@ -315,15 +345,6 @@ def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, w
         per_kind["points"] += sum(len(task.points) for task in job)
         per_kind["transients"] += result["transients"]
         per_kind["seconds"] += result["seconds"]
-        for task in job:
-            store = collected.setdefault((cell_name, task.name), {"task": task, "values": {}, "failures": {}})
-            for n, point in enumerate(task.points):
-                key = (task.name, n)
-                if key in result["values"]:
-                    store["values"][point[:2]] = result["values"][key]
-                else:
-                    store["failures"][point[:2]] = result["failures"].get(key, "missing") + \
-                        f" ({result['folder']})"
     return collected, stats
 
 

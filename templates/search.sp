@@ -6,24 +6,30 @@ let got_{{ table }} = vector({{ count }}) * 0
 {% endif %}let guessed = 0
 let guess = 0
 let half = {{ bracket }}
+let below = -1
 {% if seed is not none %}let guess = {{ seed }}
 let guessed = 1
-{% endif %}{% for solved, formula, half in predictions %}if guessed = 0
+{% endif %}{% for solved, formula, half, below in predictions %}if guessed = 0
   if {{ solved }}
     let guess = {{ formula }}
     let half = {{ half }}
+    let below = {{ below }}
     let guessed = 1
   end
 end
 {% endfor %}* bracket ends on the resolution grid, so a value does not depend on its prediction
 * A prediction is of the passing end, so a bracket of one resolution closes on
-* the grid point nearest to it, and a wider one keeps that point above its middle
+* the grid point nearest to it, and a wider one holds that point at its middle
+* unless the way places it
 if guessed = 1
   let steps = floor(2 * half / {{ resolution }} + 0.5)
   if steps < 1
     let steps = 1
   end
-  let lo = (floor(guess / {{ resolution }} + 0.5) - floor((steps + 1) / 2)) * {{ resolution }}
+  if below < 0
+    let below = floor((steps + 1) / 2)
+  end
+  let lo = (floor(guess / {{ resolution }} + 0.5) - below) * {{ resolution }}
   let hi = lo + steps * {{ resolution }}
 else
   let lo = {{ wide_lo }}

@@ -240,3 +240,15 @@ def test_spline_with_two_inner_knots():
     axis, values = [0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.0, 1.0]
     for x, expected in ((0.5, 0.75), (1.5, 0.5), (2.5, 0.25)):
         assert spline_1d(axis, values, x) == pytest.approx(expected, abs=1e-12)
+
+
+def test_extrapolation_weights_by_hand():
+    # Knots 0, 1, 3 on a = 0, 2, 1 with M1 = -2.5: the last cubic at x = 4 is
+    # -2.5 (3 - 4)^3 / 12 + (2 / 2 + 2.5 * 2 / 6)(3 - 4) + (1 / 2)(4 - 1)
+    # = 0.208333 - 1.833333 + 1.5 = -0.125
+    from vodrift.interpolate import extrapolation_weights
+    weights = extrapolation_weights(KNOTS, 4.0)
+    assert sum(w * v for w, v in zip(weights, A)) == pytest.approx(-0.125, abs=1e-12)
+    assert sum(weights) == pytest.approx(1.0, abs=1e-12)
+    assert extrapolation_weights([2.0], 5.0) == [1.0]
+    assert extrapolation_weights([1.0, 2.0], 4.0) == pytest.approx([-2.0, 3.0], abs=1e-12)

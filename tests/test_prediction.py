@@ -40,13 +40,38 @@ def test_first_point_has_no_prediction():
 
 @pytest.mark.parametrize("up, left", [(10.0, 30.0), (30.0, 10.0)])
 def test_plane_through_three_neighbours(up, left):
-    # Point (1, 1) is number 4; up (0, 1) is 1, left (1, 0) is 3, corner (0, 0) is 0
+    # Point (1, 1) is number 4; up (0, 1) is 1, left (1, 0) is 3, corner (0, 0) is 0.
+    # With one solved point in each line the corrected splines are the plane too
     task = grid_task([1, 2, 4], [1, 2, 4])
-    condition, formula, half = ways(task, 1, 1)[0]
+    (first, first_formula, first_half, below), (condition, formula, half, plane_below) = ways(task, 1, 1)[:2]
     assert condition == "got_probe[1] + got_probe[3] + got_probe[0] = 3"
-    assert float(half) == pytest.approx(0.125 * PS)
+    assert float(half) == float(first_half) == pytest.approx(0.125 * PS)
+    assert below == plane_below == "1"
     values = {0: 4.0, 1: up, 3: left}
     assert evaluate(formula, values) == pytest.approx(up + left - 4.0)
+    assert evaluate(first_formula, values) == pytest.approx(up + left - 4.0)
+
+
+def _function(x, y):
+    # Where both lines hold two solved points or more, any g(x) + h(y) +
+    # k log x log y is predicted exactly by the corrected splines in log
+    # slew, and missed by the plane through the cross term
+    return x ** 2 + math.sqrt(y) + 3.0 * math.log(x) * math.log(y)
+
+
+@pytest.mark.parametrize("i, j", [(2, 3), (3, 2), (3, 3), (2, 2)])
+def test_corrected_splines_in_log_slew(i, j):
+    slews = [0.01, 0.03, 0.1, 0.5]
+    task = grid_task(slews, slews)
+    values = {n: _function(p[2], p[3]) for n, p in enumerate(task.points)}
+    condition, formula, half, below = ways(task, i, j)[0]
+    expected = _function(slews[i], slews[j])
+    # Weights are written to nine digits
+    assert evaluate(formula, values) == pytest.approx(expected, rel=1e-7)
+    plane = values[(i - 1) * 4 + j] + values[i * 4 + j - 1] - values[(i - 1) * 4 + j - 1]
+    assert abs(plane - expected) > 0.01
+    assert condition.endswith(f"= {len(condition.split('+'))}")
+    assert float(half) == pytest.approx(0.125 * PS) and below == "1"
 
 
 @pytest.mark.parametrize("near, far", [(7.0, 3.0), (3.0, 7.0)])
@@ -54,39 +79,47 @@ def test_first_row_follows_a_line_in_the_slew(near, far):
     # The constrained slews 1, 2 and 5 are unevenly spaced, so the line is
     # carried on by 3 over a span of 1
     task = grid_task([1, 2], [1, 2, 5])
-    condition, formula, half = ways(task, 0, 2)[0]
+    condition, formula, half, below = ways(task, 0, 2)[0]
     assert condition == "got_probe[1] + got_probe[0] = 2"
-    assert float(half) == pytest.approx(benches.LINE_BRACKET)
+    assert (float(half), int(below)) == (pytest.approx(benches.ROW_LINE[0]), benches.ROW_LINE[1])
     assert evaluate(formula, {1: near, 0: far}) == pytest.approx(near + 3 * (near - far))
 
 
-def test_first_column_follows_a_line_in_the_related_slew():
+def test_first_column_follows_a_line_in_log_slew():
+    # From log 3 to log 4 is 0.28768 of the span from log 1 to log 3, 1.09861
     task = grid_task([1, 3, 4], [1, 2])
-    condition, formula, _ = ways(task, 2, 0)[0]
+    condition, formula, half, below = ways(task, 2, 0)[0]
     assert condition == "got_probe[2] + got_probe[0] = 2"
-    assert evaluate(formula, {2: 10.0, 0: 6.0}) == pytest.approx(10.0 + 4.0 * 0.5)
+    assert evaluate(formula, {2: 10.0, 0: 6.0}) == pytest.approx(10.0 + 4.0 * 0.287682 / 1.098612, abs=1e-5)
+    assert (float(half), int(below)) == (pytest.approx(benches.COLUMN_LINE[0]), benches.COLUMN_LINE[1])
 
 
-def test_second_point_of_a_row_starts_from_the_wide_bracket():
-    assert ways(grid_task([1, 2], [1, 2, 5]), 0, 1) == []
-    assert ways(grid_task([1, 2], [1, 2, 5]), 1, 0) == []
+@pytest.mark.parametrize("i, j", [(0, 1), (1, 0)])
+def test_second_point_of_a_row_starts_from_the_first(i, j):
+    condition, formula, half, below = ways(grid_task([1, 2], [1, 2, 5]), i, j)[0]
+    assert condition == "got_probe[0] = 1" and formula == "val_probe[0]"
+    assert (float(half), int(below)) == (pytest.approx(benches.SECOND[0]), benches.SECOND[1])
 
 
 def test_fallbacks_in_order():
     task = grid_task([1, 2, 3], [1, 2, 3])
-    found = [condition for condition, _, _ in ways(task, 2, 2)]
-    assert found == [
+    found = [condition for condition, _, _, _ in ways(task, 2, 2)]
+    assert found[1:] == [
         "got_probe[5] + got_probe[7] + got_probe[4] = 3",
         "got_probe[7] + got_probe[6] = 2",
         "got_probe[5] + got_probe[2] = 2",
     ]
+    # Point (0, 0) lies on no line that the corrected splines use at (2, 2)
+    assert found[0] == " + ".join(f"got_probe[{k}]" for k in range(1, 8)) + " = 7"
 
 
 def test_pulse_points_follow_a_line_in_the_slew():
     task = benches.Task("pulse", "probe", "cell", [(i, None, x, None) for i, x in enumerate([1, 2, 4])], {})
-    condition, formula, _ = benches.predictions(task, "neighbours", 0.125 * PS)[2][0]
+    condition, formula, half, below = benches.predictions(task, "neighbours", 0.125 * PS)[2][0]
     assert condition == "got_probe[1] + got_probe[0] = 2"
     assert evaluate(formula, {1: 5.0, 0: 4.0}) == pytest.approx(7.0)
+    assert (float(half), int(below)) == (pytest.approx(benches.PULSE_LINE[0]), benches.PULSE_LINE[1])
+    assert benches.predictions(task, "neighbours", 0.125 * PS)[1][0][:2] == ("got_probe[0] = 1", "val_probe[0]")
 
 
 def test_previous_predictor_takes_the_point_before_in_the_snake():
@@ -95,7 +128,7 @@ def test_previous_predictor_takes_the_point_before_in_the_snake():
     assert task.points[count][:2] == (1, count - 1)
     assert benches.predictions(task, "previous", 32 * PS)[count] == [(f"got_GATE_setup_rise[{count - 1}] = 1",
                                                                      f"val_GATE_setup_rise[{count - 1}]",
-                                                                     "3.200000e-11")]
+                                                                     "3.200000e-11", "-1")]
 
 
 def test_rows_order_for_neighbours():

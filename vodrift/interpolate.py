@@ -133,8 +133,13 @@ def _spline(axis: list[float], values: list[float], value: float) -> float:
         raise ValueError("a spline needs at least two grid points")
     if not axis[0] <= value <= axis[-1]:
         raise ValueError(f"{value!r} lies outside the grid {axis[0]!r} to {axis[-1]!r}")
+    return _piece(axis, values, value)
+
+
+def _piece(axis: list[float], values: list[float], value: float) -> float:
+    """Cubic of the interval that holds value, the end interval's carried on beyond the grid."""
     curvature = _curvatures(axis, values)
-    k = min(bisect.bisect_right(axis, value) - 1, len(axis) - 2)
+    k = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
     step = axis[k + 1] - axis[k]
     left, right = axis[k + 1] - value, value - axis[k]
     return (curvature[k] * left ** 3 / (6.0 * step) + curvature[k + 1] * right ** 3 / (6.0 * step)
@@ -161,3 +166,20 @@ def spline_2d(index_1: Sequence[float], index_2: Sequence[float],
     y = _number(y, "y")
     column = [_spline(axis_2, row, y) for row in table]
     return _spline(axis_1, column, _number(x, "x"))
+
+
+def extrapolation_weights(index: Sequence[float], target: float) -> list[float]:
+    """Weights on the values at index that give the natural spline's last cubic at target.
+
+    One point gives itself and two give their straight line.
+    """
+    axis = _axis(index, "index")
+    target = _number(target, "target")
+    if len(axis) == 1:
+        return [1.0]
+    weights = []
+    for k in range(len(axis)):
+        unit = [0.0] * len(axis)
+        unit[k] = 1.0
+        weights.append(_piece(axis, unit, target))
+    return weights

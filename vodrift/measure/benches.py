@@ -2,9 +2,11 @@
 # vodrift/measure/benches.py : stimulus and pass rules per cell family
 # -----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
 
 from vodrift.config import PREDICTORS, SEARCH
+from vodrift.interpolate import extrapolation_weights
 
 # Bisection
 # The wide bracket spans 2^14 resolutions, so its halvings land on the resolution grid
@@ -13,9 +15,16 @@ RESOLUTION = 0.25e-12
 PULSE_FLOOR = 2e-12
 RELAX_BASE = 2e-9
 
-# A straight line through the two previous points of a row or column missed by
-# up to 13 ps on the step 1 tables, and 2 ps needed the fewest trials over them
-LINE_BRACKET = 2e-12
+# Brackets of the run's predictions, as half-width and resolutions below the
+# predicted grid point.  Each was the cheapest in a replay of every search of
+# the typical library of b9b2d0b from its logged values, and held on ss, ff
+# and the CI sample: a straight line along the first row, a line in log slew
+# down the first column, a line through a pulse width's two points before it,
+# and the second point of a row, column or pulse from the first
+ROW_LINE = (2e-12, 5)
+COLUMN_LINE = (1e-12, 6)
+PULSE_LINE = (0.5e-12, 4)
+SECOND = (0.5e-12, 1)
 
 # A trial passes when the output stays within 10% of its relaxed delay and
 # settles within 10% of a rail, the kits' violation_delay_degrade_pct
@@ -602,14 +611,23 @@ def _line(values, near, far, step, span):
     return f"{values}[{near}] + ({values}[{near}] - {values}[{far}]) * {step / span:.6g}"
 
 
+def _weighted(values, terms):
+    return " + ".join(f"({weight:.9g}) * {values}[{k}]" for k, weight in terms)
+
+
+def _log_extrapolation(axis, numbers, target):
+    """Terms of the natural spline in log slew through the first solved points of a line, carried on to target."""
+    weights = extrapolation_weights([math.log(axis[k]) for k in range(len(numbers))], math.log(axis[target]))
+    return list(zip(numbers, weights))
+
+
 def predictions(task, predictor, bracket):
     """For each point, the ways to predict it from points solved before it, best first.
 
     Each way is an ngspice condition that its points were solved, the
-    expression of the prediction and the half-width of the bracket around it.
-    A point with no usable way starts from the wide bracket, and so does the
-    second point of a row or column, because the point before it alone has
-    missed by up to 74 ps on the step 1 tables.
+    expression of the prediction, the half-width of the bracket around it and
+    how many resolutions its lower end lies below the prediction's grid
+    point.  A point with no usable way starts from the wide bracket.
     """
     values, solved = f"val_{task.name}", f"got_{task.name}"
     number = {point[:2]: n for n, point in enumerate(task.points)}
@@ -621,30 +639,54 @@ def predictions(task, predictor, bracket):
             k = number.get((a, b))
             return k if k is not None and k < n else None
 
+        def run_of(fixed, along, count):
+            """Solved points of a row (along the second axis) or column, ahead of count."""
+            found = [before(fixed, k) if along == 2 else before(k, fixed) for k in range(count)]
+            return None if None in found else found
+
         ways = []
         if predictor == "previous":
             if n > 0:
-                ways.append(([n - 1], f"{values}[{n - 1}]", bracket))
+                ways.append(([n - 1], f"{values}[{n - 1}]", bracket, None))
         elif j is None:
             near, far = before(i - 1, None), before(i - 2, None)
             if near is not None and far is not None:
                 ways.append(([near, far], _line(values, near, far, axis_1[i] - axis_1[i - 1],
-                                                axis_1[i - 1] - axis_1[i - 2]), LINE_BRACKET))
+                                                axis_1[i - 1] - axis_1[i - 2]), *PULSE_LINE))
+            elif i == 1 and near is not None:
+                ways.append(([near], f"{values}[{near}]", *SECOND))
         else:
             up, left, corner = before(i - 1, j), before(i, j - 1), before(i - 1, j - 1)
+
+            # The row's and the column's spline, each corrected by its own miss
+            # on the row above or the column to the left, and the two averaged
+            rows = run_of(i, 2, j), run_of(i - 1, 2, j)
+            columns = run_of(j, 1, i), run_of(j - 1, 1, i)
+            if None not in (up, left) and i >= 1 and j >= 1 and None not in rows + columns:
+                terms = [(k, w / 2) for k, w in _log_extrapolation(axis_2, rows[0], j)]
+                terms += [(up, 0.5)] + [(k, -w / 2) for k, w in _log_extrapolation(axis_2, rows[1], j)]
+                terms += [(k, w / 2) for k, w in _log_extrapolation(axis_1, columns[0], i)]
+                terms += [(left, 0.5)] + [(k, -w / 2) for k, w in _log_extrapolation(axis_1, columns[1], i)]
+                needed = sorted({k for k, _ in terms})
+                ways.append((needed, _weighted(values, terms), bracket, 1))
             if None not in (up, left, corner):
                 ways.append(([up, left, corner], f"{values}[{up}] + {values}[{left}] - {values}[{corner}]",
-                             bracket))
+                             bracket, 1))
             far = before(i, j - 2)
             if left is not None and far is not None:
                 ways.append(([left, far], _line(values, left, far, axis_2[j] - axis_2[j - 1],
-                                                axis_2[j - 1] - axis_2[j - 2]), LINE_BRACKET))
+                                                axis_2[j - 1] - axis_2[j - 2]), *ROW_LINE))
             far = before(i - 2, j)
             if up is not None and far is not None:
-                ways.append(([up, far], _line(values, up, far, axis_1[i] - axis_1[i - 1],
-                                              axis_1[i - 1] - axis_1[i - 2]), LINE_BRACKET))
-        result.append([(" + ".join(f"{solved}[{k}]" for k in needed) + f" = {len(needed)}", formula, _fmt(half))
-                       for needed, formula, half in ways])
+                weights = extrapolation_weights([math.log(axis_1[i - 2]), math.log(axis_1[i - 1])],
+                                                math.log(axis_1[i]))
+                ways.append(([up, far], _weighted(values, zip((far, up), weights)), *COLUMN_LINE))
+            first = before(0, 0)
+            if (i, j) in ((0, 1), (1, 0)) and first is not None:
+                ways.append(([first], f"{values}[{first}]", *SECOND))
+        result.append([(" + ".join(f"{solved}[{k}]" for k in needed) + f" = {len(needed)}", formula, _fmt(half),
+                        "-1" if below is None else str(below))
+                       for needed, formula, half, below in ways])
     return result
 
 

@@ -5,9 +5,12 @@
 CONFIGS := $(wildcard configs/*.toml)
 WORKERS ?= $(shell nproc)
 
-# Search cost of step 1 against today's, both built in one go with the same workers
-SPEED_OLD := configs/speed/sky130A_tt_025C_1v80_step1.toml
-SPEED_NEW := configs/sky130A_tt_025C_1v80.toml
+# Search cost of the CI sample under step 1 settings against today's, both
+# built in one go with the same workers, and the unseen check that make libs
+# ran on the whole typical library
+SPEED_OLD     := configs/speed/sky130A_tt_025C_1v80_sample_step1.toml
+SPEED_NEW     := configs/sky130A_tt_025C_1v80_sample.toml
+SPEED_LIBRARY := configs/sky130A_tt_025C_1v80.toml
 
 # The CI sample against itself at other option sets
 REGRESSION_BASE := configs/sky130A_tt_025C_1v80_sample.toml
@@ -31,8 +34,8 @@ speed:
 	    vodrift run $$config --workers $(WORKERS) --lib-dir build/speed || exit 1; \
 	    vodrift check unseen $$config --workers $(WORKERS) --lib-dir build/speed || exit 1; \
 	done
-	vodrift speed $(SPEED_OLD) $(SPEED_NEW) --lib-dir build/speed --report reports/speed_sky130.md \
-	    --where "$(WHERE)"
+	vodrift speed $(SPEED_OLD) $(SPEED_NEW) --library $(SPEED_LIBRARY) --lib-dir build/speed \
+	    --report reports/speed_sky130.md --where "$(WHERE)"
 
 # vodrift diff exits 1 when anything moved, which is what the reports are for
 regression:

@@ -367,7 +367,7 @@ def test_smallest_positive_bracket_passes(tmp_path):
 
 
 def test_step_one_configuration_keeps_the_step_one_settings():
-    config = load_config(ROOT / "configs" / "speed" / "sky130A_tt_025C_1v80_step1.toml")
+    config = load_config(ROOT / "configs" / "speed" / "sky130A_tt_025C_1v80_sample_step1.toml")
     assert config["search"] == {"predictor": "previous", "bracket": pytest.approx(32e-12),
                                 "unseen_bracket": pytest.approx(2e-12), "window": pytest.approx(1e-9)}
     assert config["options"] == {"method": "gear", "reltol": 1e-4, "trtol": 7.0, "chgtol": 1e-14, "maxstep": 2e-12}

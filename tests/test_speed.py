@@ -112,3 +112,36 @@ def test_statistics_without_cpu_fail(tmp_path):
 def test_missing_statistics_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
         speed.load_stats(tmp_path / "stats.json")
+
+
+# -----------------------------------------------------------------------------
+# Unseen check of the whole library
+# -----------------------------------------------------------------------------
+
+def test_unseen_points_count_the_rows(tmp_path):
+    path = tmp_path / "unseen.csv"
+    path.write_text("cell,pin\nA,B\nC,D\n\n")
+    assert speed.unseen_points(path) == 2
+
+
+@pytest.mark.parametrize("text", ["cell,pin\n", "", "x,y\nA,B\n"])
+def test_empty_or_garbled_unseen_table_fails(tmp_path, text):
+    path = tmp_path / "unseen.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        speed.unseen_points(path)
+
+
+def test_report_lists_the_whole_library_per_kind(tmp_path):
+    stats = {("old", "run"): _stats(600), ("old", "unseen"): _stats(1200),
+             ("new", "run"): _stats(150), ("new", "unseen"): _stats(300)}
+    unseen = {**_stats(900), "transients": 300,
+              "cells": {"C": {"kinds": {"search": {"decks": 2, "points": 80, "transients": 220, "seconds": 50.4},
+                                        "window": {"decks": 1, "points": 40, "transients": 80, "seconds": 20.0}}}}}
+    path = tmp_path / "speed.md"
+    speed.report(path, "old", "new", stats, {}, "", ("whole", unseen, 120))
+    text = path.read_text()
+    # 300 transients over 120 points, 220 over 80 and 80 over 40
+    assert "in 300 transients, 2.50 per point" in text
+    assert "| C | search | 2 | 80 | 220 | 2.75 | 50 |" in text
+    assert "| C | window | 1 | 40 | 80 | 2.00 | 20 |" in text

@@ -233,3 +233,14 @@ def test_pulse_with_one_direction_failed_has_no_direct_value():
     lookup = {("k",): [("c", "up", 0, "value"), ("c", "down", 0, "value")]}
     collected = {("c", "up"): {"values": {(0, 0): {"value": 130.0}}}, ("c", "down"): {"values": {}}}
     assert runner.direct_values(collected, lookup, 1.0) == {}
+
+
+def test_check_without_run_results_fails(tmp_path, capsys):
+    # The seeds come from the run's own tables; without them the check does not start
+    from vodrift.config import ROOT, load_config
+    config = load_config()
+    assert runner.check_unseen(config, ROOT / "lib" / "sky130A" / "tt_025C_1v80.lib", tmp_path, 1) == 1
+    assert "no results" in capsys.readouterr().err
+    (tmp_path / "results.json").write_text("{}")
+    assert runner.check_unseen(config, ROOT / "lib" / "sky130A" / "tt_025C_1v80.lib", tmp_path, 1) == 1
+    assert "no table" in capsys.readouterr().err

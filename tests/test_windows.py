@@ -159,3 +159,29 @@ def test_garbled_window_delay_fails_the_run(bad):
     tasks, collected = _collected((120.0, bad), (80.0, 110.0))
     with pytest.raises(run.RunError, match="gave delays"):
         run.slowest_delays(LATCH["name"], tasks, collected)
+
+
+@pytest.mark.parametrize("count, sizes", [(30, [30, 30, 30]), (20, [40, 20]), (60, [49, 33, 49, 49])])
+def test_window_decks_are_shares_of_one_stored_value(monkeypatch, count, sizes):
+    # The three states of the clock gate's delay, each cut into shares of at
+    # most 49 points, and the shares packed while a deck holds 49 or fewer
+    captured = {}
+
+    def fake(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label, prefix="",
+             jobs_of=run.split_jobs):
+        if prefix:
+            captured["jobs"] = {name: jobs_of(tasks) for name, tasks in tasks_by_cell.items()}
+            collected = {(name, share.name): {"values": {(k, 0): {"cell_rise": 100.0, "cell_fall": 90.0}
+                                                         for k, *_ in share.points}, "failures": {}}
+                         for name, tasks in tasks_by_cell.items() for share in tasks}
+            return collected, {"cells": {}}
+        return {}, {}
+
+    monkeypatch.setattr(run, "_simulate", fake)
+    item = task(GATE, "GATE_setup_fall")
+    slews = [0.01 * NS * (k + 1) for k in range(count)]
+    item = benches.Task(item.kind, item.name, item.cell, [(k, 0, s, s) for k, s in enumerate(slews)], item.spec)
+    run.time_windows({}, "folder", {GATE["name"]: [item]}, None, {GATE["name"]: GATE}, {}, {}, 1, "probe")
+    jobs = captured["jobs"][GATE["name"]]
+    assert [sum(len(share.points) for share in job) for job in jobs] == sizes
+    assert item.spec["windows"][slews[4]] == pytest.approx(100 * PS)

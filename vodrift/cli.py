@@ -153,6 +153,9 @@ def command_spread(arguments):
 def command_check(arguments):
     from vodrift.checks import runner
     config = load_config(arguments.config)
+    if arguments.gate == "window":
+        from vodrift.checks import window
+        return window.check_window(config, run_folder(config), _workers(arguments.workers), arguments.report)
     lib = Path(arguments.lib) if arguments.lib else library_path(config, arguments.lib_dir)
     return runner.check_unseen(config, lib, run_folder(config), _workers(arguments.workers), arguments.report)
 
@@ -234,7 +237,19 @@ def command_speed(arguments):
     libraries = [library_path(config, arguments.lib_dir) for config in configs]
     differences = speed.table_differences(*libraries)
     where = f"Both were run from bench source {sources[0]}. {arguments.where}".strip()
-    factor = speed.report(arguments.report, configs[0]["name"], configs[1]["name"], stats, differences, where)
+    library = None
+    if arguments.library:
+        whole = load_config(arguments.library)
+        folder = run_folder(whole) / "unseen"
+        try:
+            library = (whole["name"], speed.load_stats(folder / "stats.json"),
+                       speed.unseen_points(folder / "unseen.csv"))
+            source = json.loads((folder / "manifest.json").read_text())["source"][:12]
+        except (OSError, ValueError) as error:
+            raise ConfigError(f"no unseen check of {whole['name']} to report: {error}") from None
+        where += f" The unseen check of `{whole['name']}` was run from bench source {source}."
+    factor = speed.report(arguments.report, configs[0]["name"], configs[1]["name"], stats, differences, where,
+                          library)
     print(f"CPU ratio {factor:.2f} against a target of {speed.TARGET:g}; report {arguments.report}")
     return 0 if factor >= speed.TARGET else 1
 
@@ -279,7 +294,7 @@ def main(argv=None):
     spreads.set_defaults(handler=command_spread)
 
     check_parser = commands.add_parser("check", help="accuracy gates")
-    check_parser.add_argument("gate", choices=["unseen"])
+    check_parser.add_argument("gate", choices=["unseen", "window"])
     check_parser.add_argument("config", nargs="?")
     check_parser.add_argument("--lib", help="library to check (default: the configuration's in --lib-dir)")
     check_parser.add_argument("--lib-dir", default="build/lib", help="folder of the library (default build/lib)")
@@ -309,6 +324,7 @@ def main(argv=None):
     side.add_argument("--lib-dir", default="build/speed", help="folder of both libraries (default build/speed)")
     side.add_argument("--report", default=str(ROOT / "reports" / "speed_sky130.md"))
     side.add_argument("--where", default="", help="a sentence on where the figures were measured")
+    side.add_argument("--library", help="configuration of a whole library whose unseen check is listed too")
     side.set_defaults(handler=command_speed)
 
     arguments = parser.parse_args(argv)

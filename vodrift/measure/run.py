@@ -240,12 +240,19 @@ def time_windows(config, folder, tasks_by_cell, adapter, cells, header, netlists
     delays = {name: benches.window_tasks(cells[name], [slew for task in kept
                                                        for slew in benches.standing_slews(cells[name], task)])
               for name, kept in standing.items()}
-    # One deck per cell and stored value, so each reads the models once
+    # Shares of the usual size, each filled with the states that start from one stored value
     def packed(tasks):
-        jobs = {}
-        for task in tasks:
-            jobs.setdefault(benches.stored_before(cells[task.cell], task), []).append(task)
-        return list(jobs.values())
+        jobs = []
+        for (share,) in split_jobs(tasks):
+            stored = benches.stored_before(cells[share.cell], share)
+            open_job = next((job for job in jobs if job[0] == stored
+                             and sum(len(t.points) for t in job[1]) + len(share.points) <= DELAY_POINTS_PER_DECK),
+                            None)
+            if open_job is None:
+                jobs.append((stored, [share]))
+            else:
+                open_job[1].append(share)
+        return [job for _, job in jobs]
 
     collected, stats = _simulate(config, folder, delays, adapter, cells, header, netlists, workers,
                                  f"{label} windows", prefix="window_", jobs_of=packed)

@@ -11,7 +11,7 @@ python3 -m pip install -e '.[test]' && vodrift run
 python3 -m pytest -q
 ```
 
-`vodrift run CONFIG` characterises one configuration from `configs/` and writes `build/lib/KIT/CORNER.lib`, with its decks, logs, `manifest.json` and `results.json` under `build/runs/CONFIG/`. `vodrift check unseen CONFIG` simulates every table of that library again at points that no table was built from and fails when one misses its bound. `vodrift write CONFIG` writes the library again from the run's results without simulating.
+`vodrift run CONFIG` characterises one configuration from `configs/` and writes `build/lib/KIT/CORNER.lib`, with its decks, logs, `manifest.json` and `results.json` under `build/runs/CONFIG/`. `vodrift check unseen CONFIG` simulates every table of that library again at points that no table was built from and fails when one misses its bound. `vodrift check window CONFIG` runs a sample of the run's standing searches again with a doubled window (section 4). `vodrift write CONFIG` writes the library again from the run's results without simulating.
 
 A run that stops part way is started again with the same command, and the decks that ngspice finished are read back instead of simulated. Each deck runs in its own folder `work/NNN/` of the run folder, and when ngspice exits normally `finished.json` is written there with a SHA-256 key over the deck, its `.spiceinit`, the ngspice version and the path and hash of every file that ngspice reads for it. A deck whose folder holds that key and its log is judged from the log again. A deck that differs in any of them, whose marker is garbled or whose log is missing is simulated again, and a deck killed by a signal leaves no marker. `--run-dir` runs in another folder than `build/runs/CONFIG/`. The statistics of a run count the decks read back apart from the work done (`read_back`, `read_back_transients`, `read_back_cpu` and `read_back_seconds`), and `vodrift budget` and `vodrift speed` refuse the statistics of a resumed run, so `make speed` starts from empty run folders.
 
@@ -52,19 +52,23 @@ The packages in the following table are installed from PyPI by the first command
 
 Delay and slew tables are 7 by 7 points of input slew and output load, taken from the cell file, so every configuration of a kit is measured at the same points. The input edge is a straight ramp. Each edge direction takes its own thresholds from the kit's Liberty header: a rising input is scaled so that its time between `slew_lower_threshold_pct_rise` and `slew_upper_threshold_pct_rise` equals the index value times `slew_derate_from_library`, and likewise for a falling input with the fall thresholds. Delays run from the input's `input_threshold_pct` of its direction to the output's `output_threshold_pct` of its direction, and output slews are measured between the slew thresholds of their direction and divided by the derate. A delay arc without a `when` is simulated in every side state that lets the output follow its related pin (for sdlclkp_2, GATE or SCE high), and each table entry holds the slowest of them.
 
-Constraint tables are 11 by 11 points of related and constrained pin slew, from 0.01 to 1.5 ns, because coarser grids missed the 2 ps bound between points (design review, T3). Setup, hold and minimum pulse width are found by pass-fail bisection to 0.25 ps, with the output loaded by the cell file's `constraint_load`. The offset of a setup or hold, and a pulse width, run between the input threshold crossings of the two edges. A trial passes when the output reaches its expected rail within 10% and its delay stays within 10% of the relaxed value (the kits' `violation_delay_degrade_pct`), or, where the output must stand, when it moves by less than 10% of the supply. Both ends of every bracket are simulated first and must disagree. A bracket is doubled at most six times, and a point that still fails is left out with its log, never given a value.
+Constraint tables are 11 by 11 points of related and constrained pin slew, from 0.01 to 1.5 ns, because coarser grids missed the 2 ps bound between points (design review, T3). Setup, hold and minimum pulse width are found by pass-fail bisection to 0.25 ps, with the output loaded by the cell file's `constraint_load`. The offset of a setup or hold, and a pulse width, run between the input threshold crossings of the two edges. A trial passes when the output reaches its expected rail within 10% and its delay stays within 10% of the relaxed value (the kits' `violation_delay_degrade_pct`), or, where the output must stand, when it moves by less than 10% of the supply. Both ends of every bracket are simulated first and must disagree. Where they agree, the bracket is doubled away from the passing or failing end until it reaches the wide bracket's ends, and a point that still fails there is left out with its log, never given a value.
 
-Each table is searched in one deck, row by row. The first point starts from a bracket of plus and minus 2.048 ns, which is 2^14 steps of 0.25 ps. Every later point starts from a bracket around a prediction from the points solved before it, tried in the following order:
+Each table is searched in one deck, row by row. The first point starts from a bracket of plus and minus 2.048 ns, which is 2^14 steps of 0.25 ps. Every later point starts from a bracket around a prediction of its written value from the points solved before it, tried in the following order:
 
-| Order | Prediction | Half-width |
-|---|---|---|
-| 1 | the plane through the solved points above, to the left and above-left, `v[i-1][j] + v[i][j-1] - v[i-1][j-1]` | 0.125 ps |
-| 2 | a straight line in the slew through the two previous points of its row | 2 ps |
-| 3 | a straight line in the slew through the two previous points of its column | 2 ps |
+| Order | Points | Prediction | Bracket (steps of 0.25 ps) | Steps below the prediction |
+|---|---|---|---:|---:|
+| 1 | inner | the mean of two corrected splines: the natural cubic spline in log slew through the solved points of its row, plus its miss at the row above, and the same down its column | 1 | 1 |
+| 2 | inner | the plane through the solved points above, to the left and above-left | 1 | 1 |
+| 3 | first row | a straight line in the slew through the two previous points of the row | 16 | 5 |
+| 4 | first column | a straight line in log slew through the two previous points of the column | 8 | 6 |
+| 5 | second of a row or column | the value of the first point | 4 | 1 |
 
-On the step 1 tables the plane predicted an interior point within 1.0 ps at the 95th percentile and 2.75 ps at worst, and the straight line a first-row or first-column point within 13 ps. Each half-width is the one that needed the fewest trials over those errors, where a miss costs a new end and a halving for each doubling. A point without a usable prediction, such as the second point of a row or a point next to a failed one, starts from the wide bracket. Bracket ends are placed on the 0.25 ps grid, so a written value depends on the pass boundary and not on its prediction. A pulse-width table is one row. Every point runs its own relaxed trial (design review, U4).
+A pulse-width table is one row: its second point starts from the first with the same bracket, and later points from a straight line through the two before, 4 steps wide with the predicted point at the top. The brackets and their placing were chosen by replaying every search of the typical library of b9b2d0b from its logged values, which matched the logged trial counts at all 1,538 points; they were the cheapest there and held on the ss, ff and sample runs. A bracket's lower end lies the given number of steps below the grid point nearest to the prediction, so a bracket of one step closes on that point. A point whose prediction cannot be formed, such as one next to a failed point, starts from the wide bracket. Bracket ends and halvings stay on the 0.25 ps grid, so a written value depends on the pass boundary and not on its prediction.
 
-The configuration's `[search]` table can set the predictor (`neighbours`, or `previous` for the point before in a snake over the table), the half-width around a plane or a previous point, the half-width of the unseen check, and the window after the last edge. `configs/speed/sky130A_tt_025C_1v80_step1.toml` holds the search and step control of step 1, and `make speed` builds both it and the typical configuration with their unseen checks, one after the other with the same workers, and writes `reports/speed_sky130.md`.
+A point whose output must keep its level has no reference delay and runs no relaxed trial: it starts from both ends of its bracket. Its output is watched to the end of a window three times the cell's slowest delay (over every delay arc and side state, at the constraint load and at the larger of the point's two slews) longer than the 1 ns and load settling that a relaxed trial's window holds. Those delays are measured first in the same run, in window decks, and a run whose window delay fails stops. `vodrift check window CONFIG` runs the last bracket of every standing search of the run again at the first, middle and last slew of each axis, with the time after the last input edge doubled, and fails unless both ends keep their verdicts. Every other point runs its own relaxed trial (design review, U4).
+
+The configuration's `[search]` table can set the predictor (`neighbours`, or `previous` for the point before in a snake over the table), the half-width around an inner prediction or a previous point, the half-width of the unseen check, and the window after the last edge. `configs/speed/sky130A_tt_025C_1v80_sample_step1.toml` holds the CI sample's tables under the search and step control of step 1, and `make speed` builds both it and the CI sample with their unseen checks, one after the other with the same workers, and writes `reports/speed_sky130.md` with the unseen check of the whole typical library that `make libs` ran.
 
 The ngspice control language reports a bad expression, leaves the variable as it was and goes on. Every `Error` or `Warning from checkvalid` line in a deck's log, other than a measure that found no crossing, therefore fails every point of that deck.
 
@@ -90,7 +94,7 @@ A configuration can cut a sample table to a block of its grid with `[block.CELL]
 
 The faults of the specification that need no variability are `[[fault]]` entries of `signoff/sky130.toml`, each a patch under `tests/faults/` that signoff applies to a copy of the project. `latch_feedback_length.patch` doubles the length of X2 of dlxtn_1, the nfet_01v8 pull-down of its feedback inverter, in the netlist stage, and its build runs `configs/faults/sky130A_tt_025C_1v80_latch_point.toml`, D to Q at 0.01 ns and 0.5 fF and the rising-D setup at 0.316 by 0.316 ns. `gate_setup_hold_swap.patch` makes the Liberty writer swap `setup_rising` for `hold_rising` on pin GATE, and its build writes the typical library again from its committed run record. Each is then diffed against `lib/sky130A/tt_025C_1v80.run`, which must print nothing on a clean copy and an entry out of tolerance on the patched one.
 
-The unseen-point check simulates each table again at the geometric midpoint of every interval and at 80% of the last one, crossed with the grid values of the other axis as well as with its own unseen values. Each constraint point is searched from a bracket of plus and minus 0.125 ps around the library value, doubled as above, so its direct value is found to the 0.25 ps resolution. Where a table holds the largest of several side states, each state is searched and the largest is compared; a state starts from its own table in the run's `results.json`, or from the library value where the run folder holds none. A point that does not close after six doublings counts as a failure, and any failure fails the check. Delays and slews must agree within 5% or 2 ps, whichever is larger, and constraints within 2 ps. A table that misses is left out of the written library by a `leave_out` entry of its configuration, which holds the measured error, and the table stands on `signoff/pending`.
+The unseen-point check simulates each table again at the geometric midpoint of every interval and at 80% of the last one, crossed with the grid values of the other axis as well as with its own unseen values. Each constraint and pulse-width point is searched from a bracket of one 0.25 ps step that closes on a natural cubic spline, in linear slew along each axis, of its own side state's table (of its own data direction for a pulse width) in the run's `results.json`, widened as above, so its direct value is found to the 0.25 ps resolution wherever it lies. The library's bilinear value is what is judged. Where a table holds the largest of several side states, each state is searched and the largest is compared. The run keeps each state's and each data direction's own table for this, and a check whose run folder holds no `results.json`, or whose results lack a state's table or hold a garbled one, fails without simulating. A point that does not close inside the wide bracket counts as a failure, and any failure fails the check. Delays and slews must agree within 5% or 2 ps, whichever is larger, and constraints within 2 ps. A table that misses is left out of the written library by a `leave_out` entry of its configuration, which holds the measured error, and the table stands on `signoff/pending`.
 
 ## 5. Status
 
@@ -110,7 +114,7 @@ The repository is laid out as follows.
 | `templates/` | SPICE deck templates |
 | `cells/KIT/` | one TOML file per cell with its pins, grids and arcs |
 | `configs/` | one TOML file per configuration, built by `make libs` |
-| `configs/speed/` | the step 1 search settings, built by `make speed` only |
+| `configs/speed/` | the CI sample under the step 1 search settings, built by `make speed` only |
 | `configs/budget/` | a sample of one cell, run on its own to measure its cost |
 | `configs/reference/` | the scan flop's CLK to Q and pin capacitances at each corner, run on their own for signoff's reference check |
 | `configs/regression/` | the CI sample at another option set, built by `make regression` |

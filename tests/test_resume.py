@@ -214,7 +214,8 @@ def test_osdi_lines_and_ngspice_init_script(tmp_path, monkeypatch):
     (tmp_path / "model.osdi").write_bytes(b"\0osdi")
     spiceinit = ["set ngbehavior=hsa", "osdi 'model.osdi'"]
     files = inputs.deck_inputs([], spiceinit, tmp_path)
-    assert list(files) == [str(tmp_path / "model.osdi"), str(inputs.init_script())]
+    script = inputs.init_script()
+    assert list(files) == [str(tmp_path / "model.osdi"), str(script)] + [str(path) for path in inputs.started_files(script)]
     with pytest.raises(inputs.InputError, match=str(tmp_path / "other.osdi")):
         inputs.deck_inputs([], ["osdi other.osdi"], tmp_path)
 
@@ -276,3 +277,16 @@ def test_stopped_run_resumes_to_the_library_of_an_unbroken_run(tmp_path):
     second = (tmp_path / "unbroken" / "lib" / LIBRARY).read_text()
     assert str(tmp_path) not in first and " Manifest: " in first
     assert first == second
+
+
+def test_ngspice_and_its_code_models_are_inputs(tmp_path):
+    from vodrift import inputs
+    model = tmp_path / "analog.cm"
+    model.write_bytes(b"\x7fELF")
+    script = tmp_path / "spinit"
+    script.write_text(f"* start\nif $?xspice_enabled\n codemodel {model}\nend\n")
+    paths = inputs.started_files(script)
+    assert paths[0].name == "ngspice" and paths[1:] == [model]
+    script.write_text(f"codemodel {tmp_path / 'missing.cm'}\n")
+    with pytest.raises(inputs.InputError, match="missing.cm"):
+        inputs.started_files(script)

@@ -185,3 +185,33 @@ def test_window_decks_are_shares_of_one_stored_value(monkeypatch, count, sizes):
     jobs = captured["jobs"][GATE["name"]]
     assert [sum(len(share.points) for share in job) for job in jobs] == sizes
     assert item.spec["windows"][slews[4]] == pytest.approx(100 * PS)
+
+
+# -----------------------------------------------------------------------------
+# Points that closed far from their prediction
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("grows, listed", [([6, 7], [7]), ([7, 6], [7]), ([0, 3], [])])
+def test_points_past_six_doublings_are_listed(monkeypatch, tmp_path, capsys, grows, listed):
+    class Adapter:
+        @staticmethod
+        def spiceinit_lines():
+            return []
+
+    item = task(LATCH, "D_setup_rise")
+    item = benches.Task(item.kind, item.name, item.cell, item.points[:2], item.spec)
+
+    def fake_jobs(work, workers, label):
+        values = {(item.name, n): {"value": 100.0, "trials": 3 + grow, "grow": grow} for n, grow in enumerate(grows)}
+        return [{"values": values, "failures": {}, "seconds": 1.0, "cpu": 1.0, "transients": 5, "folder": "f",
+                 "read_back": False}]
+
+    monkeypatch.setattr(run, "deck_files", lambda *arguments: {})
+    monkeypatch.setattr(run.decks, "job_deck", lambda *arguments: "deck")
+    monkeypatch.setattr(run.spice, "run_jobs", fake_jobs)
+    netlists = {LATCH["name"]: (tmp_path / "cell.sp", "")}
+    (tmp_path / "cell.sp").write_text("")
+    _, stats = run.simulate({}, tmp_path, {LATCH["name"]: [item]}, Adapter, {LATCH["name"]: LATCH}, {}, netlists,
+                            1, "probe")
+    assert [far[3] for far in stats["far"]] == listed
+    assert ("closed after 7 doublings" in capsys.readouterr().err) == bool(listed)

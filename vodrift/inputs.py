@@ -203,6 +203,25 @@ def init_script():
     raise InputError(f"cannot find ngspice's spinit beside {executable} (tried {', '.join(tried)})")
 
 
+CODEMODEL = re.compile(r"^codemodel\s+(\S+)\s*$", re.I)
+
+
+def started_files(script):
+    """The ngspice executable and the code models that its spinit loads."""
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise InputError("ngspice is not on PATH")
+    paths = [Path(executable).resolve()]
+    for line in Path(script).read_text(errors="replace").splitlines():
+        match = CODEMODEL.match(line.strip())
+        if match:
+            path = Path(match.group(1))
+            if not path.is_file():
+                raise InputError(f"{script} loads the code model {path}, which does not exist")
+            paths.append(path)
+    return paths
+
+
 def sha256(path):
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
@@ -214,6 +233,7 @@ def sha256(path):
 def deck_inputs(model_lines, spiceinit, folder):
     """Every file that a deck with these model lines and .spiceinit reads, with its SHA-256."""
     files = model_inputs(model_lines, folder)
-    for path in [*osdi_files(spiceinit, folder), init_script()]:
+    script = init_script()
+    for path in [*osdi_files(spiceinit, folder), script, *started_files(script)]:
         files.setdefault(str(path), sha256(path))
     return files

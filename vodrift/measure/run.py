@@ -5,6 +5,7 @@
 import hashlib
 import json
 import math
+import sys
 from pathlib import Path
 
 from vodrift import inputs, spice
@@ -16,6 +17,11 @@ from vodrift.measure import benches, decks
 DELAY_POINTS_PER_DECK = 49
 SEEDED_POINTS_PER_DECK = 121
 PS = 1e-12
+
+
+# A search that widened more often than this closed far from its prediction;
+# such points are listed, as the plan once failed them
+FAR_GROW = 6
 
 
 class RunError(RuntimeError):
@@ -220,6 +226,9 @@ def simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, wo
     collected, stats = _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label)
     if windows is not None:
         _add_stats(stats, windows)
+    for cell_name, task_name, point, grow in stats["far"]:
+        print(f"warning: {cell_name} {task_name} point {tuple(point)} closed after {grow} doublings of its "
+              f"bracket, far from its prediction", file=sys.stderr)
     return collected, stats
 
 
@@ -289,7 +298,7 @@ def slowest_delays(name, tasks, collected):
 
 def _add_stats(stats, extra):
     for key in ("decks", "transients", "seconds", "cpu", "read_back", "read_back_transients",
-                "read_back_seconds", "read_back_cpu"):
+                "read_back_seconds", "read_back_cpu", "far"):
         stats[key] += extra[key]
     stats["deck_seconds"] += extra["deck_seconds"]
     for cell_name, per_cell in extra["cells"].items():
@@ -322,6 +331,7 @@ def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, w
     stats = {"decks": len(work), "transients": 0, "seconds": 0.0, "cpu": 0.0, "cells": {},
              "deck_seconds": [result["seconds"] for result in results if not result["read_back"]],
              "read_back": 0, "read_back_transients": 0, "read_back_seconds": 0.0, "read_back_cpu": 0.0}
+    stats["far"] = []
     for (cell_name, job), result in zip(meta, results):
         for task in job:
             store = collected.setdefault((cell_name, task.name), {"task": task, "values": {}, "failures": {}})
@@ -329,6 +339,8 @@ def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, w
                 key = (task.name, n)
                 if key in result["values"]:
                     store["values"][point[:2]] = result["values"][key]
+                    if result["values"][key].get("grow", 0) > FAR_GROW:
+                        stats["far"].append([cell_name, task.name, list(point[:2]), result["values"][key]["grow"]])
                 else:
                     store["failures"][point[:2]] = result["failures"].get(key, "missing") + \
                         f" ({result['folder']})"

@@ -132,7 +132,21 @@ def test_corner_cost_by_hand():
     lines, seconds = budget.cell_cost("sample", stats, _cell())
     # 2 s a point: (98 + 294) + (3872 + 11616) + (42 + 42) + 20 points
     assert seconds == pytest.approx(2.0 * (392 + 15488 + 84 + 20))
-    assert any(line.startswith("| search | 121 | 605 | 242 | 2.00 | 3872 | 11616 | 8.6 |") for line in lines)
+    assert any(line.startswith("| search | 121 | 605 | 2.00 |  |  |  | 3872 | 11616 | 8.6 |") for line in lines)
+
+
+def test_corner_cost_with_its_own_unseen_check_by_hand():
+    stats = _cost_stats({"delay": (49, 98.0), "search": (121, 242.0), "pulse": (21, 42.0),
+                         "capacitance": (5, 10.0)})
+    unseen = _cost_stats({"delay": (147, 147.0), "search": (363, 544.5), "pulse": (21, 21.0)})
+    lines, seconds = budget.cell_cost("sample", stats, _cell(), unseen)
+    # Run at 2 s a point (98 + 3872 + 42 + 20), unseen at 1 s (294 + 42) and 1.5 s (11616)
+    assert seconds == pytest.approx(2.0 * (98 + 3872 + 42 + 20) + 1.0 * (294 + 42) + 1.5 * 11616)
+    # (2 x 3872 + 1.5 x 11616) s = 6.99 h
+    assert any(line.startswith("| search | 121 | 605 | 2.00 | 363 | 1815 | 1.50 | 3872 | 11616 | 7.0 |")
+               for line in lines)
+    with pytest.raises(ValueError, match="unseen check of .* measured no pulse point"):
+        budget.cell_cost("sample", stats, _cell(), _cost_stats({"delay": (147, 147.0), "search": (363, 544.5)}))
 
 
 def test_corner_cost_without_a_kind_fails():

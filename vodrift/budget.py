@@ -80,30 +80,41 @@ def whole_points(cell):
     return run_points, unseen_points
 
 
-def cell_cost(label, run_stats, cell):
+def _per_point(label, stats, cell, kind, stage):
+    figures = stats["cells"].get(cell["name"])
+    if not figures:
+        raise ValueError(f"{label}: the statistics hold no {stage} of {cell['name']}")
+    item = figures["kinds"].get(kind)
+    if not item or not item["points"]:
+        raise ValueError(f"{label}: the {stage} of {cell['name']} measured no {kind} point")
+    return item, item["seconds"] / item["points"]
+
+
+def cell_cost(label, run_stats, cell, unseen_stats=None):
     """Measured cost per point of one cell's sample, and the whole corner at that cost.
 
     Returns the report lines and the estimated deck seconds of a whole corner's
-    run and unseen check.  The unseen check is priced at the run's deck time per point.
+    run and unseen check.  The unseen check is priced at the deck time per point
+    of the sample's own unseen check, or at that of its run where none is given.
     """
-    figures = run_stats["cells"].get(cell["name"])
-    if not figures:
-        raise ValueError(f"{label}: the statistics hold no run of {cell['name']}")
     run_points, unseen_points = whole_points(cell)
     lines = [
-        "| Kind | Sample points | Sample transients | Sample deck time (s) | Deck time per point (s) | "
-        "Points of a corner | Unseen points of a corner | Corner deck time, run and unseen (h) |",
-        "|---|---:|---:|---:|---:|---:|---:|---:|",
+        "| Kind | Sample points | Sample transients | Deck time per point (s) | Unseen sample points | "
+        "Unseen transients | Unseen deck time per point (s) | Points of a corner | Unseen points of a corner | "
+        "Corner deck time, run and unseen (h) |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|",
     ]
     total = 0.0
     for kind in sorted(run_points):
-        item = figures["kinds"].get(kind)
-        if not item or not item["points"]:
-            raise ValueError(f"{label}: the sample of {cell['name']} measured no {kind} point")
-        per = item["seconds"] / item["points"]
-        seconds = per * (run_points[kind] + unseen_points.get(kind, 0))
+        item, per = _per_point(label, run_stats, cell, kind, "run")
+        unseen_item, unseen_per = None, per
+        if unseen_stats is not None and unseen_points.get(kind):
+            unseen_item, unseen_per = _per_point(label, unseen_stats, cell, kind, "unseen check")
+        seconds = per * run_points[kind] + unseen_per * unseen_points.get(kind, 0)
         total += seconds
-        lines.append(f"| {kind} | {item['points']} | {item['transients']} | {item['seconds']:.0f} | {per:.2f} | "
+        unseen_text = (f"{unseen_item['points']} | {unseen_item['transients']} | {unseen_per:.2f}"
+                       if unseen_item else " |  | ")
+        lines.append(f"| {kind} | {item['points']} | {item['transients']} | {per:.2f} | {unseen_text} | "
                      f"{run_points[kind]} | {unseen_points.get(kind, 0)} | {seconds / 3600:.1f} |")
     return lines, total
 
@@ -170,16 +181,18 @@ def report(path, config_name, run_stats, unseen_stats, measured, full=None, wher
         "",
     ]
     if cost:
-        label, cost_stats, cell = cost
-        rows, seconds = cell_cost(label, cost_stats, cell)
+        label, cost_stats, cell, cost_unseen = (*cost, None)[:4]
+        rows, seconds = cell_cost(label, cost_stats, cell, cost_unseen)
+        checked = ("`vodrift check unseen` on the same configuration measured its unseen points, and each "
+                   "kind's deck time per unseen point is carried over to every unseen point of the corner."
+                   if cost_unseen is not None else
+                   "The unseen check is priced at the run's deck time per point.")
         lines += [
             f"## 3. One corner of {cell['name']}",
             "",
             f"`vodrift run configs/budget/{label}.toml` measured one table of every kind of the cell. "
             "Each deck runs one ngspice process with one thread, and its time is counted from start to end. "
-            "Each kind's deck time per point is carried over to every point of a whole corner and of its "
-            "unseen check. That is an estimate: on the step 1 cells an unseen constraint point, which starts "
-            "from the library value, took 0.86 times the time of a run point.",
+            f"Each kind's deck time per point is carried over to every point of a whole corner. {checked}",
             "",
             *rows,
             "",

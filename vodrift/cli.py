@@ -209,7 +209,8 @@ def command_budget(arguments):
         if len(other["cells"]) != 1:
             raise ConfigError(f"{other['path']}: --cost takes a configuration of one cell")
         cost = (other["name"], budget.load_stats(run_folder(other) / "stats.json"),
-                load_cell(other["kit"], other["cells"][0]))
+                load_cell(other["kit"], other["cells"][0]),
+                budget.load_stats(run_folder(other) / "unseen" / "stats.json"))
     total = budget.report(arguments.report, config["name"], budget.load_stats(folder / "stats.json"),
                           budget.load_stats(folder / "unseen" / "stats.json"), measured, full, arguments.where,
                           cost)

@@ -44,6 +44,16 @@ def _row(values, length: int, where: str) -> list[float]:
     return [_number(value, where) for value in values]
 
 
+def _table(index_1, index_2, values):
+    axis_1 = _axis(index_1, "index_1")
+    axis_2 = _axis(index_2, "index_2")
+    if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
+        raise ValueError(f"values: {values!r} is not a list of rows")
+    if len(values) != len(axis_1):
+        raise ValueError(f"values: {len(values)} rows for index_1 of {len(axis_1)}")
+    return axis_1, axis_2, [_row(row, len(axis_2), f"values row {i}") for i, row in enumerate(values)]
+
+
 # -----------------------------------------------------------------------------
 # Lookup
 # -----------------------------------------------------------------------------
@@ -74,13 +84,7 @@ def lookup_1d(index: Sequence[float], values: Sequence[float], x: float) -> floa
 def lookup_2d(index_1: Sequence[float], index_2: Sequence[float],
               values: Sequence[Sequence[float]], x: float, y: float) -> float:
     """Bilinear value at (x, y), with values[i][j] at (index_1[i], index_2[j])."""
-    axis_1 = _axis(index_1, "index_1")
-    axis_2 = _axis(index_2, "index_2")
-    if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
-        raise ValueError(f"values: {values!r} is not a list of rows")
-    if len(values) != len(axis_1):
-        raise ValueError(f"values: {len(values)} rows for index_1 of {len(axis_1)}")
-    table = [_row(row, len(axis_2), f"values row {i}") for i, row in enumerate(values)]
+    axis_1, axis_2, table = _table(index_1, index_2, values)
     x = _number(x, "x")
     y = _number(y, "y")
 
@@ -156,13 +160,7 @@ def spline_1d(index: Sequence[float], values: Sequence[float], x: float) -> floa
 def spline_2d(index_1: Sequence[float], index_2: Sequence[float],
               values: Sequence[Sequence[float]], x: float, y: float) -> float:
     """Natural cubic spline along each axis in turn, inside the grid only."""
-    axis_1 = _axis(index_1, "index_1")
-    axis_2 = _axis(index_2, "index_2")
-    if isinstance(values, (str, bytes)) or not hasattr(values, "__len__"):
-        raise ValueError(f"values: {values!r} is not a list of rows")
-    if len(values) != len(axis_1):
-        raise ValueError(f"values: {len(values)} rows for index_1 of {len(axis_1)}")
-    table = [_row(row, len(axis_2), f"values row {i}") for i, row in enumerate(values)]
+    axis_1, axis_2, table = _table(index_1, index_2, values)
     y = _number(y, "y")
     column = [_spline(axis_2, row, y) for row in table]
     return _spline(axis_1, column, _number(x, "x"))

@@ -282,6 +282,15 @@ def state_label(state):
     return "_".join(f"{pin}{level}" for pin, level in sorted(state.items()))
 
 
+def delay_tasks(cell, arc, points, prefix=""):
+    """One task per side state of a delay arc, all sharing the arc's table."""
+    table = f"{prefix}{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}"
+    states = side_states(arc)
+    return [Task("delay", table if len(states) == 1 else f"{table}_{state_label(state)}", cell["name"],
+                 list(points), {"arc": arc, "state": state, "table": table})
+            for state in states]
+
+
 def tasks_for_cell(cell, grids=None, predictor="neighbours"):
     """Points carry SI values; the cell file holds ns and pF.
 
@@ -300,12 +309,7 @@ def tasks_for_cell(cell, grids=None, predictor="neighbours"):
         if kind == "delay":
             loads = [c * 1e-12 for c in grids["load"][arc["pin"]]]
             points = [(i, j, slew[i], loads[j]) for i in range(len(slew)) for j in range(len(loads))]
-            table = f"{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}"
-            states = side_states(arc)
-            for state in states:
-                name = table if len(states) == 1 else f"{table}_{state_label(state)}"
-                tasks.append(Task("delay", name, cell["name"], list(points),
-                                  {"arc": arc, "state": state, "table": table}))
+            tasks += delay_tasks(cell, arc, points)
         elif kind == "constraint":
             slews = constraint_slew
             if predictor == "previous":
@@ -789,16 +793,7 @@ def window_tasks(cell, slews):
     """Delay tasks at the constraint load, one per delay arc and side state, at every slew given."""
     load = constraint_load(cell)
     points = [(k, 0, slew, load) for k, slew in enumerate(sorted(set(slews)))]
-    tasks = []
-    for arc in cell["arc"]:
-        if arc["kind"] != "delay":
-            continue
-        table = f"window_{arc['related_pin']}_{arc['pin']}_{arc['timing_type']}"
-        states = side_states(arc)
-        for state in states:
-            name = table if len(states) == 1 else f"{table}_{state_label(state)}"
-            tasks.append(Task("delay", name, cell["name"], list(points),
-                              {"arc": arc, "state": state, "table": table}))
+    tasks = [task for arc in cell["arc"] if arc["kind"] == "delay" for task in delay_tasks(cell, arc, points, "window_")]
     if not tasks:
         raise BenchError(f"{cell['name']}: no delay arc to time a standing output by")
     return tasks

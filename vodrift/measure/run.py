@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from vodrift import inputs, spice
+from vodrift.inputs import sha256
 from vodrift.config import ROOT, SEARCH, ConfigError, load_cell
 from vodrift.kits import adapter as kit_adapter
 from vodrift.measure import benches, decks
@@ -28,17 +29,9 @@ class RunError(RuntimeError):
     pass
 
 
-def sha256(path):
-    digest = hashlib.sha256()
-    with open(path, "rb") as handle:
-        for block in iter(lambda: handle.read(1 << 20), b""):
-            digest.update(block)
-    return digest.hexdigest()
-
-
 # Files that shape a deck or a measured value, and those that shape the Liberty text
-BENCH_SOURCES = ("templates", "cells", "vodrift/__init__.py", "vodrift/config.py", "vodrift/kits",
-                 "vodrift/measure", "vodrift/spice.py", "vodrift/inputs.py")
+BENCH_SOURCES = ("templates", "cells", "vodrift/__init__.py", "vodrift/config.py", "vodrift/interpolate.py",
+                 "vodrift/kits", "vodrift/measure", "vodrift/spice.py", "vodrift/inputs.py")
 WRITER_SOURCES = ("vodrift/liberty/__init__.py", "vodrift/liberty/writer.py")
 SOURCE_SUFFIXES = (".py", ".sp", ".toml")
 

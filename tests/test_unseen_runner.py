@@ -244,3 +244,43 @@ def test_check_without_run_results_fails(tmp_path, capsys):
     (tmp_path / "results.json").write_text("{}")
     assert runner.check_unseen(config, ROOT / "lib" / "sky130A" / "tt_025C_1v80.lib", tmp_path, 1) == 1
     assert "no table" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Second simulation of one unseen point
+# -----------------------------------------------------------------------------
+
+@pytest.mark.sky130
+def test_spline_seeded_unseen_point_agrees_with_a_wide_search(tmp_path):
+    # D setup of dlxtn_1, rising D, at the geometric midpoints of the 0.3162
+    # to 0.5 ns intervals of both slews: once from a bracket of one step at the
+    # spline of the committed run's table, once alone from the wide bracket
+    import json
+    import math
+    from pathlib import Path
+
+    from vodrift import spice
+    from vodrift.config import ROOT, load_config
+    from vodrift.measure import benches, decks, run
+
+    config = load_config()
+    adapter, cells, header, netlists, _ = run.prepare(config, tmp_path / "prepare")
+    cell = cells[CELL]
+    source = next(t for t in benches.tasks_for_cell(cell) if t.name == "D_setup_rise")
+    slews = [s * 1e-9 for s in cell["grids"]["constraint_slew"]]
+    x = y = math.sqrt(slews[6] * slews[7])
+    results = json.loads((ROOT / "lib" / "sky130A" / "tt_025C_1v80.run" / "results.json").read_text())
+    seed = runner.spline_seed(runner.state_tables(results), (CELL, "D", "setup_rising", None, "rise_constraint"),
+                              None, True, x, y)
+    seeded = benches.Task("search", "seeded", CELL, [(0, 0, x, y)],
+                          {**source.spec, "seeds": [seed], "bracket": 0.125e-12})
+    wide = benches.Task("search", "wide", CELL, [(0, 0, x, y)], dict(source.spec))
+    path, text = netlists[CELL]
+    jobs = []
+    for task in (seeded, wide):
+        deck = decks.job_deck([task], cell, config, header, adapter, str(Path(path).resolve()), text)
+        jobs.append((tmp_path / task.name, deck, adapter.spiceinit_lines(), [(task.name, 0)]))
+    first, second = spice.run_jobs(jobs, 2)
+    near, alone = first["values"][("seeded", 0)], second["values"][("wide", 0)]
+    assert near["trials"] < alone["trials"]
+    assert abs(near["value"] - alone["value"]) <= 0.25

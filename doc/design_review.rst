@@ -1119,3 +1119,204 @@ are listed in the following table with their repairs.
      - reports/tolerances_sky130.md.
 
 No requirement of the specification was eased by any of these fixes.
+
+9. Review of the cheaper unseen checks
+======================================
+
+This step built the amended plan's spline seeds, the searches without a
+relaxed trial on standing outputs and the runs that resume (sections 2, 3.4,
+5 and 7 of the plan). The findings of the review of the amended plan that it
+answers are listed in the following table with what was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A1
+     - The plan's CI paragraph named three cells of three kits and a budget
+       of plan figures, while the sample that runs is one table of every
+       kind of two sky130 cells with 363 unseen points each.
+     - High
+     - The budget report lists CI's sample by cell and kind of deck,
+       counted from CI's own deck times, with the window check as a stage
+       of its own. The scan flop stays out of the sample until its cost
+       fits, and a stage that is not built holds no figure.
+     - reports/budget.md, counted from a clean-clone CI run;
+       tests/test_budget.py.
+   * - A3
+     - A state of a two-state table seeded from the worst state's values
+       starts 7 to 17.5 ps from its own boundary, past six doublings of
+       0.25 ps, and a bend in the last interval leaves both seeds 18 to
+       26 ps off, so such points failed unmeasured.
+     - Medium
+     - Each unseen constraint and pulse-width search starts from a natural
+       cubic spline of its own side state's table, or its own data
+       direction's, in the run's ``results.json``, and a bracket that misses
+       widens until it reaches the wide bracket's ends. A missing or garbled
+       table fails the check before it simulates.
+     - tests/test_unseen_runner.py (seeds per state in both orders, missing
+       and garbled tables, a second simulation against a wide search);
+       tests/test_prediction.py and tests/test_constraint_search.py (a seed
+       just past one step, 20 ps off, and a boundary past 2.048 ns).
+   * - A4
+     - With 80% of the flop's points judged by delay, a corner costs 22 hours
+       with every first bracket right and about 26 at the spline's spread.
+     - Medium
+     - The budget prices a corner from the flop sample's own run and its
+       own unseen check.
+     - reports/budget.md, section 3; tests/test_budget.py.
+   * - A5
+     - A standing output without a relaxed trial, judged in a window tied to
+       a nominal delay, can miss a late flip near the boundary.
+     - Medium
+     - A standing search watches its output for three times the cell's
+       slowest delay at the larger of its two slews, measured first in the
+       same run, on top of the window of a switching one, and holds it
+       within 10% of its rail to the end. ``vodrift check window`` runs the
+       last bracket of every standing table again at the first, middle and
+       last slew of each axis with the time after the last edge doubled.
+     - tests/test_windows.py; tests/test_window_check.py; CI runs the
+       check on its sample; the typical library rebuilt with every entry
+       unchanged.
+
+The cases found while it was built are listed in the following table. B1
+was found by a replay of every search of the typical library of b9b2d0b from
+its logged values, which gave the logged trial count at all 1,538 points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - B1
+     - A prediction is of a written value, which lies on the 0.25 ps grid,
+       yet the lower end of a one-step bracket was rounded from the
+       prediction less half a step. A plane through grid values lands on the
+       grid, so floating-point noise put the bracket above the prediction at
+       701 of the 1,200 plane points of the typical library, where it
+       missed when the prediction was right.
+     - Low
+     - A bracket's lower end is placed a given count of steps below the grid
+       point nearest the prediction, one for a bracket of one step, so that
+       bracket closes on the predicted value. The run's ways and brackets
+       were chosen by the same replay (README, section 4).
+     - tests/test_prediction.py (a plane that closes in three trials, a
+       prediction within its step, corrected splines in log slew).
+   * - B2
+     - The window delays of a cell were run as one deck, so the unseen
+       check's window stage ran 126 delay points of sdlclkp_2 on one core
+       for about five minutes while five workers waited.
+     - Low
+     - Window delays are cut into decks of at most 49 points, packed by the
+       flop's stored value.
+     - tests/test_windows.py::test_window_decks_are_shares_of_one_stored_value
+   * - B3
+     - ngspice 45 opens 190 model files for a tt deck, the includes of
+       every section of sky130.lib.spice, while the read-back key holds the
+       119 that the tt section reaches.
+     - Low
+     - None needed: a file outside the tt section reaches no tt deck. The
+       ngspice executable and the code models that its spinit loads were
+       added to the key.
+     - tests/test_resume.py
+
+The build, described as an amendment, was given with the specification and
+the plan to one reviewer who had no part in it, who read no code and ran no
+ngspice, and who ran short NumPy models of the bracket rules, the predictor
+and the spline. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - E1
+     - A pass boundary that is not single (a trial on the 10% delay limit
+       that fails once inside the passing side) makes the written value hang
+       on the bracket, by up to 0.5 ps under a change of prediction.
+     - Medium
+     - None in the bench: a bisection from any start finds one boundary of
+       several. A lower end that passes or an upper end that fails always
+       widens the bracket, so a reversed pair never closes. The typical
+       library, rebuilt with every bracket placed and predicted anew,
+       reproduced all 2,083 entries of the one it replaced, and the spread
+       of repeated runs from other starts was zero in 4,505 entries.
+     - tests/test_prediction.py::test_predicted_point_agrees_with_a_wide_search;
+       tests/test_unseen_runner.py::test_spline_seeded_unseen_point_agrees_with_a_wide_search;
+       reports/tolerances_sky130.md.
+   * - E2
+     - Widening to the wide bracket's ends removes the alarm that six
+       doublings gave for a point far from its prediction, at up to 28
+       transients a point.
+     - Medium
+     - A point that closed past six doublings is listed in the run's
+       statistics and on standard error. It is not failed, because its
+       value is found by the same pass rule from ends that disagree.
+     - tests/test_windows.py::test_points_past_six_doublings_are_listed
+   * - E3
+     - A failing end cannot pass in a longer window, so only the passing end
+       tests a late flip, and nine points of a table and none of the unseen
+       check's standing searches are run again.
+     - Medium
+     - The check runs both ends. Every standing point and the unseen
+       check's standing searches are not run again, at one transient each
+       (747 in the typical run and 2,199 in its unseen check), and
+       this is named in the closing note. In these decks the closing edge
+       and the data hold their last level to the end of the transient, so
+       no phase ends inside the window.
+     - reports/window_sky130A_tt_025C_1v80.md
+   * - E4
+     - A run folder left in CI would be read back into the figures that CI
+       judges, and the key held the ngspice version string, not the
+       executable or its code models.
+     - Medium
+     - .ci/run removes the sample's run folder before the run, the budget
+       and speed reports refuse statistics with decks read back, and the
+       executable and the code models of its spinit are hashed into the key.
+     - tests/test_resume.py::test_ngspice_and_its_code_models_are_inputs;
+       .ci/run.
+   * - E5
+     - The corrected spline extrapolates a cubic piece, whose weights grow
+       on uneven spacing, and a missing neighbour could bend it.
+     - Low
+     - None needed: the way needs every point that it reads, so a failed
+       neighbour falls back to the plane, and on the sky130 grid of 0.01 to
+       1.5 ns it needed the fewest trials in the replay.
+     - tests/test_prediction.py::test_corrected_splines_in_log_slew and
+       ::test_fallbacks_in_order
+   * - E6
+     - A table that holds the worst of its states must be judged against
+       the worst direct value over those states.
+     - Low
+     - None needed: the direct value of a row is the largest over its
+       states' searches.
+     - tests/test_flop_bench.py::test_unseen_direct_value_is_the_larger_state
+   * - E7
+     - A standing transient is longer by three slowest delays, which a
+       budget per transient would miss, and the window check had no budget
+       line.
+     - Low
+     - None needed for the first: the budget prices deck time per point as
+       measured. The window check is a stage of CI and of the budget.
+     - reports/budget.md
+
+The build departs from the plan's text in three places, and the plan should
+follow it: a missed bracket widens to the wide bracket's ends in the run as
+well as in the unseen check (section 3.4 says six doublings), the wide
+bracket is plus and minus 2.048 ns (2^14 steps) rather than 2 ns, and the
+unseen check takes every seed from the run's ``results.json``, which holds
+the table of a single state too. No requirement of the specification was
+eased by any of these fixes.

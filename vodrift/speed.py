@@ -145,7 +145,9 @@ def report(path, old_name, new_name, stats, differences, where, library=None):
             f"transients, {unseen['transients'] / points:.2f} per point, for {unseen['cpu']:.0f} CPU seconds and "
             f"{unseen['wall_seconds']:.0f} s of wall time on {unseen['workers']} workers. The window decks "
             "measure the slowest delay of each cell at the slews of its standing searches. The counts are listed "
-            "below by cell and kind of deck.",
+            "below by cell and kind of deck, where a point is one search or one delay run: an unseen pulse-width "
+            "point is searched once for each data direction, and one delay run serves the four tables of its "
+            "point.",
             "",
             "| Cell | Kind | Decks | Points | Transients | Transients per point | Deck time (s) |",
             "|---|---|---:|---:|---:|---:|---:|",

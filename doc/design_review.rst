@@ -1228,6 +1228,18 @@ its logged values, which gave the logged trial count at all 1,538 points.
        ngspice executable and the code models that its spinit loads were
        added to the key.
      - tests/test_resume.py
+   * - B4
+     - The unseen check of the flop's cost sample missed the 2 ps bound at
+       19 of 363 points of the DE setup_rising rise_constraint, by up to
+       +5.492 ps at 0.01 by 1.356 ns (311.992 against 306.500 ps, the same
+       from the wide bracket). The table holds the larger of two states
+       that cross inside the last DE interval, so its bilinear value across
+       the kink lies above both.
+     - Medium
+     - None in this step: no library of the flop is written, and the step
+       that builds its corners must remove the miss or leave the table out.
+       The table stands on signoff/pending with its error.
+     - The unseen check of configs/budget/sky130A_tt_025C_1v80_sedfxtp_4.toml.
 
 The build, described as an amendment, was given with the specification and
 the plan to one reviewer who had no part in it, who read no code and ran no

@@ -161,7 +161,7 @@ def test_report_names_the_corner_cost(tmp_path):
     stats = _cost_stats({"delay": (49, 98.0), "search": (121, 242.0), "pulse": (21, 42.0),
                          "capacitance": (5, 10.0)})
     budget.report(tmp_path / "budget.md", "nokit_tt", _stats([60, 60]), _stats([60, 60]), {},
-                  cost=("nokit_tt_flop", stats, _cell()))
+                  cost=("nokit_tt_flop", stats, _cell(), None))
     text = (tmp_path / "budget.md").read_text()
     assert "configs/budget/nokit_tt_flop.toml" in text
     # 31,968 deck seconds by hand, over 2 cores

@@ -124,6 +124,8 @@ def report(path, config_name, run_stats, unseen_stats, measured, full=None, wher
 
     full: (configuration name, run statistics, unseen statistics) of the whole
     library that make libs builds outside CI, listed for its transient counts.
+    cost: (configuration name, run statistics, cell, unseen statistics or None)
+    of one cell's sample, carried over to a whole corner.
     """
     nominal = makespan(run_stats["deck_seconds"], CI_CORES)
     unseen = makespan(unseen_stats["deck_seconds"], CI_CORES)
@@ -181,7 +183,7 @@ def report(path, config_name, run_stats, unseen_stats, measured, full=None, wher
         "",
     ]
     if cost:
-        label, cost_stats, cell, cost_unseen = (*cost, None)[:4]
+        label, cost_stats, cell, cost_unseen = cost
         rows, seconds = cell_cost(label, cost_stats, cell, cost_unseen)
         checked = ("`vodrift check unseen` on the same configuration measured its unseen points, and each "
                    "kind's deck time per unseen point is carried over to every unseen point of the corner."

@@ -25,6 +25,7 @@ MANIFEST = {
                "block": None, "leave_out": {}},
     "flags": [],
     "simulator_options": {"search": {"reltol": 1e-4, "maxstep": 2e-11}, "delay": {"reltol": 1e-4, "maxstep": 5e-12}},
+    "kit_root": "/kit",
     "files": {"/kit/models.spice": "1" * 64, "/kit/cells.spice": "2" * 64, "/kit/tt.lib": "3" * 64},
     "netlists": {LATCH: "4" * 64, GATE: "5" * 64},
     "ngspice": "45",
@@ -287,9 +288,9 @@ def _changed(edit):
     (lambda m: [m["simulator_options"][k].update(reltol=1e-3) for k in ("search", "delay")],
      ["option reltol 0.0001 -> 0.001 (delay, search decks)"]),
     (lambda m: m["simulator_options"]["delay"].update(trtol=7), ["option trtol None -> 7 (delay decks)"]),
-    (lambda m: m["files"].update({"/kit/tt.lib": "8" * 64}), ["kit file /kit/tt.lib hash 333333333333 -> 888888888888"]),
+    (lambda m: m["files"].update({"/kit/tt.lib": "8" * 64}), ["kit file tt.lib hash 333333333333 -> 888888888888"]),
     (lambda m: m["files"].update({"/kit/ss.lib": m["files"].pop("/kit/tt.lib")}),
-     ["kit file /kit/ss.lib only in B", "kit file /kit/tt.lib only in A"]),
+     ["kit file tt.lib only in A", "kit file ss.lib only in B"]),
     (lambda m: m["netlists"].update({LATCH: "9" * 64}), ["netlist of sky130_fd_sc_hd__dlxtn_1 444444444444 -> 999999999999"]),
     (lambda m: m["netlists"].update({GATE: "9" * 64}), []),
     (lambda m: m.update(source="a" * 64), ["bench source 666666666666 -> aaaaaaaaaaaa"]),
@@ -305,9 +306,36 @@ def test_many_files_held_by_one_manifest_are_counted_and_changed_ones_named():
     walked = _changed(lambda m: m["files"].update({f"/kit/include_{n:03d}.spice": "a" * 64 for n in range(117)}))
     walked["files"]["/kit/tt.lib"] = "8" * 64
     assert diff.causes(MANIFEST, walked, LATCH) == [
-        "117 kit files only in B, the first /kit/include_000.spice",
-        "kit file /kit/tt.lib hash 333333333333 -> 888888888888"]
-    assert diff.causes(walked, MANIFEST, LATCH)[0] == "117 kit files only in A, the first /kit/include_000.spice"
+        "117 kit files only in B, the first include_000.spice",
+        "kit file tt.lib hash 333333333333 -> 888888888888"]
+    assert diff.causes(walked, MANIFEST, LATCH)[0] == "117 kit files only in A, the first include_000.spice"
+
+
+def test_kit_files_are_paired_below_each_kit_root():
+    # The same kit in another folder, keyed below its root or by absolute path, and one file edited
+    moved = _changed(lambda m: m.update(kit_root="/new/kit", files={
+        "models.spice": "1" * 64, "/new/kit/cells.spice": "2" * 64, "tt.lib": "8" * 64}))
+    assert diff.causes(MANIFEST, moved, LATCH) == ["kit root /kit -> /new/kit",
+                                                   "kit file tt.lib hash 333333333333 -> 888888888888"]
+    assert diff.causes(moved, MANIFEST, LATCH) == ["kit root /new/kit -> /kit",
+                                                   "kit file tt.lib hash 888888888888 -> 333333333333"]
+    assert diff.causes(moved, moved, LATCH) == []
+
+
+def test_manifest_without_include_tree_is_named_once_with_the_files_both_hold():
+    # Written before kit files were keyed below the kit root: three absolute paths and no root
+    old = _changed(lambda m: (m.pop("kit_root"), m.update(source="c" * 64)))
+    walked = _changed(lambda m: (m["files"].update({f"/kit/include_{n:03d}.spice": "a" * 64 for n in range(117)}),
+                                 m["files"].update({"/kit/tt.lib": "8" * 64})))
+    note = ("the manifest of A (bench source cccccccccccc) holds no include tree as ngspice reads it, so only "
+            "the kit files that both hold are compared")
+    assert diff.causes(old, walked, LATCH) == [note, "kit file tt.lib hash 333333333333 -> 888888888888",
+                                               "bench source cccccccccccc -> 666666666666"]
+    assert diff.causes(walked, old, LATCH)[0] == note.replace("of A", "of B")
+    assert diff.causes(old, old, LATCH) == [note, note.replace("of A", "of B")]
+    assert diff.repeated(_side({}, old), _side({}, walked)) == ["kit file tt.lib hash 333333333333 -> 888888888888"]
+    walked["files"]["/kit/tt.lib"] = "3" * 64
+    assert diff.repeated(_side({}, old), _side({}, walked)) == []
 
 
 def test_extrapolation_is_named_for_each_run_outside_the_range():
@@ -428,6 +456,21 @@ def test_spread_needs_two_runs_of_one_configuration():
     assert diff.repeated(_side({}), _side({}, latch_only)) == []
     gate_only = _changed(lambda m: m["config"].update(cells=[GATE]))
     assert diff.repeated(_side({}, latch_only), _side({}, gate_only)) == ["no cell in common"]
+
+
+def test_spread_and_diff_name_a_run_without_include_tree_once(tmp_path, capsys):
+    # A record written before kit files were keyed below the kit root, with one file fewer
+    old = tmp_path / "old"
+    shutil.copytree(CASES / "a", old)
+    manifest = json.loads((old / "manifest.json").read_text())
+    del manifest["kit_root"]
+    del manifest["files"]["/kit/cells.spice"]
+    (old / "manifest.json").write_text(json.dumps(manifest))
+    assert cli.main(["spread", str(old), str(CASES / "a")]) == 0
+    err = capsys.readouterr().err
+    assert err.count("holds no include tree as ngspice reads it") == 1 and str(old) in err
+    assert cli.main(["diff", str(old), str(CASES / "a")]) == 0
+    assert "only in" not in capsys.readouterr().out
 
 
 # -----------------------------------------------------------------------------

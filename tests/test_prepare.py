@@ -85,16 +85,21 @@ def test_manifest_records_config_files_and_tools(prepared):
     assert written["max_step"] == sky130.MAX_STEP
     assert written["simulator_options"] == sky130.STUDIED
 
-    # The kit views, the tt section's own includes and ngspice's spinit, but no file of another corner
-    combined = sky130.model_files()[0].parent
-    read = [*sky130.model_files(), sky130.netlist_file(), sky130.liberty_file("tt", 1.8, 25),
-            combined / "continuous" / "parameters_fet_tt.spice", combined / "corners" / "tt" / "nonfet.spice",
-            combined.parent.parent / "libs.ref" / "sky130_fd_pr" / "spice" /
-            "sky130_fd_pr__special_nfet_01v8__tt.pm3.spice", inputs.init_script()]
+    # Kit files below the kit root, every file that ngspice opens with the library, and ngspice's own
+    root = sky130.pdk_root()
+    combined = Path("libs.tech") / "combined"
+    read = [combined / "sky130.lib.spice", combined / "spinit", Path("libs.ref") / "sky130_fd_sc_hd" / "spice" /
+            "sky130_fd_sc_hd.spice", Path("libs.ref") / "sky130_fd_sc_hd" / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib",
+            combined / "continuous" / "parameters_fet_tt.spice", combined / "continuous" / "parameters_fet_ss.spice",
+            combined / "corners" / "tt" / "nonfet.spice",
+            Path("libs.ref") / "sky130_fd_pr" / "spice" / "sky130_fd_pr__special_nfet_01v8__tt.pm3.spice"]
+    assert written["kit_root"] == str(root)
     assert set(str(path) for path in read) <= set(written["files"])
-    assert not [path for path in written["files"] if "parameters_fet_ss" in path or "/corners/ff" in path]
+    assert str(inputs.init_script()) in written["files"]
+    assert not [path for path in written["files"] if path.startswith(str(root)) or str(folder.resolve()) in path]
     for path in written["files"]:
-        assert written["files"][path] == hashlib.sha256(Path(path).read_bytes()).hexdigest(), path
+        on_disk = Path(path) if Path(path).is_absolute() else root / path
+        assert written["files"][path] == hashlib.sha256(on_disk.read_bytes()).hexdigest(), path
     text = (folder / f"{LATCH}.sp").read_text()
     assert written["netlists"] == {LATCH: hashlib.sha256(text.encode()).hexdigest()}
 
@@ -132,27 +137,60 @@ def test_stale_results_of_an_earlier_run_are_removed(tmp_path):
     assert (folder / "manifest.json").is_file()
 
 
-def test_edited_parameter_file_of_the_corner_is_a_diff_cause(tmp_path, monkeypatch):
-    # A copy of the kit whose tt FET parameters can be edited, the rest linked to the kit
+def _mirror(source, target):
+    """Real folders holding links to the files of source."""
+    target.mkdir(parents=True)
+    for entry in source.iterdir():
+        if entry.is_dir():
+            _mirror(entry, target / entry.name)
+        else:
+            (target / entry.name).symlink_to(entry)
+
+
+def test_edited_parameter_file_of_a_kit_in_another_folder_is_named_with_its_hashes(tmp_path, monkeypatch):
+    # A kit update installed beside the old kit: links to it, with the library and the tt FET parameters copied
     kit = sky130.pdk_root()
     copy = tmp_path / "pdk" / "sky130A"
-    combined = copy / "libs.tech" / "combined"
-    (combined / "continuous").mkdir(parents=True)
-    (copy / "libs.ref").symlink_to(kit / "libs.ref")
-    for entry in (kit / "libs.tech" / "combined").iterdir():
-        if entry.name != "continuous":
-            (combined / entry.name).symlink_to(entry)
-    for entry in (kit / "libs.tech" / "combined" / "continuous").iterdir():
-        (combined / "continuous" / entry.name).symlink_to(entry)
+    _mirror(kit / "libs.tech" / "combined", copy / "libs.tech" / "combined")
+    (copy / "libs.ref").mkdir()
+    for library in ("sky130_fd_pr", "sky130_fd_sc_hd"):
+        _mirror(kit / "libs.ref" / library, copy / "libs.ref" / library)
+    combined = Path("libs.tech") / "combined"
     edited = combined / "continuous" / "parameters_fet_tt.spice"
-    edited.unlink()
-    edited.write_bytes((kit / "libs.tech" / "combined" / "continuous" / edited.name).read_bytes())
+    for name in (combined / "sky130.lib.spice", edited):
+        (copy / name).unlink()
+        (copy / name).write_bytes((kit / name).read_bytes())
+    text = (copy / edited).read_text()
+    line = ".param sw_vth0_sky130_fd_pr__nfet_01v8 = {0.0+corner_factor*0.0}"
+    assert line in text
+    (copy / edited).write_text(text.replace(line, line.replace("{0.0+", "{0.005+")))
+
+    path = tmp_path / "sky130A_tt_025C_1v80.toml"
+    path.write_text(CONFIG)
+    *_, installed = run.prepare(load_config(path), tmp_path / "installed")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    *_, moved = run.prepare(load_config(path), tmp_path / "moved")
+    old, new = installed["files"][str(edited)], moved["files"][str(edited)]
+    assert diff.causes(installed, moved, LATCH) == [f"kit root {kit} -> {copy}",
+                                                    f"kit file {edited} hash {old[:12]} -> {new[:12]}"]
+
+
+def test_kit_spinit_is_a_diff_cause(tmp_path, monkeypatch):
+    kit = sky130.pdk_root()
+    copy = tmp_path / "pdk" / "sky130A"
+    (copy / "libs.tech").mkdir(parents=True)
+    (copy / "libs.ref").symlink_to(kit / "libs.ref")
+    _mirror(kit / "libs.tech" / "combined", copy / "libs.tech" / "combined")
+    spinit = copy / "libs.tech" / "combined" / "spinit"
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
 
     path = tmp_path / "sky130A_tt_025C_1v80.toml"
     path.write_text(CONFIG)
     *_, before = run.prepare(load_config(path), tmp_path / "before")
-    edited.write_bytes(edited.read_bytes() + b"* one more line\n")
+    text = spinit.read_text()
+    spinit.unlink()
+    spinit.write_text(text + "option gmin=1e-8\n")
     *_, after = run.prepare(load_config(path), tmp_path / "after")
-    old, new = before["files"][str(edited)], after["files"][str(edited)]
-    assert diff.causes(before, after, LATCH) == [f"kit file {edited} hash {old[:12]} -> {new[:12]}"]
+    key = "libs.tech/combined/spinit"
+    assert diff.causes(before, after, LATCH) == [
+        f"kit file {key} hash {before['files'][key][:12]} -> {after['files'][key][:12]}"]

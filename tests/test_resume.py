@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 import shutil
 import signal
 import subprocess
@@ -184,30 +185,30 @@ def test_deck_killed_by_a_signal_leaves_no_marker(tmp_path):
 # Include walk
 # -----------------------------------------------------------------------------
 
-def test_walk_lists_the_named_section_and_its_includes_only():
-    files = inputs.model_inputs(['.lib "library.spice" FAST'], MODELS)
-    assert list(files) == [str(MODELS / name) for name in (
-        "library.spice", "fast/parameters.spice", "shared/common.spice", "shared/continued.spice",
-        "shared/corners.spice")]
-    assert files[str(MODELS / "shared" / "common.spice")] == inputs.sha256(MODELS / "shared" / "common.spice")
-    assert list(inputs.model_inputs([f".lib {MODELS / 'library.spice'} slow"], "/")) == \
-        [str(MODELS / "library.spice"), str(MODELS / "slow_parameters.spice")]
+def _ngspice_fails(folder, model_line):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(f"* walk case\n{model_line}\nr1 1 0 1k\nv1 1 0 1\n.control\nop\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    return result.returncode != 0
 
 
-def test_walk_fails_on_a_missing_include_and_names_it():
-    with pytest.raises(inputs.InputError, match=str(MODELS / "absent.spice")):
-        inputs.model_inputs(['.lib "library.spice" missing'], MODELS)
-    with pytest.raises(inputs.InputError, match="has no section nosuch"):
-        inputs.model_inputs(['.lib "library.spice" nosuch'], MODELS)
-    with pytest.raises(inputs.InputError, match=str(MODELS / "nofile.spice")):
-        inputs.model_inputs([".include nofile.spice"], MODELS)
+@pytest.mark.parametrize("section", ["FAST", "slow", "missing", "garbled"])
+def test_walk_refuses_a_library_that_ngspice_refuses_whatever_the_section(tmp_path, section):
+    # ngspice reads the library whole, so its first include without a file name stops every section
+    line = f'.lib "{MODELS / "library.spice"}" {section}'
+    assert _ngspice_fails(tmp_path / "run", line)
+    with pytest.raises(inputs.InputError, match=re.escape(f"{MODELS / 'fast' / 'parameters.spice'}:4: '.include' "
+                                                          f"names no file")):
+        inputs.model_inputs([line], tmp_path / "run")
 
 
-def test_walk_fails_on_a_lib_line_without_its_section():
+def test_walk_names_a_missing_file_and_section(tmp_path):
+    with pytest.raises(inputs.InputError, match=re.escape(str(MODELS / "nofile.spice"))):
+        inputs.model_inputs([f".include {MODELS / 'nofile.spice'}"], tmp_path)
     with pytest.raises(inputs.InputError, match="names no section"):
-        inputs.model_inputs(['.lib "library.spice" garbled'], MODELS)
-    with pytest.raises(inputs.InputError, match="names no section"):
-        inputs.model_inputs(['.lib "library.spice"'], MODELS)
+        inputs.model_inputs([f'.lib "{MODELS / "slow_parameters.spice"}"'], tmp_path)
+    with pytest.raises(inputs.InputError, match="has no section typical"):
+        inputs.model_inputs([f'.lib "{MODELS / "slow_parameters.spice"}" typical'], tmp_path)
 
 
 def test_osdi_lines_and_ngspice_init_script(tmp_path, monkeypatch):

@@ -131,6 +131,9 @@ def command_spread(arguments):
         figures = diff.spread(sides, tolerances)
     except diff.DiffError as error:
         raise ConfigError(str(error)) from None
+    for side in sides:
+        if diff.without_tree(side.manifest):
+            print(f"spread: {diff.tree_note(side.manifest, side.path)}", file=sys.stderr)
     wide = []
     for name, entry in figures.items():
         unit = diff.UNITS[name]

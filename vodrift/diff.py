@@ -437,6 +437,49 @@ def _extrapolated(manifest):
     return not low <= float(manifest["config"]["temp"]) <= high
 
 
+def _below(path, roots):
+    for root in roots:
+        if root and path.startswith(root.rstrip("/") + "/"):
+            return path[len(root.rstrip("/")) + 1:]
+    return path
+
+
+def without_tree(manifest):
+    """True for a manifest written before kit files were keyed below the kit root as ngspice reads them."""
+    return "kit_root" not in manifest
+
+
+def tree_note(manifest, side):
+    return (f"the manifest of {side} (bench source {_short(manifest['source'])}) holds no include tree as "
+            f"ngspice reads it, so only the kit files that both hold are compared")
+
+
+def file_causes(ma, mb):
+    """Kit files that differ, by their path below each run's kit root."""
+    found = []
+    root_a, root_b = ma.get("kit_root"), mb.get("kit_root")
+    if root_a and root_b and root_a != root_b:
+        found.append(f"kit root {root_a} -> {root_b}")
+    files_a = {_below(path, [root_a, root_b]): digest for path, digest in ma["files"].items()}
+    files_b = {_below(path, [root_b, root_a]): digest for path, digest in mb["files"].items()}
+
+    # An older manifest cannot tell a file that was not read from one it did not list
+    partial = [tree_note(manifest, side) for side, manifest in (("A", ma), ("B", mb)) if without_tree(manifest)]
+    found += partial
+    only = {"A": sorted(set(files_a) - set(files_b)), "B": sorted(set(files_b) - set(files_a))}
+    if partial:
+        only = {"A": [], "B": []}
+    for side in ("A", "B"):
+        if len(only[side]) > FILES_NAMED:
+            found.append(f"{len(only[side])} kit files only in {side}, the first {only[side][0]}")
+        else:
+            found += [f"kit file {path} only in {side}" for path in only[side]]
+    for path in sorted(set(files_a) & set(files_b)):
+        if files_a[path] != files_b[path]:
+            found.append(f"kit file {path} hash {_short(files_a[path])} -> {_short(files_b[path])}")
+    return found
+
+
 def causes(ma, mb, cell):
     """Every manifest field that differs between two runs, for one cell's entries."""
     found = []
@@ -461,22 +504,7 @@ def causes(ma, mb, cell):
             new = options_b.get(kinds[0], {}).get(option)
             found.append(f"option {option} {old} -> {new} ({', '.join(kinds)} decks)")
 
-    files_a, files_b = ma["files"], mb["files"]
-    only = {"A": sorted(set(files_a) - set(files_b)), "B": sorted(set(files_b) - set(files_a))}
-
-    # A manifest written before every model include was hashed holds three files
-    counted = {side for side, paths in only.items() if len(paths) > FILES_NAMED}
-    for side in sorted(counted):
-        found.append(f"{len(only[side])} kit files only in {side}, the first {only[side][0]}")
-    for path in sorted(set(files_a) | set(files_b)):
-        if path not in files_b:
-            if "A" not in counted:
-                found.append(f"kit file {path} only in A")
-        elif path not in files_a:
-            if "B" not in counted:
-                found.append(f"kit file {path} only in B")
-        elif files_a[path] != files_b[path]:
-            found.append(f"kit file {path} hash {_short(files_a[path])} -> {_short(files_b[path])}")
+    found += file_causes(ma, mb)
     netlist_a, netlist_b = ma["netlists"].get(cell), mb["netlists"].get(cell)
     if netlist_a != netlist_b:
         found.append(f"netlist of {cell} {_short(netlist_a)} -> {_short(netlist_b)}")
@@ -666,7 +694,7 @@ def spread(sides, tolerances):
 
 def repeated(first, other):
     """Causes that keep two runs from being repeats of one configuration, if any."""
-    allowed = ("bench source ", "writer source ")
+    allowed = ("bench source ", "writer source ", "kit root ", "the manifest of ")
     shared = sorted(set(first.manifest["config"]["cells"]) & set(other.manifest["config"]["cells"]))
     if not shared:
         return ["no cell in common"]

@@ -32,131 +32,236 @@ def _quoted(text):
 
 
 def statements(text):
-    """Logical lines as (line number, text), continuations joined and comments dropped."""
+    """Lines as (line number, text), comments and blank lines dropped.
+
+    ngspice takes .include and .lib lines before it joins continuation lines,
+    so a file name on a '+' line is no part of them and is not joined here.
+    """
     found = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+") and found:
-            found[-1] = (found[-1][0], found[-1][1] + " " + line[1:].strip())
-        else:
+        if line and not line.startswith("*"):
             found.append((number, line))
     return found
 
 
 # -----------------------------------------------------------------------------
-# Include graph
+# Paths as ngspice resolves them
 # -----------------------------------------------------------------------------
 
+def physical(text, cwd):
+    """Path that the file system opens for a name, links that a '..' leaves followed first."""
+    path = text if os.path.isabs(text) else os.path.join(os.path.abspath(cwd), text)
+    result = "/"
+    for part in path.split("/"):
+        if part in ("", "."):
+            continue
+        result = os.path.dirname(os.path.realpath(result)) if part == ".." else os.path.join(result, part)
+    return result
+
+
+def below_root(path, root):
+    """A path below the kit root as relative text, any other one as it is."""
+    for base in dict.fromkeys((os.path.abspath(root), os.path.realpath(root))):
+        if path.startswith(base.rstrip("/") + "/"):
+            return path[len(base.rstrip("/")) + 1:]
+    return path
+
+
+def _folder_of(text):
+    folder = os.path.dirname(text)
+    return folder or "."
+
+
 class _Walk:
-    def __init__(self):
+    """Files that ngspice 45 opens for a deck, run in folder cwd, in the order it opens them.
+
+    ngspice reads the deck and every .include in it first, then each .lib
+    reference. A library file is read once and whole, so every .include in
+    it is opened, in every section, but only the named section's .lib lines
+    are followed. Every file read adds its folder to sourcepath: the folder of
+    the path that was opened for an .include, the folder of the real path,
+    links resolved, for a library. A relative name is looked up as ./NAME in
+    the working folder and in every sourcepath folder, in the order they were
+    added, and only then beside the file that names it.
+    """
+
+    def __init__(self, cwd, sourcepath):
+        self.cwd = os.path.abspath(cwd)
+        self.search = dict.fromkeys(sourcepath)
         self.digests = {}
         self.texts = {}
-        self.done = set()
+        self.libraries = {}
 
-    def load(self, path, where):
-        if path not in self.texts:
+    # Resolution
+    def _exists(self, text):
+        return os.path.exists(os.path.join(self.cwd, text))
+
+    def _candidates(self, text):
+        yield text
+        if not os.path.isabs(text):
+            for entry in list(self.search):
+                yield f"{entry}/{text}"
+
+    def locate(self, name, folder, here):
+        if name.startswith("~/"):
+            name = os.path.expanduser(name)
+        if os.path.isabs(name) or not folder:
+            tried = list(self._candidates(name))
+        else:
+            tried = [*self._candidates("./" + name), *self._candidates(f"{folder}/./{name}")]
+        found = next((text for text in tried if self._exists(text)), None)
+        if found is None:
+            places = ", ".join(dict.fromkeys(physical(text, self.cwd) for text in tried))
+            raise InputError(f"{here} names {name}, which does not exist (tried {places})")
+        return found
+
+    # Reading
+    def load(self, text, where):
+        key = physical(text, self.cwd)
+        if key not in self.texts:
             try:
-                data = path.read_bytes()
+                data = Path(key).read_bytes()
             except FileNotFoundError:
-                raise InputError(f"{where} names {path}, which does not exist") from None
+                raise InputError(f"{where} names {key}, which does not exist") from None
             except IsADirectoryError:
-                raise InputError(f"{where} names {path}, which is a folder") from None
-            self.digests[path] = hashlib.sha256(data).hexdigest()
-            self.texts[path] = statements(data.decode(errors="replace"))
-        return self.texts[path]
+                raise InputError(f"{where} names {key}, which is a folder") from None
+            self.digests[key] = hashlib.sha256(data).hexdigest()
 
-    def follow(self, number, line, folder, where, in_section):
-        match = STATEMENT.match(line)
-        if not match:
-            return
-        keyword, rest = match.group(1).lower(), match.group(2)
-        words = _words(rest)
-        here = f"{where}:{number}" if number else where
-        if keyword in ("include", "inc"):
-            if not words:
-                raise InputError(f"{here}: '{line}' names no file")
-            self.read(self.resolve(words[0], folder), None, here)
-        elif keyword == "lib":
+            # Only .include, .lib and .endl lines shape the walk, and model files run to megabytes
+            self.texts[key] = [(number, line) for number, line in statements(data.decode(errors="replace"))
+                               if line[:1] == "." and STATEMENT.match(line)]
+        return key, self.texts[key]
+
+    def read(self, text, folder, where, depth=0):
+        """Lines of a file with each .include replaced by the lines of its file, as (file, number, line)."""
+        if depth > MAX_DEPTH:
+            raise InputError(f"{where}: includes nest deeper than {MAX_DEPTH} files")
+        key, lines = self.load(text, where)
+        self.search.setdefault(folder)
+        spliced = []
+        for number, line in lines:
+            keyword, rest, words = _parse(line)
+            if keyword in ("include", "inc"):
+                here = f"{key}:{number}"
+                if not words:
+                    raise InputError(f"{here}: '{line}' names no file")
+                found = self.locate(words[0], folder, here)
+                spliced += self.read(found, _folder_of(found), here, depth + 1)
+            else:
+                spliced.append((key, number, line))
+        return spliced
+
+    def library(self, text, where):
+        real = os.path.realpath(os.path.join(self.cwd, text))
+        if real not in self.libraries:
+            home = os.path.dirname(real)
+            self.libraries[real] = (home, self.read(text, home, where))
+        return self.libraries[real]
+
+    def deck(self, lines):
+        spliced = []
+        for number, line in lines:
+            keyword, rest, words = _parse(line)
+            if keyword in ("include", "inc"):
+                here = f"deck line {number} '{line}'"
+                if not words:
+                    raise InputError(f"{here} names no file")
+                found = self.locate(words[0], ".", here)
+                spliced += self.read(found, _folder_of(found), here)
+            else:
+                spliced.append(("deck", number, line))
+        self.expand(_outside(spliced), ".", 0)
+
+    def expand(self, body, folder, depth):
+        """Follow each .lib reference of the lines that the deck keeps."""
+        for origin, number, line in body:
+            keyword, rest, words = _parse(line)
+            if keyword != "lib":
+                continue
+            here = f"{origin}:{number}" if origin != "deck" else f"deck line {number} '{line}'"
             if len(words) < 2:
                 # Inside a section or a deck, .lib can only name a file and its section
-                if in_section or _quoted(rest) or not words:
-                    raise InputError(f"{here}: '{line}' names no section")
-                return
-            self.read(self.resolve(words[0], folder), words[1].lower(), here)
+                raise InputError(f"{here}: '{line}' names no section")
+            if depth > MAX_DEPTH:
+                raise InputError(f"{here}: sections nest deeper than {MAX_DEPTH}")
+            found = self.locate(words[0], folder, here)
+            home, lines = self.library(found, here)
+            self.expand(_section(lines, physical(found, self.cwd), words[1].lower()), home, depth + 1)
 
-    @staticmethod
-    def resolve(name, folder):
-        path = Path(os.path.expanduser(name))
-        return Path(os.path.normpath(path if path.is_absolute() else folder / path))
 
-    def read(self, path, section, where):
-        lines = self.load(path, where)
-        if (path, section) in self.done:
-            return
-        self.done.add((path, section))
-        body = self.section(lines, path, section) if section else self.outside(lines, path)
-        for number, line in body:
-            self.follow(number, line, path.parent, str(path), section is not None)
+MAX_DEPTH = 64
 
-    @staticmethod
-    def _opens(line):
-        """Section name that a .lib line opens, or None."""
-        match = STATEMENT.match(line)
-        if not match or match.group(1).lower() != "lib":
-            return None
-        words = _words(match.group(2))
-        if len(words) == 1 and not _quoted(match.group(2)):
-            return words[0].lower()
-        return None
 
-    @staticmethod
-    def _closes(line):
-        match = STATEMENT.match(line)
-        return bool(match) and match.group(1).lower() == "endl"
+def _parse(line):
+    match = STATEMENT.match(line)
+    if not match:
+        return None, None, []
+    return match.group(1).lower(), match.group(2), _words(match.group(2))
 
-    def section(self, lines, path, section):
-        body = None
-        for number, line in lines:
-            opened = self._opens(line)
-            if body is None:
-                if opened == section:
-                    body = []
-                continue
-            if self._closes(line):
-                return body
-            if opened is not None:
-                raise InputError(f"{path}:{number}: section {section} holds '{line}' before its .endl")
-            body.append((number, line))
+
+def _opens(line):
+    """Section name that a .lib line opens, or None."""
+    keyword, rest, words = _parse(line)
+    if keyword == "lib" and len(words) == 1 and not _quoted(rest):
+        return words[0].lower()
+    return None
+
+
+def _closes(line):
+    return _parse(line)[0] == "endl"
+
+
+def _section(lines, path, section):
+    body = None
+    for origin, number, line in lines:
+        opened = _opens(line)
         if body is None:
-            raise InputError(f"{path} has no section {section}")
-        raise InputError(f"{path}: section {section} has no .endl")
-
-    def outside(self, lines, path):
-        """Statements of a whole included file, section definitions left out."""
-        body = []
-        inside = None
-        for number, line in lines:
-            if inside is None and self._opens(line) is not None:
-                inside = number
-            elif inside is not None and self._closes(line):
-                inside = None
-            elif inside is None:
-                if self._closes(line):
-                    raise InputError(f"{path}:{number}: .endl outside any section")
-                body.append((number, line))
-        if inside is not None:
-            raise InputError(f"{path}:{inside}: section has no .endl")
-        return body
+            if opened == section:
+                body = []
+            continue
+        if _closes(line):
+            return body
+        if opened is not None:
+            raise InputError(f"{origin}:{number}: section {section} holds '{line}' before its .endl")
+        body.append((origin, number, line))
+    if body is None:
+        raise InputError(f"{path} has no section {section}")
+    raise InputError(f"{path}: section {section} has no .endl")
 
 
-def model_inputs(lines, folder):
-    """SHA-256 of every file that .lib and .include lines read, by path, in reading order."""
-    walk = _Walk()
-    for number, line in statements("\n".join(lines)):
-        walk.follow(0, line, Path(folder), "model line " + repr(line), True)
-    return {str(path): digest for path, digest in walk.digests.items()}
+def _outside(lines):
+    """Lines of a deck with its section definitions left out."""
+    body = []
+    inside = None
+    for origin, number, line in lines:
+        if inside is None and _opens(line) is not None:
+            inside = (origin, number)
+        elif inside is not None and _closes(line):
+            inside = None
+        elif inside is None:
+            if _closes(line):
+                raise InputError(f"{origin}:{number}: .endl outside any section")
+            body.append((origin, number, line))
+    if inside is not None:
+        raise InputError(f"{inside[0]}:{inside[1]}: section has no .endl")
+    return body
+
+
+def sourcepath():
+    """Folders that ngspice 45 searches before any file is read: the working one and its scripts."""
+    return [".", str(init_script().parent)]
+
+
+def model_inputs(lines, folder, search=None):
+    """SHA-256 of every file that ngspice opens for these deck lines, run in folder, in reading order.
+
+    Keys are the paths that the file system opens, with the links that a '..'
+    climbs out of followed and every other link kept by its own name.
+    """
+    walk = _Walk(folder, sourcepath() if search is None else search)
+    walk.deck(statements("\n".join(lines)))
+    return dict(walk.digests)
 
 
 # -----------------------------------------------------------------------------
@@ -174,7 +279,7 @@ def osdi_files(spiceinit, folder):
             name = os.path.expandvars(word)
             if "$" in name:
                 raise InputError(f".spiceinit line '{line.strip()}' holds a variable that is not set: {name}")
-            path = _Walk.resolve(name, Path(folder))
+            path = Path(physical(name, folder))
             if not path.is_file():
                 raise InputError(f".spiceinit line '{line.strip()}' names {path}, which does not exist")
             paths.append(path)
@@ -232,6 +337,10 @@ def sha256(path):
 
 def deck_inputs(model_lines, spiceinit, folder):
     """Every file that a deck with these model lines and .spiceinit reads, with its SHA-256."""
+    # The walk searches ngspice's own sourcepath, so a start-up file must not change it
+    for line in spiceinit:
+        if re.search(r"\bsourcepath\b", line, re.I):
+            raise InputError(f".spiceinit line '{line.strip()}' sets sourcepath, which the include walk does not follow")
     files = model_inputs(model_lines, folder)
     script = init_script()
     for path in [*osdi_files(spiceinit, folder), script, *started_files(script)]:

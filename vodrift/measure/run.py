@@ -165,16 +165,25 @@ def prepare(config, folder):
         flags.append(f"step control: the simulator options differ from those of the step study in "
                      f"{adapter.STUDY_REPORT}")
 
-    files = [Path(p) for p in adapter.model_files()] + [adapter.netlist_file(), Path(header["source"])]
-    hashes = {str(p): sha256(p) for p in files}
-    for path, digest in deck_files(config, adapter, folder, adapter.spiceinit_lines()).items():
+    # Kit files keyed by their path below the kit root, so a kit installed elsewhere keeps its keys
+    root = adapter.pdk_root()
+    files = [*adapter.model_files(), adapter.spiceinit_file(), adapter.netlist_file(), header["source"]]
+    hashes = {inputs.physical(str(p), folder): sha256(p) for p in files}
+    netlist = next(iter(netlists.values()))[0].resolve()
+    for path, digest in deck_files(config, adapter, folder, adapter.spiceinit_lines(), netlist).items():
         hashes.setdefault(path, digest)
+
+    # The run's own netlists are hashed under netlists
+    own = str(Path(folder).resolve())
+    hashes = {inputs.below_root(path, root): digest for path, digest in hashes.items()
+              if not path.startswith(own + "/")}
     manifest = {
         "config": {k: config[k] for k in ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search",
                                           "mc", "sample", "block", "leave_out")},
         "flags": flags,
         "max_step": options["search"]["maxstep"],
         "simulator_options": options,
+        "kit_root": str(root),
         "files": hashes,
         "netlists": {n: hashlib.sha256(t.encode()).hexdigest() for n, (_, t) in netlists.items()},
         "ngspice": spice.ngspice_version(),
@@ -190,10 +199,12 @@ def prepare(config, folder):
 # Stage 3 and 4: decks and simulation
 # -----------------------------------------------------------------------------
 
-def deck_files(config, adapter, folder, spiceinit):
-    """Files that every deck of a run folder reads besides its cell netlist, with their SHA-256."""
-    # Decks run in work/NNN, so relative paths in model and .spiceinit lines are taken from there
-    return inputs.deck_inputs(adapter.model_lines(config["corner"]), spiceinit, Path(folder) / "work" / "000")
+def deck_files(config, adapter, folder, spiceinit, netlist):
+    """Files that a deck of a run folder reads with its cell netlist, with their SHA-256."""
+    # Decks run in work/NNN, so relative paths in model and .spiceinit lines are taken from there.
+    # The netlist's folder joins ngspice's search path before the kit's includes are looked up
+    lines = [*adapter.model_lines(config["corner"]), f'.include "{netlist}"']
+    return inputs.deck_inputs(lines, spiceinit, Path(folder) / "work" / "000")
 
 
 def split_jobs(tasks):
@@ -305,13 +316,12 @@ def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, w
               jobs_of=split_jobs):
     folder = Path(folder)
     spiceinit = adapter.spiceinit_lines() + ["set num_threads=1"]
-    shared = deck_files(config, adapter, folder, spiceinit)
     work = []
     meta = []
     for cell_name, tasks in tasks_by_cell.items():
         cell = cells[cell_name]
         path, text = netlists[cell_name]
-        files = {**shared, str(Path(path).resolve()): sha256(path)}
+        files = deck_files(config, adapter, folder, spiceinit, Path(path).resolve())
         for job in jobs_of(tasks):
             index = len(work)
             deck = decks.job_deck(job, cell, config, header, adapter, str(Path(path).resolve()), text)

@@ -1,5 +1,5 @@
-* Model library of the include walker test: four sections, of which each test
-* names one. Only the named section's includes may be listed.
+* Model library that ngspice refuses whichever section a deck names: it reads
+* the file whole, and fast/parameters.spice puts a file name on a '+' line.
 
 .param shared_top = 1
 

@@ -1,0 +1,2 @@
+* Included through a link to this file
+.include val.spice

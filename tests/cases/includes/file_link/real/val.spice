@@ -1,0 +1,1 @@
+.param which = 1

@@ -1,0 +1,2 @@
+* Included through a linked folder
+.include ../val.spice

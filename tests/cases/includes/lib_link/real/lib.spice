@@ -1,0 +1,4 @@
+* Library reached through a link
+.lib tt
+.include val.spice
+.endl tt

@@ -1,0 +1,3 @@
+* Fast parameters, with an include taken from this folder
+.param rfast = 1k
+.inc ../shared/common.spice

@@ -1,0 +1,2 @@
+* Shared by the fast section
+.param which = 1

@@ -1,0 +1,2 @@
+* Slow parameters
+.param which = 2

@@ -1,0 +1,2 @@
+* Read with the library, kept by no section
+.param which = 9

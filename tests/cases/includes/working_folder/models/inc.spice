@@ -1,0 +1,2 @@
+* Names a file that the working folder also holds
+.include val.spice

@@ -364,15 +364,24 @@ def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, w
 # Stage 5: tables
 # -----------------------------------------------------------------------------
 
+def _largest(values):
+    # Entries outside a block are None in every state until the block is cut out.
+    # An entry that any state lacks stays None too, so its table is refused as
+    # incomplete instead of being written from fewer states.
+    values = list(values)
+    return None if any(value is None for value in values) else max(values)
+
+
 def worst(tables):
     """Entry by entry, the largest constraint over the side states that one table covers."""
-    return [[max(table[i][j] for table in tables) for j in range(len(row))] for i, row in enumerate(tables[0])]
+    return [[_largest(table[i][j] for table in tables) for j in range(len(row))]
+            for i, row in enumerate(tables[0])]
 
 
 def slowest(states):
     """Entry by entry, the largest value over the side states of one arc."""
     first = states[0]
-    return {key: [[max(tables[key][i][j] for tables in states) for j in range(len(row))]
+    return {key: [[_largest(tables[key][i][j] for tables in states) for j in range(len(row))]
                   for i, row in enumerate(first[key])] for key in first}
 
 

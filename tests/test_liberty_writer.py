@@ -12,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from vodrift.liberty.reader import load_library
 from vodrift.liberty.writer import capacitance_scale, load_unit, render_library, time_scale, write_library
 
 CELLS_DIR = Path(__file__).resolve().parents[1] / "cells" / "sky130A"
@@ -235,6 +236,19 @@ def timing_type(body):
     return re.search(r"timing_type : (\w+);", body).group(1)
 
 
+def max_transitions(path):
+    """Every max_transition that the library gives, by cell and pin."""
+    def name(group):
+        return str(getattr(group.args[0], "value", group.args[0]))
+
+    found = {}
+    for cell in load_library(path).get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for value in pin.get_attributes("max_transition"):
+                found.setdefault((name(cell), name(pin)), []).append(float(value))
+    return found
+
+
 # -----------------------------------------------------------------------------
 # Tool read-back
 # -----------------------------------------------------------------------------
@@ -326,6 +340,26 @@ def test_load_unit_given_as_a_string(cells):
     text = render_library("vodrift_test", header, cells[:1], PROVENANCE)
     assert "capacitive_load_unit (1, ff);" in text
     assert re.search(r'pin \("CLK"\) \{[^}]*?\bcapacitance : 2\.5000000000;', text)
+
+
+# Both cells' input slews end at 1.5 ns, and only input pins carry a limit
+@pytest.mark.parametrize("time_unit, limit", [("1ns", 1.5), ("1ps", 1500.0)])
+def test_max_transition_of_inputs_is_the_largest_input_slew(tmp_path, cells, time_unit, limit):
+    header = copy.deepcopy(HEADER)
+    header["units"]["time_unit"] = time_unit
+    path = write_library(tmp_path / "vodrift.lib", "vodrift_test", header, cells, PROVENANCE)
+    assert max_transitions(path) == {(CLOCK_GATE, "CLK"): [limit], (CLOCK_GATE, "GATE"): [limit],
+                                     (CLOCK_GATE, "SCE"): [limit], (LATCH, "D"): [limit],
+                                     (LATCH, "GATE_N"): [limit]}
+
+
+@pytest.mark.parametrize("slews", [[0.02, 0.9], [0.9, 0.02]])
+def test_max_transition_follows_each_cell_grid(tmp_path, cells, slews):
+    cells[1][0]["grids"]["slew"] = slews
+    path = write_library(tmp_path / "vodrift.lib", "vodrift_test", HEADER, cells, PROVENANCE)
+    found = max_transitions(path)
+    assert found[(LATCH, "D")] == found[(LATCH, "GATE_N")] == [0.9]
+    assert found[(CLOCK_GATE, "CLK")] == [1.5]
 
 
 @pytest.mark.parametrize("unit, expected", [

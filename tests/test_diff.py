@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import copy
+import hashlib
 import json
 import math
 import shutil
@@ -11,9 +12,12 @@ from pathlib import Path
 import pytest
 
 from vodrift import cli, diff
+from vodrift.liberty.writer import STAMP_PATTERN, STAMP_PREFIX
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "diff"
+SAMPLE = ROOT / "lib" / "sky130A" / "tt_025C_1v80_sample.lib"
+SAMPLE_RUN = SAMPLE.with_suffix(".run")
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
 GATE = "sky130_fd_sc_hd__sdlclkp_2"
 PS = 1e-12
@@ -400,6 +404,137 @@ def test_library_with_a_garbled_manifest_fails(tmp_path):
     library.write_text('/*\n Manifest: {"config": \n*/\n\nlibrary (bad) {\n}\n')
     with pytest.raises(diff.DiffError, match="not JSON"):
         diff.load_side(library)
+
+
+# -----------------------------------------------------------------------------
+# Shape of every field the diff reads
+# -----------------------------------------------------------------------------
+
+def _edited(tmp_path, name, edit):
+    """Run a with one of its JSON files edited."""
+    folder = _copy(tmp_path)
+    data = json.loads((folder / name).read_text())
+    edit(data)
+    (folder / name).write_text(json.dumps(data, indent=1))
+    return folder
+
+
+def _refused(capsys, arguments, where, name):
+    """Exit 2 with one line on standard error naming the file and the field."""
+    assert cli.main(arguments) == 2
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err.count("\n") == 1 and err.startswith(f"vodrift: {where}: ") and name in err, err
+
+
+def _commands(folder):
+    return {"diff": ["diff", str(folder), str(CASES / "b")], "spread": ["spread", str(CASES / "a"), str(folder)]}
+
+
+@pytest.mark.parametrize("command", ["diff", "spread"])
+@pytest.mark.parametrize("edit, name", [
+    (lambda m: m["config"].update(name=5), "config.name"),
+    (lambda m: m["config"].update(kit=["sky130A"]), "config.kit"),
+    (lambda m: m["config"].update(corner=None), "config.corner"),
+    (lambda m: m["config"].update(vdd="1.8"), "config.vdd"),
+    (lambda m: m["config"].update(temp="25 C"), "config.temp"),
+    (lambda m: m["config"].update(temp=math.nan), "config.temp"),
+    (lambda m: m["config"].pop("temp"), "config.temp"),
+    (lambda m: m["config"].update(cells=LATCH), "config.cells"),
+    (lambda m: m["config"].update(cells=[]), "config.cells"),
+    (lambda m: m["config"].update(options="gear"), "config.options"),
+    (lambda m: m["config"].update(sample="all"), "config.sample"),
+    (lambda m: m["config"].update(sample={LATCH: "D_setup_rise"}), "config.sample"),
+    (lambda m: m["config"].update(block=["D_setup_rise"]), "config.block"),
+    (lambda m: m["config"].update(leave_out=[f"{LATCH}/GATE_N/min_pulse_width/fall_constraint"]),
+     "config.leave_out"),
+    (lambda m: m.update(simulator_options="gear"), "simulator_options"),
+    (lambda m: m["simulator_options"].update(delay=None), "simulator_options"),
+    (lambda m: m.update(netlists=None), "netlists"),
+    (lambda m: m.update(files=sorted(m["files"])), "files"),
+    (lambda m: m["files"].update({"/kit/tt.lib": "3" * 63}), "files"),
+    (lambda m: m["files"].update({"/kit/tt.lib": "3" * 65}), "files"),
+    (lambda m: m.update(source="6" * 12), "source"),
+    (lambda m: m.update(writer=7), "writer"),
+    (lambda m: m.update(ngspice=45), "ngspice"),
+    (lambda m: m.update(flags="none"), "flags"),
+])
+def test_manifest_field_of_the_wrong_shape_fails(tmp_path, capsys, command, edit, name):
+    folder = _edited(tmp_path, "manifest.json", edit)
+    _refused(capsys, _commands(folder)[command], folder / "manifest.json", name)
+
+
+@pytest.mark.parametrize("command", ["diff", "spread"])
+@pytest.mark.parametrize("edit, name", [
+    (lambda r: r[LATCH].update(timing=None), f"{LATCH}.timing"),
+    (lambda r: r[LATCH]["timing"][0].update(pin=3), f"{LATCH}.timing[0].pin"),
+    (lambda r: r[LATCH]["timing"][1].update(when=True), f"{LATCH}.timing[1].when"),
+    (lambda r: r[LATCH]["timing"][0]["index_1"].reverse(), f"{LATCH}.timing[0].index_1"),
+    (lambda r: r[LATCH]["timing"][1]["index_2"].reverse(), f"{LATCH}.timing[1].index_2"),
+    (lambda r: r[LATCH]["timing"][2].update(index_1=[1e-11, 1e-11]), f"{LATCH}.timing[2].index_1"),
+    (lambda r: r[LATCH]["timing"][0].update(index_1="slews"), f"{LATCH}.timing[0].index_1"),
+    (lambda r: r[LATCH]["timing"][0].update(tables=[]), f"{LATCH}.timing[0].tables"),
+    (lambda r: r[LATCH]["timing"][0]["tables"].update(cell_rise=1e-10), f"{LATCH}.timing[0].tables.cell_rise"),
+    (lambda r: r[LATCH].update(capacitance=[1.7e-15]), f"{LATCH}.capacitance"),
+    (lambda r: r[LATCH]["capacitance"]["D"].update(rise="1.7 fF"), f"{LATCH}.capacitance.D.rise"),
+    (lambda r: r[LATCH].update(failed=[{"task": "D_setup_rise", "point": [0, 0]}]), f"{LATCH}.failed"),
+])
+def test_results_field_of_the_wrong_shape_fails(tmp_path, capsys, command, edit, name):
+    folder = _edited(tmp_path, "results.json", edit)
+    _refused(capsys, _commands(folder)[command], folder / "results.json", name)
+
+
+def test_index_must_increase_strictly():
+    assert diff._axis([1.0, math.nextafter(1.0, 2.0)], "x", "index_1") == [1.0, math.nextafter(1.0, 2.0)]
+    for axis in ([1.0, 1.0], [2.0, 1.0], [1.0, 3.0, 2.0]):
+        with pytest.raises(diff.DiffError, match="index_1 must increase strictly"):
+            diff._axis(axis, "x", "index_1")
+
+
+def test_manifest_fields_the_diff_does_not_read_pass(tmp_path, capsys):
+    # Kit files keyed below the kit root, with the root given once
+    def edit(manifest):
+        manifest["files"] = {f"libs.tech/{path.rsplit('/', 1)[1]}": digest
+                             for path, digest in manifest["files"].items()}
+        manifest.update(kit_root="/opt/pdk/sky130A", header_sources={"slew": "library"})
+
+    folder = _edited(tmp_path, "manifest.json", edit)
+    assert cli.main(["diff", str(folder), str(folder)]) == 0
+    assert cli.main(["spread", str(folder), str(folder)]) == 0
+    assert "vodrift:" not in capsys.readouterr().err
+
+
+def _stamped(text):
+    """Library text stamped again, as the writer would have stamped the edit."""
+    end = text.index("*/\n")
+    body = text[end + 3:]
+    body = body[1:] if body.startswith("\n") else body
+    digest = hashlib.sha256(body.encode()).hexdigest()
+    return STAMP_PATTERN.sub(f" {STAMP_PREFIX}{digest} of every line after this comment", text, count=1)
+
+
+# First value of the first delay table of the sample library, held once
+FIRST_DELAY = "0.0804549000"
+
+
+def _sample_with(tmp_path, head_edit=lambda head: head, value=FIRST_DELAY, stamp=True):
+    head, tail = SAMPLE.read_text().split(FIRST_DELAY)
+    text = head_edit(head) + value + tail
+    library = tmp_path / SAMPLE.name
+    library.write_text(_stamped(text) if stamp else text)
+    return library
+
+
+@pytest.mark.parametrize("order", ["A", "B"])
+@pytest.mark.parametrize("head_edit, value, words", [
+    (lambda head: "0.0230506000, 0.0100000000".join(head.rsplit("0.0100000000, 0.0230506000", 1)), FIRST_DELAY,
+     "table cell_rise index_1 must increase strictly"),
+    (lambda head: head, "nan", "table cell_rise values is not a table of finite numbers"),
+])
+def test_library_table_of_the_wrong_shape_fails(tmp_path, capsys, order, head_edit, value, words):
+    library = _sample_with(tmp_path, head_edit, value)
+    sides = [str(SAMPLE_RUN), str(library)] if order == "B" else [str(library), str(SAMPLE_RUN)]
+    _refused(capsys, ["diff", *sides], library, words)
 
 
 # -----------------------------------------------------------------------------

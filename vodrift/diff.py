@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -130,42 +131,170 @@ def exceeds(shift, allowed, name):
 # Reading a run folder or a written library
 # -----------------------------------------------------------------------------
 
-def _json(path):
+def _read(path):
     try:
-        return json.loads(Path(path).read_text())
+        return Path(path).read_text()
     except FileNotFoundError:
         raise DiffError(f"{path}: missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DiffError(f"{path}: cannot be read as text ({error})") from None
+
+
+def _json(path):
+    try:
+        return json.loads(_read(path))
     except json.JSONDecodeError as error:
         raise DiffError(f"{path}: not JSON ({error})") from None
 
 
+# -----------------------------------------------------------------------------
+# Shape of the inputs
+# -----------------------------------------------------------------------------
+
+HASH = re.compile(r"[0-9a-f]{64}")
+
+
+def _shown(value):
+    text = json.dumps(value)
+    return text if len(text) <= 40 else text[:37] + "..."
+
+
+def _is_text(value):
+    return isinstance(value, str)
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _is_hash(value):
+    return isinstance(value, str) and HASH.fullmatch(value) is not None
+
+
+def _is_option(value):
+    return isinstance(value, (str, bool)) or _is_number(value)
+
+
+def _map_of(shape, wanted, filled=False):
+    return ("map", shape, wanted, filled)
+
+
+def _list_of(shape, wanted, filled=False):
+    return ("list", shape, wanted, filled)
+
+
+def _or_null(shape):
+    return ("null", shape)
+
+
+def _misfit(value, shape, name):
+    """First part of value that does not fit shape, as its field, the shape wanted and the value; else None."""
+    if shape[0] == "null":
+        found = None if value is None else _misfit(value, shape[1], name)
+        return (name, f"null or {found[1]}", value) if found and found[0] == name else found
+    if shape[0] in ("map", "list"):
+        kind, inner, wanted, filled = shape
+        if not isinstance(value, dict if kind == "map" else list) or (filled and not value):
+            return name, wanted, value
+        items = value.items() if kind == "map" else enumerate(value)
+        for key, item in items:
+            found = _misfit(item, inner, f"{name}.{key}" if kind == "map" else f"{name}[{key}]")
+            if found:
+                return found
+        return None
+    wanted, fits = shape
+    return None if fits(value) else (name, wanted, value)
+
+
+TEXT      = ("text", _is_text)
+NUMBER    = ("a finite number", _is_number)
+DIGEST    = ("a SHA-256 digest", _is_hash)
+OPTION    = ("a number, text or boolean", _is_option)
+ANYTHING  = ("anything", lambda _: True)
+
+NAMES     = _list_of(TEXT, "a list of names", filled=True)
+OPTIONS   = _map_of(OPTION, "a map of options to values")
+DIGESTS   = _map_of(DIGEST, "a map of names to SHA-256 digests")
+SAMPLE    = _or_null(_map_of(NAMES, "a map of cells to lists of table names", filled=True))
+BLOCK     = _or_null(_map_of(_map_of(ANYTHING, "a map of tables to rows and columns"),
+                             "a map of cells to maps of tables"))
+LEAVE_OUT = _or_null(_map_of(TEXT, "a map of tables to reasons"))
+
+# Manifest fields the diff reads; fields it does not read pass unchecked
+MANIFEST_FIELDS = (
+    # field               required  shape
+    ("config.name",       True,     TEXT),
+    ("config.kit",        True,     TEXT),
+    ("config.corner",     True,     TEXT),
+    ("config.vdd",        True,     NUMBER),
+    ("config.temp",       True,     NUMBER),
+    ("config.cells",      True,     NAMES),
+    ("config.options",    True,     OPTIONS),
+    ("config.sample",     False,    SAMPLE),
+    ("config.block",      False,    BLOCK),
+    ("config.leave_out",  False,    LEAVE_OUT),
+    ("simulator_options", True,     _map_of(OPTIONS, "a map of deck kinds to maps of options")),
+    ("netlists",          True,     DIGESTS),
+    ("files",             True,     DIGESTS),
+    ("source",            True,     DIGEST),
+    ("writer",            False,    _or_null(DIGEST)),
+    ("ngspice",           True,     TEXT),
+    ("flags",             False,    _list_of(TEXT, "a list of text")),
+)
+
+
 def _check_manifest(manifest, where):
-    config = manifest.get("config") if isinstance(manifest, dict) else None
-    needed = ("name", "kit", "corner", "vdd", "temp", "cells")
-    if not isinstance(config, dict) or any(key not in config for key in needed):
-        raise DiffError(f"{where}: the manifest has no configuration with {', '.join(needed)}")
-    for key in ("files", "netlists", "simulator_options", "source", "ngspice"):
-        if key not in manifest:
-            raise DiffError(f"{where}: the manifest has no {key}")
+    if not isinstance(manifest, dict) or "config" not in manifest:
+        raise DiffError(f"{where}: the manifest has no configuration")
+    if not isinstance(manifest["config"], dict):
+        raise DiffError(f"{where}: config must be a map of fields, not {_shown(manifest['config'])}")
+    for name, required, shape in MANIFEST_FIELDS:
+        holder, _, key = name.rpartition(".")
+        fields = manifest["config"] if holder else manifest
+        if key not in fields:
+            if required:
+                raise DiffError(f"{where}: the manifest has no {name}")
+            continue
+        found = _misfit(fields[key], shape, name)
+        if found:
+            raise DiffError(f"{where}: {found[0]} must be {found[1]}, not {_shown(found[2])}")
     return manifest
 
 
-def _numbers(values, where):
-    flat = values if not values or not isinstance(values[0], list) else [v for row in values for v in row]
-    if not flat or not all(isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
-                           for v in flat):
-        raise DiffError(f"{where}: not a table of finite numbers")
+def _numbers(values, where, name):
+    rows = isinstance(values, list) and values and all(isinstance(row, list) for row in values)
+    flat = [v for row in values for v in row] if rows else values if isinstance(values, list) else []
+    if not flat or not all(_is_number(v) for v in flat):
+        raise DiffError(f"{where}: {name} is not a table of finite numbers")
     return values
 
 
-def _check_shape(table, where):
+def _axis(values, where, name):
+    if not isinstance(values, list) or not values or not all(_is_number(v) for v in values):
+        raise DiffError(f"{where}: {name} is not a list of finite numbers")
+    if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise DiffError(f"{where}: {name} must increase strictly, not {_shown(values)}")
+    return values
+
+
+def _check_shape(table, where, name):
     index_1, index_2, values = table
     rows = len(index_1)
     if index_2 is None:
         if len(values) != rows or any(isinstance(v, list) for v in values):
-            raise DiffError(f"{where}: {len(values)} values for {rows} index values")
+            raise DiffError(f"{where}: {name} holds {len(values)} values for {rows} index values")
     elif len(values) != rows or any(not isinstance(row, list) or len(row) != len(index_2) for row in values):
-        raise DiffError(f"{where}: the values do not fill {rows} by {len(index_2)} index values")
+        raise DiffError(f"{where}: {name} values do not fill {rows} by {len(index_2)} index values")
+
+
+def _failures(items, where, name):
+    def fits(item):
+        return (isinstance(item, dict) and _is_text(item.get("task")) and isinstance(item.get("point"), list)
+                and _is_text(item.get("reason")))
+
+    if not isinstance(items, list) or not all(fits(item) for item in items):
+        raise DiffError(f"{where}: {name} must be a list of failed points, each with its task, point and reason")
+    return items
 
 
 def _run_tables(results, where):
@@ -173,41 +302,59 @@ def _run_tables(results, where):
         raise DiffError(f"{where}: holds no cells")
     tables, failed = {}, {}
     for cell, entry in results.items():
-        here = f"{where}: cell {cell}"
         if not isinstance(entry, dict) or not all(k in entry for k in ("timing", "capacitance", "failed")):
-            raise DiffError(f"{here}: needs timing, capacitance and failed")
-        if not isinstance(entry["failed"], list) or not all(isinstance(item, dict) for item in entry["failed"]):
-            raise DiffError(f"{here}: failed must be a list of failed points")
-        failed[cell] = entry["failed"]
-        for group in entry["timing"]:
-            try:
-                arc = (cell, group["pin"], group["related_pin"], group["timing_type"], group.get("when"))
-                index_1, index_2 = group["index_1"], group.get("index_2")
-                items = group["tables"].items()
-            except (KeyError, TypeError, AttributeError):
-                raise DiffError(f"{here}: a timing group lacks pin, related_pin, timing_type, index_1 or "
-                                f"tables") from None
-            for name, values in items:
-                key = arc + (name,)
+            raise DiffError(f"{where}: {cell} needs timing, capacitance and failed")
+        failed[cell] = _failures(entry["failed"], where, f"{cell}.failed")
+
+        # Timing groups
+        if not isinstance(entry["timing"], list):
+            raise DiffError(f"{where}: {cell}.timing must be a list of timing groups, not "
+                            f"{_shown(entry['timing'])}")
+        for number, group in enumerate(entry["timing"]):
+            name = f"{cell}.timing[{number}]"
+            if not isinstance(group, dict):
+                raise DiffError(f"{where}: {name} must be a timing group, not {_shown(group)}")
+            for key in ("pin", "related_pin", "timing_type", "index_1", "tables"):
+                if key not in group:
+                    raise DiffError(f"{where}: {name} lacks {key}")
+            for key in ("pin", "related_pin", "timing_type"):
+                if not _is_text(group[key]):
+                    raise DiffError(f"{where}: {name}.{key} must be text, not {_shown(group[key])}")
+            if group.get("when") is not None and not _is_text(group["when"]):
+                raise DiffError(f"{where}: {name}.when must be null or text, not {_shown(group['when'])}")
+            if not isinstance(group["tables"], dict):
+                raise DiffError(f"{where}: {name}.tables must be a map of tables to values, not "
+                                f"{_shown(group['tables'])}")
+            arc = (cell, group["pin"], group["related_pin"], group["timing_type"], group.get("when"))
+            index_1 = _axis(group["index_1"], where, f"{name}.index_1")
+            index_2 = None if group["timing_type"] == "min_pulse_width" or group.get("index_2") is None \
+                else _axis(group["index_2"], where, f"{name}.index_2")
+            for table, values in group["tables"].items():
+                key = arc + (table,)
                 if key in tables:
-                    raise DiffError(f"{here}: {name} of {arc[1:4]} is given twice")
-                table = (_numbers(index_1, f"{here} {name} index_1"),
-                         None if group["timing_type"] == "min_pulse_width" or index_2 is None
-                         else _numbers(index_2, f"{here} {name} index_2"),
-                         _numbers(values, f"{here} {name}"))
-                _check_shape(table, f"{here} {name} of {arc[1:4]}")
-                tables[key] = table
-        for pin, values in entry["capacitance"].items():
+                    raise DiffError(f"{where}: {name}.tables.{table} of {arc[1:4]} is given twice")
+                tables[key] = (index_1, index_2, _numbers(values, where, f"{name}.tables.{table}"))
+                _check_shape(tables[key], where, f"{name}.tables.{table}")
+
+        # Pin capacitance
+        capacitance = entry["capacitance"]
+        if not isinstance(capacitance, dict) or not all(isinstance(values, dict) for values in capacitance.values()):
+            raise DiffError(f"{where}: {cell}.capacitance must be a map of pins to rise and fall values, not "
+                            f"{_shown(capacitance)}")
+        for pin, values in capacitance.items():
             for edge in ("rise", "fall"):
-                if edge in values:
-                    tables[(cell, pin, "", "capacitance", None, f"{edge}_capacitance")] = \
-                        (None, None, _numbers([values[edge]], f"{here} capacitance of {pin}")[0])
+                if edge not in values:
+                    continue
+                if not _is_number(values[edge]):
+                    raise DiffError(f"{where}: {cell}.capacitance.{pin}.{edge} must be a finite number, not "
+                                    f"{_shown(values[edge])}")
+                tables[(cell, pin, "", "capacitance", None, f"{edge}_capacitance")] = (None, None, values[edge])
     return tables, failed
 
 
-def _library_manifest(path):
+def _library_manifest(path, text):
     from vodrift.liberty.writer import MANIFEST_PREFIX
-    comment = path.read_text().split("*/", 1)[0]
+    comment = text.split("*/", 1)[0]
     lines = [line[len(" " + MANIFEST_PREFIX):] for line in comment.splitlines()
              if line.startswith(" " + MANIFEST_PREFIX)]
     if len(lines) != 1:
@@ -226,24 +373,28 @@ def _library_tables(path):
         timing = read_timing_tables(path)
         capacitances = read_pin_capacitances(path)
     except ValueError as error:
-        raise DiffError(str(error)) from None
+        raise DiffError(" ".join(str(error).split())) from None
     seconds, farads = units.time_unit, units.capacitive_load_unit
     tables = {}
     for table in timing:
         key = (table["cell"], table["pin"], table["related_pin"], table["timing_type"], table["when"],
                table["table"])
-        index_2 = table["index_2"]
+        name = f"cell {key[0]} pin {key[1]} (related {key[2]}, {key[3]}) table {key[5]}"
+        index_1 = _axis(table["index_1"], path, f"{name} index_1")
+        index_2 = None if table["index_2"] is None else _axis(table["index_2"], path, f"{name} index_2")
+        values = _numbers(table["values"], path, f"{name} values")
         second = farads if table["variable_2"] == "total_output_net_capacitance" else seconds
-        values = table["values"]
         values = [[v * seconds for v in row] for row in values] if index_2 is not None \
             else [v * seconds for v in values]
-        tables[key] = ([v * seconds for v in table["index_1"]],
-                       None if index_2 is None else [v * second for v in index_2], values)
+        tables[key] = ([v * seconds for v in index_1], None if index_2 is None else [v * second for v in index_2],
+                       values)
     for cell, pins in capacitances.items():
         for pin, values in pins.items():
             for edge in ("rise", "fall"):
                 value = values.get(f"{edge}_capacitance")
                 if value is not None:
+                    if not math.isfinite(value):
+                        raise DiffError(f"{path}: cell {cell} pin {pin} {edge}_capacitance is not finite")
                     tables[(cell, pin, "", "capacitance", None, f"{edge}_capacitance")] = (None, None,
                                                                                            value * farads)
     return tables
@@ -271,7 +422,7 @@ def load_side(path):
                 del tables[key]
         return Side(str(path), "run", manifest, tables, failed, left_out)
     if path.is_file():
-        manifest = _check_manifest(_library_manifest(path), path)
+        manifest = _check_manifest(_library_manifest(path, _read(path)), path)
         return Side(str(path), "library", manifest, _library_tables(path))
     raise DiffError(f"{path}: no such run folder or library")
 

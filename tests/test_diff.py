@@ -537,6 +537,31 @@ def test_library_table_of_the_wrong_shape_fails(tmp_path, capsys, order, head_ed
     _refused(capsys, ["diff", *sides], library, words)
 
 
+@pytest.mark.parametrize("order", ["A", "B"])
+def test_library_edited_after_it_was_written_fails(tmp_path, capsys, order):
+    # One delay of the sample library 10 ps longer, the stamp left as the writer set it
+    library = _sample_with(tmp_path, value="0.0904549000", stamp=False)
+    sides = [str(SAMPLE_RUN), str(library)] if order == "B" else [str(library), str(SAMPLE_RUN)]
+    _refused(capsys, ["diff", *sides], library, "the text after the comment differs from what the writer stamped")
+    _refused(capsys, ["spread", *sides], library, "differs from what the writer stamped")
+
+    # Without a stamp
+    library.write_text(_stamped(SAMPLE.read_text()).replace(STAMP_PREFIX, "Text hash ", 1))
+    _refused(capsys, ["diff", *sides], library, "no text stamp in the file comment")
+
+
+def test_library_stamped_again_after_the_edit_is_diffed(tmp_path, capsys):
+    library = _sample_with(tmp_path)
+    assert library.read_text() == SAMPLE.read_text()
+    assert cli.main(["diff", str(SAMPLE_RUN), str(library)]) == 0
+    capsys.readouterr()
+
+    library = _sample_with(tmp_path, value="0.0904549000")
+    assert cli.main(["diff", str(SAMPLE_RUN), str(library)]) == 1
+    out = capsys.readouterr().out
+    assert "shift +10.000 ps out of tolerance" in out and out.count("out of tolerance") == 1
+
+
 # -----------------------------------------------------------------------------
 # Spread of repeated runs
 # -----------------------------------------------------------------------------

@@ -422,7 +422,15 @@ def load_side(path):
                 del tables[key]
         return Side(str(path), "run", manifest, tables, failed, left_out)
     if path.is_file():
-        manifest = _check_manifest(_library_manifest(path, _read(path)), path)
+        from vodrift.liberty.writer import check_stamp
+        text = _read(path)
+        manifest = _check_manifest(_library_manifest(path, text), path)
+
+        # A library edited after it was written no longer holds what its manifest describes
+        try:
+            check_stamp(text)
+        except ValueError as error:
+            raise DiffError(f"{path}: {error}") from None
         return Side(str(path), "library", manifest, _library_tables(path))
     raise DiffError(f"{path}: no such run folder or library")
 

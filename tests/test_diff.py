@@ -61,8 +61,8 @@ def _one(key, value):
 
 
 def _found(a, b):
-    found, counts, _ = diff.lines(a, b, diff.load_tolerances())
-    return found, counts
+    groups, counts, _ = diff.lines(a, b, diff.load_tolerances())
+    return diff.printed(groups), counts
 
 
 # -----------------------------------------------------------------------------
@@ -141,8 +141,8 @@ def test_arc_on_one_side_only_is_printed(order):
     found, counts = _found(a, b)
     other = "B" if order == "A" else "A"
     assert counts["missing"] == 1
-    assert found == [f"MISSING {LATCH} D GATE_N setup_rising when - rise_constraint: in {order}, not in {other} "
-                     f"(not written); causes: no manifest field differs"]
+    assert found == [f"CAUSES {LATCH}: no manifest field differs",
+                     f"MISSING {LATCH} D GATE_N setup_rising rise_constraint: in {order}, not in {other} (not written)"]
 
 
 def test_missing_arc_names_the_failure_of_its_run():
@@ -150,14 +150,14 @@ def test_missing_arc_names_the_failure_of_its_run():
     a = _side({DELAY: _one(DELAY, 100.0), SETUP: _one(SETUP, 50.0)})
     b = _side({DELAY: _one(DELAY, 100.0)}, failed=failed)
     found, _ = _found(a, b)
-    assert "(failed: D_setup_rise [3, 4] search failed code=2)" in found[0]
+    assert found[1].endswith("(failed: D_setup_rise [3, 4] search failed code=2)")
 
 
 def test_missing_cell_is_named():
     manifest = copy.deepcopy(MANIFEST)
     manifest["config"]["cells"] = [GATE]
     found, _ = _found(_side({SETUP: _one(SETUP, 50.0)}), _side({}, manifest))
-    assert "(not among its cells)" in found[0]
+    assert found[1].endswith("(not among its cells)")
 
 
 def test_point_held_by_one_run_is_compared_with_the_other_interpolated():
@@ -182,9 +182,10 @@ def test_point_held_by_one_run_is_compared_with_the_other_interpolated():
     # The bilinear value may be off by the 2 ps bound between points, so 0.5 ps and 3 ps would pass
     assert [round(s.tolerance / PS, 6) for s in extra] == [3.0, 3.0, 3.0]
     found, _ = _found(a, b)
-    assert found == [f"SHIFT {LATCH} D GATE_N setup_rising when - rise_constraint at (1.0000 ns, 1.5000 ns): "
-                     f"A 130.000 ps (interpolated), B 133.500 ps, shift +3.500 ps out of tolerance 3.000 ps; "
-                     f"causes: no manifest field differs"]
+    assert found == [f"CAUSES {LATCH}: no manifest field differs",
+                     f"SHIFT {LATCH} D GATE_N setup_rising rise_constraint at related slew 1.0000 ns, constrained "
+                     f"slew 1.5000 ns: A 130.000 ps (interpolated), B 133.500 ps, shift +3.500 ps out of tolerance "
+                     f"3.000 ps"]
 
 
 @pytest.mark.parametrize("steps, printed", [(3, False), (4, False), (5, True)])
@@ -216,8 +217,8 @@ def test_point_outside_the_other_grid_is_printed():
     b = _side({SETUP: (wide, SLEWS, [[50.0 * PS] * 3 for _ in wide])})
     found, counts = _found(a, b)
     assert counts["uncovered"] == 3
-    assert found[0].startswith(f"UNCOVERED {LATCH} D GATE_N setup_rising when - rise_constraint at (2.0000 ns, "
-                               f"0.0100 ns): a point of B outside the grid of A")
+    assert found[1] == (f"UNCOVERED {LATCH} D GATE_N setup_rising rise_constraint at related slew 2.0000 ns, "
+                        f"constrained slew 0.0100 ns: a point of B outside the grid of A")
 
 
 def test_sample_leaves_other_arcs_out_and_block_other_points():
@@ -228,11 +229,12 @@ def test_sample_leaves_other_arcs_out_and_block_other_points():
     b = _side({SETUP: ([0.5e-9], [1.5e-9], [[52.0 * PS]])}, manifest)
     found, counts = _found(a, b)
     assert counts["outside_sample"] == 2 and counts["uncovered"] == 0 and counts["entries"] == 1
-    assert len(found) == 1 and "at (0.5000 ns, 1.5000 ns): A 50.000 ps, B 52.000 ps" in found[0]
+    assert len(found) == 2 and "at related slew 0.5000 ns, constrained slew 1.5000 ns: A 50.000 ps, B 52.000 ps" \
+        in found[1]
 
     # An arc of the sample that B lacks is still missing
     found, counts = _found(a, _side({}, manifest))
-    assert counts["missing"] == 1 and found[0].startswith("MISSING")
+    assert counts["missing"] == 1 and found[1].startswith("MISSING")
 
 
 def test_sample_run_leaves_out_other_cells_and_tables():
@@ -256,8 +258,9 @@ def test_left_out_table_is_dropped_from_its_run_and_named(tmp_path):
     assert PULSE not in side.tables and side.left_out == {PULSE: "2.8 ps off"}
 
     found, _ = _found(diff.load_side(CASES / "a"), side)
-    assert found == [f"MISSING {LATCH} GATE_N GATE_N min_pulse_width when - fall_constraint: in A, not in B "
-                     f"(left out by its configuration: 2.8 ps off); causes: no manifest field differs"]
+    assert found == [f"CAUSES {LATCH}: no manifest field differs",
+                     f"MISSING {LATCH} GATE_N GATE_N min_pulse_width fall_constraint: in A, not in B "
+                     f"(left out by its configuration: 2.8 ps off)"]
 
     # b lacks it too, so nothing is missing on either side
     found, _ = _found(side, diff.load_side(CASES / "b"))
@@ -326,12 +329,74 @@ def test_extrapolation_is_named_for_each_run_outside_the_range():
     assert diff.causes(edge, cold, LATCH) == ["temperature 125 C -> -40 C"]
 
 
-def test_causes_are_printed_with_each_shift():
+def test_causes_are_printed_once_ahead_of_the_shifts_they_explain():
     manifest = _changed(lambda m: (m["netlists"].update({LATCH: "9" * 64}), m.update(source="a" * 64)))
     found, _ = _found(_side({DELAY: _one(DELAY, 100.0)}), _side({DELAY: _one(DELAY, 103.0)}, manifest))
-    assert len(found) == 6
-    assert all(line.endswith("causes: netlist of sky130_fd_sc_hd__dlxtn_1 444444444444 -> 999999999999, "
-                             "bench source 666666666666 -> aaaaaaaaaaaa") for line in found)
+    assert found[0] == (f"CAUSES {LATCH}: netlist of sky130_fd_sc_hd__dlxtn_1 444444444444 -> 999999999999, "
+                        f"bench source 666666666666 -> aaaaaaaaaaaa")
+    assert len(found) == 7
+    assert all(line.startswith(f"SHIFT {LATCH} Q D combinational cell_rise at input slew ") for line in found[1:])
+    assert not any("netlist" in line or "bench source" in line for line in found[1:])
+
+
+def test_causes_head_each_run_of_cells_that_share_them():
+    flop = "sky130_fd_sc_hd__sedfxtp_4"
+    gate_delay = (GATE, "GCLK", "CLK", "combinational", None, "cell_rise")
+    flop_delay = (flop, "Q", "CLK", "rising_edge", None, "cell_rise")
+    a = _side({DELAY: _one(DELAY, 100.0), SETUP: _one(SETUP, 50.0), gate_delay: _one(gate_delay, 200.0),
+               flop_delay: _one(flop_delay, 300.0)})
+    moved = {DELAY: _one(DELAY, 103.0), gate_delay: _one(gate_delay, 210.0), flop_delay: _one(flop_delay, 310.0)}
+
+    # All three cells share their causes, so one heading names them all
+    found, _ = _found(a, _side(moved, _changed(lambda m: m.update(source="a" * 64))))
+    assert [line for line in found if not line.startswith("SHIFT ")] == [
+        f"CAUSES {LATCH}, {GATE}, {flop}: bench source 666666666666 -> aaaaaaaaaaaa",
+        f"MISSING {LATCH} D GATE_N setup_rising rise_constraint: in A, not in B (not written)"]
+    assert [line.split()[1] for line in found[1:]] == [LATCH] * 7 + [GATE] * 6 + [flop] * 6
+    assert found[7].startswith("MISSING")
+
+    # The gate's own netlist changed, so its lines get a heading of their own between the others
+    found, _ = _found(a, _side(moved, _changed(lambda m: (m.update(source="a" * 64),
+                                                         m["netlists"].update({GATE: "9" * 64})))))
+    assert [line for line in found if line.startswith("CAUSES ")] == [
+        f"CAUSES {LATCH}: bench source 666666666666 -> aaaaaaaaaaaa",
+        f"CAUSES {GATE}: netlist of {GATE} 555555555555 -> 999999999999, bench source 666666666666 -> aaaaaaaaaaaa",
+        f"CAUSES {flop}: bench source 666666666666 -> aaaaaaaaaaaa"]
+    assert [found.index(line) for line in found if line.startswith("CAUSES ")] == [0, 8, 15]
+
+
+@pytest.mark.parametrize("key, index_1, index_2, point", [
+    (DELAY, SLEWS, LOADS, "at input slew 1.5000 ns, load 0.00050 pF"),
+    (SLEW, SLEWS, LOADS, "at input slew 1.5000 ns, load 0.00050 pF"),
+    (DELAY, SLEWS, None, "at input slew 1.5000 ns"),
+    (SETUP, SLEWS, [0.02e-9, 0.6e-9], "at related slew 1.5000 ns, constrained slew 0.0200 ns"),
+    ((LATCH, "D", "GATE_N", "hold_rising", None, "fall_constraint"), SLEWS, [0.02e-9, 0.6e-9],
+     "at related slew 1.5000 ns, constrained slew 0.0200 ns"),
+    (PULSE, SLEWS, None, "at slew 1.5000 ns"),
+])
+def test_point_names_its_axes(key, index_1, index_2, point):
+    # Only the entry at the last index_1 value and the first index_2 value moves
+    def table(moved):
+        if index_2 is None:
+            return (index_1, None, [100.0 * PS, 100.0 * PS, moved * PS])
+        rows = [[100.0 * PS] * len(index_2) for _ in index_1]
+        rows[-1][0] = moved * PS
+        return (index_1, index_2, rows)
+
+    found, _ = _found(_side({key: table(100.0)}), _side({key: table(110.0)}))
+    assert len(found) == 2
+    assert f" {key[5]} {point}: A 100.000 ps, B 110.000 ps, shift +10.000 ps out of tolerance" in found[1]
+
+
+def test_arc_names_its_condition_only_when_it_has_one():
+    gate_delay = (GATE, "GCLK", "CLK", "combinational", None, "cell_rise")
+    gated = (GATE, "GCLK", "CLK", "combinational", "!SCE", "cell_rise")
+    found, _ = _found(_side({gate_delay: _one(gate_delay, 100.0), gated: _one(gated, 100.0)}),
+                      _side({gate_delay: _one(gate_delay, 103.0), gated: _one(gated, 103.0)}))
+    assert sum(line.startswith(f"SHIFT {GATE} GCLK CLK combinational cell_rise at ") for line in found) == 6
+    assert sum(line.startswith(f"SHIFT {GATE} GCLK CLK combinational when !SCE cell_rise at ") for line in found) == 6
+    assert not any("when -" in line for line in found)
+    assert found[0] == f"CAUSES {GATE}: no manifest field differs"
 
 
 # -----------------------------------------------------------------------------
@@ -342,15 +407,18 @@ def test_hand_made_pair_prints_the_expected_lines(capsys):
     code = cli.main(["diff", str(CASES / "a"), str(CASES / "b")])
     out, err = capsys.readouterr()
     expected = (CASES / "expected.txt").read_text()
-    assert out.splitlines() == expected.splitlines()
-    assert code == 1
-    assert "16 entries compared, 3 shifted past their tolerance, 2 arcs missing from one side" in err
+    assert out.splitlines()[:-1] == expected.splitlines()
+    assert out.splitlines()[-1] == (f"diff: A {CASES / 'a'}, B {CASES / 'b'}: 16 entries compared, 3 shifted past "
+                                    f"their tolerance, 2 arcs missing from one side, 0 points outside the other "
+                                    f"grid, 0 arcs outside the sample of one run")
+    assert code == 1 and err == ""
 
 
 def test_run_against_itself_prints_nothing(capsys):
     assert cli.main(["diff", str(CASES / "a"), str(CASES / "a")]) == 0
     out, err = capsys.readouterr()
-    assert out == "" and "0 shifted past their tolerance, 0 arcs missing" in err
+    assert err == "" and len(out.splitlines()) == 1
+    assert out.startswith("diff: ") and "0 shifted past their tolerance, 0 arcs missing" in out
 
 
 # -----------------------------------------------------------------------------
@@ -609,6 +677,14 @@ def test_diff_report_lists_runs_causes_and_moved_tables(tmp_path):
     assert "| sky130_fd_sc_hd__dlxtn_1 | D to Q combinational | cell_rise | 1 of 4 | +2.000 ps | 110.000 ps | " \
            "112.000 ps |" in text
     assert "Both runs are hand-made." in text
+
+    # The lines of arcs held by one run, under the causes printed ahead of them
+    held = text.split("## 5. Arcs and points held by one run")[1]
+    assert held.split("```")[1].strip().splitlines() == [
+        f"CAUSES {LATCH}: option reltol 0.0001 -> 0.001 (delay, search decks), bench source 666666666666 -> "
+        f"aaaaaaaaaaaa",
+        f"MISSING {LATCH} D GATE_N hold_rising rise_constraint: in B, not in A (not written)",
+        f"MISSING {LATCH} GATE_N GATE_N min_pulse_width fall_constraint: in A, not in B (not written)"]
 
 
 def test_spread_report_and_command(tmp_path, capsys):

@@ -42,7 +42,7 @@ def test_committed_library_and_its_record_diff_clean(path, capsys):
     # Only the tables that the configuration leaves out differ, and the record drops those too
     assert cli.main(["diff", str(run.record_folder(path)), str(path)]) == 0
     out, err = capsys.readouterr()
-    assert out == "" and " 0 shifted past their tolerance, 0 arcs missing" in err
+    assert err == "" and len(out.splitlines()) == 1 and " 0 shifted past their tolerance, 0 arcs missing" in out
 
 
 def test_library_written_again_from_its_record_holds_the_same_entries(tmp_path, capsys):
@@ -86,7 +86,8 @@ def test_write_takes_a_new_leave_out_and_names_it(tmp_path, capsys):
     capsys.readouterr()
     assert cli.main(["diff", str(TYPICAL.with_suffix(".run")), str(written)]) == 1
     out = capsys.readouterr().out.splitlines()
-    assert len(out) == 1 and "(left out by its configuration: a test of leave_out)" in out[0]
+    assert len(out) == 3 and out[0].startswith("CAUSES ") and out[2].startswith("diff: ")
+    assert out[1].endswith("(left out by its configuration: a test of leave_out)")
 
 
 def test_write_without_a_record_fails(tmp_path, capsys):

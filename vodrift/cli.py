@@ -101,18 +101,15 @@ def command_diff(arguments):
     try:
         tolerances = diff.load_tolerances(arguments.tolerances or diff.TOLERANCES)
         first, second = diff.load_side(arguments.a), diff.load_side(arguments.b)
-        found, counts, shifts = diff.lines(first, second, tolerances)
+        groups, counts, shifts = diff.lines(first, second, tolerances)
     except diff.DiffError as error:
         raise ConfigError(str(error)) from None
-    for line in found:
+    for line in diff.printed(groups):
         print(line)
     if arguments.report:
-        diff.write_report(arguments.report, first, second, found, counts, shifts, tolerances, arguments.note)
-    print(f"diff: A {arguments.a}, B {arguments.b}: {counts['entries']} entries compared, "
-          f"{counts['out_of_tolerance']} shifted past their tolerance, {counts['missing']} arcs missing from one side, "
-          f"{counts['uncovered']} points outside the other grid, {counts['outside_sample']} arcs outside "
-          f"the sample of one run", file=sys.stderr)
-    return 1 if found else 0
+        diff.write_report(arguments.report, first, second, groups, counts, shifts, tolerances, arguments.note)
+    print(diff.count_line(first, second, counts))
+    return 1 if groups else 0
 
 
 # -----------------------------------------------------------------------------

@@ -653,31 +653,43 @@ def _arc_text(key):
     cell, pin, related_pin, timing_type, when, table = key
     if timing_type == "capacitance":
         return f"{cell} {pin} {table}"
-    return f"{cell} {pin} {related_pin} {timing_type} when {when or '-'} {table}"
+    condition = f" when {when}" if when else ""
+    return f"{cell} {pin} {related_pin} {timing_type}{condition} {table}"
 
 
 def _point_text(key, point):
     if not point:
         return ""
-    if len(point) == 1:
-        return f" at {point[0] * 1e9:.4f} ns"
-    second = f"{point[1] * 1e12:.5f} pF" if key[5] in ("cell_rise", "cell_fall", "rise_transition",
-                                                         "fall_transition") else f"{point[1] * 1e9:.4f} ns"
-    return f" at ({point[0] * 1e9:.4f} ns, {second})"
+    timing_type, table = key[3], key[5]
+    if timing_type == "min_pulse_width":
+        axes = ("slew",)
+    elif table.endswith("_constraint"):
+        axes = ("related slew", "constrained slew")
+    else:
+        axes = ("input slew", "load")
+    text = f" at {axes[0]} {point[0] * 1e9:.4f} ns"
+    if len(point) == 2:
+        text += f", load {point[1] * 1e12:.5f} pF" if axes[1] == "load" else f", {axes[1]} {point[1] * 1e9:.4f} ns"
+    return text
+
+
+@dataclass
+class Group:
+    """Printed findings of consecutive cells whose manifest causes are the same."""
+    causes: str
+    found: list = field(default_factory=list)
+
+    def cells(self):
+        return list(dict.fromkeys(cell for cell, _ in self.found))
+
+    def printed(self):
+        return [f"CAUSES {', '.join(self.cells())}: {self.causes}", *(line for _, line in self.found)]
 
 
 def lines(a, b, tolerances):
-    """Printed findings, and the counts of the comparison."""
+    """Findings in groups that share their causes, and the counts of the comparison."""
     shifts, missing, uncovered, skipped = compare(a, b, tolerances)
     found = []
-    cause_cache = {}
-
-    def cause_text(cell):
-        if cell not in cause_cache:
-            listed = causes(a.manifest, b.manifest, cell)
-            cause_cache[cell] = ", ".join(listed) if listed else "no manifest field differs"
-        return cause_cache[cell]
-
     for item in shifts:
         if not exceeds(item.shift, item.tolerance, item.arc_class):
             continue
@@ -685,20 +697,41 @@ def lines(a, b, tolerances):
         name = UNIT_NAMES[unit]
         marks = {"A": " (interpolated)" if item.interpolated == "A" else "",
                  "B": " (interpolated)" if item.interpolated == "B" else ""}
-        found.append(f"SHIFT {_arc_text(item.key)}{_point_text(item.key, item.point)}: "
-                     f"A {item.a / unit:.3f} {name}{marks['A']}, B {item.b / unit:.3f} {name}{marks['B']}, "
-                     f"shift {item.shift / unit:+.3f} {name} out of tolerance {item.tolerance / unit:.3f} {name}; "
-                     f"causes: {cause_text(item.key[0])}")
+        found.append((item.key[0], f"SHIFT {_arc_text(item.key)}{_point_text(item.key, item.point)}: "
+                                   f"A {item.a / unit:.3f} {name}{marks['A']}, B {item.b / unit:.3f} {name}"
+                                   f"{marks['B']}, shift {item.shift / unit:+.3f} {name} out of tolerance "
+                                   f"{item.tolerance / unit:.3f} {name}"))
     for key, held, absent, reason in missing:
-        found.append(f"MISSING {_arc_text(key)}: in {held}, not in {absent} ({reason}); "
-                     f"causes: {cause_text(key[0])}")
+        found.append((key[0], f"MISSING {_arc_text(key)}: in {held}, not in {absent} ({reason})"))
     for key, point, held, absent in uncovered:
-        found.append(f"UNCOVERED {_arc_text(key)}{_point_text(key, point)}: a point of {held} outside "
-                     f"the grid of {absent}; causes: {cause_text(key[0])}")
+        found.append((key[0], f"UNCOVERED {_arc_text(key)}{_point_text(key, point)}: a point of {held} outside "
+                              f"the grid of {absent}"))
+
+    # Each cell's lines together, so that its causes head them once
+    found.sort(key=lambda entry: entry[0])
+    groups, listed = [], {}
+    for cell, line in found:
+        if cell not in listed:
+            named = causes(a.manifest, b.manifest, cell)
+            listed[cell] = ", ".join(named) if named else "no manifest field differs"
+        if not groups or groups[-1].causes != listed[cell]:
+            groups.append(Group(listed[cell]))
+        groups[-1].found.append((cell, line))
+
     counts = {"entries": len(shifts),
               "out_of_tolerance": sum(exceeds(s.shift, s.tolerance, s.arc_class) for s in shifts),
               "missing": len(missing), "uncovered": len(uncovered), "outside_sample": skipped}
-    return found, counts, shifts
+    return groups, counts, shifts
+
+
+def printed(groups):
+    return [line for group in groups for line in group.printed()]
+
+
+def count_line(a, b, counts):
+    return (f"diff: A {a.path}, B {b.path}: {counts['entries']} entries compared, {counts['out_of_tolerance']} "
+            f"shifted past their tolerance, {counts['missing']} arcs missing from one side, {counts['uncovered']} "
+            f"points outside the other grid, {counts['outside_sample']} arcs outside the sample of one run")
 
 
 def _arc_row(key):
@@ -723,7 +756,7 @@ def _manifest_rows(a, b):
     return rows
 
 
-def write_report(path, a, b, found, counts, shifts, tolerances, note=""):
+def write_report(path, a, b, groups, counts, shifts, tolerances, note=""):
     """Short Markdown report of one diff: the runs, the causes and what moved."""
     lines_out = [f"# Regression diff, {a.manifest['config']['name']} against {b.manifest['config']['name']}", "",
                  f"Generated by `vodrift diff {a.path} {b.path} --report` (vodrift/diff.py) with the tolerances "
@@ -787,11 +820,13 @@ def write_report(path, a, b, found, counts, shifts, tolerances, note=""):
         lines_out.append("No entry moved by more than its tolerance.")
     lines_out.append("")
 
-    others = [line for line in found if not line.startswith("SHIFT ")]
+    others = [Group(group.causes, [(cell, line) for cell, line in group.found if not line.startswith("SHIFT ")])
+              for group in groups]
+    others = [group for group in others if group.found]
     if others:
         lines_out += ["## 5. Arcs and points held by one run", "",
                       "The lines below were printed for arcs or points that only one run holds.", "", "```",
-                      *others, "```", ""]
+                      *printed(others), "```", ""]
     Path(path).write_text("\n".join(lines_out).rstrip("\n") + "\n")
 
 

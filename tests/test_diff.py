@@ -711,6 +711,20 @@ def test_spread_fails_when_a_repeat_reaches_its_tolerance(tmp_path, capsys, shif
     assert ("SPREAD constraint: 1 entries" in out) == bool(code)
 
 
+@pytest.mark.parametrize("order", ["A", "B"])
+def test_report_lists_the_flags_of_each_run(tmp_path, order):
+    flags = ["step control: the simulator options differ from those of the step study", "model extrapolation"]
+    flagged = _side({DELAY: _one(DELAY, 100.0)}, _changed(lambda m: m.update(flags=flags)))
+    plain = _side({DELAY: _one(DELAY, 100.0)})
+    a, b = (flagged, plain) if order == "A" else (plain, flagged)
+    tolerances = diff.load_tolerances()
+    path = tmp_path / "report.md"
+    diff.write_report(path, a, b, *diff.lines(a, b, tolerances), tolerances)
+    listed = "; ".join(flags)
+    row = f"| Flags | {listed} | none |" if order == "A" else f"| Flags | none | {listed} |"
+    assert row in path.read_text().splitlines()
+
+
 @pytest.mark.parametrize("shifts", [(2.0, -5.0), (-5.0, 2.0)])
 def test_report_takes_the_largest_shift_in_either_order(tmp_path, shifts):
     # Two points of one table move by unequal amounts; the report names the larger

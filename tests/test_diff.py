@@ -793,3 +793,13 @@ def test_only_a_shifted_entry_prints_the_words_of_the_faults(capsys):
     assert "out of tolerance" not in out + err
     assert cli.main(["diff", str(CASES / "a"), str(CASES / "b")]) == 1
     assert "out of tolerance" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("command", ["diff", "spread"])
+def test_a_crash_is_no_shift(monkeypatch, capsys, command):
+    # Exit 1 tells that entries moved, so an error inside the comparison must not end with it
+    def broken(*arguments):
+        raise KeyError("cell")
+    monkeypatch.setattr(diff, "lines" if command == "diff" else "spread", broken)
+    assert cli.main([command, str(CASES / "a"), str(CASES / "a")]) == 2
+    assert "KeyError" in capsys.readouterr().err

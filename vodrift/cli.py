@@ -96,6 +96,26 @@ def command_write(arguments):
 # vodrift diff
 # -----------------------------------------------------------------------------
 
+def _unreadable(command):
+    """Exit 2 with the traceback on a crash, because exit 1 tells that entries moved."""
+    import functools
+    import traceback
+
+    @functools.wraps(command)
+    def guarded(arguments):
+        try:
+            return command(arguments)
+        except ConfigError:
+            raise
+        except Exception:
+            traceback.print_exc()
+            print(f"{command.__name__.replace('command_', '')}: stopped on the error above; nothing was compared",
+                  file=sys.stderr)
+            return 2
+    return guarded
+
+
+@_unreadable
 def command_diff(arguments):
     from vodrift import diff
     try:
@@ -116,6 +136,7 @@ def command_diff(arguments):
 # vodrift spread
 # -----------------------------------------------------------------------------
 
+@_unreadable
 def command_spread(arguments):
     from vodrift import diff
     try:

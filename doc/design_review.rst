@@ -1332,3 +1332,142 @@ bracket is plus and minus 2.048 ns (2^14 steps) rather than 2 ns, and the
 unseen check takes every seed from the run's ``results.json``, which holds
 the table of a single state too. No requirement of the specification was
 eased by any of these fixes.
+
+10. Review of the diff in use
+=============================
+
+The diff step, the flop bench repairs and the cheaper unseen checks were
+reviewed at 4b39af1 by running the diff on a kit installed in another folder,
+on kit copies with links and edited model files, and on inputs of the wrong
+shape. The shifts were right in sign and size where a separate deck checked
+them. The causes were not. Each case is listed in the following table with
+its fix and the test that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - A copy of sky130A in another folder (links to the kit, with
+       ``sky130.lib.spice`` and ``continuous/parameters_fet_tt.spice`` real
+       copies and the nfet_01v8 threshold switch raised to 0.005) moved D to
+       Q of dlxtn_1 by +2.048 and +1.616 ps, and every cause read "121 kit
+       files only in A" and "121 kit files only in B" without the edited
+       file, because kit files were keyed by absolute path.
+     - High
+     - Manifests key kit files by their path below the kit root and carry
+       the root. The diff names a changed root once and each file whose
+       hash changed. The same run at 58d6a73 (latch point configuration on
+       both kits, 18 transients each) printed the two shifts with the root
+       and ``libs.tech/combined/continuous/parameters_fet_tt.spice`` and its
+       two hashes, and no count of files held by one side.
+     - tests/test_prepare.py::test_edited_parameter_file_of_a_kit_in_another_folder_is_named_with_its_hashes;
+       tests/test_diff.py::test_kit_files_are_paired_below_each_kit_root
+   * - R2
+     - The committed run records of the sample, ss and ff configurations
+       hold three kit files (bench source 45b70d8fffea). Every diff against
+       them listed "127 kit files only in B" and named one file in sort
+       order, and ``vodrift spread`` refused the pair.
+     - Medium
+     - A manifest without a kit root is named once as holding no include
+       tree as ngspice reads it, and only the kit files that both manifests
+       hold are compared. ``vodrift spread`` accepts such a pair with the
+       same note on standard error. The records are rebuilt with the
+       per-cell libraries of the next step.
+     - tests/test_diff.py::test_manifest_without_include_tree_is_named_once_with_the_files_both_hold
+       and ::test_spread_and_diff_name_a_run_without_include_tree_once
+   * - R3
+     - The include walk collapsed ``..`` as text, read only the named
+       section of a library and looked beside the including file alone, so
+       a kit copy with linked folders gave equal manifests while D to Q moved
+       by +0.844 ps, and a deck was read back with a stale value after the
+       kit was switched back.
+     - High
+     - The walk follows ngspice 45 as strace showed it: a library file is
+       read whole and every .include in it is opened (194 kit files for
+       sky130A tt, 119 before); a relative name is tried in the working
+       folder and in every folder read before, ahead of the including
+       file's own; a library is read beside its real path and an included
+       file beside the path that named it; the file system follows links
+       before ``..``. Keys are the paths that the file system opens.
+     - tests/test_includes.py, which compares the walk with the files that
+       ngspice opened under strace on the kit, on a linked kit copy and on
+       small cases whose parameters show which file ngspice read, and
+       ::test_a_finished_deck_is_run_again_when_the_file_behind_a_linked_folder_changes
+   * - R4
+     - With ``option gmin=1e-8`` appended to the kit's spinit, the rising-D
+       setup of dlxtn_1 moved by -1.750 ps and D to Q by -1.399 ps, with
+       "no manifest field differs".
+     - Medium
+     - The kit's spinit is one of the manifest's kit files.
+     - tests/test_prepare.py::test_kit_spinit_is_a_diff_cause
+   * - R5
+     - Valid JSON of the wrong shape ended in a traceback with exit 1, the
+       status of a diff that found shifts, or was compared as valid
+       (``sample`` as text, a reversed ``index_1``).
+     - High
+     - Every manifest and results field that the diff reads is checked for
+       its shape, and every index must increase strictly. A misfit is one
+       line naming the file and the field, exit 2, for diff and spread. A
+       crash inside the comparison exits 2 with its traceback.
+     - tests/test_diff.py::test_manifest_field_of_the_wrong_shape_fails,
+       ::test_results_field_of_the_wrong_shape_fails,
+       ::test_library_table_of_the_wrong_shape_fails,
+       ::test_index_must_increase_strictly and ::test_a_crash_is_no_shift
+   * - R6
+     - A copy of the sample library with one value moved by 10 ps was
+       diffed as a run with "no manifest field differs".
+     - High
+     - The diff runs the writer's own stamp check on every library it reads
+       and refuses one whose text does not match its stamp.
+     - tests/test_diff.py::test_library_edited_after_it_was_written_fails
+   * - R7
+     - In the model change above, 722 printed lines had a median length of
+       619 characters, 437 of them the same causes again, points did not
+       name their axes, an arc without condition printed ``when -``, and
+       standard output had no summary.
+     - Low
+     - Each group of lines that share their causes is headed by one
+       ``CAUSES`` line, points name their axes (input slew and load, related
+       and constrained slew, slew), a condition is printed only where there
+       is one, and the count line ends standard output. The Markdown report
+       keeps its sections.
+     - tests/test_diff.py::test_causes_are_printed_once_ahead_of_the_shifts_they_explain,
+       ::test_point_names_its_axes and
+       ::test_hand_made_pair_prints_the_expected_lines
+   * - R8
+     - A block that cut ``CLK_Q_rising_edge`` or ``DE_setup_rise`` of
+       sedfxtp_4 to one point ran every deck and then stopped in
+       ``slowest`` with a TypeError, writing neither results nor library.
+     - Medium
+     - The worst state is taken entry by entry where every state gave a
+       value, and an entry that one state lacks leaves the table refused as
+       incomplete. A one-point run of both tables took 4 decks and 36
+       transients and wrote 195.614 and 431.188 ps (CLK to Q rise and fall)
+       and 264.25 ps (DE setup), the larger state of each.
+     - tests/test_block.py::test_one_point_block_of_two_state_tables_is_the_worst_state
+       and ::test_one_point_run_of_two_state_tables_writes_the_worst_state
+   * - R9
+     - Two mutants passed the tests: ``GRID_TIME`` at 1e-10 in the writer
+       (every input pin's ``max_transition`` ten times too small) and ``and
+       "none"`` in the Flags row of the diff report.
+     - Low
+     - None in the product, which was right. Tests read every written
+       ``max_transition`` back against the largest input slew of the cell's
+       grid, and the report's Flags row with flags on one run only. Each
+       mutant, applied to a scratch copy, failed them.
+     - tests/test_liberty_writer.py::test_max_transition_of_inputs_is_the_largest_input_slew;
+       tests/test_diff.py::test_report_lists_the_flags_of_each_run
+   * - R10
+     - The gate-level Monte Carlo correlated across a timed path, named by
+       the specification for a later release, was not on the list of unmet
+       figures, while recovery and removal were.
+     - Low
+     - The row ``vodrift:variability:path_monte_carlo`` stands on
+       ``signoff/pending``.
+     - tests/test_pending.py::test_items_of_later_releases_stand_on_the_list

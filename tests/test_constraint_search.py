@@ -138,6 +138,21 @@ def test_pulse_floor_fails_when_lower_end_passes(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Aborted trials
+# -----------------------------------------------------------------------------
+
+def test_trial_aborted_near_its_end_fails_the_point(tmp_path):
+    # The trap node of tests/cases/abort_in_loop.sp stops every trial 0.5 ps
+    # before its end, past the template's check of the last time point
+    trap = "vstop stop 0 999.5e-12\nr2 trap 0 1k\nbtrap trap 0 v = time > v(stop) ? (v(trap) < 0.5 ? 1 : 0) : 0\n"
+    text = DECK.replace(".control", trap + ".control").format(body=search_body("probe", 123.4567e-12))
+    result = spice.run_deck(tmp_path / "probe", text, [], [("probe", 0)])
+    assert ("probe", 0) not in result["values"]
+    assert result["failures"][("probe", 0)].startswith(
+        "transient aborted: doAnalyses: TRAN:  Timestep too small; time = 9.995e-10, ")
+
+
+# -----------------------------------------------------------------------------
 # Control language errors
 # -----------------------------------------------------------------------------
 

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -69,3 +70,31 @@ def test_transient_short_of_its_end_is_repeated_once_then_fails(tmp_path):
     log = (tmp_path / "rc" / "ngspice.log").read_text()
     assert "VN rc 0 transient stopped early" in log
     assert "transient stopped early" in result["failures"][("rc", 0)]
+
+
+# -----------------------------------------------------------------------------
+# Aborted transients
+# -----------------------------------------------------------------------------
+
+ABORT_DECK = Path(__file__).parent / "cases" / "abort_in_loop.sp"
+ABORT_POINTS = [("abort", n) for n in range(4)]
+
+
+def test_transient_aborted_in_a_control_loop_fails_its_point(tmp_path):
+    text = ABORT_DECK.read_text()
+    result = spice.run_deck(tmp_path / "abort", text, [], ABORT_POINTS)
+    log = (tmp_path / "abort" / "ngspice.log").read_text()
+    assert result["returncode"] == 0
+    assert log.count("tran simulation(s) aborted") == 2
+
+    # Point 1 stops 0.5 ps short of its end and still found its crossing
+    assert sorted(result["values"]) == [("abort", 0), ("abort", 3)]
+    assert result["values"][("abort", 3)]["delay"] == pytest.approx(7.354, abs=0.001)
+    for number, time in ((1, "9.995e-10"), (2, "5e-11")):
+        assert result["failures"][("abort", number)].startswith(
+            f"transient aborted: doAnalyses: TRAN:  Timestep too small; time = {time}, ")
+
+    # A read-back judges the finished log again
+    again = spice.run_deck(tmp_path / "abort", text, [], ABORT_POINTS)
+    assert again["read_back"]
+    assert (again["values"], again["failures"]) == (result["values"], result["failures"])

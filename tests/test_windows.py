@@ -203,8 +203,8 @@ def test_points_past_six_doublings_are_listed(monkeypatch, tmp_path, capsys, gro
 
     def fake_jobs(work, workers, label):
         values = {(item.name, n): {"value": 100.0, "trials": 3 + grow, "grow": grow} for n, grow in enumerate(grows)}
-        return [{"values": values, "failures": {}, "seconds": 1.0, "cpu": 1.0, "transients": 5, "folder": "f",
-                 "read_back": False}]
+        return [{"values": values, "failures": {}, "repeated": {}, "seconds": 1.0, "cpu": 1.0, "transients": 5,
+                 "folder": "f", "read_back": False}]
 
     monkeypatch.setattr(run, "deck_files", lambda *arguments: {})
     monkeypatch.setattr(run.decks, "job_deck", lambda *arguments: "deck")

@@ -26,6 +26,13 @@ FAILURE = re.compile(r"^VF (\S+) (\d+) (.*)$")
 CONTROL_ERROR = re.compile(r"^\s*(Error\b|Warning from checkvalid)")
 MEASURE_MISS = re.compile(r"^Error: measure\s+\S+\s+\S+ : out of interval\s*$")
 
+# An aborted transient leaves a partial plot and the control block goes on, so
+# a measure before the abort still finds its crossing
+ABORT = re.compile(r"^\s*(doAnalyses:.*|.*\bsimulation\(s\) aborted)\s*$")
+ABORTED = "transient aborted"
+REPEAT = re.compile(r"^VN (\S+) (\d+) ")
+TRANSIENT_START = "Initial Transient Solution"
+
 
 class SpiceError(RuntimeError):
     pass
@@ -80,6 +87,72 @@ def parse_output(text, expected):
     return values, failures
 
 
+def aborts(text, expected):
+    """Aborted transients by point, each as (line, repeated), and the aborts that no point owns.
+
+    ngspice 45 was traced flushing its standard output just before it writes
+    the doAnalyses line, so an abort lies among the echo lines in the order of
+    events. A point owns an abort when the first result line after it is that
+    point's and every result line up to it follows expected. An abort counts as
+    repeated when the next transient start, notice or result line is the
+    template's repeat notice for that point.
+    """
+    expected = list(expected)
+    owned = {}
+    loose = []
+    printed = 0
+    in_order = True
+    waiting = []
+    group = None
+    for line in text.splitlines():
+        line = line.strip()
+        if ABORT.match(line):
+            if group is None:
+                group = {"lines": [], "next": None}
+                waiting.append(group)
+            group["lines"].append(line)
+            if line.endswith("aborted"):
+                group = None
+            continue
+
+        # Transient starts, repeat notices and result lines close an abort
+        notice = REPEAT.match(line)
+        closing = line.startswith(("VR ", "VF "))
+        if not (notice or closing or line.startswith(TRANSIENT_START)):
+            continue
+        group = None
+        for each in waiting:
+            if each["next"] is None:
+                each["next"] = (notice.group(1), int(notice.group(2))) if notice else False
+        if not closing:
+            continue
+
+        # A result line hands the aborts before it to its point
+        match = RESULT.match(line) or FAILURE.match(line)
+        key = (match.group(1), int(match.group(2))) if match else None
+        in_order = in_order and printed < len(expected) and key == expected[printed]
+        printed += 1
+        for each in waiting:
+            if in_order and each["next"] in (key, False):
+                owned.setdefault(key, []).append((_abort_line(each["lines"]), each["next"] == key))
+            else:
+                loose.append(_abort_line(each["lines"]))
+        waiting = []
+    loose += [_abort_line(each["lines"]) for each in waiting]
+    return owned, loose
+
+
+def _abort_line(lines):
+    return next((line for line in lines if "Timestep too small" in line), lines[0])
+
+
+def abort_line(reason):
+    """The ngspice line of a failure that an aborted transient caused, or None."""
+    if not reason.startswith(ABORTED + ": "):
+        return None
+    return reason[len(ABORTED) + 2:].rsplit(", see ", 1)[0]
+
+
 # -----------------------------------------------------------------------------
 # Decks and their finished markers
 # -----------------------------------------------------------------------------
@@ -126,7 +199,7 @@ def write_marker(folder, marker):
 
 
 def judge(text, expected, returncode, folder):
-    """Values and failures of a deck's log, after its exit code and control errors."""
+    """Values, failures and repeated aborts of a deck's log, after its exit code, control errors and aborts."""
     log = Path(folder) / "ngspice.log"
     values, failures = parse_output(text, expected)
     if returncode != 0:
@@ -138,14 +211,31 @@ def judge(text, expected, returncode, folder):
         for key in expected:
             values.pop(key, None)
             failures[key] = f"ngspice control error '{errors[0]}', see {log}"
-    return values, failures
+
+    # Aborts after the control errors, since an abort is the cause of what follows it
+    owned, loose = aborts(text, expected)
+    repeated = {}
+    for key, found in owned.items():
+        standing = [line for line, was_repeated in found if not was_repeated]
+        if standing:
+            values.pop(key, None)
+            failures[key] = f"{ABORTED}: {standing[0]}, see {log}"
+        else:
+            repeated[key] = [f"{ABORTED}: {line}, see {log}" for line, _ in found]
+    if loose:
+        for key in expected:
+            values.pop(key, None)
+            failures[key] = f"{ABORTED}: {loose[0]}, see {log}"
+        repeated = {}
+    return values, failures, repeated
 
 
 def run_deck(folder, deck_text, spiceinit, expected, files=None):
     """One deck in its own folder, read back where that folder holds a finished run of it.
 
     files maps every file that ngspice reads for the deck to its SHA-256, as inputs.deck_inputs
-    gives it. Without them they are found from the deck's own include lines.
+    gives it. Without them they are found from the deck's own include lines. expected lists
+    the points in the order in which the deck runs them.
     """
     folder = Path(folder)
     spiceinit_text = "\n".join(spiceinit) + "\n"
@@ -157,9 +247,10 @@ def run_deck(folder, deck_text, spiceinit, expected, files=None):
     marker = read_marker(folder, key)
     if marker is not None:
         text = (folder / "ngspice.log").read_text(errors="replace")
-        if text.count("Initial Transient Solution") == marker["transients"]:
-            values, failures = judge(text, expected, marker["returncode"], folder)
-            return {"values": values, "failures": failures, "seconds": marker["seconds"], "cpu": marker["cpu"],
+        if text.count(TRANSIENT_START) == marker["transients"]:
+            values, failures, repeated = judge(text, expected, marker["returncode"], folder)
+            return {"values": values, "failures": failures, "repeated": repeated,
+                    "seconds": marker["seconds"], "cpu": marker["cpu"],
                     "transients": marker["transients"], "folder": str(folder),
                     "returncode": marker["returncode"], "read_back": True}
 
@@ -177,15 +268,15 @@ def run_deck(folder, deck_text, spiceinit, expected, files=None):
     elapsed = time.monotonic() - started
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = (folder / "ngspice.log").read_text(errors="replace")
-    values, failures = judge(text, expected, result.returncode, folder)
-    trials = text.count("Initial Transient Solution")
+    values, failures, repeated = judge(text, expected, result.returncode, folder)
+    trials = text.count(TRANSIENT_START)
 
     # A deck killed by a signal has a negative code and is run again next time
     if result.returncode >= 0:
         write_marker(folder, {"key": key, "returncode": result.returncode, "seconds": elapsed, "cpu": cpu,
                               "transients": trials})
-    return {"values": values, "failures": failures, "seconds": elapsed, "cpu": cpu, "transients": trials,
-            "folder": str(folder), "returncode": result.returncode, "read_back": False}
+    return {"values": values, "failures": failures, "repeated": repeated, "seconds": elapsed, "cpu": cpu,
+            "transients": trials, "folder": str(folder), "returncode": result.returncode, "read_back": False}
 
 
 def _worker(arguments):

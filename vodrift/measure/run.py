@@ -327,9 +327,12 @@ def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, w
     stats["far"] = []
     for (cell_name, job), result in zip(meta, results):
         for task in job:
-            store = collected.setdefault((cell_name, task.name), {"task": task, "values": {}, "failures": {}})
+            store = collected.setdefault((cell_name, task.name), {"task": task, "values": {}, "failures": {},
+                                                                  "repeated": {}})
             for n, point in enumerate(task.points):
                 key = (task.name, n)
+                if key in result["repeated"]:
+                    store["repeated"][point[:2]] = result["repeated"][key]
                 if key in result["values"]:
                     store["values"][point[:2]] = result["values"][key]
                     if result["values"][key].get("grow", 0) > FAR_GROW:

@@ -66,8 +66,10 @@ UNDER_LIMIT = math.nextafter(0.05, 0.0)
 
 
 def _results(finest, chosen):
-    return {"finest": {"values": {KEY: finest}, "cpu": 10.0, "transients": 20, "read_back": 0},
-            "chosen": {"values": {KEY: chosen}, "cpu": 5.0, "transients": 20, "read_back": 0}}
+    return {"finest": {"values": {KEY: finest}, "aborted": {}, "repeated": {}, "cpu": 10.0, "transients": 20,
+                       "read_back": 0},
+            "chosen": {"values": {KEY: chosen}, "aborted": {}, "repeated": {}, "cpu": 5.0, "transients": 20,
+                       "read_back": 0}}
 
 
 @pytest.mark.parametrize("chosen, met", [(0.05, False), (-0.05, False), (UNDER_LIMIT, True), (-UNDER_LIMIT, True),
@@ -112,3 +114,50 @@ def test_report_of_unequal_tolerances_fails(tmp_path):
     with pytest.raises(ValueError, match="more than their largest step"):
         convergence.report(tmp_path / "r.md", CONFIG, _results(0.0, 0.0), {("cell", KEY[1]): task}, MANIFEST,
                            options)
+
+
+# -----------------------------------------------------------------------------
+# Aborted transients
+# -----------------------------------------------------------------------------
+
+ABORT = ('transient aborted: doAnalyses: TRAN:  Timestep too small; time = 2.43312e-09, timestep = 3.125e-25: '
+         'trouble with node "vground#branch", see work/003/ngspice.log (work/003)')
+OPTIONS = {"search": {"method": "gear", "trtol": 1.0, "maxstep": 2e-12},
+           "delay": {"method": "gear", "trtol": 1.0, "maxstep": 5e-12}}
+
+
+def test_aborted_point_is_kept_without_a_value(capsys):
+    task = _task(CLOCK_GATE, "GATE_hold_fall")
+    collected = {("cell", "x"): {"task": task, "values": {(0, 1): {"value": 3.0}}, "failures": {(0, 0): ABORT},
+                                 "repeated": {(0, 1): [ABORT]}}}
+    values, aborted, repeated = convergence.measured(collected)
+    assert values == {("cell", "x", (0, 0), "value"): None, ("cell", "x", (0, 1), "value"): 3.0}
+    assert aborted == {("cell", "x", (0, 0)): ABORT} and repeated == {("cell", "x", (0, 1)): [ABORT]}
+
+    convergence.warn("chosen", aborted, repeated)
+    err = capsys.readouterr().err.splitlines()
+    assert err[0].startswith("aborted: cell x point (0, 0) at the chosen step control: transient aborted: ")
+    assert err[1].startswith("aborted and repeated at half the largest step: cell x point (0, 1) at the chosen")
+
+
+@pytest.mark.parametrize("side", ["finest", "chosen"])
+def test_corner_aborted_at_either_step_is_not_met(side):
+    results = _results(0.0, 0.0)
+    results[side]["values"][KEY] = None
+    row, = convergence.compare(results)
+    assert row["met"] is False and row["shift"] is None
+
+
+def test_report_lists_an_aborted_corner(tmp_path):
+    task = benches.Task("search", KEY[1], "cell", [(0, 0, 1e-11, 1e-11)], {"study_table": "GATE_hold_fall"})
+    results = _results(-95.123, None)
+    results["chosen"]["aborted"] = {KEY[:3]: ABORT}
+    path = tmp_path / "convergence.md"
+    unmet = convergence.report(path, CONFIG, results, {("cell", KEY[1]): task}, MANIFEST, OPTIONS)
+    assert [row["key"] for row in unmet] == [KEY]
+    text = path.read_text()
+    assert "| cell | GATE_hold_fall | 0.01 | 0.01 | value | -95.123 | aborted |  | no |" in text
+    assert "0 of 1 constraint corners" in text and "1 corners have no shift" in text
+    assert "corners move by 0.05 ps or more" not in text
+    assert ('| chosen | cell | GATE_hold_fall | 0, 0 | point failed | doAnalyses: TRAN:  Timestep too small; '
+            'time = 2.43312e-09, timestep = 3.125e-25: trouble with node "vground#branch" |') in text

@@ -173,9 +173,11 @@ def command_convergence(arguments):
         raise ConfigError(f"{lib}: no library to seed the study")
     results, points, manifest, options = convergence.study(config, folder, lib, _workers(arguments.workers))
     unmet = convergence.report(arguments.report, config, results, points, manifest, options)
-    print(f"report {arguments.report}; {len(unmet)} corners move by {convergence.LIMIT * 1e12:g} ps or more")
+    print(f"report {arguments.report}; {len(unmet)} corners move by {convergence.LIMIT * 1e12:g} ps or more "
+          "or aborted")
     for row in unmet:
-        print(f"UNMET {' '.join(str(part) for part in row['key'])} shift {row['shift']:+.3f} ps")
+        shift = "aborted" if row["shift"] is None else f"shift {row['shift']:+.3f} ps"
+        print(f"UNMET {' '.join(str(part) for part in row['key'])} {shift}")
     return 0
 
 

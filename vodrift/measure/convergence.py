@@ -2,8 +2,10 @@
 # vodrift/measure/convergence.py : step control against the finest step
 # -----------------------------------------------------------------------------
 
+import sys
 from pathlib import Path
 
+from vodrift import spice
 from vodrift.liberty.reader import read_timing_tables, read_units
 from vodrift.measure import benches, decks, run
 
@@ -68,16 +70,41 @@ def plan(cells, values):
 
 
 def measured(collected):
-    """Value of every (cell, task, point, field) in ps; a failed point raises."""
+    """Values of every (cell, task, point, field) in ps, with the aborted transients by (cell, task, point).
+
+    A point whose transient aborted has None for each field, and any other
+    failure raises. Aborts that the template repeated at half the largest
+    step are returned apart, since their points hold the repeat's value.
+    """
     values = {}
+    aborted = {}
+    repeated = {}
     for (cell, name), store in collected.items():
-        if store["failures"]:
-            raise RuntimeError(f"{cell} {name}: {store['failures']}")
         task = store["task"]
-        for point, fields in store["values"].items():
-            for field in (DELAY_FIELDS if task.kind == "delay" else ("value",)):
-                values[(cell, name, point, field)] = fields[field]
-    return values
+        fields = DELAY_FIELDS if task.kind == "delay" else ("value",)
+        other = {point: reason for point, reason in store["failures"].items() if spice.abort_line(reason) is None}
+        if other:
+            raise RuntimeError(f"{cell} {name}: {other}")
+        for point, reason in store["failures"].items():
+            aborted[(cell, name, point)] = reason
+            for field in fields:
+                values[(cell, name, point, field)] = None
+        for point, reasons in store["repeated"].items():
+            repeated[(cell, name, point)] = reasons
+        for point, found in store["values"].items():
+            for field in fields:
+                values[(cell, name, point, field)] = found[field]
+    return values, aborted, repeated
+
+
+def warn(label, aborted, repeated):
+    """Every aborted transient of one step control, on standard error."""
+    for (cell, name, point), reason in sorted(aborted.items(), key=str):
+        print(f"aborted: {cell} {name} point {point} at the {label} step control: {reason}", file=sys.stderr)
+    for (cell, name, point), reasons in sorted(repeated.items(), key=str):
+        for reason in reasons:
+            print(f"aborted and repeated at half the largest step: {cell} {name} point {point} at the {label} "
+                  f"step control: {reason}", file=sys.stderr)
 
 
 def study(config, folder, lib, workers, finest=FINEST):
@@ -92,8 +119,12 @@ def study(config, folder, lib, workers, finest=FINEST):
     for label, setting in settings.items():
         collected, stats = run.simulate(setting, folder / label, tasks, adapter, cells, header, netlists,
                                         workers, label)
+        values, aborted, repeated = measured(collected)
+        warn(label, aborted, repeated)
+
         # A read-back deck counts with the figures recorded when it ran
-        results[label] = {"values": measured(collected), "cpu": stats["cpu"] + stats["read_back_cpu"],
+        results[label] = {"values": values, "aborted": aborted, "repeated": repeated,
+                          "cpu": stats["cpu"] + stats["read_back_cpu"],
                           "transients": stats["transients"] + stats["read_back_transients"],
                           "read_back": stats["read_back"]}
     points = {(cell, task.name): task for cell, items in tasks.items() for task in items}
@@ -101,12 +132,18 @@ def study(config, folder, lib, workers, finest=FINEST):
 
 
 def compare(results, limit=LIMIT):
-    """Rows of shift from the finest step, each with its verdict against the limit."""
+    """Rows of shift from the finest step, each with its verdict against the limit.
+
+    A corner whose transient aborted at either step control has no shift and is not met.
+    """
     rows = []
     finest, chosen = results["finest"]["values"], results["chosen"]["values"]
     if set(finest) != set(chosen):
         raise ValueError("the two step controls measured different points")
     for key in sorted(finest, key=str):
+        if finest[key] is None or chosen[key] is None:
+            rows.append({"key": key, "finest": finest[key], "chosen": chosen[key], "shift": None, "met": False})
+            continue
         shift = chosen[key] - finest[key]
         rows.append({"key": key, "finest": finest[key], "chosen": chosen[key], "shift": shift,
                      "met": abs(shift) * PS < limit})
@@ -128,9 +165,15 @@ def _describe(options):
     return ", ".join(parts)
 
 
+def _figure(value):
+    return "aborted" if value is None else f"{value:.3f}"
+
+
 def report(path, config, results, points, manifest, options):
     rows = compare(results)
     unmet = [row for row in rows if not row["met"]]
+    moved = [row for row in unmet if row["shift"] is not None]
+    stopped = len(unmet) - len(moved)
     constraints = [row for row in rows if row["key"][3] == "value"]
     delays = [row for row in rows if row["key"][3] != "value"]
     read_back = results["chosen"]["read_back"] + results["finest"]["read_back"]
@@ -160,7 +203,10 @@ def report(path, config, results, points, manifest, options):
         f"The plan sets the step control where a constraint moves by less than {LIMIT / PS:g} ps from its "
         f"finest-step value. {len(constraints) - sum(not r['met'] for r in constraints)} of {len(constraints)} "
         f"constraint corners and {len(delays) - sum(not r['met'] for r in delays)} of {len(delays)} delay and "
-        f"slew corners move by less than that. The shift of each corner is listed below, in ps.",
+        f"slew corners move by less than that."
+        + (f" {stopped} corners have no shift, because a transient aborted at one step control or both "
+           "(section 3)." if stopped else "")
+        + " The shift of each corner is listed below, in ps.",
         "",
         "| Cell | Table | Related slew (ns) | Constrained slew (ns) or load (pF) | Quantity | Finest | Chosen | "
         "Shift | Within |",
@@ -173,15 +219,41 @@ def report(path, config, results, points, manifest, options):
         other = "" if sample[3] is None else (f"{sample[3] / 1e-9:g}" if task.kind != "delay"
                                              else f"{sample[3] / 1e-12:g}")
         table = task.spec.get("study_table", name)
-        lines.append(f"| {cell} | {table} | {sample[2] / 1e-9:g} | {other} | {field} | {row['finest']:.3f} | "
-                     f"{row['chosen']:.3f} | {row['shift']:+.3f} | {'yes' if row['met'] else 'no'} |")
+        shift = "" if row["shift"] is None else f"{row['shift']:+.3f}"
+        lines.append(f"| {cell} | {table} | {sample[2] / 1e-9:g} | {other} | {field} | {_figure(row['finest'])} | "
+                     f"{_figure(row['chosen'])} | {shift} | {'yes' if row['met'] else 'no'} |")
     lines.append("")
-    if unmet:
+    if moved:
         lines += [
-            f"{len(unmet)} corners move by {LIMIT / PS:g} ps or more. Each stands on signoff/pending with its "
+            f"{len(moved)} corners move by {LIMIT / PS:g} ps or more. Each stands on signoff/pending with its "
             "figure. The shift is common to the library and to the direct runs that check it, which use the "
             "same step control.",
             "",
         ]
+
+    # Aborted transients
+    aborts = []
+    for label in ("chosen", "finest"):
+        for (cell, name, point), reason in sorted(results[label]["aborted"].items(), key=str):
+            aborts.append((label, cell, name, point, "point failed", reason))
+        for (cell, name, point), reasons in sorted(results[label]["repeated"].items(), key=str):
+            aborts += [(label, cell, name, point, "repeated at half the largest step", reason) for reason in reasons]
+    if aborts:
+        lines += [
+            "## 3. Aborted transients",
+            "",
+            "Every transient that aborted is listed below with the line that ngspice printed. A point whose "
+            "transient aborted has no value, unless the template repeated that transient at half the largest "
+            "step, in which case the point holds the value of the repeat.",
+            "",
+            "| Step control | Cell | Table | Point | Outcome | ngspice line |",
+            "|---|---|---|---|---|---|",
+        ]
+        for label, cell, name, point, outcome, reason in aborts:
+            table = points[(cell, name)].spec.get("study_table", name)
+            line = spice.abort_line(reason).replace("|", "\\|")
+            index = ", ".join(str(i) for i in point if i is not None)
+            lines.append(f"| {label} | {cell} | {table} | {index} | {outcome} | {line} |")
+        lines.append("")
     Path(path).write_text("\n".join(lines))
     return unmet

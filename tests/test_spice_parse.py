@@ -86,6 +86,8 @@ def test_log_without_abort_is_judged_as_before(tmp_path):
 @pytest.mark.parametrize("text", [
     # Cut after the abort
     "VR arc 0 value=1\n" + START + STOP,
+    # No transient started since the result line before the abort
+    START + "VR arc 0 value=1\n" + STOP + "VR arc 1 value=2\nVR arc 2 value=3\n",
     # Point 0 printed nothing, so the abort may be its own
     START + STOP + "VR arc 1 value=2\nVR arc 2 value=3\n",
     # A result line that does not parse

@@ -92,10 +92,11 @@ def aborts(text, expected):
 
     ngspice 45 was traced flushing its standard output just before it writes
     the doAnalyses line, so an abort lies among the echo lines in the order of
-    events. A point owns an abort when the first result line after it is that
-    point's and every result line up to it follows expected. An abort counts as
-    repeated when the next transient start, notice or result line is the
-    template's repeat notice for that point.
+    events. A point owns an abort when a transient started between the result
+    line before the abort and the abort, the first result line after it is
+    that point's, and every result line up to it follows expected. An abort
+    counts as repeated when the next transient start, notice or result line
+    is the template's repeat notice for that point.
     """
     expected = list(expected)
     owned = {}
@@ -104,11 +105,12 @@ def aborts(text, expected):
     in_order = True
     waiting = []
     group = None
+    started = False
     for line in text.splitlines():
         line = line.strip()
         if ABORT.match(line):
             if group is None:
-                group = {"lines": [], "next": None}
+                group = {"lines": [], "next": None, "started": started}
                 waiting.append(group)
             group["lines"].append(line)
             if line.endswith("aborted"):
@@ -124,6 +126,7 @@ def aborts(text, expected):
         for each in waiting:
             if each["next"] is None:
                 each["next"] = (notice.group(1), int(notice.group(2))) if notice else False
+        started = started or line.startswith(TRANSIENT_START)
         if not closing:
             continue
 
@@ -132,8 +135,9 @@ def aborts(text, expected):
         key = (match.group(1), int(match.group(2))) if match else None
         in_order = in_order and printed < len(expected) and key == expected[printed]
         printed += 1
+        started = False
         for each in waiting:
-            if in_order and each["next"] in (key, False):
+            if in_order and each["started"] and each["next"] in (key, False):
                 owned.setdefault(key, []).append((_abort_line(each["lines"]), each["next"] == key))
             else:
                 loose.append(_abort_line(each["lines"]))

@@ -1471,3 +1471,23 @@ its fix and the test that holds it.
      - The row ``vodrift:variability:path_monte_carlo`` stands on
        ``signoff/pending``.
      - tests/test_pending.py::test_items_of_later_releases_stand_on_the_list
+   * - R11
+     - In a control loop ngspice 45 ends an aborted transient with
+       ``doAnalyses: TRAN:  Timestep too small`` and ``tran simulation(s)
+       aborted``, exits 0 and runs the next command. An abort within the last
+       picosecond passed the templates' check of the last time point, so the
+       trial was judged on its partial waveform (a delay of 7.354 ps, and a
+       search closing at 123.5 ps after 17 aborted trials, in the test deck).
+     - Medium
+     - The log is read for aborts. An abort belongs to the point whose
+       result line follows it, where a transient started since the result
+       line before and the result lines follow the deck's order. That point
+       fails with the abort line, unless the template repeated the transient
+       at half the largest step (U2), which is a trial of its own whose abort
+       fails the point. An abort that no point owns fails every point of the
+       deck, and a read-back is judged the same way. The step study lists
+       every abort and counts its corner as not met.
+     - tests/cases/abort_in_loop.sp with
+       tests/test_spice.py::test_transient_aborted_in_a_control_loop_fails_its_point,
+       tests/test_constraint_search.py::test_trial_aborted_near_its_end_fails_the_point,
+       tests/test_spice_parse.py and tests/test_convergence.py

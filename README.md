@@ -67,6 +67,8 @@ Each table is searched in one deck, row by row. The first point starts from a br
 
 A pulse-width table is one row: its second point starts from the first with the same bracket, and later points from a straight line through the two before, 4 steps wide with the predicted point at the top. The brackets and their placing were chosen by replaying every search of the typical library of b9b2d0b from its logged values, which matched the logged trial counts at all 1,538 points; they were the cheapest there and held on the ss, ff and sample runs. A bracket's lower end lies the given number of steps below the grid point nearest to the prediction, so a bracket of one step closes on that point. A point whose prediction cannot be formed, such as one next to a failed point, starts from the wide bracket. Bracket ends and halvings stay on the 0.25 ps grid, so a written value depends on the pass boundary and not on its prediction.
 
+Inside a deck's control loop, ngspice 45 ends a transient whose step collapses with `doAnalyses: TRAN:  Timestep too small` and `tran simulation(s) aborted`, exits 0 and goes on to the next command, so a measure before the abort would still find its crossing. A delay or search transient whose plot ends early is repeated once at half the largest step (design review, U2), and every other trial whose transient aborts fails its point with the abort line, whatever its measures gave. An abort that no point of the log can own fails every point of its deck. `vodrift convergence` lists every aborted corner in its report, and such a corner is not met.
+
 A point whose output must keep its level has no reference delay and runs no relaxed trial: it starts from both ends of its bracket. Its output is watched to the end of a window three times the cell's slowest delay (over every delay arc and side state, at the constraint load and at the larger of the point's two slews) longer than the 1 ns and load settling that a relaxed trial's window holds. Those delays are measured first in the same run, in window decks, and a run whose window delay fails stops. `vodrift check window CONFIG` runs the last bracket of every standing search of the run again at the first, middle and last slew of each axis, with the time after the last input edge doubled, and fails unless both ends keep their verdicts. Every other point runs its own relaxed trial (design review, U4).
 
 The configuration's `[search]` table can set the predictor (`neighbours`, or `previous` for the point before in a snake over the table), the half-width around an inner prediction or a previous point, the half-width of the unseen check, and the window after the last edge. `configs/speed/sky130A_tt_025C_1v80_sample_step1.toml` holds the CI sample's tables under the search and step control of step 1, and `make speed` builds both it and the CI sample with their unseen checks, one after the other with the same workers, and writes `reports/speed_sky130.md` with the unseen check of the whole typical library that `make libs` ran.

@@ -112,42 +112,27 @@ def test_missing_include_section_and_garbled_lib_line_fail(tmp_path):
 # Links and the working folder
 # -----------------------------------------------------------------------------
 
-def test_a_linked_library_reads_its_includes_beside_the_link_target(tmp_path):
-    case = _case(tmp_path, "lib_link")
-    models = ['.lib "copy/lib.spice" tt']
-    run = case
-    code, level, opened = _ngspice(run, models)
-    assert code == 0 and level == 1.0
-    files = inputs.model_inputs(models, run)
-    assert set(files) == _within(opened, case) == {str(case / "copy" / "lib.spice"), str(case / "real" / "val.spice")}
+# Case, its model line, the folder that ngspice runs in, the level printed and the files read
+LINKS = [
+    # A library is read beside its real path
+    ("lib_link", '.lib "copy/lib.spice" tt', ".", 1.0, ["copy/lib.spice", "real/val.spice"]),
+    # The file system follows kit/dir to other/dir before it takes the parent step
+    ("folder_link", ".include kit/dir/inc.spice", ".", 2.0, ["kit/dir/inc.spice", "other/val.spice"]),
+    # An included file is read beside the path that named it
+    ("file_link", ".include copy/inc.spice", ".", 2.0, ["copy/inc.spice", "copy/val.spice"]),
+    # The working folder comes before the including file's own
+    ("working_folder", '.include "{case}/models/inc.spice"', "run", 2.0, ["models/inc.spice", "run/val.spice"]),
+]
 
 
-def test_a_linked_folder_is_left_by_its_target_on_a_parent_step(tmp_path):
-    case = _case(tmp_path, "folder_link")
-    models = [".include kit/dir/inc.spice"]
-    code, level, opened = _ngspice(case, models)
-    assert code == 0 and level == 2.0
-    files = inputs.model_inputs(models, case)
-    assert set(files) == _within(opened, case) == {str(case / "kit" / "dir" / "inc.spice"),
-                                                   str(case / "other" / "val.spice")}
-
-
-def test_a_linked_include_reads_its_includes_beside_the_link(tmp_path):
-    case = _case(tmp_path, "file_link")
-    models = [".include copy/inc.spice"]
-    code, level, opened = _ngspice(case, models)
-    assert code == 0 and level == 2.0
-    files = inputs.model_inputs(models, case)
-    assert set(files) == _within(opened, case) == {str(case / "copy" / "inc.spice"), str(case / "copy" / "val.spice")}
-
-
-def test_the_working_folder_comes_before_the_including_file_s_own(tmp_path):
-    case = _case(tmp_path, "working_folder")
-    models = [f'.include "{case / "models" / "inc.spice"}"']
-    code, level, opened = _ngspice(case / "run", models)
-    assert code == 0 and level == 2.0
-    files = inputs.model_inputs(models, case / "run")
-    assert set(files) == _within(opened, case) == {str(case / "models" / "inc.spice"), str(case / "run" / "val.spice")}
+@pytest.mark.parametrize("name, line, run, which, read", LINKS, ids=[case[0] for case in LINKS])
+def test_walk_reads_the_file_that_ngspice_reads(tmp_path, name, line, run, which, read):
+    case = _case(tmp_path, name)
+    models = [line.format(case=case)]
+    code, level, opened = _ngspice(case / run, models)
+    assert code == 0 and level == which
+    files = inputs.model_inputs(models, case / run)
+    assert set(files) == _within(opened, case) == {str(case / path) for path in read}
 
 
 def test_a_spiceinit_that_sets_sourcepath_is_refused(tmp_path):

@@ -133,24 +133,27 @@ class _Walk:
                                if line[:1] == "." and STATEMENT.match(line)]
         return key, self.texts[key]
 
+    def _splice(self, lines, origin, folder, depth):
+        """Lines with each .include replaced by the lines of its file, as (file, number, line)."""
+        spliced = []
+        for number, line in lines:
+            keyword, rest, words = _parse(line)
+            if keyword not in ("include", "inc"):
+                spliced.append((origin, number, line))
+                continue
+            here = f"{origin}:{number}" if origin != "deck" else f"deck line {number}"
+            if not words:
+                raise InputError(f"{here}: '{line}' names no file")
+            found = self.locate(words[0], folder, here)
+            spliced += self.read(found, _folder_of(found), here, depth + 1)
+        return spliced
+
     def read(self, text, folder, where, depth=0):
-        """Lines of a file with each .include replaced by the lines of its file, as (file, number, line)."""
         if depth > MAX_DEPTH:
             raise InputError(f"{where}: includes nest deeper than {MAX_DEPTH} files")
         key, lines = self.load(text, where)
         self.search.setdefault(folder)
-        spliced = []
-        for number, line in lines:
-            keyword, rest, words = _parse(line)
-            if keyword in ("include", "inc"):
-                here = f"{key}:{number}"
-                if not words:
-                    raise InputError(f"{here}: '{line}' names no file")
-                found = self.locate(words[0], folder, here)
-                spliced += self.read(found, _folder_of(found), here, depth + 1)
-            else:
-                spliced.append((key, number, line))
-        return spliced
+        return self._splice(lines, key, folder, depth)
 
     def library(self, text, where):
         real = os.path.realpath(os.path.join(self.cwd, text))
@@ -160,18 +163,7 @@ class _Walk:
         return self.libraries[real]
 
     def deck(self, lines):
-        spliced = []
-        for number, line in lines:
-            keyword, rest, words = _parse(line)
-            if keyword in ("include", "inc"):
-                here = f"deck line {number} '{line}'"
-                if not words:
-                    raise InputError(f"{here} names no file")
-                found = self.locate(words[0], ".", here)
-                spliced += self.read(found, _folder_of(found), here)
-            else:
-                spliced.append(("deck", number, line))
-        self.expand(_outside(spliced), ".", 0)
+        self.expand(_outside(self._splice(lines, "deck", ".", 0)), ".", 0)
 
     def expand(self, body, folder, depth):
         """Follow each .lib reference of the lines that the deck keeps."""
@@ -179,7 +171,7 @@ class _Walk:
             keyword, rest, words = _parse(line)
             if keyword != "lib":
                 continue
-            here = f"{origin}:{number}" if origin != "deck" else f"deck line {number} '{line}'"
+            here = f"{origin}:{number}" if origin != "deck" else f"deck line {number}"
             if len(words) < 2:
                 # Inside a section or a deck, .lib can only name a file and its section
                 raise InputError(f"{here}: '{line}' names no section")

@@ -296,12 +296,17 @@ def _vodrift_run(tmp_path, config):
 @pytest.mark.sky130
 @pytest.mark.parametrize("sample, block, words", [FLOP_REFUSED[0], FLOP_REFUSED[-2]])
 def test_wrong_block_stops_the_run_before_any_deck(tmp_path, sample, block, words):
+    # An earlier run's record in the same folder is left as it was
+    (tmp_path / "run").mkdir()
+    earlier = {name: f"{{\"earlier\": \"{name}\"}}\n" for name in ("manifest.json", "results.json", "stats.json")}
+    for name, text in earlier.items():
+        (tmp_path / "run" / name).write_text(text)
     result = _vodrift_run(tmp_path, _flop_config(tmp_path, sample, block))
     assert result.returncode == 2, result.stdout + result.stderr
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("vodrift: ") and words in lines[0]
-    assert not (tmp_path / "run" / "work").exists()
-    assert not (tmp_path / "run" / "results.json").exists() and not (tmp_path / "lib").exists()
+    assert not (tmp_path / "run" / "work").exists() and not (tmp_path / "lib").exists()
+    assert {name: (tmp_path / "run" / name).read_text() for name in earlier} == earlier
 
 
 @pytest.mark.sky130

@@ -6,6 +6,7 @@ import copy
 import hashlib
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -609,13 +610,22 @@ def _stamped(text):
     return STAMP_PATTERN.sub(f" {STAMP_PREFIX}{digest} of every line after this comment", text, count=1)
 
 
-# First value of the first delay table of the sample library, held once
-FIRST_DELAY = "0.0804549000"
+def _first_delay():
+    """The sample library's text before and after the first value of its first cell_rise table."""
+    text = SAMPLE.read_text()
+    match = re.search(r'cell_rise \(\S+\) \{[^}]*?values \("([-0-9.]+)', text)
+    assert match, f"{SAMPLE} holds no cell_rise table"
+    return text[:match.start(1)], match.group(1), text[match.end(1):]
 
 
-def _sample_with(tmp_path, head_edit=lambda head: head, value=FIRST_DELAY, stamp=True):
-    head, tail = SAMPLE.read_text().split(FIRST_DELAY)
-    text = head_edit(head) + value + tail
+def _later(picoseconds):
+    """The first delay of the sample library moved later, in the library's nanoseconds."""
+    return f"{float(_first_delay()[1]) + picoseconds * 1e-3:.10f}"
+
+
+def _sample_with(tmp_path, head_edit=lambda head: head, value=None, stamp=True):
+    head, first, tail = _first_delay()
+    text = head_edit(head) + (first if value is None else value) + tail
     library = tmp_path / SAMPLE.name
     library.write_text(_stamped(text) if stamp else text)
     return library
@@ -623,7 +633,7 @@ def _sample_with(tmp_path, head_edit=lambda head: head, value=FIRST_DELAY, stamp
 
 @pytest.mark.parametrize("order", ["A", "B"])
 @pytest.mark.parametrize("head_edit, value, words", [
-    (lambda head: "0.0230506000, 0.0100000000".join(head.rsplit("0.0100000000, 0.0230506000", 1)), FIRST_DELAY,
+    (lambda head: "0.0230506000, 0.0100000000".join(head.rsplit("0.0100000000, 0.0230506000", 1)), None,
      "table cell_rise index_1 must increase strictly"),
     (lambda head: head, "nan", "table cell_rise values is not a table of finite numbers"),
 ])
@@ -636,7 +646,7 @@ def test_library_table_of_the_wrong_shape_fails(tmp_path, capsys, order, head_ed
 @pytest.mark.parametrize("order", ["A", "B"])
 def test_library_edited_after_it_was_written_fails(tmp_path, capsys, order):
     # One delay of the sample library 10 ps longer, the stamp left as the writer set it
-    library = _sample_with(tmp_path, value="0.0904549000", stamp=False)
+    library = _sample_with(tmp_path, value=_later(10), stamp=False)
     sides = [str(SAMPLE_RUN), str(library)] if order == "B" else [str(library), str(SAMPLE_RUN)]
     _refused(capsys, ["diff", *sides], library, "the text after the comment differs from what the writer stamped")
     _refused(capsys, ["spread", *sides], library, "differs from what the writer stamped")
@@ -652,7 +662,7 @@ def test_library_stamped_again_after_the_edit_is_diffed(tmp_path, capsys):
     assert cli.main(["diff", str(SAMPLE_RUN), str(library)]) == 0
     capsys.readouterr()
 
-    library = _sample_with(tmp_path, value="0.0904549000")
+    library = _sample_with(tmp_path, value=_later(10))
     assert cli.main(["diff", str(SAMPLE_RUN), str(library)]) == 1
     out = capsys.readouterr().out
     assert "shift +10.000 ps out of tolerance" in out and out.count("out of tolerance") == 1

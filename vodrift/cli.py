@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from vodrift.config import ROOT, ConfigError, load_config
+from vodrift.config import ROOT, ConfigError, load_cell, load_config
 from vodrift.kits.common import KitError
 
 
@@ -36,11 +36,12 @@ def command_run(arguments):
     config = load_config(arguments.config)
     folder = Path(arguments.run_dir) if arguments.run_dir else run_folder(config)
     started = time.monotonic()
+
+    # Sample and blocks are checked before prepare empties the run folder of an earlier run's results
+    tasks = run.select_tasks(config, {name: load_cell(config["kit"], name) for name in config["cells"]})
     adapter, cells, header, netlists, manifest = run.prepare(config, folder)
     for flag in manifest["flags"]:
         print(f"warning: {flag}", file=sys.stderr)
-
-    tasks = run.select_tasks(config, cells)
     collected, stats = run.simulate(config, folder, tasks, adapter, cells, header, netlists,
                                     _workers(arguments.workers), config["name"])
     results = run.assemble(cells, collected, header, config["vdd"], run.blocks_of(config))

@@ -255,7 +255,7 @@ def test_block_point_that_one_state_did_not_give_is_refused(tmp_path, table):
         fields = dict.fromkeys(DELAY_KEYS, 100.0) if task.kind == "delay" else {"value": 50.0}
         values = {} if task.name == table else {(0, 0): fields}
         collected[(FLOP, task.name)] = {"values": values, "failures": {}}
-    with pytest.raises(ValueError, match="incomplete table"):
+    with pytest.raises(ValueError, match=r"incomplete table \w+ of \w+ to \w+ \w+ when .*: no value at row and column \(0, 0\)"):
         run.assemble({FLOP: load_cell("sky130A", FLOP)}, collected, {"slew_derate_from_library": 1.0}, 1.8,
                      run.blocks_of(config))
 

@@ -570,10 +570,14 @@ def assemble(cells, collected, header, vdd, blocks=None):
             block = timing.pop("block")
             if block is not None:
                 _crop(timing, block)
-            for table in timing["tables"].values():
-                flat = table if not isinstance(table[0], list) else [v for row in table for v in row]
-                if any(v is None or not math.isfinite(v) for v in flat):
-                    raise ValueError(f"{name}: incomplete table in {timing['pin']} {timing['timing_type']}")
+            for key, table in timing["tables"].items():
+                rows = table if isinstance(table[0], list) else [[v] for v in table]
+                holes = [(i, j) for i, row in enumerate(rows) for j, v in enumerate(row)
+                         if v is None or not math.isfinite(v)]
+                if holes:
+                    raise ValueError(f"{name}: incomplete table {key} of {timing['related_pin']} to {timing['pin']} "
+                                     f"{timing['timing_type']} when {timing.get('when') or 'always'}: no value at "
+                                     f"row and column {holes[0]} and {len(holes) - 1} more")
     return results
 
 

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from vodrift.config import TEMP_RANGE, ConfigError, load_cell
+from vodrift.inputs import below_root
 from vodrift.interpolate import lookup_1d, lookup_2d
 
 TOLERANCES = Path(__file__).with_name("tolerances.toml")
@@ -596,13 +597,6 @@ def _extrapolated(manifest):
     return not low <= float(manifest["config"]["temp"]) <= high
 
 
-def _below(path, roots):
-    for root in roots:
-        if root and path.startswith(root.rstrip("/") + "/"):
-            return path[len(root.rstrip("/")) + 1:]
-    return path
-
-
 def without_tree(manifest):
     """True for a manifest written before kit files were keyed below the kit root as ngspice reads them."""
     return "kit_root" not in manifest
@@ -619,15 +613,14 @@ def file_causes(ma, mb):
     root_a, root_b = ma.get("kit_root"), mb.get("kit_root")
     if root_a and root_b and root_a != root_b:
         found.append(f"kit root {root_a} -> {root_b}")
-    files_a = {_below(path, [root_a, root_b]): digest for path, digest in ma["files"].items()}
-    files_b = {_below(path, [root_b, root_a]): digest for path, digest in mb["files"].items()}
+    files_a = {below_root(path, [root_a, root_b]): digest for path, digest in ma["files"].items()}
+    files_b = {below_root(path, [root_b, root_a]): digest for path, digest in mb["files"].items()}
 
     # An older manifest cannot tell a file that was not read from one it did not list
     partial = [tree_note(manifest, side) for side, manifest in (("A", ma), ("B", mb)) if without_tree(manifest)]
     found += partial
-    only = {"A": sorted(set(files_a) - set(files_b)), "B": sorted(set(files_b) - set(files_a))}
-    if partial:
-        only = {"A": [], "B": []}
+    only = {"A": [], "B": []} if partial else \
+        {"A": sorted(set(files_a) - set(files_b)), "B": sorted(set(files_b) - set(files_a))}
     for side in ("A", "B"):
         if len(only[side]) > FILES_NAMED:
             found.append(f"{len(only[side])} kit files only in {side}, the first {only[side][0]}")

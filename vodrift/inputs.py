@@ -60,11 +60,11 @@ def physical(text, cwd):
     return result
 
 
-def below_root(path, root):
-    """A path below the kit root as relative text, any other one as it is."""
-    for base in dict.fromkeys((os.path.abspath(root), os.path.realpath(root))):
-        if path.startswith(base.rstrip("/") + "/"):
-            return path[len(base.rstrip("/")) + 1:]
+def below_root(path, roots):
+    """A path below the first of roots that holds it as relative text, any other one as it is."""
+    for root in roots:
+        if root and path.startswith(root.rstrip("/") + "/"):
+            return path[len(root.rstrip("/")) + 1:]
     return path
 
 

@@ -5,6 +5,7 @@
 import hashlib
 import json
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -175,7 +176,8 @@ def prepare(config, folder):
 
     # The run's own netlists are hashed under netlists
     own = str(Path(folder).resolve())
-    hashes = {inputs.below_root(path, root): digest for path, digest in hashes.items()
+    roots = (os.path.abspath(root), os.path.realpath(root))
+    hashes = {inputs.below_root(path, roots): digest for path, digest in hashes.items()
               if not path.startswith(own + "/")}
     manifest = {
         "config": {k: config[k] for k in ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search",

@@ -18,13 +18,12 @@ REGRESSIONS     := $(wildcard configs/regression/*.toml)
 
 .PHONY: libs speed regression test
 
-# Writes lib/ and reports/ in the working tree; committing them is left to git
+# Writes lib/ and reports/unseen/ in the working tree; committing them is left to git.
+# Only cells whose block is missing from lib/KIT/CONFIG.run or whose decks or
+# inputs changed are simulated, and only their unseen reports are written again
 libs:
 	@for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    vodrift run $$config --workers $(WORKERS) --lib-dir lib || exit 1; \
-	    vodrift check unseen $$config --workers $(WORKERS) --lib-dir lib \
-	        --report reports/unseen_$$name.md || exit 1; \
+	    vodrift update $$config --workers $(WORKERS) --lib-dir lib --report-dir reports/unseen || exit 1; \
 	done
 
 # Both runs start from empty run folders, since read-back decks would cost nothing

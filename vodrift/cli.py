@@ -30,35 +30,53 @@ def library_path(config, base="build/lib"):
 # vodrift run
 # -----------------------------------------------------------------------------
 
+def _cells(config, names):
+    names = list(dict.fromkeys(names or config["cells"]))
+    unknown = [name for name in names if name not in config["cells"]]
+    if unknown:
+        raise ConfigError(f"{config['path']}: names no cell {', '.join(unknown)} (cells: {', '.join(config['cells'])})")
+    return names
+
+
+# Files of a run folder that describe its merged library, made again after every build
+MERGED_FILES = ("manifest.json", "header.json", "results.json", "stats.json")
+
+
 def command_run(arguments):
-    from vodrift.measure import run
+    from vodrift.measure import blocks, run
 
     config = load_config(arguments.config)
     folder = Path(arguments.run_dir) if arguments.run_dir else run_folder(config)
+    names = _cells(config, arguments.cell)
     started = time.monotonic()
 
-    # Sample and blocks are checked before prepare empties the run folder of an earlier run's results
-    tasks = run.select_tasks(config, {name: load_cell(config["kit"], name) for name in config["cells"]})
-    adapter, cells, header, netlists, manifest = run.prepare(config, folder)
-    for flag in manifest["flags"]:
+    for name in MERGED_FILES:
+        (folder / name).unlink(missing_ok=True)
+    built, stats = blocks.build(config, folder, names, _workers(arguments.workers))
+    for flag in dict.fromkeys(flag for name in names
+                              for flag in json.loads((blocks.block_folder(folder, name) / "manifest.json")
+                                                     .read_text())["flags"]):
         print(f"warning: {flag}", file=sys.stderr)
-    collected, stats = run.simulate(config, folder, tasks, adapter, cells, header, netlists,
-                                    _workers(arguments.workers), config["name"])
-    results = run.assemble(cells, collected, header, config["vdd"], run.blocks_of(config))
-    (folder / "results.json").write_text(json.dumps(results, indent=1) + "\n")
 
     elapsed = time.monotonic() - started
     stats["wall_seconds"] = elapsed
     stats["workers"] = _workers(arguments.workers)
     (folder / "stats.json").write_text(json.dumps(stats, indent=1) + "\n")
-
-    failed = [(name, item) for name, entry in results.items() for item in entry["failed"]]
-    path = library_path(config, arguments.lib_dir)
-    run.write_liberty(config, folder, path)
-
-    print(f"{config['name']}: {stats['decks']} decks, {stats['read_back']} of them read back, "
+    print(f"{config['name']}: {', '.join(names)}: {stats['decks']} decks, {stats['read_back']} of them read back, "
           f"{stats['transients']} transients, {elapsed:.0f} s wall on {stats['workers']} workers")
-    print(f"library: {path}")
+
+    # The library is merged once every cell of the configuration has its block
+    path = library_path(config, arguments.lib_dir)
+    try:
+        merged = blocks.blocks_in(folder, config)
+        blocks.merge(config, merged, path, records=[(run.record_folder(path), True), (folder, False)])
+        print(f"library: {path}")
+    except blocks.BlockError as error:
+        if not arguments.cell:
+            raise
+        print(f"library: not written, {error}")
+
+    failed = [(name, item) for name, entry in built.items() for item in entry["failed"]]
     for name, item in failed:
         print(f"FAILED {name} {item['task']} {item['point']}: {item['reason']}")
     return 1 if failed else 0
@@ -69,28 +87,66 @@ def command_run(arguments):
 # -----------------------------------------------------------------------------
 
 def command_write(arguments):
-    from vodrift.measure import run
+    from vodrift.measure import blocks, run
 
     config = load_config(arguments.config)
     folder = Path(arguments.run) if arguments.run else run_folder(config)
-    for name in run.RECORD_FILES:
-        if not (folder / name).is_file():
-            raise ConfigError(f"{folder}: no {name}; run 'vodrift run {config['path']}' first")
-    try:
-        manifest = json.loads((folder / "manifest.json").read_text())
-        made = manifest["config"]
-    except (json.JSONDecodeError, KeyError, TypeError):
-        raise ConfigError(f"{folder}: manifest.json is not a run manifest") from None
-    # Only leave_out may have changed since the run, because it shapes the text alone
-    fields = ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search", "sample", "block")
-    differ = [key for key in fields if made.get(key) != config[key]]
-    if differ:
-        raise ConfigError(f"{folder}: the run was made with other {', '.join(differ)} than {config['path']} "
-                          f"names")
+    if not folder.is_dir():
+        raise ConfigError(f"{folder}: no run folder or run record; run 'vodrift run {config['path']}' first")
     path = library_path(config, arguments.lib_dir)
-    run.write_liberty(config, folder, path)
+    blocks.merge(config, blocks.blocks_in(folder, config), path, records=[(run.record_folder(path), True)])
     print(f"library: {path}")
     return 0
+
+
+# -----------------------------------------------------------------------------
+# vodrift update
+# -----------------------------------------------------------------------------
+
+def command_update(arguments):
+    """Cells whose block is missing or whose decks or inputs changed are built again; the rest are merged as kept."""
+    from vodrift.checks import runner
+    from vodrift.measure import blocks, run
+
+    config = load_config(arguments.config)
+    folder = run_folder(config)
+    path = library_path(config, arguments.lib_dir)
+    record = run.record_folder(path)
+    again = []
+    for name in config["cells"]:
+        reason = blocks.stale(config, name, blocks.block_folder(record, name), folder / "fresh" / name)
+        if reason is None:
+            print(f"{config['name']}: {name}: kept, its decks and every file they read are unchanged")
+        else:
+            print(f"{config['name']}: {name}: built again, {reason}")
+            again.append(name)
+    failed = []
+    if again:
+        for name in MERGED_FILES:
+            (folder / name).unlink(missing_ok=True)
+        built, stats = blocks.build(config, folder, again, _workers(arguments.workers))
+        failed = [(name, item) for name, entry in built.items() for item in entry["failed"]]
+        print(f"{config['name']}: {stats['decks']} decks, {stats['read_back']} of them read back, "
+              f"{stats['transients']} transients")
+    merged = [blocks.read_block(blocks.block_folder(folder if name in again else record, name))
+              for name in config["cells"]]
+    blocks.merge(config, merged, path, records=[(record, True)])
+    print(f"library: {path}")
+    for name, item in failed:
+        print(f"FAILED {name} {item['task']} {item['point']}: {item['reason']}")
+
+    # Each rebuilt cell's unseen points, with its own report
+    status = 1 if failed else 0
+    for name in again:
+        report = Path(arguments.report_dir) / config["name"] / f"{name}.md" if arguments.report_dir else None
+        if report is not None:
+            report.parent.mkdir(parents=True, exist_ok=True)
+        status = max(status, runner.check_unseen(blocks.cell_config(config, name), path,
+                                                 blocks.block_folder(folder, name), _workers(arguments.workers),
+                                                 report, cell=name,
+                                                 command=f"vodrift update configs/{config['name']}.toml "
+                                                         f"--report-dir {arguments.report_dir}", ))
+    return status
 
 
 # -----------------------------------------------------------------------------
@@ -179,6 +235,12 @@ def command_check(arguments):
         from vodrift.checks import window
         return window.check_window(config, run_folder(config), _workers(arguments.workers), arguments.report)
     lib = Path(arguments.lib) if arguments.lib else library_path(config, arguments.lib_dir)
+    if arguments.cell:
+        from vodrift.measure import blocks
+        name = _cells(config, [arguments.cell])[0]
+        return runner.check_unseen(blocks.cell_config(config, name), lib,
+                                   blocks.block_folder(run_folder(config), name), _workers(arguments.workers),
+                                   arguments.report, cell=name)
     return runner.check_unseen(config, lib, run_folder(config), _workers(arguments.workers), arguments.report)
 
 
@@ -291,15 +353,27 @@ def main(argv=None):
     run_parser.add_argument("config", nargs="?", help="configuration TOML (default: sky130A typical)")
     run_parser.add_argument("--workers", type=int, default=0)
     run_parser.add_argument("--lib-dir", default="build/lib", help="folder of the written library (default build/lib)")
-    run_parser.add_argument("--run-dir", help="run folder (default build/runs/NAME); finished decks in its work/ "
-                                              "are read back")
+    run_parser.add_argument("--run-dir", help="run folder (default build/runs/NAME); finished decks in its "
+                                              "blocks' work/ are read back")
+    run_parser.add_argument("--cell", action="append", help="build this cell's block alone (repeatable); the "
+                                                            "library is merged once every cell has its block")
     run_parser.set_defaults(handler=command_run)
 
-    write_parser = commands.add_parser("write", help="write the library again from a run's results")
+    update = commands.add_parser("update", help="build the cells whose block is missing or whose decks changed, "
+                                                "merge the library and check the rebuilt cells' unseen points")
+    update.add_argument("config", nargs="?")
+    update.add_argument("--lib-dir", default="build/lib", help="folder of the library and its run record "
+                                                               "(default build/lib)")
+    update.add_argument("--report-dir", help="write each rebuilt cell's unseen report to DIR/CONFIG/CELL.md")
+    update.add_argument("--workers", type=int, default=0)
+    update.set_defaults(handler=command_update)
+
+    write_parser = commands.add_parser("write", help="merge the library again from a run's blocks, without "
+                                                     "simulating")
     write_parser.add_argument("config", nargs="?")
     write_parser.add_argument("--lib-dir", default="build/lib", help="folder of the written library (default build/lib)")
-    write_parser.add_argument("--run", help="run folder or run record to write from (default: the configuration's "
-                                            "run folder)")
+    write_parser.add_argument("--run", help="run folder or run record whose blocks are merged (default: the "
+                                            "configuration's run folder)")
     write_parser.set_defaults(handler=command_write)
 
     differ = commands.add_parser("diff", help="compare two runs arc by arc, with the causes of each shift")
@@ -325,6 +399,7 @@ def main(argv=None):
     check_parser.add_argument("--lib-dir", default="build/lib", help="folder of the library (default build/lib)")
     check_parser.add_argument("--workers", type=int, default=0)
     check_parser.add_argument("--report", help="also write a short Markdown report here")
+    check_parser.add_argument("--cell", help="check one cell's tables, from its block (unseen only)")
     check_parser.set_defaults(handler=command_check)
 
     study = commands.add_parser("convergence", help="step control against the finest step at every table corner")

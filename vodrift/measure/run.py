@@ -15,6 +15,9 @@ from vodrift.config import ROOT, SEARCH, ConfigError, load_cell
 from vodrift.kits import adapter as kit_adapter
 from vodrift.measure import benches, decks
 
+# Window decks are named apart from the decks they time
+WINDOW_PREFIX = "window_"
+
 # One grid's worth of points per deck, so a model read is spread over many points
 DELAY_POINTS_PER_DECK = 49
 SEEDED_POINTS_PER_DECK = 121
@@ -135,6 +138,22 @@ def library_stem(config):
 # Stage 1 and 2: resolve and kit views
 # -----------------------------------------------------------------------------
 
+def _below(value, roots):
+    if isinstance(value, dict):
+        return {key: _below(item, roots) for key, item in value.items()}
+    if isinstance(value, list):
+        return [_below(item, roots) for item in value]
+    if isinstance(value, str) and value.startswith("/"):
+        return inputs.below_root(value, roots)
+    return value
+
+
+def header_digest(header, kit_root):
+    """Hash of a header with its source paths taken below the kit root, so a kit copy keeps it."""
+    roots = (os.path.abspath(kit_root), os.path.realpath(kit_root))
+    return hashlib.sha256(json.dumps(_below(header, roots), sort_keys=True).encode()).hexdigest()
+
+
 def prepare(config, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -182,6 +201,7 @@ def prepare(config, folder):
     manifest = {
         "config": {k: config[k] for k in ("name", "kit", "corner", "vdd", "temp", "cells", "options", "search",
                                           "mc", "sample", "block", "leave_out")},
+        "header": header_digest(header, root),
         "flags": flags,
         "max_step": options["search"]["maxstep"],
         "simulator_options": options,
@@ -238,24 +258,22 @@ def simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, wo
     return collected, stats
 
 
-def time_windows(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label):
-    """Slowest delay of each cell at every slew of its standing searches, handed to those searches.
-
-    Returns the statistics of the window decks, or None where no search
-    watches a standing output.
-    """
+def window_plan(cells, tasks_by_cell):
+    """Standing searches by cell, and the delay tasks that time them."""
     standing = {}
     for cell_name, tasks in tasks_by_cell.items():
         cell = cells[cell_name]
         kept = [task for task in tasks if benches.standing(cell, task)]
         if kept:
             standing[cell_name] = kept
-    if not standing:
-        return None
     delays = {name: benches.window_tasks(cells[name], [slew for task in kept
                                                        for slew in benches.standing_slews(cells[name], task)])
               for name, kept in standing.items()}
-    # Shares of the usual size, each filled with the states that start from one stored value
+    return standing, delays
+
+
+def window_jobs(cells):
+    """Shares of the usual size, each filled with the states that start from one stored value."""
     def packed(tasks):
         jobs = []
         for (share,) in split_jobs(tasks):
@@ -268,9 +286,20 @@ def time_windows(config, folder, tasks_by_cell, adapter, cells, header, netlists
             else:
                 open_job[1].append(share)
         return [job for _, job in jobs]
+    return packed
 
+
+def time_windows(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label):
+    """Slowest delay of each cell at every slew of its standing searches, handed to those searches.
+
+    Returns the statistics of the window decks, or None where no search
+    watches a standing output.
+    """
+    standing, delays = window_plan(cells, tasks_by_cell)
+    if not standing:
+        return None
     collected, stats = _simulate(config, folder, delays, adapter, cells, header, netlists, workers,
-                                 f"{label} windows", prefix="window_", jobs_of=packed)
+                                 f"{label} windows", prefix=WINDOW_PREFIX, jobs_of=window_jobs(cells))
 
     for name, kept in standing.items():
         slowest = slowest_delays(name, delays[name], collected)
@@ -307,6 +336,8 @@ def _add_stats(stats, extra):
                 "read_back_seconds", "read_back_cpu", "far"):
         stats[key] += extra[key]
     stats["deck_seconds"] += extra["deck_seconds"]
+    for cell_name, digests in extra["digests"].items():
+        stats["digests"].setdefault(cell_name, {}).update(digests)
     for cell_name, per_cell in extra["cells"].items():
         into = stats["cells"].setdefault(cell_name, {"decks": 0, "transients": 0, "seconds": 0.0, "kinds": {}})
         for key in ("decks", "transients", "seconds"):
@@ -314,22 +345,50 @@ def _add_stats(stats, extra):
         into["kinds"].update(per_cell["kinds"])
 
 
-def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label, prefix="",
-              jobs_of=split_jobs):
-    folder = Path(folder)
+def folder_of(folder, cell_name):
+    """Run folder of a cell: one folder for all cells, or a map of cells to their block folders."""
+    return Path(folder[cell_name] if isinstance(folder, dict) else folder)
+
+
+def deck_digest(deck, spiceinit, folder):
+    """Hash of a deck's text and init lines, with its run folder's path taken out.
+
+    A deck names its netlist by its path in the run folder, so the same deck
+    run in another clone differs only there.  The files that the deck reads
+    are hashed apart, in the manifest.
+    """
+    text = deck.replace(str(Path(folder).resolve()), "$RUN")
+    return hashlib.sha256(json.dumps([text, "\n".join(spiceinit)]).encode()).hexdigest()
+
+
+def plan_decks(config, folder, tasks_by_cell, adapter, cells, header, netlists, prefix="", jobs_of=split_jobs):
+    """Every deck of the tasks, as (work folder, deck, init lines, expected points, files) with its cell and job.
+
+    Decks are numbered per run folder, so a cell built in its own block
+    folder numbers its decks from 0.
+    """
     spiceinit = adapter.spiceinit_lines() + ["set num_threads=1"]
     work = []
     meta = []
+    numbers = {}
     for cell_name, tasks in tasks_by_cell.items():
         cell = cells[cell_name]
         path, text = netlists[cell_name]
-        files = deck_files(config, adapter, folder, spiceinit, Path(path).resolve())
+        base = folder_of(folder, cell_name)
+        files = deck_files(config, adapter, base, spiceinit, Path(path).resolve())
         for job in jobs_of(tasks):
-            index = len(work)
+            index = numbers.get(base, 0)
+            numbers[base] = index + 1
             deck = decks.job_deck(job, cell, config, header, adapter, str(Path(path).resolve()), text)
             expected = [(task.name, n) for task in job for n in range(len(task.points))]
-            work.append((folder / "work" / f"{prefix}{index:03d}", deck, spiceinit, expected, files))
-            meta.append((cell_name, job))
+            work.append((base / "work" / f"{prefix}{index:03d}", deck, spiceinit, expected, files))
+            meta.append((cell_name, job, deck_digest(deck, spiceinit, base)))
+    return work, meta
+
+
+def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, workers, label, prefix="",
+              jobs_of=split_jobs):
+    work, meta = plan_decks(config, folder, tasks_by_cell, adapter, cells, header, netlists, prefix, jobs_of)
     results = spice.run_jobs(work, workers, label)
 
     collected = {}
@@ -337,7 +396,9 @@ def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, w
              "deck_seconds": [result["seconds"] for result in results if not result["read_back"]],
              "read_back": 0, "read_back_transients": 0, "read_back_seconds": 0.0, "read_back_cpu": 0.0}
     stats["far"] = []
-    for (cell_name, job), result in zip(meta, results):
+    stats["digests"] = {}
+    for (cell_name, job, digest), (deck_folder, *_), result in zip(meta, work, results):
+        stats["digests"].setdefault(cell_name, {})[Path(deck_folder).name] = digest
         for task in job:
             store = collected.setdefault((cell_name, task.name), {"task": task, "values": {}, "failures": {},
                                                                   "repeated": {}})

@@ -305,7 +305,7 @@ def test_wrong_block_stops_the_run_before_any_deck(tmp_path, sample, block, word
     assert result.returncode == 2, result.stdout + result.stderr
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("vodrift: ") and words in lines[0]
-    assert not (tmp_path / "run" / "work").exists() and not (tmp_path / "lib").exists()
+    assert not (tmp_path / "run" / "cells").exists() and not (tmp_path / "lib").exists()
     assert {name: (tmp_path / "run" / name).read_text() for name in earlier} == earlier
 
 
@@ -318,7 +318,7 @@ def test_one_point_run_of_two_state_tables_writes_the_worst_state(tmp_path):
 
     # Each state's own value at the point, as its deck printed it
     printed = {}
-    for log in sorted((tmp_path / "run" / "work").glob("*/ngspice.log")):
+    for log in sorted((tmp_path / "run" / "cells" / FLOP / "work").glob("*/ngspice.log")):
         for name, fields in re.findall(r"^VR (\S+) 0 (.*)$", log.read_text(), re.M):
             printed[name] = {key: float(value) for key, value in re.findall(r"(\w+)=(\S+)", fields)}
     assert len(printed) == 4

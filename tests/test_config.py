@@ -222,12 +222,34 @@ def test_sample_holds_every_kind_of_table_of_each_cell():
     from vodrift.measure import run
     config = load_config(ROOT / "configs" / "sky130A_tt_025C_1v80_sample.toml")
     cells = {name: load_cell("sky130A", name) for name in config["cells"]}
-    for name, tasks in run.select_tasks(config, cells).items():
+    selected = run.select_tasks(config, cells)
+    assert set(selected) == set(config["cells"])
+    for name, tasks in selected.items():
         kinds = {(task.kind, task.spec.get("check")) for task in tasks}
+        if name == "sky130_fd_sc_hd__sedfxtp_4":
+            continue
         assert kinds == {("delay", None), ("search", "setup"), ("search", "hold"), ("pulse", None),
                          ("capacitance", None)}, name
         if name == "sky130_fd_sc_hd__sdlclkp_2":
             assert "SCE" in {task.spec["arc"]["pin"] for task in tasks if task.kind == "search"}
+
+
+def test_sample_of_the_flop_is_its_clock_to_q_and_a_block_of_a_two_state_setup():
+    from vodrift.measure import run
+    config = load_config(ROOT / "configs" / "sky130A_tt_025C_1v80_sample.toml")
+    flop = "sky130_fd_sc_hd__sedfxtp_4"
+    tasks = run.select_tasks(config, {flop: load_cell("sky130A", flop)})[flop]
+
+    # Both side states of CLK to Q over the whole grid
+    delays = [task for task in tasks if task.kind == "delay"]
+    assert {task.table for task in delays} == {"CLK_Q_rising_edge"} and len(delays) == 2
+    assert all(len(task.points) == 49 for task in delays)
+
+    # The slowest 3 by 3 slews of DE setup, in each of its two states
+    searches = [task for task in tasks if task.kind == "search"]
+    assert {task.table for task in searches} == {"DE_setup_rise"} and len(searches) == 2
+    for task in searches:
+        assert {(point[0], point[1]) for point in task.points} == {(i, j) for i in (8, 9, 10) for j in (8, 9, 10)}
 
 
 def test_sample_with_unknown_table_fails(tmp_path):

@@ -9,32 +9,40 @@ from pathlib import Path
 import pytest
 
 from vodrift import cli, diff
-from vodrift.liberty.writer import MANIFEST_PREFIX
-from vodrift.measure import run
+from vodrift.measure import blocks, run
 
 ROOT = Path(__file__).parent.parent
 LIBRARIES = sorted((ROOT / "lib").rglob("*.lib"))
 TYPICAL = ROOT / "lib" / "sky130A" / "tt_025C_1v80"
 
 
-def _embedded(path):
+def _comment_json(path, prefix):
     comment = path.read_text().split("*/", 1)[0]
-    lines = [line for line in comment.splitlines() if line.startswith(" " + MANIFEST_PREFIX)]
-    assert len(lines) == 1, path
-    return json.loads(lines[0][len(" " + MANIFEST_PREFIX):])
+    lines = [line for line in comment.splitlines() if line.startswith(" " + prefix)]
+    assert len(lines) == 1, (path, prefix)
+    return json.loads(lines[0][len(" " + prefix):])
+
+
+def _embedded(path):
+    return _comment_json(path, blocks.LIBRARY_MANIFEST_PREFIX)
 
 
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda p: p.name)
-def test_committed_library_carries_the_manifest_of_its_record(path):
+def test_committed_library_carries_the_manifests_of_its_record(path):
     record = run.record_folder(path)
-    for name in run.RECORD_FILES:
-        assert (record / name).is_file(), f"{record / name} is missing"
     manifest = json.loads((record / "manifest.json").read_text())
-    embedded = _embedded(path)
-    assert embedded.pop("writer") == manifest["writer"]
-    manifest.pop("writer")
-    manifest.pop("header_sources")
-    assert embedded == manifest
+    assert _embedded(path) == manifest
+    assert set(manifest["blocks"]) == set(manifest["config"]["cells"])
+    for cell in manifest["config"]["cells"]:
+        for name in blocks.BLOCK_FILES:
+            assert (record / "cells" / cell / name).is_file(), f"{record / 'cells' / cell / name} is missing"
+        own = json.loads((record / "cells" / cell / "manifest.json").read_text())
+        embedded = _comment_json(path, f"{blocks.BLOCK_MANIFEST_PREFIX}{cell}: ")
+        assert embedded.pop("writer") == manifest["writer"]
+        for key in (*blocks.FRESHNESS, "header_sources", "writer"):
+            own.pop(key, None)
+        assert embedded == own
+        assert manifest["blocks"][cell]["source"] == own["source"] and own["commit"] != "unknown"
 
 
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda p: p.name)
@@ -62,7 +70,8 @@ def test_library_written_again_from_its_record_holds_the_same_entries(tmp_path, 
     (lambda text: text.replace("reltol = 1e-4", "reltol = 1e-3"), "other options"),
     (lambda text: text.replace("temp   = 25", "temp   = 30"), "other temp"),
     (lambda text: text.replace('cells  = ["sky130_fd_sc_hd__sdlclkp_2", "sky130_fd_sc_hd__dlxtn_1"]',
-                               'cells  = ["sky130_fd_sc_hd__sdlclkp_2"]'), "other cells"),
+                               'cells  = ["sky130_fd_sc_hd__sdlclkp_2", "sky130_fd_sc_hd__dlxtn_1", '
+                               '"sky130_fd_sc_hd__sedfxtp_4"]'), "the block has no manifest.json"),
 ])
 def test_write_refuses_a_record_made_with_other_settings(tmp_path, capsys, edit, words):
     config = tmp_path / "sky130A_tt_025C_1v80.toml"
@@ -92,7 +101,18 @@ def test_write_takes_a_new_leave_out_and_names_it(tmp_path, capsys):
 
 def test_write_without_a_record_fails(tmp_path, capsys):
     shutil.copytree(TYPICAL.with_suffix(".run"), tmp_path / "record")
-    (tmp_path / "record" / "results.json").unlink()
+    (tmp_path / "record" / "cells" / "sky130_fd_sc_hd__dlxtn_1" / "results.json").unlink()
     assert cli.main(["write", str(ROOT / "configs" / "sky130A_tt_025C_1v80.toml"), "--run",
                      str(tmp_path / "record"), "--lib-dir", str(tmp_path)]) == 2
-    assert "no results.json" in capsys.readouterr().err
+    assert "the block has no results.json" in capsys.readouterr().err
+
+
+def test_write_of_a_configuration_with_fewer_cells_takes_their_blocks_alone(tmp_path):
+    config = tmp_path / "sky130A_tt_025C_1v80.toml"
+    config.write_text((ROOT / "configs" / "sky130A_tt_025C_1v80.toml").read_text().replace(
+        'cells  = ["sky130_fd_sc_hd__sdlclkp_2", "sky130_fd_sc_hd__dlxtn_1"]', 'cells  = ["sky130_fd_sc_hd__dlxtn_1"]'))
+    assert cli.main(["write", str(config), "--run", str(TYPICAL.with_suffix(".run")), "--lib-dir", str(tmp_path)]) == 0
+    written = tmp_path / "sky130A" / "tt_025C_1v80.lib"
+    assert _embedded(written)["config"]["cells"] == ["sky130_fd_sc_hd__dlxtn_1"]
+    assert set(diff.load_side(written).tables) == {key for key in diff.load_side(TYPICAL.with_suffix(".lib")).tables
+                                                   if key[0] == "sky130_fd_sc_hd__dlxtn_1"}

@@ -244,7 +244,7 @@ def _vodrift_run(tmp_path, name, workers):
 @pytest.mark.sky130
 def test_stopped_run_resumes_to_the_library_of_an_unbroken_run(tmp_path):
     command, env = _vodrift_run(tmp_path, "stopped", 1)
-    work = tmp_path / "stopped" / "run" / "work"
+    work = tmp_path / "stopped" / "run" / "cells" / "sky130_fd_sc_hd__dlxtn_1" / "work"
     started = subprocess.Popen(command, env=env, cwd=tmp_path, start_new_session=True,
                                stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     try:

@@ -38,10 +38,6 @@ def _cells(config, names):
     return names
 
 
-# Files of a run folder that describe its merged library, made again after every build
-MERGED_FILES = ("manifest.json", "header.json", "results.json", "stats.json")
-
-
 def command_run(arguments):
     from vodrift.measure import blocks, run
 
@@ -50,8 +46,6 @@ def command_run(arguments):
     names = _cells(config, arguments.cell)
     started = time.monotonic()
 
-    for name in MERGED_FILES:
-        (folder / name).unlink(missing_ok=True)
     built, stats = blocks.build(config, folder, names, _workers(arguments.workers))
     for flag in dict.fromkeys(flag for name in names
                               for flag in json.loads((blocks.block_folder(folder, name) / "manifest.json")
@@ -109,7 +103,7 @@ def command_update(arguments):
     from vodrift.measure import blocks, run
 
     config = load_config(arguments.config)
-    folder = run_folder(config)
+    folder = Path(arguments.run_dir) if arguments.run_dir else run_folder(config)
     path = library_path(config, arguments.lib_dir)
     record = run.record_folder(path)
     again = []
@@ -122,8 +116,6 @@ def command_update(arguments):
             again.append(name)
     failed = []
     if again:
-        for name in MERGED_FILES:
-            (folder / name).unlink(missing_ok=True)
         built, stats = blocks.build(config, folder, again, _workers(arguments.workers))
         failed = [(name, item) for name, entry in built.items() for item in entry["failed"]]
         print(f"{config['name']}: {stats['decks']} decks, {stats['read_back']} of them read back, "
@@ -365,6 +357,8 @@ def main(argv=None):
     update.add_argument("--lib-dir", default="build/lib", help="folder of the library and its run record "
                                                                "(default build/lib)")
     update.add_argument("--report-dir", help="write each rebuilt cell's unseen report to DIR/CONFIG/CELL.md")
+    update.add_argument("--run-dir", help="run folder of the cells built again (default build/runs/NAME); finished "
+                                          "decks in its blocks' work/ are read back")
     update.add_argument("--workers", type=int, default=0)
     update.set_defaults(handler=command_update)
 

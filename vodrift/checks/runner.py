@@ -195,7 +195,11 @@ def check_unseen(config, lib, folder, workers, report=None, cell=None, command=N
     adapter, cells, header, netlists, manifest = run.prepare(config, check_folder)
 
     tables = [t for t in read_timing_tables(lib) if t["cell"] in cells]
-    rows = unseen.collect_model_rows(tables, None, read_units(lib))
+    try:
+        rows = unseen.collect_model_rows(tables, None, read_units(lib))
+    except ValueError as error:
+        print(f"check unseen: no unseen points can be placed in {lib}: {error}", file=sys.stderr)
+        return 1
     if not rows:
         print(f"check unseen: {lib} holds no table of the configuration's cells", file=sys.stderr)
         return 1

@@ -31,6 +31,9 @@ IDENTITY = ("name", "kit", "corner", "vdd", "temp", "options", "search", "mc", "
 # Fields of a block manifest that serve the freshness check and stay out of the library's comment
 FRESHNESS = ("decks", "windows")
 
+# Files of a run folder that describe its last merge, cleared by every build
+MERGED_FILES = ("manifest.json", "header.json", "results.json", "stats.json")
+
 LIBRARY_MANIFEST_PREFIX = "Manifest: "
 BLOCK_MANIFEST_PREFIX = "Manifest of "
 
@@ -115,8 +118,10 @@ def build(config, folder, names, workers, label=None):
         raise ConfigError(f"{config['path']}: names no cell {', '.join(unknown)} (cells: {', '.join(config['cells'])})")
     cells = {name: load_cell(config["kit"], name) for name in names}
 
-    # Sample and blocks are checked before prepare empties a block folder of an earlier run's results
+    # Sample and blocks are checked before anything of an earlier run is cleared
     tasks = run.select_tasks(config, cells)
+    for name in MERGED_FILES:
+        (folder / name).unlink(missing_ok=True)
     prepared = {}
     for name in names:
         prepared[name] = run.prepare(cell_config(config, name), block_folder(folder, name))

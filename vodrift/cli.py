@@ -116,7 +116,11 @@ def command_update(arguments):
             again.append(name)
     failed = []
     if again:
+        started = time.monotonic()
         built, stats = blocks.build(config, folder, again, _workers(arguments.workers))
+        stats["wall_seconds"] = time.monotonic() - started
+        stats["workers"] = _workers(arguments.workers)
+        (folder / "stats.json").write_text(json.dumps(stats, indent=1) + "\n")
         failed = [(name, item) for name, entry in built.items() for item in entry["failed"]]
         print(f"{config['name']}: {stats['decks']} decks, {stats['read_back']} of them read back, "
               f"{stats['transients']} transients")

@@ -138,7 +138,8 @@ def build(config, folder, names, workers, label=None):
         results = run.assemble({name: cells[name]}, collected, own_header, config["vdd"], run.blocks_of(config))
         where = folders[name]
         (where / "results.json").write_text(json.dumps(results, indent=1) + "\n")
-        own = {"cells": {name: stats["cells"].get(name, {})}, "digests": {name: stats["digests"].get(name, {})}}
+        own = {"cells": {name: stats["cells"].get(name, {})}, "digests": {name: stats["digests"].get(name, {})},
+               "read_back": stats["read_back_by_cell"].get(name, 0)}
         (where / "stats.json").write_text(json.dumps(own, indent=1) + "\n")
         manifest["cell"] = name
         manifest["run"] = f"vodrift run configs/{config['name']}.toml --cell {name}"

@@ -39,10 +39,6 @@ BENCH_SOURCES = ("templates", "cells", "vodrift/__init__.py", "vodrift/config.py
 WRITER_SOURCES = ("vodrift/liberty/__init__.py", "vodrift/liberty/writer.py")
 SOURCE_SUFFIXES = (".py", ".sp", ".toml")
 
-# Files of a run folder that a library is written from, kept beside a written library
-RECORD_FILES = ("manifest.json", "header.json", "results.json")
-
-
 def source_files(root=ROOT, names=BENCH_SOURCES):
     files = []
     for name in names:
@@ -338,6 +334,8 @@ def _add_stats(stats, extra):
     stats["deck_seconds"] += extra["deck_seconds"]
     for cell_name, digests in extra["digests"].items():
         stats["digests"].setdefault(cell_name, {}).update(digests)
+    for cell_name, count in extra["read_back_by_cell"].items():
+        stats["read_back_by_cell"][cell_name] = stats["read_back_by_cell"].get(cell_name, 0) + count
     for cell_name, per_cell in extra["cells"].items():
         into = stats["cells"].setdefault(cell_name, {"decks": 0, "transients": 0, "seconds": 0.0, "kinds": {}})
         for key in ("decks", "transients", "seconds"):
@@ -397,6 +395,7 @@ def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, w
              "read_back": 0, "read_back_transients": 0, "read_back_seconds": 0.0, "read_back_cpu": 0.0}
     stats["far"] = []
     stats["digests"] = {}
+    stats["read_back_by_cell"] = {}
     for (cell_name, job, digest), (deck_folder, *_), result in zip(meta, work, results):
         stats["digests"].setdefault(cell_name, {})[Path(deck_folder).name] = digest
         for task in job:
@@ -417,6 +416,7 @@ def _simulate(config, folder, tasks_by_cell, adapter, cells, header, netlists, w
         # A deck read back from an earlier run is no work of this one
         if result["read_back"]:
             stats["read_back"] += 1
+            stats["read_back_by_cell"][cell_name] = stats["read_back_by_cell"].get(cell_name, 0) + 1
             for name in ("transients", "seconds", "cpu"):
                 stats[f"read_back_{name}"] += result[name]
             continue
@@ -668,40 +668,3 @@ def record_folder(path):
     """Run record kept beside a written library, so it can be rewritten and diffed."""
     path = Path(path)
     return path.with_name(path.stem + ".run")
-
-
-def embedded_manifest(manifest, leave_out):
-    """Manifest carried in a library's file comment, with the writer and leave_out of the text."""
-    kept = json.loads(json.dumps({key: value for key, value in manifest.items() if key != "header_sources"}))
-    kept["writer"] = source_hash(names=WRITER_SOURCES)
-    kept["config"]["leave_out"] = dict(leave_out)
-    return kept
-
-
-def write_liberty(config, folder, path):
-    from vodrift.liberty.writer import MANIFEST_PREFIX, write_library
-
-    folder = Path(folder)
-    header = json.loads((folder / "header.json").read_text())
-    manifest = json.loads((folder / "manifest.json").read_text())
-    results = json.loads((folder / "results.json").read_text())
-    results = leave_out(results, config.get("leave_out", {}))
-    cells = []
-    for name in config["cells"]:
-        if name not in results:
-            raise ValueError(f"{folder}: results hold no cell {name}")
-        cells.append((load_cell(config["kit"], name), results[name]))
-    provenance = [f"Run: vodrift run configs/{config['name']}.toml, ngspice {manifest['ngspice']}, "
-                  f"bench source {manifest['source'][:12]}",
-                  MANIFEST_PREFIX + json.dumps(embedded_manifest(manifest, config.get("leave_out", {})),
-                                               sort_keys=True)]
-    written = write_library(path, f"vodrift_{config['name']}", header, cells, "\n".join(provenance),
-                            manifest["flags"])
-
-    # Run record beside the library
-    record = record_folder(path)
-    if record.resolve() != folder.resolve():
-        record.mkdir(parents=True, exist_ok=True)
-        for name in RECORD_FILES:
-            (record / name).write_bytes((folder / name).read_bytes())
-    return written

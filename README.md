@@ -11,15 +11,17 @@ python3 -m pip install -e '.[test]' && vodrift run
 python3 -m pytest -q
 ```
 
-`vodrift run CONFIG` characterises one configuration from `configs/` and writes `build/lib/KIT/CORNER.lib`, with its decks, logs, `manifest.json` and `results.json` under `build/runs/CONFIG/`. `vodrift check unseen CONFIG` simulates every table of that library again at points that no table was built from and fails when one misses its bound. `vodrift check window CONFIG` runs a sample of the run's standing searches again with a doubled window (section 4). `vodrift write CONFIG` writes the library again from the run's results without simulating.
+`vodrift run CONFIG` characterises one configuration from `configs/` and writes `build/lib/KIT/CORNER.lib`. Each cell is built as a block in its own folder `build/runs/CONFIG/cells/CELL/`, with its netlist, header, decks, logs, `manifest.json` and `results.json`, and the library is merged from the blocks of all the configuration's cells. `vodrift run CONFIG --cell NAME` builds one cell's block and merges the library again without simulating the other cells, once each of them has a block in the run folder. `vodrift check unseen CONFIG` simulates every table of that library again at points that no table was built from and fails when one misses its bound, and `--cell NAME` checks one cell's tables from its block. `vodrift check window CONFIG` runs a sample of the run's standing searches again with a doubled window (section 4). `vodrift write CONFIG` merges the library again from the run's blocks without simulating.
 
-A run that stops part way is started again with the same command, and the decks that ngspice finished are read back instead of simulated. Each deck runs in its own folder `work/NNN/` of the run folder, and when ngspice exits normally `finished.json` is written there with a SHA-256 key over the deck, its `.spiceinit`, the ngspice version and the path and hash of every file that ngspice reads for it. A deck whose folder holds that key and its log is judged from the log again. A deck that differs in any of them, whose marker is garbled or whose log is missing is simulated again, and a deck killed by a signal leaves no marker. `--run-dir` runs in another folder than `build/runs/CONFIG/`. The statistics of a run count the decks read back apart from the work done (`read_back`, `read_back_transients`, `read_back_cpu` and `read_back_seconds`), and `vodrift budget` and `vodrift speed` refuse the statistics of a resumed run, so `make speed` starts from empty run folders.
+A run that stops part way is started again with the same command, and the decks that ngspice finished are read back instead of simulated. Each deck runs in its own folder `work/NNN/` of its cell's block, and when ngspice exits normally `finished.json` is written there with a SHA-256 key over the deck, its `.spiceinit`, the ngspice version and the path and hash of every file that ngspice reads for it. A deck whose folder holds that key and its log is judged from the log again. A deck that differs in any of them, whose marker is garbled or whose log is missing is simulated again, and a deck killed by a signal leaves no marker. `--run-dir` runs in another folder than `build/runs/CONFIG/`. The statistics of a run (`stats.json` of the run folder, and of each block for its cell) count the decks read back apart from the work done (`read_back`, `read_back_transients`, `read_back_cpu` and `read_back_seconds`), and `vodrift budget` and `vodrift speed` refuse the statistics of a resumed run, so `make speed` starts from empty run folders.
 
-`make libs` runs every configuration in `configs/`, writes its library to `lib/KIT/` and its unseen-point report to `reports/unseen_CONFIG.md`, and commits nothing. Each library names the command and the bench source hash of the run that made it, carries that run's manifest as one JSON line in its file comment, and carries a SHA-256 stamp of its own text, so an edit after generation is found by the tests. The bench source hash covers every file that shapes a deck or a measured value (templates, cell files, the kit adapters and the measurement stages), and the writer source hash the Liberty writer, which shapes only the text. Beside every library its run record is kept as `CONFIG.run/` (`manifest.json`, `header.json` and `results.json`), so `vodrift write CONFIG --run lib/KIT/CONFIG.run` writes the committed library again without a run folder.
+A block's manifest names everything that its values hang on: the configuration cut to its cell, the bench and writer source hashes, the commit of the tree it was run from, the ngspice version, the simulator options, the SHA-256 of its header, of its netlist and of every file that ngspice read, keyed below the kit root, and a hash of each deck's text with the run folder's path taken out. It also keeps the slowest delays that timed the cell's standing searches, because the search decks are written from them. A merge takes one block per cell of the configuration and refuses a block that is missing, given twice, run under other settings (name, kit, corner, supply, temperature, options, search, sample or block of its cell) or measured under another header than the configuration reads from the kit now. It writes every block again with the current writer from its tables, which costs no simulation, so a writer change reaches every cell. The library's file comment names the run of each block with its commit, ngspice version and bench source, and carries the library's manifest and each block's manifest as JSON lines, and the library carries a SHA-256 stamp of its own text, so an edit after generation is found by the tests. The bench source hash covers every file that shapes a deck or a measured value (templates, cell files, the kit adapters and the measurement stages), and the writer source hash the Liberty writer, which shapes only the text.
+
+`make libs` runs `vodrift update` on every configuration in `configs/` and commits nothing. For each cell it compares the block in the run record `lib/KIT/CORNER.run/cells/CELL/` with what the bench would build now: the block is kept where its settings, header, netlist, kit files and ngspice version are the same and every deck generated now has the hash that the block names, the window decks first and the searches from the windows that the block kept. Only the other cells are simulated, their blocks replace those of the record, the library is merged, and each rebuilt cell's unseen points are checked and reported in `reports/unseen/CONFIG/CELL.md`. A change of the bench source that leaves every deck as it was simulates nothing, and adding a cell to a configuration simulates that cell alone. The run record (`manifest.json`, `header.json` and one block per cell) lets `vodrift write CONFIG --run lib/KIT/CORNER.run` merge the committed library again without a run folder.
 
 `vodrift diff A B` compares two runs arc by arc and prints every entry that moved by more than its tolerance, with the causes (section 4). A and B are run folders, run records or libraries written by Vodrift. `make regression` runs the CI sample at its own options and at each option set of `configs/regression/`, and writes `reports/regression_CONFIG.md` from each diff. `vodrift spread RUN RUN ...` gives the largest shift of each arc class over repeated runs of one configuration, against the tolerances (`reports/tolerances_sky130.md`).
 
-CI rebuilds `configs/sky130A_tt_025C_1v80_sample.toml`, a fixed sample of the typical corner holding one table of every kind of each cell, checks its unseen points and holds it to the committed library. `vodrift budget` writes `reports/budget.md` from the measured deck times. `vodrift convergence CONFIG` runs the step study of section 4, and `make speed` compares the cost of two search settings (section 4).
+CI rebuilds `configs/sky130A_tt_025C_1v80_sample.toml`, a fixed sample of the typical corner holding one table of every kind of the clock gate and the latch, and the CLK to Q table and a block of the DE setup of the scan flop, checks its unseen points and holds it to the committed library. `vodrift budget` writes `reports/budget.md` from the measured deck times. `vodrift convergence CONFIG` runs the step study of section 4, and `make speed` compares the cost of two search settings (section 4).
 
 ## 2. Tools
 

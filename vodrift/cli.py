@@ -207,8 +207,8 @@ def command_spread(arguments):
     except diff.DiffError as error:
         raise ConfigError(str(error)) from None
     for side in sides:
-        if diff.without_tree(side.manifest):
-            print(f"spread: {diff.tree_note(side.manifest, side.path)}", file=sys.stderr)
+        for note in diff.tree_notes(side):
+            print(f"spread: {note}", file=sys.stderr)
     wide = []
     for name, entry in figures.items():
         unit = diff.UNITS[name]

@@ -43,6 +43,13 @@ class Side:
     tables: dict
     failed: dict = field(default_factory=dict)
     left_out: dict = field(default_factory=dict)
+    blocks: dict | None = None
+
+    def manifest_of(self, cell):
+        """The manifest that a cell's values hang on: its block's, or the one manifest of an older run."""
+        if self.blocks is None:
+            return self.manifest
+        return self.blocks.get(cell)
 
 
 @dataclass
@@ -220,9 +227,10 @@ SAMPLE    = _or_null(_map_of(NAMES, "a map of cells to lists of table names", fi
 BLOCK     = _or_null(_map_of(_map_of(ANYTHING, "a map of tables to rows and columns"),
                              "a map of cells to maps of tables"))
 LEAVE_OUT = _or_null(_map_of(TEXT, "a map of tables to reasons"))
+BLOCKS_OF = _map_of(_map_of(ANYTHING, "a map of fields"), "a map of cells to their blocks", filled=True)
 
 # Manifest fields the diff reads; fields it does not read pass unchecked
-MANIFEST_FIELDS = (
+CONFIG_FIELDS = (
     # field               required  shape
     ("config.name",       True,     TEXT),
     ("config.kit",        True,     TEXT),
@@ -234,6 +242,10 @@ MANIFEST_FIELDS = (
     ("config.sample",     False,    SAMPLE),
     ("config.block",      False,    BLOCK),
     ("config.leave_out",  False,    LEAVE_OUT),
+)
+
+# The manifest of a run, or of one block of a merged library
+MANIFEST_FIELDS = CONFIG_FIELDS + (
     ("simulator_options", True,     _map_of(OPTIONS, "a map of deck kinds to maps of options")),
     ("netlists",          True,     DIGESTS),
     ("files",             True,     DIGESTS),
@@ -243,13 +255,19 @@ MANIFEST_FIELDS = (
     ("flags",             False,    _list_of(TEXT, "a list of text")),
 )
 
+# The manifest of a library merged from blocks, which gives the scope of the whole library
+LIBRARY_FIELDS = CONFIG_FIELDS + (
+    ("writer",            False,    _or_null(DIGEST)),
+    ("blocks",            True,     BLOCKS_OF),
+)
 
-def _check_manifest(manifest, where):
+
+def _check_fields(manifest, where, fields_wanted):
     if not isinstance(manifest, dict) or "config" not in manifest:
         raise DiffError(f"{where}: the manifest has no configuration")
     if not isinstance(manifest["config"], dict):
         raise DiffError(f"{where}: config must be a map of fields, not {_shown(manifest['config'])}")
-    for name, required, shape in MANIFEST_FIELDS:
+    for name, required, shape in fields_wanted:
         holder, _, key = name.rpartition(".")
         fields = manifest["config"] if holder else manifest
         if key not in fields:
@@ -259,6 +277,35 @@ def _check_manifest(manifest, where):
         found = _misfit(fields[key], shape, name)
         if found:
             raise DiffError(f"{where}: {found[0]} must be {found[1]}, not {_shown(found[2])}")
+    return manifest
+
+
+def _check_manifest(manifest, where):
+    return _check_fields(manifest, where, MANIFEST_FIELDS)
+
+
+def _check_block(manifest, where, cell):
+    _check_fields(manifest, where, MANIFEST_FIELDS)
+    if manifest["config"]["cells"] != [cell]:
+        raise DiffError(f"{where}: config.cells must be [{json.dumps(cell)}] in the block of {cell}, not "
+                        f"{_shown(manifest['config']['cells'])}")
+    if manifest.get("cell", cell) != cell:
+        raise DiffError(f"{where}: cell must be {cell} in the block of {cell}, not {_shown(manifest['cell'])}")
+    return manifest
+
+
+def _check_library(manifest, where):
+    _check_fields(manifest, where, LIBRARY_FIELDS)
+    named, listed = manifest["config"]["cells"], manifest["blocks"]
+    twice = [cell for number, cell in enumerate(named) if cell in named[:number]]
+    if twice:
+        raise DiffError(f"{where}: config.cells names {twice[0]} twice")
+    for cell in named:
+        if cell not in listed:
+            raise DiffError(f"{where}: blocks lists no block of {cell}, which config.cells names")
+    for cell in listed:
+        if cell not in named:
+            raise DiffError(f"{where}: blocks.{cell} is the block of a cell that config.cells does not name")
     return manifest
 
 
@@ -353,18 +400,35 @@ def _run_tables(results, where):
     return tables, failed
 
 
-def _library_manifest(path, text):
-    from vodrift.liberty.writer import MANIFEST_PREFIX
+def _parsed(text, where):
+    try:
+        return json.loads(text)
+    except json.JSONDecodeError as error:
+        raise DiffError(f"{where} is not JSON ({error})") from None
+
+
+def _library_manifests(path, text):
+    """The manifest line of a library's file comment, and the manifest line of each block by cell."""
+    from vodrift.measure.blocks import BLOCK_MANIFEST_PREFIX, LIBRARY_MANIFEST_PREFIX
+    whole, prefix = " " + LIBRARY_MANIFEST_PREFIX, " " + BLOCK_MANIFEST_PREFIX
     comment = text.split("*/", 1)[0]
-    lines = [line[len(" " + MANIFEST_PREFIX):] for line in comment.splitlines()
-             if line.startswith(" " + MANIFEST_PREFIX)]
-    if len(lines) != 1:
+    lines, blocks = [], {}
+    for line in comment.splitlines():
+        if line.startswith(whole):
+            lines.append(line[len(whole):])
+        elif line.startswith(prefix):
+            cell, colon, body = line[len(prefix):].partition(": ")
+            if not colon or not cell.strip():
+                raise DiffError(f"{path}: the manifest line {_shown(line.strip())} names no cell")
+            if cell in blocks:
+                raise DiffError(f"{path}: the file comment carries two manifest lines of {cell}")
+            blocks[cell] = _parsed(body, f"{path}: the manifest line of {cell}")
+    if not lines:
         raise DiffError(f"{path}: the file comment carries no manifest line; libraries written before the "
                         f"writer carried one cannot be diffed")
-    try:
-        return json.loads(lines[0])
-    except json.JSONDecodeError as error:
-        raise DiffError(f"{path}: the manifest line is not JSON ({error})") from None
+    if len(lines) > 1:
+        raise DiffError(f"{path}: the file comment carries {len(lines)} manifest lines, not one")
+    return _parsed(lines[0], f"{path}: the manifest line"), blocks
 
 
 def _library_tables(path):
@@ -407,32 +471,103 @@ def leave_out_key(key):
     return f"{cell}/{pin}/{timing_type}/{table}"
 
 
+def _drop_left_out(tables, leave_out):
+    """Tables that the configuration keeps out of its library, taken out of a run's tables."""
+    dropped = {}
+    for key in list(tables):
+        reason = (leave_out or {}).get(leave_out_key(key))
+        if reason:
+            dropped[key] = reason
+            del tables[key]
+    return dropped
+
+
+def _merged_blocks(manifest):
+    return isinstance(manifest, dict) and "blocks" in manifest
+
+
+def _run(path):
+    """A run folder or run record of one manifest for all cells, written before libraries were merged."""
+    from vodrift.measure.blocks import BLOCKS
+    manifest = _json(path / "manifest.json")
+    if _merged_blocks(manifest):
+        raise DiffError(f"{path / 'manifest.json'}: the manifest of a library merged from blocks, but {path} "
+                        f"holds no {BLOCKS}/ folder")
+    manifest = _check_manifest(manifest, path / "manifest.json")
+    tables, failed = _run_tables(_json(path / "results.json"), path / "results.json")
+    left_out = _drop_left_out(tables, manifest["config"].get("leave_out"))
+    return Side(str(path), "run", manifest, tables, failed, left_out)
+
+
+def _blocks_run(path):
+    """A run folder or run record of blocks, each with its own manifest and results."""
+    from vodrift.measure.blocks import BLOCKS
+    top = path / "manifest.json"
+    if not top.is_file():
+        raise DiffError(f"{path}: holds blocks but no manifest.json, so they were never merged into a library; "
+                        f"run 'vodrift write CONFIG --run {path}' first")
+    manifest = _check_library(_json(top), top)
+    named = manifest["config"]["cells"]
+
+    # A run folder keeps the blocks of cells that its configuration dropped, a record is pruned to its cells
+    if not (path / "results.json").is_file():
+        for folder in sorted(item for item in (path / BLOCKS).iterdir() if item.is_dir()):
+            if folder.name not in named:
+                raise DiffError(f"{folder}: the block of {folder.name}, which {top} does not name")
+
+    blocks, tables, failed = {}, {}, {}
+    for cell in named:
+        folder = path / BLOCKS / cell
+        if not (folder / "manifest.json").is_file():
+            raise DiffError(f"{top}: names {cell}, but {folder} holds no block manifest")
+        blocks[cell] = _check_block(_json(folder / "manifest.json"), folder / "manifest.json", cell)
+        results = _json(folder / "results.json")
+        if not isinstance(results, dict) or set(results) != {cell}:
+            held = (", ".join(sorted(results)) or "no cell") if isinstance(results, dict) else _shown(results)
+            raise DiffError(f"{folder / 'results.json'}: holds {held}, not the results of {cell} alone")
+        found, broke = _run_tables(results, folder / "results.json")
+        tables.update(found)
+        failed.update(broke)
+    left_out = _drop_left_out(tables, manifest["config"].get("leave_out"))
+    return Side(str(path), "run", manifest, tables, failed, left_out, blocks)
+
+
+def _library(path):
+    from vodrift.liberty.writer import check_stamp
+    text = _read(path)
+    manifest, lines = _library_manifests(path, text)
+    blocks = None
+    if lines or _merged_blocks(manifest):
+        manifest = _check_library(manifest, path)
+        named = manifest["config"]["cells"]
+        for cell in lines:
+            if cell not in named:
+                raise DiffError(f"{path}: the file comment carries a manifest line of {cell}, which its library "
+                                f"manifest does not name")
+        for cell in named:
+            if cell not in lines:
+                raise DiffError(f"{path}: the library manifest names {cell}, but the file comment carries no "
+                                f"manifest line of it")
+        blocks = {cell: _check_block(lines[cell], f"{path} (manifest of {cell})", cell) for cell in named}
+    else:
+        manifest = _check_manifest(manifest, path)
+
+    # A library edited after it was written no longer holds what its manifest describes
+    try:
+        check_stamp(text)
+    except ValueError as error:
+        raise DiffError(f"{path}: {error}") from None
+    return Side(str(path), "library", manifest, _library_tables(path), blocks=blocks)
+
+
 def load_side(path):
-    """A run folder (manifest.json and results.json) or a library written by vodrift."""
+    """A run folder, a run record or a library written by vodrift, with one manifest per block or per run."""
+    from vodrift.measure.blocks import BLOCKS
     path = Path(path)
     if path.is_dir():
-        manifest = _check_manifest(_json(path / "manifest.json"), path / "manifest.json")
-        tables, failed = _run_tables(_json(path / "results.json"), path / "results.json")
-
-        # Tables that the configuration keeps out of its library are no part of the run's models
-        left_out = {}
-        for key in list(tables):
-            reason = (manifest["config"].get("leave_out") or {}).get(leave_out_key(key))
-            if reason:
-                left_out[key] = reason
-                del tables[key]
-        return Side(str(path), "run", manifest, tables, failed, left_out)
+        return _blocks_run(path) if (path / BLOCKS).is_dir() else _run(path)
     if path.is_file():
-        from vodrift.liberty.writer import check_stamp
-        text = _read(path)
-        manifest = _check_manifest(_library_manifest(path, text), path)
-
-        # A library edited after it was written no longer holds what its manifest describes
-        try:
-            check_stamp(text)
-        except ValueError as error:
-            raise DiffError(f"{path}: {error}") from None
-        return Side(str(path), "library", manifest, _library_tables(path))
+        return _library(path)
     raise DiffError(f"{path}: no such run folder or library")
 
 
@@ -632,8 +767,7 @@ def file_causes(ma, mb):
     return found
 
 
-def causes(ma, mb, cell):
-    """Every manifest field that differs between two runs, for one cell's entries."""
+def _condition_causes(ma, mb):
     found = []
     ca, cb = ma["config"], mb["config"]
     for key, label, unit in (("corner", "corner", ""), ("vdd", "supply", " V"), ("temp", "temperature", " C")):
@@ -644,6 +778,12 @@ def causes(ma, mb, cell):
     if flags:
         found.append(f"model extrapolation in {' and '.join(flags)} (temperature outside {TEMP_RANGE[0]:g} to "
                      f"{TEMP_RANGE[1]:g} C)")
+    return found
+
+
+def causes(ma, mb, cell):
+    """Every manifest field that differs between two runs, for one cell's entries."""
+    found = _condition_causes(ma, mb)
 
     options_a, options_b = ma["simulator_options"], mb["simulator_options"]
     names = sorted({option for options in (options_a, options_b) for kind in options
@@ -664,6 +804,23 @@ def causes(ma, mb, cell):
         if ma.get(key) != mb.get(key):
             found.append(f"{label} {_short(ma.get(key))} -> {_short(mb.get(key))}")
     return found
+
+
+def cell_causes(a, b, cell):
+    """Causes for one cell's entries, from the manifests of that cell's blocks on either side."""
+    ma, mb = a.manifest_of(cell), b.manifest_of(cell)
+    if ma is not None and mb is not None:
+        return causes(ma, mb, cell)
+    found = _condition_causes(a.manifest, b.manifest)
+    return found + [f"no block of {cell} in {name}" for name, manifest in (("A", ma), ("B", mb)) if manifest is None]
+
+
+def tree_notes(side):
+    """A note for each manifest of a side that holds no include tree."""
+    if side.blocks is None:
+        return [tree_note(side.manifest, side.path)] if without_tree(side.manifest) else []
+    return [tree_note(manifest, f"{cell} in {side.path}") for cell, manifest in side.blocks.items()
+            if without_tree(manifest)]
 
 
 # -----------------------------------------------------------------------------
@@ -733,7 +890,7 @@ def lines(a, b, tolerances):
     groups, listed = [], {}
     for cell, line in found:
         if cell not in listed:
-            named = causes(a.manifest, b.manifest, cell)
+            named = cell_causes(a, b, cell)
             listed[cell] = ", ".join(named) if named else "no manifest field differs"
         if not groups or groups[-1].causes != listed[cell]:
             groups.append(Group(listed[cell]))
@@ -763,6 +920,16 @@ def _arc_row(key):
     return cell, arc, table
 
 
+def _per_cell(side, pick):
+    """A field of a side's manifests, given once where every block agrees and by cell where they differ."""
+    cells = side.manifest["config"]["cells"]
+    values = {cell: pick(side.manifest_of(cell)) for cell in cells}
+    distinct = list(dict.fromkeys(values.values()))
+    if len(distinct) == 1:
+        return distinct[0]
+    return ", ".join(f"{value} ({', '.join(cell for cell in cells if values[cell] == value)})" for value in distinct)
+
+
 def _manifest_rows(a, b):
     rows = []
     for label, pick in (("Configuration", lambda m: m["config"]["name"]),
@@ -773,7 +940,7 @@ def _manifest_rows(a, b):
                         ("Writer source", lambda m: _short(m.get("writer")) or "not recorded"),
                         ("ngspice", lambda m: m["ngspice"]),
                         ("Flags", lambda m: "; ".join(m.get("flags", [])) or "none")):
-        rows.append(f"| {label} | {pick(a.manifest)} | {pick(b.manifest)} |")
+        rows.append(f"| {label} | {_per_cell(a, pick)} | {_per_cell(b, pick)} |")
     return rows
 
 
@@ -792,7 +959,7 @@ def write_report(path, a, b, groups, counts, shifts, tolerances, note=""):
     lines_out += ["## 2. Causes", "", "The manifest fields that differ are listed below for each cell.", "",
                   "| Cell | Causes |", "|---|---|"]
     for cell in cells:
-        listed = causes(a.manifest, b.manifest, cell)
+        listed = cell_causes(a, b, cell)
         lines_out.append(f"| {cell} | {'; '.join(listed) if listed else 'no manifest field differs'} |")
     lines_out.append("")
 
@@ -886,7 +1053,7 @@ def repeated(first, other):
     if not shared:
         return ["no cell in common"]
     found = [cause for cell in shared
-             for cause in causes(first.manifest, other.manifest, cell) if not cause.startswith(allowed)]
+             for cause in cell_causes(first, other, cell) if not cause.startswith(allowed)]
     return list(dict.fromkeys(found))
 
 
@@ -901,9 +1068,10 @@ def write_spread_report(path, sides, figures, tolerances, note=""):
     out += ["## 1. Runs", "", "Each run below was compared with the first, over the entries that both hold.", "",
             "| Run | Configuration | Bench source | Writer source | ngspice |", "|---|---|---|---|---|"]
     for side in sides:
-        manifest = side.manifest
-        out.append(f"| {side.path} | {manifest['config']['name']} | {_short(manifest['source'])} | "
-                   f"{_short(manifest.get('writer')) or 'not recorded'} | {manifest['ngspice']} |")
+        out.append(f"| {side.path} | {_per_cell(side, lambda m: m['config']['name'])} | "
+                   f"{_per_cell(side, lambda m: _short(m['source']))} | "
+                   f"{_per_cell(side, lambda m: _short(m.get('writer')) or 'not recorded')} | "
+                   f"{_per_cell(side, lambda m: m['ngspice'])} |")
     out += ["", "## 2. Spread", "",
             "The largest shift of each arc class over every run against the first is listed below with the "
             "tolerance of that class.", "",

@@ -160,6 +160,7 @@ def _json(path):
 # -----------------------------------------------------------------------------
 
 HASH = re.compile(r"[0-9a-f]{64}")
+BLOCK_LINE = re.compile(r"(\S+): (.*)")
 
 
 def _shown(value):
@@ -249,6 +250,7 @@ MANIFEST_FIELDS = CONFIG_FIELDS + (
     ("simulator_options", True,     _map_of(OPTIONS, "a map of deck kinds to maps of options")),
     ("netlists",          True,     DIGESTS),
     ("files",             True,     DIGESTS),
+    ("header",            False,    DIGEST),
     ("source",            True,     DIGEST),
     ("writer",            False,    _or_null(DIGEST)),
     ("ngspice",           True,     TEXT),
@@ -417,9 +419,10 @@ def _library_manifests(path, text):
         if line.startswith(whole):
             lines.append(line[len(whole):])
         elif line.startswith(prefix):
-            cell, colon, body = line[len(prefix):].partition(": ")
-            if not colon or not cell.strip():
+            named = BLOCK_LINE.fullmatch(line[len(prefix):])
+            if not named:
                 raise DiffError(f"{path}: the manifest line {_shown(line.strip())} names no cell")
+            cell, body = named.groups()
             if cell in blocks:
                 raise DiffError(f"{path}: the file comment carries two manifest lines of {cell}")
             blocks[cell] = _parsed(body, f"{path}: the manifest line of {cell}")
@@ -800,6 +803,11 @@ def causes(ma, mb, cell):
     netlist_a, netlist_b = ma["netlists"].get(cell), mb["netlists"].get(cell)
     if netlist_a != netlist_b:
         found.append(f"netlist of {cell} {_short(netlist_a)} -> {_short(netlist_b)}")
+
+    # A manifest written before blocks holds no header digest, which tells nothing of its header
+    header_a, header_b = ma.get("header"), mb.get("header")
+    if header_a and header_b and header_a != header_b:
+        found.append(f"header {_short(header_a)} -> {_short(header_b)}")
     for key, label in (("source", "bench source"), ("writer", "writer source"), ("ngspice", "ngspice")):
         if ma.get(key) != mb.get(key):
             found.append(f"{label} {_short(ma.get(key))} -> {_short(mb.get(key))}")
@@ -939,6 +947,7 @@ def _manifest_rows(a, b):
                         ("Bench source", lambda m: _short(m["source"])),
                         ("Writer source", lambda m: _short(m.get("writer")) or "not recorded"),
                         ("ngspice", lambda m: m["ngspice"]),
+                        ("Commit", lambda m: m.get("commit") or "not recorded"),
                         ("Flags", lambda m: "; ".join(m.get("flags", [])) or "none")):
         rows.append(f"| {label} | {_per_cell(a, pick)} | {_per_cell(b, pick)} |")
     return rows

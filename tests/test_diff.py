@@ -13,12 +13,16 @@ from pathlib import Path
 import pytest
 
 from vodrift import cli, diff
+from vodrift.inputs import below_root
+from vodrift.kits import adapter as kit_adapter
 from vodrift.liberty.writer import STAMP_PATTERN, STAMP_PREFIX
+from vodrift.measure import blocks, run
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "diff"
 SAMPLE = ROOT / "lib" / "sky130A" / "tt_025C_1v80_sample.lib"
 SAMPLE_RUN = SAMPLE.with_suffix(".run")
+OLD_RECORD = Path(__file__).parent / "fixtures" / "diff" / "tt_025C_1v80_sample.run"
 LATCH = "sky130_fd_sc_hd__dlxtn_1"
 GATE = "sky130_fd_sc_hd__sdlclkp_2"
 PS = 1e-12
@@ -307,6 +311,17 @@ def _changed(edit):
 ])
 def test_causes_name_exactly_the_fields_that_differ(edit, expected):
     assert diff.causes(MANIFEST, _changed(edit), LATCH) == expected
+
+
+def test_header_is_named_where_both_blocks_hold_its_digest():
+    first = _changed(lambda m: m.update(header="c" * 64))
+    second = _changed(lambda m: m.update(header="d" * 64))
+    assert diff.causes(first, second, LATCH) == ["header cccccccccccc -> dddddddddddd"]
+    assert diff.causes(second, first, LATCH) == ["header dddddddddddd -> cccccccccccc"]
+    assert diff.causes(first, first, LATCH) == []
+
+    # A manifest of one run for all its cells holds none
+    assert diff.causes(MANIFEST, second, LATCH) == [] and diff.causes(second, MANIFEST, LATCH) == []
 
 
 def test_many_files_held_by_one_manifest_are_counted_and_changed_ones_named():
@@ -813,3 +828,370 @@ def test_a_crash_is_no_shift(monkeypatch, capsys, command):
     monkeypatch.setattr(diff, "lines" if command == "diff" else "spread", broken)
     assert cli.main([command, str(CASES / "a"), str(CASES / "a")]) == 2
     assert "KeyError" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Libraries merged from one block per cell
+# -----------------------------------------------------------------------------
+
+FLOP = "sky130_fd_sc_hd__sedfxtp_4"
+MODELS = "libs.tech/combined/sky130.lib.spice"
+OLD_SOURCE = "45b70d8fffea"
+
+
+def _delayed(entry, picoseconds):
+    """A cell's results with every cell_rise and cell_fall value moved later."""
+    for group in entry["timing"]:
+        for table, values in group["tables"].items():
+            if table.startswith("cell_"):
+                group["tables"][table] = [[v + picoseconds * PS for v in row] if isinstance(row, list)
+                                          else row + picoseconds * PS for row in values]
+
+
+def _merged(folder, edit=None, later=None):
+    """Run folder, run record and library merged from blocks cut out of the old sample record.
+
+    edit(cell, manifest) changes the manifest of a cell's block, later
+    moves the delays of the named cells by the given picoseconds.
+    """
+    manifest = json.loads((OLD_RECORD / "manifest.json").read_text())
+    results = json.loads((OLD_RECORD / "results.json").read_text())
+    config = dict(manifest["config"], block=None, path=f"configs/{manifest['config']['name']}.toml")
+    adapter = kit_adapter(config["kit"])
+    root = str(adapter.pdk_root())
+    run_folder = folder / "run"
+    for cell in config["cells"]:
+        header = blocks.kit_header(config, adapter, [cell])
+        own = copy.deepcopy(manifest)
+        own.update(config=blocks.cell_config(config, cell), netlists={cell: manifest["netlists"][cell]},
+                   kit_root=root, files={below_root(path, [root]): digest for path, digest in manifest["files"].items()},
+                   header=run.header_digest(header, root), cell=cell, commit="unknown", decks={}, windows=[],
+                   run=f"vodrift run configs/{config['name']}.toml --cell {cell}")
+        if edit:
+            edit(cell, own)
+        entry = copy.deepcopy(results[cell])
+        if later and cell in later:
+            _delayed(entry, later[cell])
+        where = blocks.block_folder(run_folder, cell)
+        where.mkdir(parents=True)
+        (where / "manifest.json").write_text(json.dumps(own, indent=1))
+        (where / "header.json").write_text(json.dumps(header, indent=1))
+        (where / "results.json").write_text(json.dumps({cell: entry}, indent=1))
+    library = folder / "lib" / "sky130A" / "tt_025C_1v80_sample.lib"
+    blocks.merge(config, blocks.blocks_in(run_folder, config), library,
+                 records=[(run.record_folder(library), True), (run_folder, False)])
+    return {"run": run_folder, "record": run.record_folder(library), "library": library}
+
+
+def _only(cell, change):
+    return lambda name, manifest: change(manifest) if name == cell else None
+
+
+@pytest.fixture(scope="module")
+def merged(tmp_path_factory):
+    return _merged(tmp_path_factory.mktemp("merged"))
+
+
+def _copied(merged, tmp_path):
+    shutil.copytree(merged["run"].parent, tmp_path / "copy")
+    return {form: tmp_path / "copy" / path.relative_to(merged["run"].parent) for form, path in merged.items()}
+
+
+def _json_edit(path, edit):
+    data = json.loads(path.read_text())
+    edit(data)
+    path.write_text(json.dumps(data, indent=1))
+
+
+def _comment_edit(library, edit):
+    """A library with its file comment edited; the text stamp covers the lines after the comment alone."""
+    text = library.read_text()
+    end = text.index("*/\n")
+    library.write_text("\n".join(edit(text[:end].split("\n"))) + text[end:])
+
+
+def _block_line(cell):
+    return f" {blocks.BLOCK_MANIFEST_PREFIX}{cell}: "
+
+
+def _line_edit(library, cell, edit):
+    """A library whose manifest line of one block is edited as JSON."""
+    def edited(lines):
+        number = next(n for n, line in enumerate(lines) if line.startswith(_block_line(cell)))
+        manifest = json.loads(lines[number][len(_block_line(cell)):])
+        edit(manifest)
+        return lines[:number] + [_block_line(cell) + json.dumps(manifest, sort_keys=True)] + lines[number + 1:]
+    _comment_edit(library, edited)
+
+
+def _library_line_edit(library, edit):
+    prefix = " " + blocks.LIBRARY_MANIFEST_PREFIX
+
+    def edited(lines):
+        number = next(n for n, line in enumerate(lines) if line.startswith(prefix))
+        manifest = json.loads(lines[number][len(prefix):])
+        edit(manifest)
+        return lines[:number] + [prefix + json.dumps(manifest, sort_keys=True)] + lines[number + 1:]
+    _comment_edit(library, edited)
+
+
+def test_library_merged_from_blocks_diffs_clean_against_its_run_and_record(merged, capsys):
+    for a, b in (("run", "library"), ("record", "library"), ("run", "record")):
+        assert cli.main(["diff", str(merged[a]), str(merged[b])]) == 0, (a, b)
+        out, err = capsys.readouterr()
+        assert err == "" and len(out.splitlines()) == 1 and " 0 shifted past their tolerance, 0 arcs missing" in out
+    side = diff.load_side(merged["library"])
+    assert sorted(side.blocks) == sorted([LATCH, GATE])
+    assert side.manifest_of(GATE)["netlists"] == {GATE: side.blocks[GATE]["netlists"][GATE]}
+
+
+@pytest.mark.parametrize("form", ["library", "record", "run"])
+@pytest.mark.parametrize("change, cause", [
+    (lambda m: m.update(source="a" * 64), f"bench source {OLD_SOURCE} -> aaaaaaaaaaaa"),
+    (lambda m: m.update(ngspice="46"), "ngspice 45 -> 46"),
+    (lambda m: m["files"].update({MODELS: "8" * 64}), f"kit file {MODELS} hash c1c0e4950016 -> 888888888888"),
+])
+def test_a_field_of_one_block_is_named_for_that_cell_alone(merged, tmp_path, capsys, form, change, cause):
+    # Both cells move by 10 ps, and only the gate's block was made under another bench, ngspice or kit file
+    other = _merged(tmp_path, edit=_only(GATE, change), later={LATCH: 10.0, GATE: 10.0})
+    assert cli.main(["diff", str(merged[form]), str(other[form])]) == 1
+    out = capsys.readouterr().out.splitlines()
+    assert [line for line in out if line.startswith("CAUSES ")] == [
+        f"CAUSES {LATCH}: no manifest field differs", f"CAUSES {GATE}: {cause}"]
+    assert any(line.startswith(f"SHIFT {LATCH} ") for line in out)
+    assert any(line.startswith(f"SHIFT {GATE} ") for line in out)
+
+    # The other way round, the same cell alone
+    assert cli.main(["diff", str(other[form]), str(merged[form])]) == 1
+    heads = [line for line in capsys.readouterr().out.splitlines() if line.startswith("CAUSES ")]
+    assert heads[0] == f"CAUSES {LATCH}: no manifest field differs" and heads[1].startswith(f"CAUSES {GATE}: ")
+    assert heads[1] != f"CAUSES {GATE}: {cause}" and len(heads) == 2
+
+
+def test_old_record_diffs_against_a_library_merged_from_blocks(merged, tmp_path, capsys):
+    # The old record stands for one manifest of every cell, without an include tree
+    assert cli.main(["diff", str(OLD_RECORD), str(merged["library"])]) == 0
+    capsys.readouterr()
+    other = _merged(tmp_path, edit=_only(GATE, lambda m: m.update(source="a" * 64)), later={GATE: 10.0})
+    assert cli.main(["diff", str(OLD_RECORD), str(other["library"])]) == 1
+    out = capsys.readouterr().out.splitlines()
+    note = (f"the manifest of A (bench source {OLD_SOURCE}) holds no include tree as ngspice reads it, so only "
+            f"the kit files that both hold are compared")
+    assert [line for line in out if line.startswith("CAUSES ")] == [
+        f"CAUSES {GATE}: {note}, bench source {OLD_SOURCE} -> aaaaaaaaaaaa"]
+    assert not any(line.startswith(f"SHIFT {LATCH} ") for line in out)
+
+
+def test_report_gives_a_field_by_cell_where_the_blocks_differ(merged, tmp_path):
+    other = _merged(tmp_path, edit=_only(GATE, lambda m: m.update(source="a" * 64)), later={GATE: 10.0})
+    a, b = diff.load_side(merged["library"]), diff.load_side(other["library"])
+    tolerances = diff.load_tolerances()
+    path = tmp_path / "report.md"
+    diff.write_report(path, a, b, *diff.lines(a, b, tolerances), tolerances)
+    text = path.read_text().splitlines()
+    assert f"| Bench source | {OLD_SOURCE} | aaaaaaaaaaaa ({GATE}), {OLD_SOURCE} ({LATCH}) |" in text
+    assert "| ngspice | 45 | 45 |" in text and "| Commit | unknown | unknown |" in text
+    assert f"| {GATE} | bench source {OLD_SOURCE} -> aaaaaaaaaaaa |" in text
+    assert f"| {LATCH} | no manifest field differs |" in text
+
+
+def _block_side(cells, tables):
+    """A library side of hand-made blocks, one per cell."""
+    library = {"config": dict(copy.deepcopy(MANIFEST["config"]), cells=cells), "writer": MANIFEST["writer"],
+               "blocks": {cell: {} for cell in cells}}
+    own = {}
+    for cell in cells:
+        manifest = copy.deepcopy(MANIFEST)
+        manifest["config"]["cells"] = [cell]
+        manifest["netlists"] = {cell: MANIFEST["netlists"][cell]}
+        own[cell] = manifest
+    return diff.Side("A", "library", library, tables, blocks=own)
+
+
+@pytest.mark.parametrize("order", ["A", "B"])
+def test_cell_without_a_block_on_one_side_is_named(order):
+    gate_delay = (GATE, "GCLK", "CLK", "combinational", None, "cell_rise")
+    both = _block_side([LATCH, GATE], {DELAY: _one(DELAY, 100.0), gate_delay: _one(gate_delay, 200.0)})
+    latch = _block_side([LATCH], {DELAY: _one(DELAY, 100.0)})
+    a, b = (both, latch) if order == "A" else (latch, both)
+    found, counts = _found(a, b)
+    other = "B" if order == "A" else "A"
+    assert counts["missing"] == 1 and counts["out_of_tolerance"] == 0
+    assert found == [f"CAUSES {GATE}: no block of {GATE} in {other}",
+                     f"MISSING {GATE} GCLK CLK combinational cell_rise: in {order}, not in {other} (not among its "
+                     f"cells)"]
+
+
+def test_spread_takes_the_causes_of_each_block(merged, tmp_path, capsys):
+    # Another bench source is allowed between repeated runs, another ngspice is not
+    bench = _merged(tmp_path / "bench", edit=_only(LATCH, lambda m: m.update(source="a" * 64)))
+    report = tmp_path / "spread.md"
+    assert cli.main(["spread", str(merged["library"]), str(bench["library"]), "--report", str(report)]) == 0
+    assert f"| {bench['library']} | sky130A_tt_025C_1v80_sample | {OLD_SOURCE} ({GATE}), aaaaaaaaaaaa ({LATCH}) |" \
+        in report.read_text()
+    assert capsys.readouterr().err == ""
+
+    newer = _merged(tmp_path / "ngspice", edit=_only(LATCH, lambda m: m.update(ngspice="46")))
+    assert cli.main(["spread", str(merged["record"]), str(newer["record"])]) == 2
+    err = capsys.readouterr().err
+    assert "is no repeated run of" in err and err.strip().endswith(": ngspice 45 -> 46")
+
+
+def test_spread_names_a_block_without_include_tree(merged, tmp_path, capsys):
+    copied = _copied(merged, tmp_path)
+    _json_edit(copied["record"] / "cells" / LATCH / "manifest.json", lambda m: m.pop("kit_root"))
+    assert cli.main(["spread", str(merged["record"]), str(copied["record"])]) == 0
+    err = capsys.readouterr().err
+    assert err.count("holds no include tree") == 1 and f"the manifest of {LATCH} in {copied['record']}" in err
+
+
+# -----------------------------------------------------------------------------
+# Libraries merged from blocks: refused input
+# -----------------------------------------------------------------------------
+
+def _gate_line_twice(lines):
+    return lines + [line for line in lines if line.startswith(_block_line(GATE))]
+
+
+def _flop_line(lines):
+    latch = next(line for line in lines if line.startswith(_block_line(LATCH)))
+    return lines + [_block_line(FLOP) + latch[len(_block_line(LATCH)):].replace(LATCH, FLOP)]
+
+
+@pytest.mark.parametrize("edit, words", [
+    (_gate_line_twice, f"two manifest lines of {GATE}"),
+    (_flop_line, f"a manifest line of {FLOP}, which its library manifest does not name"),
+    (lambda lines: [line for line in lines if not line.startswith(_block_line(GATE))],
+     f"names {GATE}, but the file comment carries no manifest line of it"),
+    (lambda lines: [line.replace(_block_line(GATE), _block_line(GATE) + "{") for line in lines],
+     f"the manifest line of {GATE} is not JSON"),
+    (lambda lines: [line for line in lines if not line.startswith(" " + blocks.LIBRARY_MANIFEST_PREFIX)],
+     "carries no manifest line"),
+    (lambda lines: [line.replace(_block_line(GATE), _block_line("")) for line in lines], "names no cell"),
+    (lambda lines: [line.replace(_block_line(GATE), _block_line(GATE)[:-2] + " ") for line in lines],
+     "names no cell"),
+    (lambda lines: lines + [line for line in lines if line.startswith(" " + blocks.LIBRARY_MANIFEST_PREFIX)],
+     "carries 2 manifest lines, not one"),
+])
+def test_library_with_a_wrong_block_line_is_refused(merged, tmp_path, capsys, edit, words):
+    library = _copied(merged, tmp_path)["library"]
+    _comment_edit(library, edit)
+    _refused(capsys, ["diff", str(merged["library"]), str(library)], library, words)
+
+
+@pytest.mark.parametrize("command", ["diff", "spread"])
+@pytest.mark.parametrize("edit, name", [
+    (lambda m: m["config"].update(cells=[LATCH, GATE]), "config.cells must be"),
+    (lambda m: m["config"].update(cells=[GATE]), "config.cells must be"),
+    (lambda m: m.update(cell=GATE), "cell must be"),
+    (lambda m: m.update(ngspice=45), "ngspice"),
+    (lambda m: m.update(source="6" * 12), "source"),
+    (lambda m: m.pop("netlists"), "netlists"),
+    (lambda m: m.update(files=sorted(m["files"])), "files"),
+    (lambda m: m["config"].update(vdd="1.8"), "config.vdd"),
+    (lambda m: m.update(simulator_options={"delay": None}), "simulator_options"),
+    (lambda m: m.update(header="a9764a5074c9"), "header"),
+])
+def test_block_manifest_of_the_wrong_shape_is_refused(merged, tmp_path, capsys, command, edit, name):
+    copied = _copied(merged, tmp_path)
+    _line_edit(copied["library"], LATCH, edit)
+    _refused(capsys, [command, str(merged["library"]), str(copied["library"])],
+             f"{copied['library']} (manifest of {LATCH})", name)
+    for form in ("record", "run"):
+        block = copied[form] / "cells" / LATCH / "manifest.json"
+        _json_edit(block, edit)
+        _refused(capsys, [command, str(merged[form]), str(copied[form])], block, name)
+
+
+@pytest.mark.parametrize("edit, name", [
+    (lambda m: m["config"].pop("cells"), "no config.cells"),
+    (lambda m: m["config"].update(cells=[GATE, GATE]), f"names {GATE} twice"),
+    (lambda m: m["config"].update(sample=["D_setup_rise"]), "config.sample"),
+    (lambda m: m["config"].update(leave_out="none"), "config.leave_out"),
+    (lambda m: m["config"].pop("kit"), "no config.kit"),
+    (lambda m: m.pop("blocks"), "no blocks"),
+    (lambda m: m["blocks"].pop(GATE), f"no block of {GATE}, which config.cells names"),
+    (lambda m: m["blocks"].update({FLOP: {}}), f"blocks.{FLOP} is the block of a cell"),
+    (lambda m: m.update(writer="7"), "writer"),
+])
+def test_library_manifest_of_the_wrong_shape_is_refused(merged, tmp_path, capsys, edit, name):
+    copied = _copied(merged, tmp_path)
+    assert cli.main(["diff", str(copied["record"]), str(copied["library"])]) == 0
+    capsys.readouterr()
+    _library_line_edit(copied["library"], edit)
+    _refused(capsys, ["diff", str(copied["library"]), str(merged["library"])], copied["library"], name)
+    _json_edit(copied["record"] / "manifest.json", edit)
+    _refused(capsys, ["diff", str(copied["record"]), str(merged["library"])], copied["record"] / "manifest.json",
+             name)
+
+
+def test_blocks_never_merged_are_refused(merged, tmp_path, capsys):
+    copied = _copied(merged, tmp_path)
+    for form in ("run", "record"):
+        (copied[form] / "manifest.json").unlink()
+        _refused(capsys, ["diff", str(copied[form]), str(merged["library"])], copied[form],
+                 "never merged into a library; run 'vodrift write CONFIG --run")
+
+
+def test_named_cell_without_block_manifest_is_refused(merged, tmp_path, capsys):
+    copied = _copied(merged, tmp_path)
+    for form in ("run", "record"):
+        (copied[form] / "cells" / GATE / "manifest.json").unlink()
+        _refused(capsys, ["diff", str(merged["library"]), str(copied[form])], copied[form] / "manifest.json",
+                 f"names {GATE}, but {copied[form] / 'cells' / GATE} holds no block manifest")
+
+
+def test_block_of_a_cell_the_record_does_not_name_is_refused(merged, tmp_path, capsys):
+    copied = _copied(merged, tmp_path)
+    for form in ("run", "record"):
+        shutil.copytree(copied[form] / "cells" / LATCH, copied[form] / "cells" / FLOP)
+
+    # A run folder keeps the blocks of cells that its configuration dropped, so only the record is refused
+    extra = copied["record"] / "cells" / FLOP
+    _refused(capsys, ["diff", str(copied["record"]), str(merged["library"])], extra,
+             f"the block of {FLOP}, which {copied['record'] / 'manifest.json'} does not name")
+    assert cli.main(["diff", str(copied["run"]), str(merged["library"])]) == 0
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda r: r.update({GATE: r.pop(LATCH)}), f"holds {GATE}, not the results of {LATCH} alone"),
+    (lambda r: r.update({GATE: r[LATCH]}), f"holds {LATCH}, {GATE}, not the results of {LATCH} alone"),
+    (lambda r: r.pop(LATCH), f"holds no cell, not the results of {LATCH} alone"),
+    (lambda r: r[LATCH].update(timing=None), f"{LATCH}.timing must be a list"),
+])
+def test_block_results_of_another_cell_are_refused(merged, tmp_path, capsys, edit, words):
+    copied = _copied(merged, tmp_path)
+    for form in ("run", "record"):
+        results = copied[form] / "cells" / LATCH / "results.json"
+        _json_edit(results, edit)
+        _refused(capsys, ["diff", str(merged["library"]), str(copied[form])], results, words)
+
+
+def test_library_manifest_in_a_folder_without_blocks_is_refused(merged, tmp_path, capsys):
+    copied = _copied(merged, tmp_path)
+    shutil.rmtree(copied["run"] / "cells")
+    _refused(capsys, ["diff", str(copied["run"]), str(merged["library"])], copied["run"] / "manifest.json",
+             "the manifest of a library merged from blocks")
+
+
+# -----------------------------------------------------------------------------
+# A run of the latch point, merged from its block
+# -----------------------------------------------------------------------------
+
+def test_run_of_one_block_diffs_clean_against_its_library_and_record(tmp_path, capsys):
+    config = ROOT / "configs" / "faults" / "sky130A_tt_025C_1v80_latch_point.toml"
+    folder, base = tmp_path / "run", tmp_path / "lib"
+    assert cli.main(["run", str(config), "--run-dir", str(folder), "--lib-dir", str(base), "--workers", "2"]) == 0
+    library = base / "sky130A" / "tt_025C_1v80_latch_point.lib"
+    record = run.record_folder(library)
+    capsys.readouterr()
+    for a, b in ((folder, library), (record, library), (folder, record)):
+        assert cli.main(["diff", str(a), str(b)]) == 0, (a, b)
+        out, err = capsys.readouterr()
+        assert err == "" and "5 entries compared, 0 shifted past their tolerance, 0 arcs missing" in out
+
+    # The block's own manifest, as the merge carried it into the library
+    side = diff.load_side(library)
+    assert side.kind == "library" and list(side.blocks) == [LATCH]
+    assert side.blocks[LATCH]["ngspice"] == json.loads((folder / "cells" / LATCH / "manifest.json").read_text())[
+        "ngspice"]

@@ -864,9 +864,9 @@ def _merged(folder, edit=None, later=None):
         header = blocks.kit_header(config, adapter, [cell])
         own = copy.deepcopy(manifest)
         own.update(config=blocks.cell_config(config, cell), netlists={cell: manifest["netlists"][cell]},
-                   kit_root=root, files={below_root(path, [root]): digest for path, digest in manifest["files"].items()},
-                   header=run.header_digest(header, root), cell=cell, commit="unknown", decks={}, windows=[],
-                   run=f"vodrift run configs/{config['name']}.toml --cell {cell}")
+                   kit_root=root, header=run.header_digest(header, root), cell=cell, commit="unknown", decks={},
+                   windows=[], run=f"vodrift run configs/{config['name']}.toml --cell {cell}",
+                   files={below_root(path, [root]): digest for path, digest in manifest["files"].items()})
         if edit:
             edit(cell, own)
         entry = copy.deepcopy(results[cell])

@@ -145,3 +145,51 @@ def test_report_lists_the_whole_library_per_kind(tmp_path):
     assert "in 300 transients, 2.50 per point" in text
     assert "| C | search | 2 | 80 | 220 | 2.75 | 50 |" in text
     assert "| C | window | 1 | 40 | 80 | 2.00 | 20 |" in text
+
+
+# -----------------------------------------------------------------------------
+# Runs merged from blocks
+# -----------------------------------------------------------------------------
+
+def _unseen_of_cell(folder, cell, cpu, points, source):
+    check = folder / "cells" / cell / "unseen"
+    check.mkdir(parents=True)
+    (check / "stats.json").write_text(json.dumps({**_stats(cpu), "cells": {cell: {"kinds": {}}}}))
+    (check / "unseen.csv").write_text("cell,pin\n" + "".join(f"{cell},D\n" for _ in range(points)))
+    (check / "manifest.json").write_text(json.dumps({"source": source}))
+
+
+def test_unseen_checks_of_each_cell_add_up(tmp_path):
+    from vodrift import cli
+    _unseen_of_cell(tmp_path, "gate", 300.0, 5, "a" * 64)
+    _unseen_of_cell(tmp_path, "latch", 100.0, 2, "a" * 64)
+    stats, points, source = cli._library_unseen(tmp_path)
+    assert (stats["cpu"], stats["transients"], points, source) == (400.0, 200, 7, "a" * 12)
+    assert set(stats["cells"]) == {"gate", "latch"}
+
+
+def test_unseen_checks_of_other_bench_sources_fail(tmp_path):
+    from vodrift import cli
+    _unseen_of_cell(tmp_path, "gate", 300.0, 5, "a" * 64)
+    _unseen_of_cell(tmp_path, "latch", 100.0, 2, "b" * 64)
+    with pytest.raises(ValueError, match="other bench sources"):
+        cli._library_unseen(tmp_path)
+
+
+def test_run_without_an_unseen_check_fails(tmp_path):
+    from vodrift import cli
+    with pytest.raises(FileNotFoundError, match="no unseen check"):
+        cli._library_unseen(tmp_path)
+
+
+@pytest.mark.parametrize("sources, expected", [(["a" * 64, "a" * 64], "a" * 12), (["a" * 64, "b" * 64], None)])
+def test_bench_source_of_a_merged_run_is_that_of_every_block(tmp_path, sources, expected):
+    from vodrift import cli
+    from vodrift.config import ConfigError
+    blocks = {f"cell{n}": {"source": source} for n, source in enumerate(sources)}
+    (tmp_path / "manifest.json").write_text(json.dumps({"config": {}, "blocks": blocks}))
+    if expected is None:
+        with pytest.raises(ConfigError, match="other bench sources"):
+            cli._run_source(tmp_path)
+    else:
+        assert cli._run_source(tmp_path) == expected

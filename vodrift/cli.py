@@ -304,6 +304,43 @@ def command_budget(arguments):
 # vodrift speed
 # -----------------------------------------------------------------------------
 
+def _run_source(folder):
+    """Bench source of a run: of its one manifest, or of every block its library was merged from."""
+    manifest = json.loads((folder / "manifest.json").read_text())
+    if "blocks" in manifest:
+        sources = sorted({block["source"][:12] for block in manifest["blocks"].values()})
+        if len(sources) != 1:
+            raise ConfigError(f"{folder}: the blocks were run from other bench sources {sources}")
+        return sources[0]
+    return manifest["source"][:12]
+
+
+def _library_unseen(folder):
+    """Statistics, point count and bench source of a run's unseen check, whole or cell by cell."""
+    from vodrift import speed
+    whole = folder / "unseen"
+    if (whole / "stats.json").is_file():
+        return (speed.load_stats(whole / "stats.json"), speed.unseen_points(whole / "unseen.csv"),
+                json.loads((whole / "manifest.json").read_text())["source"][:12])
+    checks = sorted((folder / "cells").glob("*/unseen/stats.json"))
+    if not checks:
+        raise FileNotFoundError(f"{whole}: no unseen check of the run, whole or by cell")
+    stats = {"decks": 0, "transients": 0, "cpu": 0.0, "wall_seconds": 0.0, "cells": {}}
+    points = 0
+    sources = set()
+    for path in checks:
+        own = speed.load_stats(path)
+        for key in ("decks", "transients", "cpu", "wall_seconds"):
+            stats[key] += own[key]
+        stats["cells"].update(own["cells"])
+        stats["workers"] = own["workers"]
+        points += speed.unseen_points(path.parent / "unseen.csv")
+        sources.add(json.loads((path.parent / "manifest.json").read_text())["source"][:12])
+    if len(sources) != 1:
+        raise ValueError(f"{folder}: the cells' unseen checks were run from other bench sources {sorted(sources)}")
+    return stats, points, sources.pop()
+
+
 def command_speed(arguments):
     from vodrift import speed
     configs = [load_config(arguments.old), load_config(arguments.new)]
@@ -313,8 +350,7 @@ def command_speed(arguments):
         folder = run_folder(config)
         stats[(config["name"], "run")] = speed.load_stats(folder / "stats.json")
         stats[(config["name"], "unseen")] = speed.load_stats(folder / "unseen" / "stats.json")
-        manifest = json.loads((folder / "manifest.json").read_text())
-        sources.append(manifest["source"][:12])
+        sources.append(_run_source(folder))
     if len(set(sources)) != 1:
         raise ConfigError(f"the two runs were made from other bench sources {sources}")
     libraries = [library_path(config, arguments.lib_dir) for config in configs]
@@ -323,13 +359,11 @@ def command_speed(arguments):
     library = None
     if arguments.library:
         whole = load_config(arguments.library)
-        folder = run_folder(whole) / "unseen"
         try:
-            library = (whole["name"], speed.load_stats(folder / "stats.json"),
-                       speed.unseen_points(folder / "unseen.csv"))
-            source = json.loads((folder / "manifest.json").read_text())["source"][:12]
+            unseen_stats, points, source = _library_unseen(run_folder(whole))
         except (OSError, ValueError) as error:
             raise ConfigError(f"no unseen check of {whole['name']} to report: {error}") from None
+        library = (whole["name"], unseen_stats, points)
         where += f" The unseen check of `{whole['name']}` was run from bench source {source}."
     factor = speed.report(arguments.report, configs[0]["name"], configs[1]["name"], stats, differences, where,
                           library)

@@ -93,7 +93,7 @@ The diff keys every table entry by cell, pin, related pin, timing type, `when`, 
 | pulse width (`min_pulse_width`) | 1 ps | none |
 | pin capacitance | 0.001 fF | 0.5% |
 
-The lines of each cell are printed together, and each run of consecutive cells with the same causes is headed by one `CAUSES` line that names the cells and lists the causes. The causes are every manifest field that differs between the two runs: corner, supply, temperature, model extrapolation where one run lies outside -40 to 125 C, each simulator option, each kit file by its path below the kit root and its hash (the kit's netlist, Liberty and spinit files, ngspice's own spinit, and every file that ngspice opens for the model library), the kit root itself where the two runs read kits in different folders, the netlist hash of the entry's cell, the bench and writer source hashes and the ngspice version. Each point is given with its axes: input slew and load for delays and slews, related and constrained slew for setup and hold, and slew for pulse widths. An arc's condition is named only where it has one. A table that a configuration's `leave_out` keeps out of its library is dropped from its run as well. An arc that one run holds and the other does not is always printed, with the reason where the other run records one (a cell it does not hold, a `leave_out` of its configuration, a failed point). A sample run covers the tables of its sample alone, so an entry outside them, other cells included, is not compared and only counted. The files that ngspice opens are found as ngspice 45 finds them. It reads a library file whole, so the includes of every section are opened. A relative name is looked up in the working folder and in the folder of every file read before it, ahead of the including file's own folder, and a library is read beside its real path, links resolved, while an included file is read beside the path that named it. `tests/test_includes.py` holds this walk to the files that ngspice opened under `strace`, on the kit, on a linked copy of it and on small cases with links. A manifest written before kit files were keyed below the kit root is named once as holding no include tree, and only the kit files that both manifests hold are compared. The last line of standard output gives the counts. The command exits with 1 when it prints a `SHIFT`, `MISSING` or `UNCOVERED` line. It exits with 2, with one line on standard error naming the file and the field, on a missing or garbled run, a field of the wrong shape, an index that does not increase strictly, or a library whose text no longer matches its SHA-256 stamp, and with 2 and the traceback where the comparison itself stops on an error.
+The lines of each cell are printed together, and each run of consecutive cells with the same causes is headed by one `CAUSES` line that names the cells and lists the causes. Every block carries its own manifest, so the causes of a cell are taken from the manifests of that cell's blocks in the two runs: a cell built again under another bench source, ngspice version or kit files is named with that cause, and the cells whose blocks agree are not. The causes are every manifest field that differs between the two blocks: corner, supply, temperature, model extrapolation where one run lies outside -40 to 125 C, each simulator option, each kit file by its path below the kit root and its hash (the kit's netlist, Liberty and spinit files, ngspice's own spinit, and every file that ngspice opens for the model library), the kit root itself where the two runs read kits in different folders, the netlist hash of the cell, the hash of its header where both blocks record one, the bench and writer source hashes and the ngspice version. The diff reads a run folder or run record with its `cells/` folder, or a library whose file comment carries one `Manifest of CELL` line per block, and takes the cells, sample, blocks and `leave_out` of the whole library from the library's own manifest. A run folder keeps the blocks of cells that its configuration dropped, and these are not read. A run folder, record or library written before blocks holds one manifest for all its cells, which stands for the manifest of every block. The Markdown report gives a field once where every block of a run agrees, and by cell where they differ. Each point is given with its axes: input slew and load for delays and slews, related and constrained slew for setup and hold, and slew for pulse widths. An arc's condition is named only where it has one. A table that a configuration's `leave_out` keeps out of its library is dropped from its run as well. An arc that one run holds and the other does not is always printed, with the reason where the other run records one (a cell it does not hold, a `leave_out` of its configuration, a failed point). A sample run covers the tables of its sample alone, so an entry outside them, other cells included, is not compared and only counted. The files that ngspice opens are found as ngspice 45 finds them. It reads a library file whole, so the includes of every section are opened. A relative name is looked up in the working folder and in the folder of every file read before it, ahead of the including file's own folder, and a library is read beside its real path, links resolved, while an included file is read beside the path that named it. `tests/test_includes.py` holds this walk to the files that ngspice opened under `strace`, on the kit, on a linked copy of it and on small cases with links. A manifest written before kit files were keyed below the kit root is named once as holding no include tree, and only the kit files that both manifests hold are compared. The last line of standard output gives the counts. The command exits with 1 when it prints a `SHIFT`, `MISSING` or `UNCOVERED` line. It exits with 2, with one line on standard error naming the file and the field, on a missing or garbled run, a field of the wrong shape, an index that does not increase strictly, a library whose text no longer matches its SHA-256 stamp, two manifest lines of one cell, a block manifest of a cell that the library manifest does not name or a named cell without one, a block whose configuration or results hold another cell, a record that holds the block of a cell it does not name, and a folder of blocks that were never merged (`vodrift write CONFIG --run FOLDER` merges them). It exits with 2 and the traceback where the comparison itself stops on an error.
 
 A configuration can cut a sample table to a block of its grid with `[block.CELL]`, `TABLE = {rows = [FIRST, LAST], columns = [FIRST, LAST]}` in grid indices from 0. Only the block's points are simulated, and the table is written with the block's own index values. A block that reaches past the grid is refused. The latch fault below builds two tables at one point each this way.
 

@@ -366,3 +366,14 @@ def test_unseen_check_of_a_table_without_an_interval_fails(built, monkeypatch, c
     assert runner.check_unseen(config, built / "lib" / "sky130A" / f"{STEM}.lib", built / "run" / "cells" / LATCH,
                                1) == 1
     assert "no unseen points can be placed" in capsys.readouterr().err
+
+
+def test_record_written_over_a_record_of_one_run_holds_the_blocks_alone(built, tmp_path):
+    record = tmp_path / "sky130A" / f"{STEM}.run"
+    record.mkdir(parents=True)
+    for name in ("results.json", "stats.json"):
+        (record / name).write_text("{}")
+    (record / "cells" / "sky130_fd_sc_hd__gone").mkdir(parents=True)
+    assert cli.main(["write", str(POINT), "--run", str(_record(built)), "--lib-dir", str(tmp_path)]) == 0
+    assert sorted(path.name for path in record.iterdir()) == ["cells", "header.json", "manifest.json"]
+    assert [path.name for path in (record / "cells").iterdir()] == [LATCH]

@@ -346,9 +346,12 @@ def write_record(record, config, blocks, header, writer, prune=True):
     record = Path(record)
     held = record / BLOCKS
     record.mkdir(parents=True, exist_ok=True)
-    if prune and held.is_dir():
+    if prune:
+        # A record made before blocks held one run's results, which no block describes
+        for name in ("results.json", "stats.json"):
+            (record / name).unlink(missing_ok=True)
         named = {block["cell"] for block in blocks}
-        for folder in held.iterdir():
+        for folder in held.iterdir() if held.is_dir() else ():
             if folder.name not in named:
                 shutil.rmtree(folder)
     for block in blocks:

@@ -80,16 +80,22 @@ def test_committed_library_is_unedited(path):
     check_stamp(path.read_text())
 
 
+BLOCK = re.compile(r"^ Block (\S+): vodrift run configs/(\S+)\.toml --cell (\S+), commit (\S+), ngspice \S+, "
+                   r"bench source ([0-9a-f]{12})$", re.M)
+
+
 @pytest.mark.parametrize("path", LIBRARIES, ids=lambda p: p.name)
-def test_committed_library_and_its_report_name_one_source(path):
-    # make libs writes the library and its unseen report from one run
+def test_each_block_of_a_committed_library_and_its_report_name_one_run(path):
+    # make libs writes a cell's block and its unseen report from one run
     config = f"{path.parent.name}_{path.stem}"
-    report = ROOT / "reports" / f"unseen_{config}.md"
-    assert report.is_file(), f"{report} is missing"
-    named = SOURCE.findall(path.read_text().split("*/")[0])
-    assert len(named) == 1
-    assert SOURCE.findall(report.read_text()) == named
-    assert f"Run: vodrift run configs/{config}.toml" in path.read_text()
+    blocks = BLOCK.findall(path.read_text().split("*/")[0])
+    assert blocks
+    for cell, named_config, option, commit, source in blocks:
+        assert named_config == config and option == cell
+        report = ROOT / "reports" / "unseen" / config / f"{cell}.md"
+        assert report.is_file(), f"{report} is missing"
+        text = report.read_text()
+        assert SOURCE.findall(text) == [source] and f"commit {commit}." in text, report
 
 
 def test_edited_library_fails_its_stamp():

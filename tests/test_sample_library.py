@@ -25,10 +25,23 @@ def _flat(values):
     return [v for row in values for v in row] if isinstance(values[0], list) else list(values)
 
 
+# The scan flop has no typical library yet, so its sample is held by signoff's rebuilt check alone
+NOT_IN_FULL = {"sky130_fd_sc_hd__sedfxtp_4"}
+
+
+def test_cells_outside_the_full_library_stand_on_the_list():
+    held = {table["cell"] for table in read_timing_tables(FULL)}
+    sampled = {table["cell"] for table in read_timing_tables(SAMPLE)}
+    assert sampled - held == NOT_IN_FULL
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for cell in NOT_IN_FULL:
+        assert f"sky130:liberty:{cell}/tt_025C_1v80/present  not built yet" in pending
+
+
 def test_sample_tables_equal_the_full_library():
     # The sample is what CI rebuilds, so each of its tables must be the committed one
     full = {_key(t): t for t in read_timing_tables(FULL)}
-    sample = read_timing_tables(SAMPLE)
+    sample = [table for table in read_timing_tables(SAMPLE) if table["cell"] not in NOT_IN_FULL]
     assert sample
     for table in sample:
         other = full.get(_key(table))
@@ -41,6 +54,8 @@ def test_sample_tables_equal_the_full_library():
 def test_sample_capacitances_equal_the_full_library():
     full = read_pin_capacitances(FULL)
     for cell, pins in read_pin_capacitances(SAMPLE).items():
+        if cell in NOT_IN_FULL:
+            continue
         for pin, values in pins.items():
             for key, value in values.items():
                 if value is not None:

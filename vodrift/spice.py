@@ -2,6 +2,7 @@
 # vodrift/spice.py : ngspice worker pool and result parsing
 # -----------------------------------------------------------------------------
 
+import functools
 import hashlib
 import json
 import math
@@ -38,6 +39,7 @@ class SpiceError(RuntimeError):
     pass
 
 
+@functools.lru_cache(maxsize=None)
 def ngspice_version():
     try:
         out = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout

@@ -64,13 +64,21 @@ def identity(config):
 
 
 def commit():
-    """The commit of the bench's tree, with '-dirty' where it holds changes, or 'unknown'."""
+    """The commit of the bench, with '-dirty' where a bench, writer or configuration file differs from it.
+
+    Generated libraries, records and reports do not count, because a run writes them into the tree.
+    """
+    paths = [*run.BENCH_SOURCES, *run.WRITER_SOURCES, "configs"]
     try:
-        out = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=ROOT,
-                             capture_output=True, text=True, timeout=60)
+        head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              timeout=60)
+        changed = subprocess.run(["git", "status", "--porcelain", "--", *paths], cwd=ROOT, capture_output=True,
+                                 text=True, timeout=60)
     except (OSError, subprocess.TimeoutExpired):
         return "unknown"
-    return out.stdout.strip() if out.returncode == 0 and out.stdout.strip() else "unknown"
+    if head.returncode != 0 or changed.returncode != 0 or not head.stdout.strip():
+        return "unknown"
+    return head.stdout.strip() + ("-dirty" if changed.stdout.strip() else "")
 
 
 # -----------------------------------------------------------------------------

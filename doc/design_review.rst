@@ -264,7 +264,7 @@ are listed in the following table, most severe first.
      - High
      - Constraint grids are 11 by 11 (each interval of the 6 by 6 grid is
        halved geometrically), the same for every configuration of the kit.
-     - reports/unseen_sky130A_tt_025C_1v80.md.
+     - reports/unseen/sky130A_tt_025C_1v80/.
    * - T4
      - Unseen points taken only crossed between grid lines never test a
        point on a grid line, where bilinear lookup is linear in one axis and
@@ -318,7 +318,7 @@ library, not by a review of the plan.
        the interval that holds the crossing. The table is written again and
        its leave-out is removed.
      - reports/unseen_sky130A_tt_025C_1v80_before_leave_out.md (the check
-       that found it), reports/unseen_sky130A_tt_025C_1v80.md (the check
+       that found it), reports/unseen/sky130A_tt_025C_1v80/ (the check
        after the fix) and tests/test_second_simulation.py.
    * - U2
      - A GATE_N to Q transient of dlxtn_1 at a 1.269 ns slew stopped at
@@ -329,7 +329,7 @@ library, not by a review of the plan.
        the largest step, which clears this case. A second stop fails the
        point.
      - tests/test_spice.py (the repeat and the failure after it) and
-       reports/unseen_sky130A_tt_025C_1v80.md, where the point passes.
+       reports/unseen/sky130A_tt_025C_1v80/, where the point passes.
 
    * - U3
      - A cell file with ``constraint_load = true``, ``nan`` or ``inf`` was
@@ -699,7 +699,7 @@ of it was made.
        with sdlclkp_2 alone, and stands on signoff/pending with its 31.5%.
        Characterising an extracted netlist of the kit's layout, judged
        against the 10% for extracted netlists, is not built.
-     - signoff run of the three libraries, reports/unseen_sky130A_ss_100C_1v60.md.
+     - signoff run of the three libraries, reports/unseen/sky130A_ss_100C_1v60/.
    * - F6
      - One table of every kind of sedfxtp_4 at tt took 7.4 s of deck time
        per search point, 4.85 transients of 1.52 s each, with 2 workers while
@@ -731,7 +731,7 @@ of it was made.
        interval, as U1 added for dlxtn_1, changes the cell file and so
        every sdlclkp_2 library, and is left for the next rebuild of them.
      - reports/unseen_sky130A_ff_n40C_1v95_before_leave_out.md (the check
-       that found it) and reports/unseen_sky130A_ff_n40C_1v95.md.
+       that found it) and reports/unseen/sky130A_ff_n40C_1v95/.
    * - F9
      - The step study at the other corners (W7): at ff, 5 of 56 constraint
        corners move by 0.117 to 0.164 ps from a 0.25 ps step, the GATE and
@@ -1050,7 +1050,7 @@ are listed in the following table with their repairs.
      - None in this step, where every library is written by one run of all
        its cells. Each cell block takes its own manifest with the runs per
        cell (design review of the amended plan, A2).
-     - Not built yet.
+     - Built with the blocks per cell, section 11 (A2).
    * - D7
      - A run that stops after it has written its manifest leaves the last
        run's ``results.json`` beside it, and the diff reads the pair as one
@@ -1491,3 +1491,117 @@ its fix and the test that holds it.
        tests/test_spice.py::test_transient_aborted_in_a_control_loop_fails_its_point,
        tests/test_constraint_search.py::test_trial_aborted_near_its_end_fails_the_point,
        tests/test_spice_parse.py and tests/test_convergence.py
+
+11. Blocks per cell
+===================
+
+Each cell of a configuration is now built as a block of its own, and the
+library is merged from one block per cell. The review of the amended plan
+asked for this in A2. The cases found while building it are listed with A2 in
+the following table. The committed tt, ss and ff libraries and the CI sample
+were built again from blocks by ``make libs`` at 532ac69. The tt and ff
+libraries hold every entry of the libraries they replace, byte for byte below
+the file comment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - A2
+     - A cell built alone under a newer bench source is merged into a library
+       whose one manifest and header describe another run, so the diff
+       blames corner, supply and temperature for a shift that the bench
+       change made. An ngspice upgrade between runs, or a writer change that
+       reaches only the rebuilt cell, is hidden the same way.
+     - High
+     - Each block carries its own manifest (bench and writer source, commit,
+       deck hashes, every file ngspice read, header hash, ngspice version,
+       options), and the library's comment carries each block's manifest.
+       The diff takes each cell's causes from its own blocks. A merge
+       refuses a block of another header or other settings, a missing cell
+       and a cell given twice, and writes every block again with the current
+       writer. The read-back key holds every file read and the ngspice
+       version.
+     - tests/test_blocks.py (merge and freshness);
+       tests/test_diff.py::test_a_field_of_one_block_is_named_for_that_cell_alone,
+       tests/test_diff.py::test_report_gives_a_field_by_cell_where_the_blocks_differ,
+       tests/test_diff.py::test_spread_takes_the_causes_of_each_block
+   * - P1
+     - A deck names its netlist by its absolute path in the run folder, so a
+       hash of the deck text differs from one clone to the next, and
+       ``make libs`` in a fresh clone would simulate every cell again.
+     - High
+     - A block keeps a hash of each deck with the run folder's path taken
+       out. The files that the deck reads are hashed apart, keyed below the
+       kit root.
+     - tests/test_blocks.py::test_unchanged_block_is_kept_without_ngspice
+       (a block built in one folder judged from another)
+   * - P2
+     - The searches on a standing output are written from the slowest delay
+       that window decks measure, so their decks cannot be generated without
+       a simulation, and a freshness check that only generates decks could
+       not judge them.
+     - Medium
+     - The block keeps the window delays. The window decks are compared
+       first, and only when every one is the same are the searches generated
+       from the kept windows and compared.
+     - tests/test_blocks.py::test_window_decks_and_their_recorded_windows_decide_the_searches
+   * - P3
+     - ``vodrift update`` checks a rebuilt cell's unseen points, and a
+       table of one point (the latch fault's configuration) has no interval.
+       The check stopped with a traceback.
+     - Low
+     - The check fails with one line naming the table.
+     - tests/test_blocks.py::test_unseen_check_of_a_table_without_an_interval_fails
+   * - P4
+     - A record written over a record of one run kept that run's
+       ``results.json`` beside the blocks that no longer match it.
+     - Medium
+     - A record takes the merge's manifest, header and blocks alone.
+     - tests/test_blocks.py::test_record_written_over_a_record_of_one_run_holds_the_blocks_alone
+   * - P5
+     - A block named its commit with ``-dirty`` wherever the tree held
+       changes, which ``make libs`` makes itself when it writes libraries and
+       reports, so blocks built after the first configuration named a dirty
+       tree.
+     - Low
+     - Only a change to a bench, writer or configuration file marks the
+       commit. The libraries were built again from a clean commit.
+     - tests/test_provenance.py::test_each_block_of_a_committed_library_and_its_report_name_one_run
+   * - P6
+     - ``vodrift speed`` read the bench source from a run folder's one
+       manifest, which a merged run no longer holds, and the unseen check of
+       the whole typical library is now run cell by cell.
+     - Low
+     - The source is taken from every block and must be one. The unseen
+       checks of the cells are added up.
+     - tests/test_speed.py::test_unseen_checks_of_each_cell_add_up,
+       tests/test_speed.py::test_bench_source_of_a_merged_run_is_that_of_every_block
+   * - P7
+     - At ss, 4 entries of sdlclkp_2 differ by 0.25 ps between the committed
+       library of b9b2d0b and the blocks (GATE setup_rising fall_constraint,
+       GATE hold_rising rise_constraint, SCE setup_rising rise_constraint,
+       SCE hold_rising rise_constraint). The code of b9b2d0b run again gave
+       the committed entries and that of 74f896e the new ones, so the search
+       and window changes between them moved these boundaries, which the ss
+       library had not been built with. The claim that a written value
+       depends on the pass boundary alone is not shown for these entries.
+       The cause within those changes was not isolated.
+     - Low
+     - None. Each shift is one search step, within the diff's 1 ps
+       constraint tolerance and the 2 ps bound, and the ss library now holds
+       the values of today's bench.
+     - ``vodrift run configs/sky130A_ss_100C_1v60.toml`` on the code of
+       b9b2d0b and of 74f896e, each library compared below its file comment
+       with the committed ones.
+   * - P8
+     - Each block's manifest in the library's comment lists every file that
+       ngspice read, so the ff library grew from 52 to 112 kB.
+     - Low
+     - None. The diff of two libraries needs each cell's files.
+     - None.

@@ -177,3 +177,40 @@ def test_budget_command_takes_the_cost_of_one_cell_only(tmp_path, monkeypatch, c
     assert cli.main(["budget", str(config), "--cost", str(two), "--report", str(tmp_path / "budget.md")]) == 2
     assert "--cost takes a configuration of one cell" in capsys.readouterr().err
     assert not (tmp_path / "budget.md").exists()
+
+
+# -----------------------------------------------------------------------------
+# Unseen checks cell by cell
+# -----------------------------------------------------------------------------
+
+def _cell_check(folder, cell, seconds, read_back=0):
+    check = folder / "cells" / cell / "unseen"
+    check.mkdir(parents=True)
+    stats = {"decks": len(seconds), "transients": 3 * len(seconds), "seconds": sum(seconds), "read_back": read_back,
+             "deck_seconds": list(seconds), "cells": {cell: {"kinds": {}}}}
+    (check / "stats.json").write_text(json.dumps(stats))
+
+
+def test_unseen_checks_of_the_cells_add_up(tmp_path):
+    _cell_check(tmp_path, "gate", [10.0, 20.0])
+    _cell_check(tmp_path, "latch", [5.0])
+    stats = budget.run_stats(tmp_path, "unseen")
+    assert (stats["decks"], stats["transients"], stats["seconds"]) == (3, 9, 35.0)
+    assert sorted(stats["deck_seconds"]) == [5.0, 10.0, 20.0] and set(stats["cells"]) == {"gate", "latch"}
+
+
+def test_whole_unseen_check_is_taken_before_the_cells(tmp_path):
+    _cell_check(tmp_path, "gate", [10.0])
+    (tmp_path / "unseen").mkdir()
+    (tmp_path / "unseen" / "stats.json").write_text(json.dumps(
+        {"decks": 1, "transients": 1, "seconds": 99.0, "deck_seconds": [99.0], "cells": {}}))
+    assert budget.run_stats(tmp_path, "unseen")["seconds"] == 99.0
+
+
+def test_a_cell_check_read_back_or_none_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        budget.run_stats(tmp_path, "unseen")
+    _cell_check(tmp_path, "gate", [10.0])
+    _cell_check(tmp_path, "latch", [5.0], read_back=1)
+    with pytest.raises(ValueError, match="read back"):
+        budget.run_stats(tmp_path, "unseen")

@@ -40,6 +40,35 @@ def load_stats(path, keys=("decks", "transients", "seconds", "cells", "deck_seco
     return stats
 
 
+def combined_stats(paths, keys=("decks", "transients", "seconds", "cells", "deck_seconds")):
+    """Statistics of several checks of one run, one per cell, added up; each must be whole."""
+    paths = list(paths)
+    if not paths:
+        raise FileNotFoundError("no statistics to add up")
+    total = {}
+    for path in paths:
+        stats = load_stats(path, keys)
+        for key, value in stats.items():
+            if key == "cells":
+                total.setdefault("cells", {}).update(value)
+            elif key == "workers":
+                total["workers"] = value
+            elif isinstance(value, bool) or not isinstance(value, (int, float, list)):
+                continue
+            else:
+                total[key] = total.get(key, [] if isinstance(value, list) else 0) + value
+    return total
+
+
+def run_stats(folder, stage):
+    """Statistics of a run folder's run or unseen check, whole or added up over its cells' checks."""
+    folder = Path(folder)
+    whole = folder / "stats.json" if stage == "run" else folder / "unseen" / "stats.json"
+    if whole.is_file() or stage == "run":
+        return load_stats(whole)
+    return combined_stats(sorted((folder / "cells").glob("*/unseen/stats.json")))
+
+
 def _minutes(seconds):
     return seconds / 60.0
 

@@ -282,8 +282,7 @@ def command_budget(arguments):
     if arguments.full:
         other = load_config(arguments.full)
         other_folder = run_folder(other)
-        full = (other["name"], budget.load_stats(other_folder / "stats.json"),
-                budget.load_stats(other_folder / "unseen" / "stats.json"))
+        full = (other["name"], budget.run_stats(other_folder, "run"), budget.run_stats(other_folder, "unseen"))
     cost = None
     if arguments.cost:
         from vodrift.config import load_cell
@@ -325,15 +324,11 @@ def _library_unseen(folder):
     checks = sorted((folder / "cells").glob("*/unseen/stats.json"))
     if not checks:
         raise FileNotFoundError(f"{whole}: no unseen check of the run, whole or by cell")
-    stats = {"decks": 0, "transients": 0, "cpu": 0.0, "wall_seconds": 0.0, "cells": {}}
+    from vodrift import budget
+    stats = budget.combined_stats(checks, ("decks", "transients", "cpu", "wall_seconds", "workers", "cells"))
     points = 0
     sources = set()
     for path in checks:
-        own = speed.load_stats(path)
-        for key in ("decks", "transients", "cpu", "wall_seconds"):
-            stats[key] += own[key]
-        stats["cells"].update(own["cells"])
-        stats["workers"] = own["workers"]
         points += speed.unseen_points(path.parent / "unseen.csv")
         sources.add(json.loads((path.parent / "manifest.json").read_text())["source"][:12])
     if len(sources) != 1:

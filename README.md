@@ -67,7 +67,7 @@ Each table is searched in one deck, row by row. The first point starts from a br
 | 4 | first column | a straight line in log slew through the two previous points of the column | 8 | 6 |
 | 5 | second of a row or column | the value of the first point | 4 | 1 |
 
-A pulse-width table is one row: its second point starts from the first with the same bracket, and later points from a straight line through the two before, 4 steps wide with the predicted point at the top. The brackets and their placing were chosen by replaying every search of the typical library of b9b2d0b from its logged values, which matched the logged trial counts at all 1,538 points; they were the cheapest there and held on the ss, ff and sample runs. A bracket's lower end lies the given number of steps below the grid point nearest to the prediction, so a bracket of one step closes on that point. A point whose prediction cannot be formed, such as one next to a failed point, starts from the wide bracket. Bracket ends and halvings stay on the 0.25 ps grid, so a written value depends on the pass boundary and not on its prediction.
+A pulse-width table is one row: its second point starts from the first with the same bracket, and later points from a straight line through the two before, 4 steps wide with the predicted point at the top. The brackets and their placing were chosen by replaying every search of the typical library of b9b2d0b from its logged values, which matched the logged trial counts at all 1,538 points; they were the cheapest there and held on the ss, ff and sample runs. A bracket's lower end lies the given number of steps below the grid point nearest to the prediction, so a bracket of one step closes on that point. A point whose prediction cannot be formed, such as one next to a failed point, starts from the wide bracket. Bracket ends and halvings stay on the 0.25 ps grid, so a written value is meant to depend on the pass boundary and not on its prediction. At ss, 4 entries of sdlclkp_2 moved by one step between the search of b9b2d0b and that of 74f896e, and the cause within those changes was not isolated (design review, section 11, P7).
 
 Inside a deck's control loop, ngspice 45 ends a transient whose step collapses with `doAnalyses: TRAN:  Timestep too small` and `tran simulation(s) aborted`, exits 0 and goes on to the next command, so a measure before the abort would still find its crossing. A delay or search transient whose plot ends early is repeated once at half the largest step (design review, U2), and every other trial whose transient aborts fails its point with the abort line, whatever its measures gave. An abort that no point of the log can own fails every point of its deck. `vodrift convergence` lists every aborted corner in its report, and such a corner is not met.
 
@@ -103,9 +103,9 @@ The unseen-point check simulates each table again at the geometric midpoint of e
 
 ## 5. Status
 
-The first step covers sky130_fd_sc_hd__sdlclkp_2 and sky130_fd_sc_hd__dlxtn_1 at tt, 25 C and 1.80 V. Their library is `lib/sky130A/tt_025C_1v80.lib`, written by `make libs` at 74f896e (bench source 9953aa884463) with the predictions and brackets of section 4. That run of `vodrift run configs/sky130A_tt_025C_1v80.toml` took 6,981 transients in 26 decks, window decks included, 2,515 CPU seconds and 459 s of wall time on 6 workers, and its unseen-point check (`reports/unseen_sky130A_tt_025C_1v80.md`) took 14,225 transients for its 6,163 points, 2.31 a point, and 5,312 CPU seconds, with no miss and no failure. The library it replaced, written at b9b2d0b, took 8,413 transients for the run and 21,715 for the unseen check, and every one of its 2,083 timing entries and every pin capacitance is unchanged in the new one, the standing tables included. The step 1 search and the current one are compared side by side on the CI sample in `reports/speed_sky130.md`.
+The first step covers sky130_fd_sc_hd__sdlclkp_2 and sky130_fd_sc_hd__dlxtn_1 at tt, 25 C and 1.80 V. Their library is `lib/sky130A/tt_025C_1v80.lib`, written by `make libs` at 74f896e (bench source 9953aa884463) with the predictions and brackets of section 4. That run of `vodrift run configs/sky130A_tt_025C_1v80.toml` took 6,981 transients in 26 decks, window decks included, 2,515 CPU seconds and 459 s of wall time on 6 workers, and its unseen-point check at 74f896e took 14,225 transients for its 6,163 points, 2.31 a point, and 5,312 CPU seconds, with no miss and no failure. The library it replaced, written at b9b2d0b, took 8,413 transients for the run and 21,715 for the unseen check, and every one of its 2,083 timing entries and every pin capacitance is unchanged in the new one, the standing tables included. The step 1 search and the current one are compared side by side on the CI sample in `reports/speed_sky130.md`.
 
-The scan flop step adds the ss and ff corners and the bench of sky130_fd_sc_hd__sedfxtp_4. `lib/sky130A/ss_100C_1v60.lib` and `lib/sky130A/ff_n40C_1v95.lib` were written by the same run of `make libs` as the typical library. The ss library holds sdlclkp_2 alone: built with dlxtn_1 beside it at bench source 4798177a525b, signoff's reference check found the library 28.5% from the kit's ss tables at the median, over the 25% for plain netlists, and dlxtn_1 31.5% on its own, so dlxtn_1 is left out of that configuration and stands on `signoff/pending`. Its run took 5,595 transients, 1,885 CPU seconds and 371 s of wall time on 6 workers, and its unseen-point check (`reports/unseen_sky130A_ss_100C_1v60.md`) 15,101 transients and 4,692 CPU seconds, with no miss and no failure. The kit's netlists carry no wiring capacitance, and at tt and ss every cell_rise and cell_fall table is faster than the kit's at its median, by 10 to 26% (design review, F5). The ff library holds both cells; its run took 8,295 transients, 3,301 CPU seconds and 594 s of wall time on 6 workers, and its unseen-point check (`reports/unseen_sky130A_ff_n40C_1v95.md`) 19,977 transients and 6,734 CPU seconds, with no miss and no failure, after the CLK minimum pulse width of sdlclkp_2, 2.797 ps off at one point (`reports/unseen_sky130A_ff_n40C_1v95_before_leave_out.md`), was left out by the configuration's `leave_out` and listed on `signoff/pending`. The step study was run at ss and ff as at tt (`reports/convergence_sky130_ss.md`, `reports/convergence_sky130_ff.md`); the corners that move by 0.05 ps or more stand on `signoff/pending`. In `signoff run signoff/sky130.toml` on the libraries of bench source 4798177a525b, whose entries these hold unchanged, the delays and slews are 14.6% (tt), 23.3% (ss) and 12.7% (ff) from the kit's tables at the median, against the 25% for plain netlists, and every arc that signoff simulates agrees with its own ngspice run. sedfxtp_4 has no library yet. Its cell file, bench, `ff` and `test_cell` groups are built, and one table of every kind at tt (`configs/budget/sky130A_tt_025C_1v80_sedfxtp_4.toml`) was read by OpenSTA and Yosys and passed signoff's logic and arc checks, but a whole corner with its unseen check comes to about 27.5 hours of single-thread deck time, counted from the run and the unseen check of that sample with the loading clock cycle of every search trial (`reports/budget.md`, section 3), so it stays out of CI's sample. That unseen check missed the 2 ps bound at 19 points of the DE setup table, whose two states cross inside its last interval, by up to 5.49 ps, and the table stands on `signoff/pending`. Its CLK to Q and pin capacitances alone were built at each corner (`configs/reference/`) for signoff's reference check, which put its delays and slews 16.8% (tt), 33.0% (ss) and 8.3% (ff) from the kit's tables at the median, so the flop is left out of the ss configuration like dlxtn_1 and stands on `signoff/pending` with its 33.0% (design review, H2). Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
+The scan flop step adds the ss and ff corners and the bench of sky130_fd_sc_hd__sedfxtp_4. `lib/sky130A/ss_100C_1v60.lib` and `lib/sky130A/ff_n40C_1v95.lib` were written by the same run of `make libs` as the typical library. The ss library holds sdlclkp_2 alone: built with dlxtn_1 beside it at bench source 4798177a525b, signoff's reference check found the library 28.5% from the kit's ss tables at the median, over the 25% for plain netlists, and dlxtn_1 31.5% on its own, so dlxtn_1 is left out of that configuration and stands on `signoff/pending`. Its run took 5,595 transients, 1,885 CPU seconds and 371 s of wall time on 6 workers, and its unseen-point check at b9b2d0b 15,101 transients and 4,692 CPU seconds, with no miss and no failure. The kit's netlists carry no wiring capacitance, and at tt and ss every cell_rise and cell_fall table is faster than the kit's at its median, by 10 to 26% (design review, F5). The ff library holds both cells; its run took 8,295 transients, 3,301 CPU seconds and 594 s of wall time on 6 workers, and its unseen-point check at b9b2d0b 19,977 transients and 6,734 CPU seconds, with no miss and no failure, after the CLK minimum pulse width of sdlclkp_2, 2.797 ps off at one point (`reports/unseen_sky130A_ff_n40C_1v95_before_leave_out.md`), was left out by the configuration's `leave_out` and listed on `signoff/pending`. The step study was run at ss and ff as at tt (`reports/convergence_sky130_ss.md`, `reports/convergence_sky130_ff.md`); the corners that move by 0.05 ps or more stand on `signoff/pending`. In `signoff run signoff/sky130.toml` on the libraries of bench source 4798177a525b, whose entries these hold unchanged, the delays and slews are 14.6% (tt), 23.3% (ss) and 12.7% (ff) from the kit's tables at the median, against the 25% for plain netlists, and every arc that signoff simulates agrees with its own ngspice run. sedfxtp_4 has no library yet. Its cell file, bench, `ff` and `test_cell` groups are built, and one table of every kind at tt (`configs/budget/sky130A_tt_025C_1v80_sedfxtp_4.toml`) was read by OpenSTA and Yosys and passed signoff's logic and arc checks, but a whole corner with its unseen check comes to about 27.5 hours of single-thread deck time, counted from the run and the unseen check of that sample with the loading clock cycle of every search trial (`reports/budget.md`, section 3), so it stays out of CI's sample. That unseen check missed the 2 ps bound at 19 points of the DE setup table, whose two states cross inside its last interval, by up to 5.49 ps, and the table stands on `signoff/pending`. Its CLK to Q and pin capacitances alone were built at each corner (`configs/reference/`) for signoff's reference check, which put its delays and slews 16.8% (tt), 33.0% (ss) and 8.3% (ff) from the kit's tables at the median, so the flop is left out of the ss configuration like dlxtn_1 and stands on `signoff/pending` with its 33.0% (design review, H2). Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
 
 The diff step adds `vodrift diff`, its tolerances and the two faults that need no variability. The spread of repeated runs of the typical corner (`reports/tolerances_sky130.md`: the typical library, four runs of the CI sample at four bench sources with 2 and 6 workers, and the latch fault's build) was zero in every one of 4,505 entries, so the plan's tolerances stand. The CI sample at `chgtol` 1e-14, the ngspice default, against the kit adapter's 1e-18 moved 12 constraint and pulse-width entries of sdlclkp_2 by 1.25 to 1.5 ps at CLK slews of 0.2 ns and more, past the 1 ps tolerance, and took 383 CPU seconds against 1,431 (`reports/regression_sky130A_tt_025C_1v80_sample_chgtol_1e-14.md`). At `reltol` 1e-3 against 1e-4 no entry moved past its tolerance, the largest shifts being 0.5 ps on a constraint and 0.21 ps on a slew, for 837 CPU seconds (`reports/regression_sky130A_tt_025C_1v80_sample_reltol_1e-3.md`). In signoff's faults check both faults are caught: the doubled X2 moves the latch's rising-D setup at 0.316 by 0.316 ns by +5.25 ps and its D to Q cell_rise at 0.01 ns and 0.5 fF by +3.46 ps, with the netlist of dlxtn_1 named as a cause, and the swapped GATE setup and hold move every GATE constraint entry of sdlclkp_2 by tens to hundreds of ps, with the writer source named as the cause.
 

@@ -269,7 +269,8 @@ def test_spline_seeded_unseen_point_agrees_with_a_wide_search(tmp_path):
     source = next(t for t in benches.tasks_for_cell(cell) if t.name == "D_setup_rise")
     slews = [s * 1e-9 for s in cell["grids"]["constraint_slew"]]
     x = y = math.sqrt(slews[6] * slews[7])
-    results = json.loads((ROOT / "lib" / "sky130A" / "tt_025C_1v80.run" / "results.json").read_text())
+    from vodrift.measure import blocks
+    results = blocks.results_of(ROOT / "lib" / "sky130A" / "tt_025C_1v80.run", [CELL])
     seed = runner.spline_seed(runner.state_tables(results), (CELL, "D", "setup_rising", None, "rise_constraint"),
                               None, True, x, y)
     seeded = benches.Task("search", "seeded", CELL, [(0, 0, x, y)],

@@ -105,11 +105,11 @@ The unseen-point check simulates each table again at the geometric midpoint of e
 
 The first step covers sky130_fd_sc_hd__sdlclkp_2 and sky130_fd_sc_hd__dlxtn_1 at tt, 25 C and 1.80 V. Their library is `lib/sky130A/tt_025C_1v80.lib`, written by `make libs` at 74f896e (bench source 9953aa884463) with the predictions and brackets of section 4. That run of `vodrift run configs/sky130A_tt_025C_1v80.toml` took 6,981 transients in 26 decks, window decks included, 2,515 CPU seconds and 459 s of wall time on 6 workers, and its unseen-point check at 74f896e took 14,225 transients for its 6,163 points, 2.31 a point, and 5,312 CPU seconds, with no miss and no failure. The library it replaced, written at b9b2d0b, took 8,413 transients for the run and 21,715 for the unseen check, and every one of its 2,083 timing entries and every pin capacitance is unchanged in the new one, the standing tables included. The step 1 search and the current one are compared side by side on the CI sample in `reports/speed_sky130.md`.
 
-The scan flop step adds the ss and ff corners and the bench of sky130_fd_sc_hd__sedfxtp_4. `lib/sky130A/ss_100C_1v60.lib` and `lib/sky130A/ff_n40C_1v95.lib` were written by the same run of `make libs` as the typical library. The ss library holds sdlclkp_2 alone: built with dlxtn_1 beside it at bench source 4798177a525b, signoff's reference check found the library 28.5% from the kit's ss tables at the median, over the 25% for plain netlists, and dlxtn_1 31.5% on its own, so dlxtn_1 is left out of that configuration and stands on `signoff/pending`. Its run took 5,595 transients, 1,885 CPU seconds and 371 s of wall time on 6 workers, and its unseen-point check at b9b2d0b 15,101 transients and 4,692 CPU seconds, with no miss and no failure. The kit's netlists carry no wiring capacitance, and at tt and ss every cell_rise and cell_fall table is faster than the kit's at its median, by 10 to 26% (design review, F5). The ff library holds both cells; its run took 8,295 transients, 3,301 CPU seconds and 594 s of wall time on 6 workers, and its unseen-point check at b9b2d0b 19,977 transients and 6,734 CPU seconds, with no miss and no failure, after the CLK minimum pulse width of sdlclkp_2, 2.797 ps off at one point (`reports/unseen_sky130A_ff_n40C_1v95_before_leave_out.md`), was left out by the configuration's `leave_out` and listed on `signoff/pending`. The step study was run at ss and ff as at tt (`reports/convergence_sky130_ss.md`, `reports/convergence_sky130_ff.md`); the corners that move by 0.05 ps or more stand on `signoff/pending`. In `signoff run signoff/sky130.toml` on the libraries of bench source 4798177a525b, whose entries these hold unchanged, the delays and slews are 14.6% (tt), 23.3% (ss) and 12.7% (ff) from the kit's tables at the median, against the 25% for plain netlists, and every arc that signoff simulates agrees with its own ngspice run. sedfxtp_4 has no library yet. Its cell file, bench, `ff` and `test_cell` groups are built, and one table of every kind at tt (`configs/budget/sky130A_tt_025C_1v80_sedfxtp_4.toml`) was read by OpenSTA and Yosys and passed signoff's logic and arc checks, but a whole corner with its unseen check comes to about 27.5 hours of single-thread deck time, counted from the run and the unseen check of that sample with the loading clock cycle of every search trial (`reports/budget.md`, section 3), so it stays out of CI's sample. That unseen check missed the 2 ps bound at 19 points of the DE setup table, whose two states cross inside its last interval, by up to 5.49 ps, and the table stands on `signoff/pending`. Its CLK to Q and pin capacitances alone were built at each corner (`configs/reference/`) for signoff's reference check, which put its delays and slews 16.8% (tt), 33.0% (ss) and 8.3% (ff) from the kit's tables at the median, so the flop is left out of the ss configuration like dlxtn_1 and stands on `signoff/pending` with its 33.0% (design review, H2). Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
+The scan flop step adds the ss and ff corners and the bench of sky130_fd_sc_hd__sedfxtp_4. `lib/sky130A/ss_100C_1v60.lib` and `lib/sky130A/ff_n40C_1v95.lib` were written by the same run of `make libs` as the typical library. The ss library holds sdlclkp_2 alone: built with dlxtn_1 beside it at bench source 4798177a525b, signoff's reference check found the library 28.5% from the kit's ss tables at the median, over the 25% for plain netlists, and dlxtn_1 31.5% on its own, so dlxtn_1 is left out of that configuration and stands on `signoff/pending`. Its run took 5,595 transients, 1,885 CPU seconds and 371 s of wall time on 6 workers, and its unseen-point check at b9b2d0b 15,101 transients and 4,692 CPU seconds, with no miss and no failure. The kit's netlists carry no wiring capacitance, and at tt and ss every cell_rise and cell_fall table is faster than the kit's at its median, by 10 to 26% (design review, F5). The ff library holds both cells; its run took 8,295 transients, 3,301 CPU seconds and 594 s of wall time on 6 workers, and its unseen-point check at b9b2d0b 19,977 transients and 6,734 CPU seconds, with no miss and no failure, after the CLK minimum pulse width of sdlclkp_2, 2.797 ps off at one point (`reports/unseen_sky130A_ff_n40C_1v95_before_leave_out.md`), was left out by the configuration's `leave_out` and listed on `signoff/pending`. The step study was run at ss and ff as at tt (`reports/convergence_sky130_ss.md`, `reports/convergence_sky130_ff.md`); the corners that move by 0.05 ps or more stand on `signoff/pending`. In `signoff run signoff/sky130.toml` on the libraries of bench source 4798177a525b, whose entries these hold unchanged, the delays and slews are 14.6% (tt), 23.3% (ss) and 12.7% (ff) from the kit's tables at the median, against the 25% for plain netlists, and every arc that signoff simulates agrees with its own ngspice run. sedfxtp_4 has no library yet. Its cell file, bench, `ff` and `test_cell` groups are built, and one table of every kind at tt (`configs/budget/sky130A_tt_025C_1v80_sedfxtp_4.toml`) was read by OpenSTA and Yosys and passed signoff's logic and arc checks, but a whole corner with its unseen check comes to about 27.5 hours of single-thread deck time, counted from the run and the unseen check of that sample with the loading clock cycle of every search trial, measured at 058ed56 with 2 workers beside a make libs on the other 6 cores, and to 18.0 hours measured again at 8479012 with 6 workers (`reports/budget.md`, section 3), so a whole corner stays out of CI's sample. That unseen check missed the 2 ps bound at 19 points of the DE setup table, whose two states cross inside its last interval, by up to 5.49 ps, and the table stands on `signoff/pending`. Its CLK to Q and pin capacitances alone were built at each corner (`configs/reference/`) for signoff's reference check, which put its delays and slews 16.8% (tt), 33.0% (ss) and 8.3% (ff) from the kit's tables at the median, so the flop is left out of the ss configuration like dlxtn_1 and stands on `signoff/pending` with its 33.0% (design review, H2). Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
 
 The diff step adds `vodrift diff`, its tolerances and the two faults that need no variability. The spread of repeated runs of the typical corner (`reports/tolerances_sky130.md`: the typical library, four runs of the CI sample at four bench sources with 2 and 6 workers, and the latch fault's build) was zero in every one of 4,505 entries, so the plan's tolerances stand. The CI sample at `chgtol` 1e-14, the ngspice default, against the kit adapter's 1e-18 moved 12 constraint and pulse-width entries of sdlclkp_2 by 1.25 to 1.5 ps at CLK slews of 0.2 ns and more, past the 1 ps tolerance, and took 383 CPU seconds against 1,431 (`reports/regression_sky130A_tt_025C_1v80_sample_chgtol_1e-14.md`). At `reltol` 1e-3 against 1e-4 no entry moved past its tolerance, the largest shifts being 0.5 ps on a constraint and 0.21 ps on a slew, for 837 CPU seconds (`reports/regression_sky130A_tt_025C_1v80_sample_reltol_1e-3.md`). In signoff's faults check both faults are caught: the doubled X2 moves the latch's rising-D setup at 0.316 by 0.316 ns by +5.25 ps and its D to Q cell_rise at 0.01 ns and 0.5 fF by +3.46 ps, with the netlist of dlxtn_1 named as a cause, and the swapped GATE setup and hold move every GATE constraint entry of sdlclkp_2 by tens to hundreds of ps, with the writer source named as the cause.
 
-The per-cell step builds every library from one block per cell. `make libs` at 532ac69 built the tt, ss and ff libraries and the CI sample again from blocks, with no deck read back. The tt and ff libraries hold every entry of the libraries they replace, byte for byte below the file comment. At ss, 4 entries of sdlclkp_2 moved by 0.25 ps, one search step, and the code of 74f896e gives the same 4 values (design review, section 11, P7). The tt run took 6,981 transients in 26 decks, 1,665 CPU seconds and 314 s of wall time on 6 workers, and the unseen checks of its two cells (`reports/unseen/sky130A_tt_025C_1v80/`) 14,225 transients and 3,187 CPU seconds. The ss run took 4,587 transients and 1,136 CPU seconds, and its unseen check 9,728 transients and 2,353 CPU seconds. The ff run took 7,011 transients and 1,594 CPU seconds, and its unseen checks 13,852 transients and 2,865 CPU seconds. No unseen point missed its bound or failed. The CI sample gained the CLK to Q table of sedfxtp_4 and the slowest 3 by 3 slews (rows and columns 8 to 10) of its DE setup: 4 decks with 259 transients and 317 s of deck time, and an unseen check of 615 points in 486 transients and 703 s of deck time, whose worst DE setup point was 0.655 ps from the direct search. The worst miss of B4 lies at a CLK slew of 0.01 ns, outside this block. Run again on the committed tree at 466eea3 under strace, `make libs` kept every block and merged each library again, and it started ngspice 4 times, each as `ngspice -v` to read its version once per configuration, and ran no deck.
+The per-cell step builds every library from one block per cell. `make libs` at 532ac69 built the tt, ss and ff libraries and the CI sample again from blocks, with no deck read back. The tt and ff libraries hold every entry of the libraries they replace, byte for byte below the file comment. At ss, 4 entries of sdlclkp_2 moved by 0.25 ps, one search step, and the code of 74f896e gives the same 4 values (design review, section 11, P7). The tt run took 6,981 transients in 26 decks, 1,665 CPU seconds and 314 s of wall time on 6 workers, and the unseen checks of its two cells (`reports/unseen/sky130A_tt_025C_1v80/`) 14,225 transients and 3,187 CPU seconds. The ss run took 4,587 transients and 1,136 CPU seconds, and its unseen check 9,728 transients and 2,353 CPU seconds. The ff run took 7,011 transients and 1,594 CPU seconds, and its unseen checks 13,852 transients and 2,865 CPU seconds. No unseen point missed its bound or failed. The CI sample gained the CLK to Q table of sedfxtp_4 and the slowest 3 by 3 slews (rows and columns 8 to 10) of its DE setup: 4 decks with 259 transients and 317 s of deck time, and an unseen check of 615 points in 486 transients and 703 s of deck time, whose worst DE setup point was 0.655 ps from the direct search. The cost sample's unseen check, run again at 8479012, missed again at 19 points of the whole DE setup table (design review, B4), the worst by the same +5.492 ps, and none of them lies in this block of CLK and DE slews from 1.0 to 1.5 ns, so CI's check of the block does not reach the kink. Run again on the committed tree at 466eea3 under strace, `make libs` kept every block and merged each library again, and it started ngspice 4 times, each as `ngspice -v` to read its version once per configuration, and ran no deck.
 
 ## 6. Layout
 

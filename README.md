@@ -109,7 +109,7 @@ The scan flop step adds the ss and ff corners and the bench of sky130_fd_sc_hd__
 
 The diff step adds `vodrift diff`, its tolerances and the two faults that need no variability. The spread of repeated runs of the typical corner (`reports/tolerances_sky130.md`: the typical library, four runs of the CI sample at four bench sources with 2 and 6 workers, and the latch fault's build) was zero in every one of 4,505 entries, so the plan's tolerances stand. The CI sample at `chgtol` 1e-14, the ngspice default, against the kit adapter's 1e-18 moved 12 constraint and pulse-width entries of sdlclkp_2 by 1.25 to 1.5 ps at CLK slews of 0.2 ns and more, past the 1 ps tolerance, and took 383 CPU seconds against 1,431 (`reports/regression_sky130A_tt_025C_1v80_sample_chgtol_1e-14.md`). At `reltol` 1e-3 against 1e-4 no entry moved past its tolerance, the largest shifts being 0.5 ps on a constraint and 0.21 ps on a slew, for 837 CPU seconds (`reports/regression_sky130A_tt_025C_1v80_sample_reltol_1e-3.md`). In signoff's faults check both faults are caught: the doubled X2 moves the latch's rising-D setup at 0.316 by 0.316 ns by +5.25 ps and its D to Q cell_rise at 0.01 ns and 0.5 fF by +3.46 ps, with the netlist of dlxtn_1 named as a cause, and the swapped GATE setup and hold move every GATE constraint entry of sdlclkp_2 by tens to hundreds of ps, with the writer source named as the cause.
 
-The per-cell step builds every library from one block per cell. `make libs` at 532ac69 built the tt, ss and ff libraries and the CI sample again from blocks, with no deck read back. The tt and ff libraries hold every entry of the libraries they replace, byte for byte below the file comment. At ss, 4 entries of sdlclkp_2 moved by 0.25 ps, one search step, and the code of 74f896e gives the same 4 values (design review, section 11, P7). The tt run took 6,981 transients in 26 decks, 1,665 CPU seconds and 314 s of wall time on 6 workers, and the unseen checks of its two cells (`reports/unseen/sky130A_tt_025C_1v80/`) 14,225 transients and 3,187 CPU seconds. The ss run took 4,587 transients and 1,136 CPU seconds, and its unseen check 9,728 transients and 2,353 CPU seconds. The ff run took 7,011 transients and 1,594 CPU seconds, and its unseen checks 13,852 transients and 2,865 CPU seconds. No unseen point missed its bound or failed. The CI sample gained the CLK to Q table of sedfxtp_4 and the slowest 3 by 3 slews (rows and columns 8 to 10) of its DE setup: 4 decks with 259 transients and 317 s of deck time, and an unseen check of 615 points in 486 transients and 703 s of deck time, whose worst DE setup point was 0.655 ps from the direct search. The cost sample's unseen check, run again at 8479012, missed again at 19 points of the whole DE setup table (design review, B4), the worst by the same +5.492 ps, and none of them lies in this block of CLK and DE slews from 1.0 to 1.5 ns, so CI's check of the block does not reach the kink. Run again on the committed tree at 466eea3 under strace, `make libs` kept every block and merged each library again, and it started ngspice 4 times, each as `ngspice -v` to read its version once per configuration, and ran no deck.
+The per-cell step builds every library from one block per cell. `make libs` at 532ac69 built the tt, ss and ff libraries and the CI sample again from blocks, with no deck read back. The tt and ff libraries hold every entry of the libraries they replace, byte for byte below the file comment. At ss, 4 entries of sdlclkp_2 moved by 0.25 ps, one search step, and the code of 74f896e gives the same 4 values (design review, section 11, P7). The tt run took 6,981 transients in 26 decks, 1,665 CPU seconds and 314 s of wall time on 6 workers, and the unseen checks of its two cells (`reports/unseen/sky130A_tt_025C_1v80/`) 14,225 transients and 3,187 CPU seconds. The ss run took 4,587 transients and 1,136 CPU seconds, and its unseen check 9,728 transients and 2,353 CPU seconds. The ff run took 7,011 transients and 1,594 CPU seconds, and its unseen checks 13,852 transients and 2,865 CPU seconds. No unseen point missed its bound or failed. The CI sample gained the CLK to Q table of sedfxtp_4 and the slowest 3 by 3 slews (rows and columns 8 to 10) of its DE setup: 4 decks with 259 transients and 317 s of deck time, and an unseen check of 615 points in 486 transients and 703 s of deck time, whose worst DE setup point was 0.655 ps from the direct search. The cost sample's unseen check, run again at 8479012, missed again at 19 points of the whole DE setup table (design review, B4), the worst by the same +5.492 ps, and none of them lies in this block of CLK and DE slews from 1.0 to 1.5 ns, so CI's check of the block does not reach the kink. Run again on a clean clone of af35374 under strace, `make libs` kept every block and merged each library again, and it started ngspice 4 times, each as `ngspice -v` to read its version once per configuration, and ran no deck.
 
 ## 6. Layout
 

@@ -60,13 +60,20 @@ def combined_stats(paths, keys=("decks", "transients", "seconds", "cells", "deck
     return total
 
 
+def cell_checks(folder):
+    """Statistics files of the unseen checks of a run folder's cells, one per block."""
+    return sorted((Path(folder) / "cells").glob("*/unseen/stats.json"))
+
+
 def run_stats(folder, stage):
     """Statistics of a run folder's run or unseen check, whole or added up over its cells' checks."""
     folder = Path(folder)
-    whole = folder / "stats.json" if stage == "run" else folder / "unseen" / "stats.json"
-    if whole.is_file() or stage == "run":
+    if stage == "run":
+        return load_stats(folder / "stats.json")
+    whole = folder / "unseen" / "stats.json"
+    if whole.is_file():
         return load_stats(whole)
-    return combined_stats(sorted((folder / "cells").glob("*/unseen/stats.json")))
+    return combined_stats(cell_checks(folder))
 
 
 def _minutes(seconds):

@@ -321,10 +321,10 @@ def _library_unseen(folder):
     if (whole / "stats.json").is_file():
         return (speed.load_stats(whole / "stats.json"), speed.unseen_points(whole / "unseen.csv"),
                 json.loads((whole / "manifest.json").read_text())["source"][:12])
-    checks = sorted((folder / "cells").glob("*/unseen/stats.json"))
+    from vodrift import budget
+    checks = budget.cell_checks(folder)
     if not checks:
         raise FileNotFoundError(f"{whole}: no unseen check of the run, whole or by cell")
-    from vodrift import budget
     stats = budget.combined_stats(checks, ("decks", "transients", "cpu", "wall_seconds", "workers", "cells"))
     points = 0
     sources = set()

@@ -6,6 +6,8 @@ import math
 import tomllib
 from pathlib import Path
 
+from vodrift import function
+
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_CONFIG = ROOT / "configs" / "sky130A_tt_025C_1v80.toml"
 
@@ -257,6 +259,8 @@ def load_cell(kit, name, root=ROOT):
                 raise ConfigError(f"{path}: arc {number} names unknown pin '{pin}'")
         if kind == "delay" and arc["pin"] not in grids.get("load", {}):
             raise ConfigError(f"{path}: arc {number}: no load grid for output {arc['pin']}")
+        _check_when(path, number, arc, states)
+    _check_constraint_names(path, arcs)
 
     data["path"] = str(path)
     return data
@@ -287,3 +291,42 @@ def _arc_states(path, number, arc):
         if len({tuple(sorted(state.items())) for state in states}) != len(states):
             raise ConfigError(f"{path}: arc {number}: a state is given twice")
     return states
+
+
+def _check_when(path, number, arc, states):
+    """An arc's when must be read from the levels of each of its states, and hold in each."""
+    when = arc.get("when")
+    if when is None:
+        return
+    if not isinstance(when, str) or not when.strip():
+        raise ConfigError(f"{path}: arc {number}: when must be a Liberty function of pins")
+    for state in states:
+        missing = [pin for pin in function.names(when) if pin not in state]
+        if missing:
+            raise ConfigError(f"{path}: arc {number}: when '{when}' names {', '.join(missing)}, "
+                              f"which its state does not set")
+        try:
+            holds = function.evaluate(when, state)
+        except function.FunctionError as error:
+            raise ConfigError(f"{path}: arc {number}: {error}") from None
+        if not holds:
+            levels = ", ".join(f"{pin} = {level}" for pin, level in sorted(state.items()))
+            raise ConfigError(f"{path}: arc {number}: when '{when}' is false in its state {levels}")
+
+
+def _check_constraint_names(path, arcs):
+    """Constraint arcs are told apart by their tables' names and, in Liberty, by pin and when."""
+    tables, groups = {}, {}
+    for number, arc in enumerate(arcs, 1):
+        if arc.get("kind") != "constraint":
+            continue
+        table = arc.get("label", arc.get("pin"))
+        if table in tables:
+            raise ConfigError(f"{path}: arcs {tables[table]} and {number} are both named '{table}'; "
+                              f"give each a label")
+        tables[table] = number
+        group = (arc.get("pin"), arc.get("related_pin"), arc.get("when"))
+        if group in groups:
+            raise ConfigError(f"{path}: arcs {groups[group]} and {number} constrain {arc.get('pin')} "
+                              f"against {arc.get('related_pin')} under the same when")
+        groups[group] = number

@@ -5,6 +5,7 @@
 import math
 from dataclasses import dataclass, field
 
+from vodrift import function
 from vodrift.config import PREDICTORS, SEARCH
 from vodrift.interpolate import extrapolation_weights
 
@@ -132,31 +133,12 @@ def _static_pwl(level, vdd):
 # Liberty functions and the stored state of a flop
 # -----------------------------------------------------------------------------
 
-_OPERATORS = {"!": " not ", "&": " and ", "*": " and ", "|": " or ", "+": " or ", "(": "(", ")": ")"}
-
-
 def evaluate(expression, levels):
     """Value 0 or 1 of a Liberty function of pins, with ! & * | + and brackets."""
-    words = []
-    name = ""
-    for char in expression + " ":
-        if char.isalnum() or char == "_":
-            name += char
-            continue
-        if name:
-            if name not in levels:
-                raise BenchError(f"'{expression}' names {name}, which has no level here")
-            words.append(f"_{name}")
-            name = ""
-        if char in _OPERATORS:
-            words.append(_OPERATORS[char])
-        elif not char.isspace():
-            raise BenchError(f"'{expression}': '{char}' is not a Liberty operator")
     try:
-        return int(bool(eval("".join(words), {"__builtins__": {}},
-                             {f"_{pin}": bool(level) for pin, level in levels.items()})))
-    except SyntaxError:
-        raise BenchError(f"'{expression}' is not a Boolean function") from None
+        return function.evaluate(expression, levels)
+    except function.FunctionError as error:
+        raise BenchError(str(error)) from None
 
 
 def next_state(cell, levels, stored):

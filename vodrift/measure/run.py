@@ -34,7 +34,8 @@ class RunError(RuntimeError):
 
 
 # Files that shape a deck or a measured value, and those that shape the Liberty text
-BENCH_SOURCES = ("templates", "cells", "vodrift/__init__.py", "vodrift/config.py", "vodrift/interpolate.py",
+BENCH_SOURCES = ("templates", "cells", "vodrift/__init__.py", "vodrift/config.py", "vodrift/function.py",
+                 "vodrift/interpolate.py",
                  "vodrift/kits", "vodrift/measure", "vodrift/spice.py", "vodrift/inputs.py")
 WRITER_SOURCES = ("vodrift/liberty/__init__.py", "vodrift/liberty/writer.py")
 SOURCE_SUFFIXES = (".py", ".sp", ".toml")

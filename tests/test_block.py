@@ -203,14 +203,14 @@ def test_entry_that_one_state_lacks_stays_empty():
 
 @pytest.mark.parametrize("first", [0, 1])
 def test_one_point_block_of_two_state_tables_is_the_worst_state(tmp_path, first):
-    config = load_config(_flop_config(tmp_path, ["CLK_Q_rising_edge", "DE_setup_rise"],
+    config = load_config(_flop_config(tmp_path, ["CLK_Q_rising_edge", "SCE_DE_setup_rise"],
                                       'CLK_Q_rising_edge = {rows = [3, 3], columns = [2, 2]}\n'
-                                      'DE_setup_rise = {rows = [4, 4], columns = [5, 5]}\n'))
+                                      'SCE_DE_setup_rise = {rows = [4, 4], columns = [5, 5]}\n'))
     cell = load_cell("sky130A", FLOP)
     tasks = _flop_tasks(config)
     assert [(task.name, [p[:2] for p in task.points]) for task in tasks] == [
         ("CLK_Q_rising_edge_DE1_SCE0", [(3, 2)]), ("CLK_Q_rising_edge_DE0_SCE1", [(3, 2)]),
-        ("DE_setup_rise_D1_IQ0_SCE0", [(4, 5)]), ("DE_setup_rise_D0_IQ1_SCE0", [(4, 5)])]
+        ("SCE_DE_setup_rise_D0_DE1_SCD1", [(4, 5)]), ("SCE_DE_setup_rise_D1_DE1_SCD0", [(4, 5)])]
 
     # Each state is the slower in one delay table and the faster in the other
     delays = [{"cell_rise": 210.0, "cell_fall": 430.0, "rise_transition": 26.0, "fall_transition": 74.0},
@@ -221,7 +221,7 @@ def test_one_point_block_of_two_state_tables_is_the_worst_state(tmp_path, first)
         setups.reverse()
     collected = {}
     for task in tasks:
-        state = 0 if task.name.endswith(("DE1_SCE0", "D1_IQ0_SCE0")) else 1
+        state = 0 if task.name.endswith(("DE1_SCE0", "D0_DE1_SCD1")) else 1
         fields = delays[state] if task.kind == "delay" else {"value": setups[state]}
         collected[(FLOP, task.name)] = {"values": {(3, 2) if task.kind == "delay" else (4, 5): fields},
                                         "failures": {}}
@@ -236,20 +236,20 @@ def test_one_point_block_of_two_state_tables_is_the_worst_state(tmp_path, first)
     for key in DELAY_KEYS:
         assert math.isclose(delay["tables"][key][0][0], expected[key] * 1e-12), key
 
-    setup = groups[("DE", "setup_rising")]
+    setup = groups[("SCE", "setup_rising")]
     slews = cell["grids"]["constraint_slew"]
     assert setup["index_1"] == [slews[4] * 1e-9] and setup["index_2"] == [slews[5] * 1e-9]
     assert math.isclose(setup["tables"]["rise_constraint"][0][0], 264.0e-12)
     kept = setup["states"]["rise_constraint"]
-    assert sorted(kept) == ["D0_IQ1_SCE0", "D1_IQ0_SCE0"]
+    assert sorted(kept) == ["D0_DE1_SCD1", "D1_DE1_SCD0"]
     assert sorted(table[0][0] for table in kept.values()) == pytest.approx([118.0e-12, 264.0e-12])
 
 
-@pytest.mark.parametrize("table", ["CLK_Q_rising_edge_DE0_SCE1", "DE_setup_rise_D0_IQ1_SCE0"])
+@pytest.mark.parametrize("table", ["CLK_Q_rising_edge_DE0_SCE1", "SCE_DE_setup_rise_D1_DE1_SCD0"])
 def test_block_point_that_one_state_did_not_give_is_refused(tmp_path, table):
-    config = load_config(_flop_config(tmp_path, ["CLK_Q_rising_edge", "DE_setup_rise"],
+    config = load_config(_flop_config(tmp_path, ["CLK_Q_rising_edge", "SCE_DE_setup_rise"],
                                       'CLK_Q_rising_edge = {rows = [0, 0], columns = [0, 0]}\n'
-                                      'DE_setup_rise = {rows = [0, 0], columns = [0, 0]}\n'))
+                                      'SCE_DE_setup_rise = {rows = [0, 0], columns = [0, 0]}\n'))
     collected = {}
     for task in _flop_tasks(config):
         fields = dict.fromkeys(DELAY_KEYS, 100.0) if task.kind == "delay" else {"value": 50.0}
@@ -261,22 +261,22 @@ def test_block_point_that_one_state_did_not_give_is_refused(tmp_path, table):
 
 
 def test_block_at_the_last_point_of_two_state_tables_is_kept(tmp_path):
-    config = load_config(_flop_config(tmp_path, ["CLK_Q_rising_edge", "DE_setup_rise"],
+    config = load_config(_flop_config(tmp_path, ["CLK_Q_rising_edge", "SCE_DE_setup_rise"],
                                       'CLK_Q_rising_edge = {rows = [6, 6], columns = [6, 6]}\n'
-                                      'DE_setup_rise = {rows = [10, 10], columns = [10, 10]}\n'))
+                                      'SCE_DE_setup_rise = {rows = [10, 10], columns = [10, 10]}\n'))
     assert {task.name: [p[:2] for p in task.points] for task in _flop_tasks(config)} == {
         "CLK_Q_rising_edge_DE1_SCE0": [(6, 6)], "CLK_Q_rising_edge_DE0_SCE1": [(6, 6)],
-        "DE_setup_rise_D1_IQ0_SCE0": [(10, 10)], "DE_setup_rise_D0_IQ1_SCE0": [(10, 10)]}
+        "SCE_DE_setup_rise_D0_DE1_SCD1": [(10, 10)], "SCE_DE_setup_rise_D1_DE1_SCD0": [(10, 10)]}
 
 
 FLOP_REFUSED = [
     (["CLK_Q_rising_edge"], 'CLK_Q_rising_edge = {rows = [7, 7], columns = [0, 0]}\n', "reaches past the grid"),
     (["CLK_Q_rising_edge"], 'CLK_Q_rising_edge = {rows = [0, 0], columns = [6, 7]}\n', "reaches past the grid"),
-    (["DE_setup_rise"], 'DE_setup_rise = {rows = [11, 11], columns = [0, 0]}\n', "reaches past the grid"),
-    (["DE_setup_rise"], 'DE_setup_rise = {rows = [0, 0], columns = [0, 11]}\n', "reaches past the grid"),
-    (["DE_setup_rise"], 'DE_setup_rise = {rows = [0, 0]}\n', "columns are given"),
-    (["DE_setup_rise"], 'DE_setup_fall = {rows = [0, 0], columns = [0, 0]}\n', "which the sample does not"),
-    (["DE_setup"], 'DE_setup = {rows = [0, 0], columns = [0, 0]}\n', "has no tables"),
+    (["SCE_DE_setup_rise"], 'SCE_DE_setup_rise = {rows = [11, 11], columns = [0, 0]}\n', "reaches past the grid"),
+    (["SCE_DE_setup_rise"], 'SCE_DE_setup_rise = {rows = [0, 0], columns = [0, 11]}\n', "reaches past the grid"),
+    (["SCE_DE_setup_rise"], 'SCE_DE_setup_rise = {rows = [0, 0]}\n', "columns are given"),
+    (["SCE_DE_setup_rise"], 'SCE_DE_setup_fall = {rows = [0, 0], columns = [0, 0]}\n', "which the sample does not"),
+    (["SCE_DE_setup"], 'SCE_DE_setup = {rows = [0, 0], columns = [0, 0]}\n', "has no tables"),
 ]
 
 
@@ -330,8 +330,8 @@ def test_one_point_run_of_two_state_tables_writes_the_worst_state(tmp_path):
     for key in ("cell_rise", "cell_fall"):
         states = [printed[f"CLK_Q_rising_edge_{label}"][key] for label in ("DE1_SCE0", "DE0_SCE1")]
         assert delay["tables"][key] == [[pytest.approx(max(states) * 1e-12)]], key
-    setup = groups[("DE", "setup_rising")]
-    states = [printed[f"DE_setup_rise_{label}"]["value"] for label in ("D1_IQ0_SCE0", "D0_IQ1_SCE0")]
+    setup = groups[("SCE", "setup_rising")]
+    states = [printed[f"SCE_DE_setup_rise_{label}"]["value"] for label in ("D0_DE1_SCD1", "D1_DE1_SCD0")]
     assert setup["tables"]["rise_constraint"] == [[pytest.approx(max(states) * 1e-12)]]
 
     # One-point tables in the library

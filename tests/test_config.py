@@ -196,7 +196,69 @@ def test_stored_value_in_a_state_loads_only_for_a_flop(tmp_path):
     with pytest.raises(ConfigError, match="arc 3 names unknown pin 'IQ'"):
         _latch(tmp_path, 'related_edge  = "rise"\n', 'related_edge  = "rise"\nstate         = { IQ = 1 }\n')
     cell = load_cell("sky130A", "sky130_fd_sc_hd__sedfxtp_4")
-    assert {"SCE": 0, "D": 1, "IQ": 0} in next(a for a in cell["arc"] if a.get("pin") == "DE")["states"]
+    assert {"SCE": 0, "D": 1, "IQ": 0} == next(a for a in cell["arc"] if a.get("pin") == "DE")["state"]
+
+
+FLOP = "sky130_fd_sc_hd__sedfxtp_4"
+DE_D_ARC = '''label         = "DE_D"
+pin           = "DE"
+related_pin   = "CLK"
+related_edge  = "rise"
+when          = "D&!SCE"
+state         = { SCE = 0, D = 1, IQ = 0 }
+'''
+
+
+def _flop(tmp_path, old, new):
+    original = (ROOT / "cells" / "sky130A" / f"{FLOP}.toml").read_text()
+    assert old in original
+    folder = tmp_path / "cells" / "sky130A"
+    folder.mkdir(parents=True)
+    (folder / f"{FLOP}.toml").write_text(original.replace(old, new, 1))
+    return load_cell("sky130A", FLOP, root=tmp_path)
+
+
+def test_when_of_each_de_arc_holds_in_its_state(tmp_path):
+    cell = _flop(tmp_path, DE_D_ARC, DE_D_ARC)
+    whens = {arc["label"]: arc["when"] for arc in cell["arc"] if arc.get("pin") == "DE"}
+    assert whens == {"DE_D": "D&!SCE", "DE_nD": "!D&!SCE"}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    # The whens of the two states swapped over
+    ('when          = "D&!SCE"', 'when          = "!D&!SCE"', "is false in its state D = 1, IQ = 0, SCE = 0"),
+    # One level past what the when allows
+    ("state         = { SCE = 0, D = 1, IQ = 0 }", "state         = { SCE = 1, D = 1, IQ = 0 }",
+     "when 'D&!SCE' is false in its state D = 1, IQ = 0, SCE = 1"),
+    ('when          = "D&!SCE"', 'when          = "D&!SCD"', "names SCD, which its state does not set"),
+    ('when          = "D&!SCE"', 'when          = "D&!"', "is not a Boolean function"),
+    ('when          = "D&!SCE"', 'when          = "D&^SCE"', "'^' is not a Liberty operator"),
+    ('when          = "D&!SCE"', 'when          = ""', "when must be a Liberty function"),
+])
+def test_when_that_does_not_fit_its_state_fails(tmp_path, old, new, message):
+    with pytest.raises(ConfigError, match=re.escape(message)):
+        _flop(tmp_path, DE_D_ARC, DE_D_ARC.replace(old, new))
+
+
+def test_two_constraint_arcs_of_one_name_fail(tmp_path):
+    with pytest.raises(ConfigError, match="are both named 'DE_nD'; give each a label"):
+        _flop(tmp_path, 'label         = "DE_D"', 'label         = "DE_nD"')
+
+
+def test_two_constraint_arcs_of_one_pin_and_when_fail(tmp_path):
+    text = 'when          = "!D&!SCE"\nstate         = { SCE = 0, D = 0, IQ = 1 }'
+    with pytest.raises(ConfigError, match="constrain DE against CLK under the same when"):
+        _flop(tmp_path, text, 'when          = "D&!SCE"\nstate         = { SCE = 0, D = 1, IQ = 0 }')
+
+
+def test_two_unlabelled_constraint_arcs_of_one_pin_fail(tmp_path):
+    original = (ROOT / "cells" / "sky130A" / f"{FLOP}.toml").read_text()
+    text = original.replace('label         = "DE_D"\n', "").replace('label         = "DE_nD"\n', "")
+    folder = tmp_path / "cells" / "sky130A"
+    folder.mkdir(parents=True)
+    (folder / f"{FLOP}.toml").write_text(text)
+    with pytest.raises(ConfigError, match="are both named 'DE'; give each a label"):
+        load_cell("sky130A", FLOP, root=tmp_path)
 
 
 def test_grids_are_fixed_per_cell_and_kit():
@@ -234,7 +296,7 @@ def test_sample_holds_every_kind_of_table_of_each_cell():
             assert "SCE" in {task.spec["arc"]["pin"] for task in tasks if task.kind == "search"}
 
 
-def test_sample_of_the_flop_is_its_clock_to_q_and_a_block_of_a_two_state_setup():
+def test_sample_of_the_flop_is_its_clock_to_q_and_a_block_of_both_de_setups():
     from vodrift.measure import run
     config = load_config(ROOT / "configs" / "sky130A_tt_025C_1v80_sample.toml")
     flop = "sky130_fd_sc_hd__sedfxtp_4"
@@ -245,9 +307,9 @@ def test_sample_of_the_flop_is_its_clock_to_q_and_a_block_of_a_two_state_setup()
     assert {task.table for task in delays} == {"CLK_Q_rising_edge"} and len(delays) == 2
     assert all(len(task.points) == 49 for task in delays)
 
-    # The slowest 3 by 3 slews of DE setup, in each of its two states
+    # The slowest 3 by 3 slews of DE setup, in each state of D
     searches = [task for task in tasks if task.kind == "search"]
-    assert {task.table for task in searches} == {"DE_setup_rise"} and len(searches) == 2
+    assert {task.table for task in searches} == {"DE_D_setup_rise", "DE_nD_setup_rise"} and len(searches) == 2
     for task in searches:
         assert {(point[0], point[1]) for point in task.points} == {(i, j) for i in (8, 9, 10) for j in (8, 9, 10)}
 
@@ -285,6 +347,42 @@ def test_leave_out_drops_one_table_and_empty_groups():
                                        "tables": {"rise_constraint": [[1]]}}]
 
 
+def _conditional_results(first="D&!SCE", second="!D&!SCE"):
+    return {"cell": {"timing": [
+        {"pin": "DE", "timing_type": "setup_rising", "when": first, "tables": {"rise_constraint": [[1]]}},
+        {"pin": "DE", "timing_type": "setup_rising", "when": second, "tables": {"rise_constraint": [[2]]}}]}}
+
+
+@pytest.mark.parametrize("when, kept", [("D&!SCE", [[2]]), ("!D&!SCE", [[1]])])
+def test_leave_out_with_a_when_drops_that_arc_alone(when, kept):
+    from vodrift.measure import run
+    left = run.leave_out(_conditional_results(), {f"cell/DE/setup_rising/{when}/rise_constraint": "r"})
+    assert [t["tables"]["rise_constraint"] for t in left["cell"]["timing"]] == [kept]
+    assert [t["when"] for t in left["cell"]["timing"]] != [when]
+
+
+def test_leave_out_without_a_when_over_two_conditional_arcs_fails():
+    from vodrift.measure import run
+    with pytest.raises(ValueError, match="matches the arcs under '!D&!SCE' and 'D&!SCE'; name one"):
+        run.leave_out(_conditional_results(), {"cell/DE/setup_rising/rise_constraint": "r"})
+
+
+def test_leave_out_with_an_unknown_when_fails():
+    from vodrift.measure import run
+    with pytest.raises(ValueError, match="matches no table"):
+        run.leave_out(_conditional_results(), {"cell/DE/setup_rising/D&SCE/rise_constraint": "r"})
+
+
+@pytest.mark.parametrize("key", ["sky130_fd_sc_hd__dlxtn_1/D/hold_rising/x/y/fall_constraint",
+                                 "sky130_fd_sc_hd__dlxtn_1/D/hold_rising", "sky130_fd_sc_hd__dlxtn_1/D//x/y"])
+def test_leave_out_key_of_other_length_fails(tmp_path, key):
+    text = (CASES / "edge_temperature.toml").read_text()
+    path = tmp_path / "bad_key.toml"
+    path.write_text(text + f'\n[leave_out]\n"{key}" = "reason"\n')
+    with pytest.raises(ConfigError, match="is not CELL/PIN/TIMING_TYPE/TABLE"):
+        load_config(path)
+
+
 def test_leave_out_that_matches_nothing_fails():
     from vodrift.measure import run
     with pytest.raises(ValueError, match="matches no table"):
@@ -304,7 +402,12 @@ def test_leave_out_without_reason_fails(tmp_path):
 # -----------------------------------------------------------------------------
 
 def _check_measured_reason(key, reason, root=ROOT):
-    cell, pin, timing_type, table = key.split("/")
+    parts = key.split("/")
+    if len(parts) == 5:
+        cell, pin, timing_type, when, table = parts
+        timing_type = f"{timing_type} when {when}"
+    else:
+        cell, pin, timing_type, table = parts
     report = re.search(r"reports/[\w.-]+\.md", reason)
     assert report, f"{key}: the reason names no report"
     path = Path(root) / report.group(0)
@@ -312,7 +415,7 @@ def _check_measured_reason(key, reason, root=ROOT):
     figure = re.search(r"(-?\d+\.\d+) ps off", reason)
     assert figure, f"{key}: the reason gives no error in ps"
 
-    # Unseen report rows read: cell | RELATED to PIN TIMING_TYPE | table | error | bound | status
+    # Unseen report rows read: cell | RELATED to PIN TIMING_TYPE [when WHEN] | table | error | bound | status
     row = re.compile(rf"^\| {re.escape(cell)} \| \S+ to {re.escape(pin)} {re.escape(timing_type)} "
                      rf"\| {re.escape(table)} \| -?{re.escape(figure.group(1))} \|", re.M)
     assert row.search(path.read_text()), f"{key}: {report.group(0)} does not give {figure.group(1)} ps for it"

@@ -273,6 +273,16 @@ def test_left_out_table_is_dropped_from_its_run_and_named(tmp_path):
     assert not any("min_pulse_width" in line for line in found)
 
 
+@pytest.mark.parametrize("when, other", [("D&!SCE", "!D&!SCE"), ("!D&!SCE", "D&!SCE")])
+def test_left_out_conditional_arc_is_dropped_alone(when, other):
+    flop = "sky130_fd_sc_hd__sedfxtp_4"
+    named = (flop, "DE", "CLK", "setup_rising", when, "rise_constraint")
+    kept = (flop, "DE", "CLK", "setup_rising", other, "rise_constraint")
+    tables = {named: _one(named, 50.0), kept: _one(kept, 60.0)}
+    dropped = diff._drop_left_out(tables, {f"{flop}/DE/setup_rising/{when}/rise_constraint": "5.5 ps off"})
+    assert dropped == {named: "5.5 ps off"} and list(tables) == [kept]
+
+
 def test_table_without_a_class_fails():
     key = (LATCH, "Q", "D", "combinational", None, "ocv_sigma_cell_rise")
     with pytest.raises(diff.DiffError, match="no tolerance class"):

@@ -4,6 +4,7 @@
 
 import itertools
 import re
+import subprocess
 
 import pytest
 
@@ -91,14 +92,14 @@ STARTS = {
     "SCD_setup_fall":                  (1, "fall"),
     "SCD_hold_rise":                   (1, "fall"),
     "SCD_hold_fall":                   (0, "rise"),
-    "DE_setup_rise_D1_IQ0_SCE0":       (0, "rise"),
-    "DE_setup_rise_D0_IQ1_SCE0":       (1, "fall"),
-    "DE_setup_fall_D1_IQ0_SCE0":       (0, "stand"),
-    "DE_setup_fall_D0_IQ1_SCE0":       (1, "stand"),
-    "DE_hold_rise_D1_IQ0_SCE0":        (0, "stand"),
-    "DE_hold_rise_D0_IQ1_SCE0":        (1, "stand"),
-    "DE_hold_fall_D1_IQ0_SCE0":        (0, "rise"),
-    "DE_hold_fall_D0_IQ1_SCE0":        (1, "fall"),
+    "DE_D_setup_rise":               (0, "rise"),
+    "DE_nD_setup_rise":              (1, "fall"),
+    "DE_D_setup_fall":               (0, "stand"),
+    "DE_nD_setup_fall":              (1, "stand"),
+    "DE_D_hold_rise":                (0, "stand"),
+    "DE_nD_hold_rise":               (1, "stand"),
+    "DE_D_hold_fall":                (0, "rise"),
+    "DE_nD_hold_fall":               (1, "fall"),
     "SCE_DE_setup_rise_D0_DE1_SCD1":   (0, "rise"),
     "SCE_DE_setup_rise_D1_DE1_SCD0":   (1, "fall"),
     "SCE_DE_setup_fall_D0_DE1_SCD1":   (1, "fall"),
@@ -226,7 +227,8 @@ def test_each_state_sets_its_own_side_inputs():
 # after the loading cycle: the holds of the free arcs, and the falling DE and
 # SCE under !DE, whose old level selects an input over the stored IQ
 MOVED = {name for name in STARTS if name.startswith(("D_hold", "SCD_hold", "SCE_DE_hold"))
-         or name.startswith(("DE_setup_fall", "DE_hold_fall", "SCE_nDE_setup_fall", "SCE_nDE_hold_fall"))}
+         or name.startswith(("DE_D_setup_fall", "DE_nD_setup_fall", "DE_D_hold_fall", "DE_nD_hold_fall",
+                             "SCE_nDE_setup_fall", "SCE_nDE_hold_fall"))}
 
 
 def _flat(corners):
@@ -341,34 +343,66 @@ def _collected(cell, names, value, failing=()):
     return collected
 
 
-def _state_value(name, point):
-    # The IQ0 state is later by 3 ps at the first row and earlier elsewhere
+def _state_value(name, point, later=("IQ0", "D1_DE1")):
+    # The named state is later by 3 ps at the first row and earlier elsewhere
     i, j = point[:2]
     bump = 3.0 if i == 0 else -3.0
-    return 100.0 + i + 0.1 * j + (bump if "IQ0" in name else 0.0)
+    return 100.0 + i + 0.1 * j + (bump if any(label in name for label in later) else 0.0)
 
 
-def test_table_over_states_holds_the_worst_and_each_state():
+@pytest.mark.parametrize("later", ["D1_DE1", "D0_DE1"])
+def test_table_over_states_holds_the_worst_and_each_state(later):
     cells = {FLOP["name"]: FLOP}
-    results = run.assemble(cells, _collected(FLOP, {"DE_setup_rise"}, _state_value), HEADER, VDD)
-    timing = [t for t in results[FLOP["name"]]["timing"] if t["pin"] == "DE"]
-    assert len(timing) == 1 and timing[0]["when"] == "!SCE"
+    value = lambda name, point: _state_value(name, point, (later,))
+    results = run.assemble(cells, _collected(FLOP, {"SCE_DE_setup_rise"}, value), HEADER, VDD)
+    timing = [t for t in results[FLOP["name"]]["timing"] if t["pin"] == "SCE"]
+    assert len(timing) == 1 and timing[0]["when"] == "DE"
     table = timing[0]["tables"]["rise_constraint"]
     assert table[0][0] == pytest.approx(103.0 * PS) and table[1][0] == pytest.approx(101.0 * PS)
     states = timing[0]["states"]["rise_constraint"]
-    assert sorted(states) == ["D0_IQ1_SCE0", "D1_IQ0_SCE0"]
-    assert states["D0_IQ1_SCE0"][1][0] == pytest.approx(101.0 * PS)
+    assert sorted(states) == ["D0_DE1_SCD1", "D1_DE1_SCD0"]
+    other = next(label for label in states if later not in label)
+    assert states[other][0][0] == pytest.approx(100.0 * PS)
+    assert states[other][1][0] == pytest.approx(101.0 * PS)
     assert results[FLOP["name"]]["failed"] == []
 
 
 def test_table_with_a_failed_state_is_left_out():
     cells = {FLOP["name"]: FLOP}
-    collected = _collected(FLOP, {"DE_setup_rise"}, _state_value, failing={"DE_setup_rise_D0_IQ1_SCE0"})
+    collected = _collected(FLOP, {"SCE_DE_setup_rise"}, _state_value, failing={"SCE_DE_setup_rise_D0_DE1_SCD1"})
     results = run.assemble(cells, collected, HEADER, VDD)
-    assert not [t for t in results[FLOP["name"]]["timing"] if t["pin"] == "DE"]
+    assert not [t for t in results[FLOP["name"]]["timing"] if t["pin"] == "SCE"]
     reasons = [item["reason"] for item in results[FLOP["name"]]["failed"]]
     assert "search failed" in reasons[0]
     assert "1 of 2 side states were searched" in reasons
+
+
+# The DE setup of each state of D is its own conditional arc, so neither
+# table takes the other's values where the two cross
+@pytest.mark.parametrize("later", ["IQ0", "IQ1"])
+def test_de_setup_is_one_arc_per_state_of_d(later):
+    cells = {FLOP["name"]: FLOP}
+    value = lambda name, point: _state_value(name, point, ("DE_D_" if later == "IQ0" else "DE_nD_",))
+    results = run.assemble(cells, _collected(FLOP, {"DE_D_setup_rise", "DE_nD_setup_rise"}, value),
+                           HEADER, VDD)
+    timing = {t["when"]: t for t in results[FLOP["name"]]["timing"] if t["pin"] == "DE"}
+    assert sorted(timing) == ["!D&!SCE", "D&!SCE"]
+    bumped = "D&!SCE" if later == "IQ0" else "!D&!SCE"
+    plain = "!D&!SCE" if later == "IQ0" else "D&!SCE"
+    for when, first, second in ((bumped, 103.0, 98.0), (plain, 100.0, 101.0)):
+        table = timing[when]["tables"]["rise_constraint"]
+        assert table[0][0] == pytest.approx(first * PS) and table[1][0] == pytest.approx(second * PS)
+        assert "states" not in timing[when]
+    assert results[FLOP["name"]]["failed"] == []
+
+
+def test_de_arcs_carry_the_when_of_their_state():
+    arcs = {arc["label"]: arc for arc in FLOP["arc"] if arc.get("pin") == "DE"}
+    assert sorted(arcs) == ["DE_D", "DE_nD"]
+    for arc in arcs.values():
+        assert benches.evaluate(arc["when"], arc["state"]) == 1
+    assert arcs["DE_D"]["state"] == {"SCE": 0, "D": 1, "IQ": 0}
+    assert arcs["DE_nD"]["state"] == {"SCE": 0, "D": 0, "IQ": 1}
 
 
 def test_two_arcs_of_one_pin_are_kept_apart_by_when():
@@ -383,7 +417,7 @@ def test_two_arcs_of_one_pin_are_kept_apart_by_when():
 # Unseen check of a table over states
 # -----------------------------------------------------------------------------
 
-def _rows(when="!SCE", pin="DE", model=50 * PS):
+def _rows(when="DE", pin="SCE", model=50 * PS):
     row = {"cell": FLOP["name"], "pin": pin, "related_pin": "CLK", "timing_type": "setup_rising",
            "when": when, "table": "rise_constraint", "kind": "constraint", "x": 0.3 * NS, "y": 0.2 * NS,
            "model": model}
@@ -393,17 +427,29 @@ def _rows(when="!SCE", pin="DE", model=50 * PS):
 
 def test_unseen_searches_each_state_from_its_own_table():
     index = [0.1 * NS, 0.5 * NS]
-    seeds = {(FLOP["name"], "DE", "setup_rising", "!SCE", "rise_constraint"): {
-        "D1_IQ0_SCE0": (index, index, [[10 * PS, 10 * PS], [10 * PS, 10 * PS]]),
-        "D0_IQ1_SCE0": (index, index, [[20 * PS, 40 * PS], [20 * PS, 40 * PS]])}}
+    seeds = {(FLOP["name"], "SCE", "setup_rising", "DE", "rise_constraint"): {
+        "D1_DE1_SCD0": (index, index, [[10 * PS, 10 * PS], [10 * PS, 10 * PS]]),
+        "D0_DE1_SCD1": (index, index, [[20 * PS, 40 * PS], [20 * PS, 40 * PS]])}}
     tasks, lookup = runner.plan(_rows(), {FLOP["name"]: FLOP}, 0.125 * PS, seeds)
     by_name = {t.name: t for t in tasks[FLOP["name"]]}
-    assert sorted(by_name) == ["unseen_DE_setup_rise_D0_IQ1_SCE0", "unseen_DE_setup_rise_D1_IQ0_SCE0"]
-    assert by_name["unseen_DE_setup_rise_D1_IQ0_SCE0"].spec["seeds"] == [pytest.approx(10 * PS)]
+    assert sorted(by_name) == ["unseen_SCE_DE_setup_rise_D0_DE1_SCD1", "unseen_SCE_DE_setup_rise_D1_DE1_SCD0"]
+    assert by_name["unseen_SCE_DE_setup_rise_D1_DE1_SCD0"].spec["seeds"] == [pytest.approx(10 * PS)]
     # (0.2 - 0.1) / (0.5 - 0.1) of the way from 20 to 40 ps
-    assert by_name["unseen_DE_setup_rise_D0_IQ1_SCE0"].spec["seeds"] == [pytest.approx(25 * PS)]
-    assert by_name["unseen_DE_setup_rise_D0_IQ1_SCE0"].spec["state"] == {"SCE": 0, "D": 0, "IQ": 1}
-    assert len(lookup[("k", "DE", "!SCE")]) == 2
+    assert by_name["unseen_SCE_DE_setup_rise_D0_DE1_SCD1"].spec["seeds"] == [pytest.approx(25 * PS)]
+    assert by_name["unseen_SCE_DE_setup_rise_D0_DE1_SCD1"].spec["state"] == {"DE": 1, "D": 0, "SCD": 1}
+    assert len(lookup[("k", "SCE", "DE")]) == 2
+
+
+@pytest.mark.parametrize("when, label, state", [("D&!SCE", "DE_D", {"SCE": 0, "D": 1, "IQ": 0}),
+                                                ("!D&!SCE", "DE_nD", {"SCE": 0, "D": 0, "IQ": 1})])
+def test_unseen_point_of_a_de_arc_searches_its_own_state(when, label, state):
+    index = [0.1 * NS, 0.5 * NS]
+    seeds = {(FLOP["name"], "DE", "setup_rising", when, "rise_constraint"): {
+        benches.state_label(state): (index, index, [[20 * PS, 40 * PS], [20 * PS, 40 * PS]])}}
+    tasks, _ = runner.plan(_rows(when, "DE"), {FLOP["name"]: FLOP}, 0.125 * PS, seeds)
+    assert [t.name for t in tasks[FLOP["name"]]] == [f"unseen_{label}_setup_rise"]
+    assert tasks[FLOP["name"]][0].spec["state"] == state
+    assert tasks[FLOP["name"]][0].spec["seeds"] == [pytest.approx(25 * PS)]
 
 
 def test_unseen_without_run_tables_fails():
@@ -467,6 +513,40 @@ def test_flop_is_written_with_its_ff_and_test_cell():
     assert re.search(r'pin \("Q"\) \{\s*direction : output;\s*function : "IQ";\s*signal_type : "test_scan_out";',
                      test_cell)
     assert "state_nodes" not in text and "a_2051" not in text
+
+
+def _constraint_library(tmp_path):
+    tables = {item.table for item in benches.tasks_for_cell(FLOP) if item.kind == "search"}
+    results = run.assemble({FLOP["name"]: FLOP}, _collected(FLOP, tables, _state_value), HEADER, VDD)
+    assert results[FLOP["name"]]["failed"] == []
+    path = tmp_path / "flop.lib"
+    path.write_text(render_library("vodrift_flop", HEADER, [(FLOP, results[FLOP["name"]])], "test"))
+    return path
+
+
+def test_opensta_and_yosys_read_one_de_setup_per_state_of_d(tmp_path):
+    library = _constraint_library(tmp_path)
+    text = library.read_text()
+    for when in ("D&!SCE", "!D&!SCE"):
+        assert len(re.findall(r'related_pin : "CLK";\s*timing_type : setup_rising;\s*when : "%s";'
+                              % re.escape(when), text)) == 1, when
+
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\n"
+                      f"report_lib_cell vodrift_flop/{FLOP['name']}\n")
+    sta = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                         capture_output=True, text=True, timeout=120)
+    output = sta.stdout + sta.stderr
+    assert sta.returncode == 0, output
+    assert "Warning" not in output and "Error" not in output, output
+    assert FLOP["name"] in output, output
+
+    yosys = subprocess.run(["yosys", "-p", f"read_liberty -lib {library}"],
+                           capture_output=True, text=True, timeout=120)
+    output = yosys.stdout + yosys.stderr
+    assert yosys.returncode == 0, output
+    assert "ERROR" not in output and "Warning" not in output, output
+    assert "Imported 1 cell types" in output, output
 
 
 def test_test_cell_without_an_ff_fails():

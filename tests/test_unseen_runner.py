@@ -124,16 +124,25 @@ def test_constraint_plan_over_two_states_names_each_state():
     cells = {FLOP: load_cell("sky130A", FLOP)}
     rows = [_row("rise_constraint", "setup_rising", "D", "CLK", 1e-10, 2e-10, 7e-11, "constraint",
                  cell=FLOP, when="DE&!SCE"),
-            _row("rise_constraint", "setup_rising", "DE", "CLK", 1e-10, 2e-10, 7e-11, "constraint",
-                 cell=FLOP, when="!SCE")]
+            _row("rise_constraint", "setup_rising", "SCE", "CLK", 1e-10, 2e-10, 7e-11, "constraint",
+                 cell=FLOP, when="DE")]
     tasks, lookup = runner.plan(rows, cells, 0.25e-12, runner.state_tables(_flop_results(10e-12, 40e-12)))
     states = {task.name: task.spec["state"] for task in tasks[FLOP]}
     assert states == {"unseen_D_setup_rise": {"DE": 1, "SCE": 0},
-                      "unseen_DE_setup_rise_D0_IQ1_SCE0": {"SCE": 0, "D": 0, "IQ": 1},
-                      "unseen_DE_setup_rise_D1_IQ0_SCE0": {"SCE": 0, "D": 1, "IQ": 0}}
+                      "unseen_SCE_DE_setup_rise_D0_DE1_SCD1": {"DE": 1, "D": 0, "SCD": 1},
+                      "unseen_SCE_DE_setup_rise_D1_DE1_SCD0": {"DE": 1, "D": 1, "SCD": 0}}
     assert [part[1] for part in lookup[rows[0]["key"]]] == ["unseen_D_setup_rise"]
     assert sorted(part[1] for part in lookup[rows[1]["key"]]) == [
-        "unseen_DE_setup_rise_D0_IQ1_SCE0", "unseen_DE_setup_rise_D1_IQ0_SCE0"]
+        "unseen_SCE_DE_setup_rise_D0_DE1_SCD1", "unseen_SCE_DE_setup_rise_D1_DE1_SCD0"]
+
+
+def test_library_de_setup_over_both_states_of_d_is_not_the_cell_files():
+    # A library written before the DE setup was split by the state of D
+    cells = {FLOP: load_cell("sky130A", FLOP)}
+    rows = [_row("rise_constraint", "setup_rising", "DE", "CLK", 1e-10, 2e-10, 7e-11, "constraint",
+                 cell=FLOP, when="!SCE")]
+    with pytest.raises(ValueError, match="constraint arc CLK->DE that the cell file does not describe"):
+        runner.plan(rows, cells, 0.25e-12, {})
 
 
 def test_library_arc_missing_from_cell_file_fails():
@@ -147,12 +156,12 @@ def _flop_results(first, second):
     return _results(
         FLOP,
         _timing("D", "CLK", "setup_rising", {"rise_constraint": _plane(30e-12)}, when="DE&!SCE"),
-        _timing("DE", "CLK", "setup_rising", {"rise_constraint": _plane(max(first, second))}, when="!SCE",
-                states={"rise_constraint": {"D0_IQ1_SCE0": _plane(first), "D1_IQ0_SCE0": _plane(second)}}))
+        _timing("SCE", "CLK", "setup_rising", {"rise_constraint": _plane(max(first, second))}, when="DE",
+                states={"rise_constraint": {"D0_DE1_SCD1": _plane(first), "D1_DE1_SCD0": _plane(second)}}))
 
 
-FLOP_ROWS = [_row("rise_constraint", "setup_rising", "DE", "CLK", 1e-10, 2e-10, 99e-12, "constraint",
-                  cell=FLOP, when="!SCE")]
+FLOP_ROWS = [_row("rise_constraint", "setup_rising", "SCE", "CLK", 1e-10, 2e-10, 99e-12, "constraint",
+                  cell=FLOP, when="DE")]
 
 
 @pytest.mark.parametrize("first, second", [(10e-12, 40e-12), (40e-12, 10e-12)])
@@ -161,8 +170,8 @@ def test_each_state_is_seeded_from_its_own_table(first, second):
     tasks, _ = runner.plan(FLOP_ROWS, cells, 0.125e-12, runner.state_tables(_flop_results(first, second)))
     seeds = {task.name: task.spec["seeds"][0] for task in tasks[FLOP]}
     offset = 20.0 * 1e-10 - 8.0 * 2e-10
-    assert seeds["unseen_DE_setup_rise_D0_IQ1_SCE0"] == pytest.approx(first + offset)
-    assert seeds["unseen_DE_setup_rise_D1_IQ0_SCE0"] == pytest.approx(second + offset)
+    assert seeds["unseen_SCE_DE_setup_rise_D0_DE1_SCD1"] == pytest.approx(first + offset)
+    assert seeds["unseen_SCE_DE_setup_rise_D1_DE1_SCD0"] == pytest.approx(second + offset)
 
 
 def test_missing_results_table_fails():
@@ -183,7 +192,7 @@ def test_missing_state_table_fails():
 @pytest.mark.parametrize("garble", ["text", "short row", "nan"])
 def test_garbled_state_table_fails(garble):
     results = _flop_results(10e-12, 40e-12)
-    table = results[FLOP]["timing"][1]["states"]["rise_constraint"]["D0_IQ1_SCE0"]
+    table = results[FLOP]["timing"][1]["states"]["rise_constraint"]["D0_DE1_SCD1"]
     if garble == "text":
         table[1][1] = "x"
     elif garble == "short row":
@@ -285,3 +294,21 @@ def test_spline_seeded_unseen_point_agrees_with_a_wide_search(tmp_path):
     near, alone = first["values"][("seeded", 0)], second["values"][("wide", 0)]
     assert near["trials"] < alone["trials"]
     assert abs(near["value"] - alone["value"]) <= 0.25
+
+
+# The two DE setups of the flop differ only in their when, so each report row names it
+def test_report_rows_name_the_when_of_their_arc(tmp_path):
+    summary = {"count": 2, "misses": 0, "failures": 0, "worst_by_table": {
+        (FLOP, "DE", "CLK", "setup_rising", "D&!SCE", "rise_constraint"):
+            {"error": -1.189e-12, "bound": 2e-12, "status": "pass"},
+        (FLOP, "DE", "CLK", "setup_rising", "!D&!SCE", "rise_constraint"):
+            {"error": 0.933e-12, "bound": 2e-12, "status": "pass"},
+        (FLOP, "Q", "CLK", "rising_edge", None, "cell_rise"):
+            {"error": -6.886e-12, "bound": 16.674e-12, "status": "pass"}}}
+    path = tmp_path / "report.md"
+    runner.write_report(path, {"name": "case"}, tmp_path / "case.lib", summary, {"transients": 4},
+                        {"ngspice": "45", "source": "0" * 64, "commit": "c"})
+    text = path.read_text()
+    assert f"| {FLOP} | CLK to DE setup_rising when D&!SCE | rise_constraint | -1.189 | 2.000 | pass |" in text
+    assert f"| {FLOP} | CLK to DE setup_rising when !D&!SCE | rise_constraint | 0.933 | 2.000 | pass |" in text
+    assert f"| {FLOP} | CLK to Q rising_edge | cell_rise | -6.886 | 16.674 | pass |" in text

@@ -30,7 +30,8 @@ def task(cell, name):
     (LATCH, "D_hold_rise", True), (LATCH, "D_hold_fall", True), (LATCH, "D_setup_rise", False),
     (GATE, "GATE_setup_fall", True), (GATE, "GATE_hold_rise", True), (GATE, "GATE_setup_rise", False),
     (GATE, "GATE_hold_fall", False), (GATE, "CLK_pulse_low_fall", True), (GATE, "CLK_pulse_low_rise", False),
-    (LATCH, "GATE_N_pulse_low_fall", False), (FLOP, "D_hold_rise", False), (FLOP, "DE_hold_rise_D0_IQ1_SCE0", True),
+    (LATCH, "GATE_N_pulse_low_fall", False), (FLOP, "D_hold_rise", False), (FLOP, "DE_nD_hold_rise", True),
+    (FLOP, "DE_D_hold_rise", True),
     (LATCH, "D_Q_combinational", False),
 ])
 def test_standing_searches(cell, name, expected):

@@ -115,8 +115,9 @@ def load_config(path=None):
         raise ConfigError(f"{path}: leave_out must map CELL/PIN/TIMING_TYPE/TABLE to a reason")
     for key, reason in leave_out.items():
         parts = key.split("/")
-        if len(parts) != 4 or parts[0] not in cells or not all(parts):
-            raise ConfigError(f"{path}: leave_out key '{key}' is not CELL/PIN/TIMING_TYPE/TABLE of a listed cell")
+        if len(parts) not in (4, 5) or parts[0] not in cells or not all(parts):
+            raise ConfigError(f"{path}: leave_out key '{key}' is not CELL/PIN/TIMING_TYPE/TABLE, or "
+                              f"CELL/PIN/TIMING_TYPE/WHEN/TABLE for one conditional arc, of a listed cell")
         if not isinstance(reason, str) or not reason.strip():
             raise ConfigError(f"{path}: leave_out '{key}' needs its measured reason")
 

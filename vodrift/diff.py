@@ -474,11 +474,19 @@ def leave_out_key(key):
     return f"{cell}/{pin}/{timing_type}/{table}"
 
 
+def leave_out_keys(key):
+    """Both forms a leave_out may name an entry's table by, the one with its when first."""
+    cell, pin, _, timing_type, when, table = key
+    plain = leave_out_key(key)
+    return [f"{cell}/{pin}/{timing_type}/{when}/{table}", plain] if when else [plain]
+
+
 def _drop_left_out(tables, leave_out):
     """Tables that the configuration keeps out of its library, taken out of a run's tables."""
     dropped = {}
+    leave_out = leave_out or {}
     for key in list(tables):
-        reason = (leave_out or {}).get(leave_out_key(key))
+        reason = next((leave_out[name] for name in leave_out_keys(key) if name in leave_out), None)
         if reason:
             dropped[key] = reason
             del tables[key]
@@ -619,7 +627,7 @@ class Scope:
         return any(table in self.block[key[0]] for table in self.tables_of(key))
 
     def left_out(self, key):
-        return self.leave_out.get(leave_out_key(key))
+        return next((self.leave_out[name] for name in leave_out_keys(key) if name in self.leave_out), None)
 
 
 # -----------------------------------------------------------------------------

@@ -153,6 +153,10 @@ def direct_values(collected, lookup, derate):
 # vodrift check unseen
 # -----------------------------------------------------------------------------
 
+def _when(when):
+    return f" when {when}" if when else ""
+
+
 def write_report(path, config, lib, summary, stats, manifest, cell=None, command=None):
     title = f"{config['name']}, {cell}" if cell else config["name"]
     option = f" --cell {cell}" if cell else ""
@@ -174,8 +178,8 @@ def write_report(path, config, lib, summary, stats, manifest, cell=None, command
         "|---|---|---|---:|---:|---|",
     ]
     for table_id, row in sorted(summary["worst_by_table"].items(), key=str):
-        cell, pin, related, timing_type, _, table = table_id
-        lines.append(f"| {cell} | {related} to {pin} {timing_type} | {table} | {row['error'] / PS:.3f} | "
+        cell, pin, related, timing_type, when, table = table_id
+        lines.append(f"| {cell} | {related} to {pin} {timing_type}{_when(when)} | {table} | {row['error'] / PS:.3f} | "
                      f"{row['bound'] / PS:.3f} | {row['status']} |")
     lines.append("")
     Path(path).write_text("\n".join(lines))
@@ -226,16 +230,16 @@ def check_unseen(config, lib, folder, workers, report=None, cell=None, command=N
     (check_folder / "stats.json").write_text(json.dumps(stats, indent=1) + "\n")
 
     print(f"unseen points of {lib.name}: {summary['count']} points, {stats['transients']} transients")
-    print(f"{'cell':28} {'arc':28} {'table':16} {'worst ps':>9} {'bound ps':>9} {'status':>6}")
+    print(f"{'cell':28} {'arc':40} {'table':16} {'worst ps':>9} {'bound ps':>9} {'status':>6}")
     for table_id, row in sorted(summary["worst_by_table"].items(), key=str):
-        cell, pin, related, timing_type, _, table = table_id
-        arc = f"{related}->{pin} {timing_type}"
-        print(f"{cell:28} {arc:28} {table:16} {row['error'] / PS:9.3f} {row['bound'] / PS:9.3f} "
+        cell, pin, related, timing_type, when, table = table_id
+        arc = f"{related}->{pin} {timing_type}{_when(when)}"
+        print(f"{cell:28} {arc:40} {table:16} {row['error'] / PS:9.3f} {row['bound'] / PS:9.3f} "
               f"{row['status']:>6}")
     for row in checked:
         if row["status"] != "pass":
             print(f"{row['status'].upper()} {row['cell']} {row['related_pin']}->{row['pin']} "
-                  f"{row['timing_type']} {row['table']} at ({row['x']:.4g}, {row['y']}) "
+                  f"{row['timing_type']}{_when(row.get('when'))} {row['table']} at ({row['x']:.4g}, {row['y']}) "
                   f"model {row['model']} direct {row['direct']}")
     print(f"misses {summary['misses']}, failures {summary['failures']}")
     if report:

@@ -650,15 +650,27 @@ def assemble(cells, collected, header, vdd, blocks=None):
 # -----------------------------------------------------------------------------
 
 def leave_out(results, keys):
-    """Results without the tables that missed a gate; a key that matches nothing is an error."""
+    """Results without the tables that missed a gate; a key that matches nothing is an error.
+
+    CELL/PIN/TIMING_TYPE/WHEN/TABLE names one conditional arc. CELL/PIN/TIMING_TYPE/TABLE
+    may match arcs under one when alone, so that it never drops the other states unasked.
+    """
     results = json.loads(json.dumps(results))
     for key in keys:
-        cell, pin, timing_type, table = key.split("/")
+        parts = key.split("/")
+        if len(parts) == 5:
+            cell, pin, timing_type, when, table = parts
+        else:
+            (cell, pin, timing_type, table), when = parts, None
         entry = results.get(cell, {"timing": []})
         matched = [t for t in entry["timing"] if t["pin"] == pin and t["timing_type"] == timing_type
-                   and table in t["tables"]]
+                   and table in t["tables"] and (when is None or t.get("when") == when)]
         if not matched:
             raise ValueError(f"leave_out '{key}' matches no table of the results")
+        whens = sorted({t.get("when") or "" for t in matched})
+        if len(whens) > 1:
+            raise ValueError(f"leave_out '{key}' matches the arcs under {' and '.join(repr(w) for w in whens)}; "
+                             f"name one as CELL/PIN/TIMING_TYPE/WHEN/TABLE")
         for timing in matched:
             del timing["tables"][table]
         entry["timing"] = [t for t in entry["timing"] if t["tables"]]

@@ -12,11 +12,11 @@ cells  = ["sky130_fd_sc_hd__sedfxtp_4"]
 method = "gear"
 reltol = 1e-4
 
-# CLK to Q and the DE setup each have two side states, so every table below is
-# the larger of two decks at its single point
+# CLK to Q and the SCE setup under DE each have two side states, so every
+# table below is the larger of two decks at its single point
 [sample]
-sky130_fd_sc_hd__sedfxtp_4 = ["CLK_Q_rising_edge", "DE_setup_rise"]
+sky130_fd_sc_hd__sedfxtp_4 = ["CLK_Q_rising_edge", "SCE_DE_setup_rise"]
 
 [block.sky130_fd_sc_hd__sedfxtp_4]
 CLK_Q_rising_edge = {rows = [0, 0], columns = [0, 0]}
-DE_setup_rise     = {rows = [0, 0], columns = [0, 0]}
+SCE_DE_setup_rise = {rows = [0, 0], columns = [0, 0]}

@@ -1605,3 +1605,94 @@ the file comment.
      - Low
      - None. The diff of two libraries needs each cell's files.
      - None.
+
+12. Conditional DE setup and input history
+==========================================
+
+The scan flop's DE setup and hold are written as two conditional arcs, one per
+state of D, before any library of the flop is committed. The choice and the
+two input histories that the review at 4b39af1 measured with its own decks
+are listed in the following table. No part of the plan changed: it already
+writes an arc once for each state with its ``when``, and names the reading of
+two ``setup_rising`` arcs on one pin by OpenSTA and Yosys.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 34 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K1
+     - The DE setup table of sedfxtp_4 (B4) held the larger of the states
+       D1_IQ0_SCE0 and D0_IQ1_SCE0, which cross inside the last interval of
+       DE slew, so the bilinear value across the kink lay above both and 19
+       of 363 unseen points missed, by up to +5.492 ps. A grid point in that
+       interval would cost a row and a column of every constraint table of
+       the cell.
+     - Medium
+     - Each state is its own ``setup_rising`` and ``hold_rising`` arc,
+       ``when : "D&!SCE"`` (flop holding 0) and ``when : "!D&!SCE"`` (flop
+       holding 1), searched as before with no extra transient. Written
+       apart, the cost sample's two DE tables (run and checked at 3f9e9ec,
+       2,035 and 4,226 transients as before) passed the unseen check at 363
+       points each, the worst by -1.189 and +0.933 ps. OpenSTA 3.1.0 lists
+       both arcs with their conditions and it and Yosys 0.69 read the
+       library without a warning. The loader refuses a ``when`` that is
+       false in its arc's state or names a pin that the state does not set,
+       and two constraint arcs of one name or of one pin and ``when``.
+     - tests/test_flop_bench.py::test_de_setup_is_one_arc_per_state_of_d,
+       tests/test_flop_bench.py::test_opensta_and_yosys_read_one_de_setup_per_state_of_d,
+       tests/test_config.py::test_when_that_does_not_fit_its_state_fails,
+       the unseen check of configs/budget/sky130A_tt_025C_1v80_sedfxtp_4.toml
+       and CI's sample, which holds a block of both DE setups.
+   * - K2
+     - A delay deck measures the falling output 1.5 ns plus the ramp plus
+       20 ps per fF of load after the rising one (1.53 ns at 0.5 fF, 4.76 ns
+       at 0.162 pF). The D to Q cell_fall of dlxtn_1 at a D slew of 0.01 ns
+       is 138.780 ps at 0.5 fF and 662.495 ps at 0.162 pF in the typical
+       library, against 139.768 and 669.789 ps from the operating point, 0.7
+       and 1.1% faster, past the diff's 0.5% delay tolerance. With the fall
+       5 and 11 ns after the rise it is 138.964 and 139.073 ps at 0.5 fF. At
+       0.162 pF, Q is 14 mV short of the rail when D falls.
+     - Low
+     - None. The bench measures a cell that switched the other way shortly
+       before, and the README says so with these figures. Two runs of one
+       bench carry the same history, so the offset cancels in a diff, and it
+       is about a fifth of the 5% that signoff holds a delay to. The review
+       measured the figures with separate decks. The bench's own decks at
+       9d88e5c, with only the time of the fall changed, gave the library's
+       values to the last digit and the others within 3.4 fs (11 ns:
+       139.070 ps in the review).
+     - None in CI; the decks of 9d88e5c named here.
+   * - K3
+     - The flop's holds depend on the quiet time between the loading
+       clock's fall and the edge under test, 1.2 to 3.7 ns with the slew of
+       D. An independent bench in the review put the D holds 0.25 to
+       1.25 ps lower with 5 ns of quiet time than with 1.5 ns.
+     - Low
+     - None. The bench's own decks at 9d88e5c with 5 ns of quiet time, each
+       point searched from the wide bracket, put the D hold 0 to 0.5 ps
+       lower rising and 0.5 to 2.0 ps lower falling at the four corners and
+       the centre of the grid (2.0 ps at 0.01 by 0.01 ns falling). The short
+       cycle gives the larger hold, which is the side that is written. H8's
+       plain deck put it about 2 ps lower at 0.5 by 0.5 ns, where the
+       bench's decks gave 0.5 and 1.25 ps.
+     - None in CI; the decks of 9d88e5c named here.
+   * - K4
+     - Found while building K1. A ``leave_out`` key names
+       CELL/PIN/TIMING_TYPE/TABLE, so leaving out one DE state would have
+       dropped both, and the unseen check printed the two DE tables as two
+       rows of one name.
+     - Low
+     - A key may name one conditional arc as
+       CELL/PIN/TIMING_TYPE/WHEN/TABLE, and a key without the ``when`` that
+       matches arcs under two of them is refused. The diff drops a table by
+       either form. The check's printed table and its report name the
+       ``when`` of each row.
+     - tests/test_config.py::test_leave_out_with_a_when_drops_that_arc_alone,
+       tests/test_config.py::test_leave_out_without_a_when_over_two_conditional_arcs_fails,
+       tests/test_diff.py::test_left_out_conditional_arc_is_dropped_alone,
+       tests/test_unseen_runner.py::test_report_rows_name_the_when_of_their_arc

@@ -21,7 +21,7 @@ A block's manifest names everything that its values hang on: the configuration c
 
 `vodrift diff A B` compares two runs arc by arc and prints every entry that moved by more than its tolerance, with the causes (section 4). A and B are run folders, run records or libraries written by Vodrift. `make regression` runs the CI sample at its own options and at each option set of `configs/regression/`, and writes `reports/regression_CONFIG.md` from each diff. `vodrift spread RUN RUN ...` gives the largest shift of each arc class over repeated runs of one configuration, against the tolerances (`reports/tolerances_sky130.md`).
 
-CI rebuilds `configs/sky130A_tt_025C_1v80_sample.toml`, a fixed sample of the typical corner holding one table of every kind of the clock gate and the latch, and the CLK to Q table and a block of the DE setup of the scan flop, checks its unseen points and holds it to the committed library. `vodrift budget` writes `reports/budget.md` from the measured deck times. `vodrift convergence CONFIG` runs the step study of section 4, and `make speed` compares the cost of two search settings (section 4).
+CI rebuilds `configs/sky130A_tt_025C_1v80_sample.toml`, a fixed sample of the typical corner holding one table of every kind of the clock gate and the latch, and the CLK to Q table and a block of each of the two DE setups of the scan flop, checks its unseen points and holds it to the committed library. `vodrift budget` writes `reports/budget.md` from the measured deck times. `vodrift convergence CONFIG` runs the step study of section 4, and `make speed` compares the cost of two search settings (section 4).
 
 ## 2. Tools
 
@@ -55,6 +55,8 @@ The packages in the following table are installed from PyPI by the first command
 
 Delay and slew tables are 7 by 7 points of input slew and output load, taken from the cell file, so every configuration of a kit is measured at the same points. The input edge is a straight ramp. Each edge direction takes its own thresholds from the kit's Liberty header: a rising input is scaled so that its time between `slew_lower_threshold_pct_rise` and `slew_upper_threshold_pct_rise` equals the index value times `slew_derate_from_library`, and likewise for a falling input with the fall thresholds. Delays run from the input's `input_threshold_pct` of its direction to the output's `output_threshold_pct` of its direction, and output slews are measured between the slew thresholds of their direction and divided by the derate. A delay arc without a `when` is simulated in every side state that lets the output follow its related pin (for sdlclkp_2, GATE or SCE high), and each table entry holds the slowest of them.
 
+A delay deck switches the related pin both ways in one transient, the rising output first, and measures the falling output a gap of 1.5 ns plus the input ramp plus 20 ps per fF of load after the rise (1.53 ns at 0.5 fF and 4.76 ns at 0.162 pF for D to Q of dlxtn_1 at a D slew of 0.01 ns). The fall therefore describes a cell that switched the other way shortly before, as it does when toggled at about that rate, and not one at its operating point. At 0.162 pF, Q is still 14 mV short of the rail when D falls. The D to Q cell_fall of dlxtn_1 at 0.01 ns is 138.780 ps at 0.5 fF and 662.495 ps at 0.162 pF in the typical library. From the operating point it is 139.768 and 669.789 ps, 0.7 and 1.1% slower, past the diff's 0.5% delay tolerance. With the fall 5 and 11 ns after the rise it is 138.964 and 139.073 ps at 0.5 fF. These figures were first measured with separate decks in the review at 4b39af1, and again with the bench's own decks at 9d88e5c, changed only in the time of the fall, which gave the library's values to the last digit and the others within 3.4 fs. The gap is kept, because two runs of one bench carry the same history, so the offset cancels in a diff, and the offset is a fifth of the 5% that signoff holds a delay to against its own simulation (design review, K2).
+
 Constraint tables are 11 by 11 points of related and constrained pin slew, from 0.01 to 1.5 ns, because coarser grids missed the 2 ps bound between points (design review, T3). Setup, hold and minimum pulse width are found by pass-fail bisection to 0.25 ps, with the output loaded by the cell file's `constraint_load`. The offset of a setup or hold, and a pulse width, run between the input threshold crossings of the two edges. A trial passes when the output reaches its expected rail within 10% and its delay stays within 10% of the relaxed value (the kits' `violation_delay_degrade_pct`), or, where the output must stand, when it moves by less than 10% of the supply. Both ends of every bracket are simulated first and must disagree. Where they agree, the bracket is doubled away from the passing or failing end until it reaches the wide bracket's ends, and a point that still fails there is left out with its log, never given a value.
 
 Each table is searched in one deck, row by row. The first point starts from a bracket of plus and minus 2.048 ns, which is 2^14 steps of 0.25 ps. Every later point starts from a bracket around a prediction of its written value from the points solved before it, tried in the following order:
@@ -81,7 +83,7 @@ The transient step is controlled by the truncation-error check. The sky130 adapt
 
 A minimum pulse width is searched with the data rising and falling, and the wider of the two is written. The pulse opens the storage, the data changes while it is closed, and the pulse must load it. A latch passes when Q follows the data within 10% of its relaxed delay from the pulse's opening edge. A clock gate passes with the enable rising when GCLK rises within 10% of its relaxed delay from the pulse's closing edge, and with the enable falling when GCLK stays within 10% of ground from the midpoint of the closing edge to the end of the trial. GCLK may still be falling from the opening edge before that midpoint, which says nothing about the latch.
 
-The scan flop's bench (`bench = "flop"` in its cell file) reads the cell's `ff` group. For each arc and side state, the `next_state` function decides which input the flop captures and what it holds before the clock edge, and a state under which the edge cannot change the captured value is an error. The value held at the start of every transient is set by `.ic` on the two slave latch nodes that `ff.state_nodes` names, one value per deck. A search starts the flop from the value opposite to the one that a passing trial loads, for setup and hold alike, so Q switches at the clock edge and its delay is held to the 10% rule, as the kits judge `hold_rising`. Judged on a standing Q instead, the D hold at 0.01 ns slews came out 7 to 17.5 ps smaller (design review, H1). Where the searched pin chooses between an input and the stored value (DE, and SCE under !DE), the state names IQ, and the trials whose passing value is that IQ (the DE setup fall and hold rise, and the same two of SCE under !DE) are judged on a standing Q. A state that names IQ where neither value of the searched pin depends on it is refused. Before the edge under test, every search trial loads the stored value again with a whole clock cycle: the clock rises 0.1 ns into the transient at the point's CLK slew, stays high for 0.5 ns and falls, the searched pin moves 0.2 ns later to its old level where it had to load at the other one, and the edges under test start 1 ns after that. The stack nodes of the clocked inverters (a_1537_413#, a_1960_413# and a_729_369# of sedfxtp_4) float between edges and keep the charge of the last ones, and at the operating point they sit at their leakage levels instead, which put the D hold at 0.5 by 0.5 ns 7.75 ps below that of a flop loaded by clock edges (design review, H8). The hold moves with the quiet time before the edge under test: in a plain deck the D hold at that point came out about 2 ps smaller with 5 ns of quiet time than with 1.5 ns, and about 3 ps smaller with 20 ns, so the short cycle gives the larger hold. CLK to Q captures a 1 and then a 0, once through D (DE high, SCE low) and once through SCD (SCE high), and the slower of the two is written. Setup and hold of D, DE, SCD and SCE are searched against the rising CLK edge with the pass rule above. DE is searched with D unlike the stored value and SCE with SCD unlike what DE selects, each both ways round, and each table holds, entry by entry, the largest value of the states it covers. Each arc carries the `when` of its cell file: `DE&!SCE` for D, `!SCE` for DE, `SCE` for SCD, and `DE` and `!DE` for the two arcs of SCE. The minimum pulse width is that of the low CLK pulse, which opens the master latch, with D changing under DE high. Pin capacitance is measured in every state of DE and SCE, and each pin takes the largest. The library holds the `ff` group and a `test_cell` group, the same flop with its scan path off (`next_state` `(D&DE) | (IQ&!DE)`), in which SCD is `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out`.
+The scan flop's bench (`bench = "flop"` in its cell file) reads the cell's `ff` group. For each arc and side state, the `next_state` function decides which input the flop captures and what it holds before the clock edge, and a state under which the edge cannot change the captured value is an error. The value held at the start of every transient is set by `.ic` on the two slave latch nodes that `ff.state_nodes` names, one value per deck. A search starts the flop from the value opposite to the one that a passing trial loads, for setup and hold alike, so Q switches at the clock edge and its delay is held to the 10% rule, as the kits judge `hold_rising`. Judged on a standing Q instead, the D hold at 0.01 ns slews came out 7 to 17.5 ps smaller (design review, H1). Where the searched pin chooses between an input and the stored value (DE, and SCE under !DE), the state names IQ, and the trials whose passing value is that IQ (the DE setup fall and hold rise, and the same two of SCE under !DE) are judged on a standing Q. A state that names IQ where neither value of the searched pin depends on it is refused. Before the edge under test, every search trial loads the stored value again with a whole clock cycle: the clock rises 0.1 ns into the transient at the point's CLK slew, stays high for 0.5 ns and falls, the searched pin moves 0.2 ns later to its old level where it had to load at the other one, and the edges under test start 1 ns after that. The stack nodes of the clocked inverters (a_1537_413#, a_1960_413# and a_729_369# of sedfxtp_4) float between edges and keep the charge of the last ones, and at the operating point they sit at their leakage levels instead, which put the D hold at 0.5 by 0.5 ns 7.75 ps below that of a flop loaded by clock edges (design review, H8). The hold moves with the quiet time between the loading clock's fall and the edge under test, which is 1.2 to 3.7 ns with the slew of D. With 5 ns instead, the bench's own decks at 9d88e5c, with only the settling time changed and each point searched from the wide bracket, put the D hold 0 to 0.5 ps lower rising and 0.5 to 2.0 ps lower falling at the four corners and the centre (0.5 by 0.5 ns) of the grid. An independent bench in the review at 4b39af1 put the D holds 0.25 to 1.25 ps lower with 5 ns of quiet time than with 1.5 ns, and a plain deck (design review, H8) about 2 ps lower at 0.5 by 0.5 ns and 3 ps with 20 ns. The short cycle therefore gives the larger hold, which is the side that is written (design review, K3). CLK to Q captures a 1 and then a 0, once through D (DE high, SCE low) and once through SCD (SCE high), and the slower of the two is written. Setup and hold of D, DE, SCD and SCE are searched against the rising CLK edge with the pass rule above. DE is searched with D unlike the stored value, both ways round, and each state of D is its own conditional arc: `when : "D&!SCE"` with the flop holding 0 and `when : "!D&!SCE"` with it holding 1. The two states cross inside the last interval of DE slew (at a CLK slew of 0.01 ns, 297.75 and 309.50 ps at 1.225 ns, 314.75 and 302.25 ps at 1.5 ns), so one table of the larger lay above both between the grid points and missed the unseen check of the cost sample at 19 of its 363 points, by up to 5.49 ps (design review, B4). Written apart, the two tables of the cost sample run at 3f9e9ec passed that check at 363 points each, the worst by -1.189 ps (`D&!SCE`) and +0.933 ps (`!D&!SCE`), with the same 2,035 run and 4,226 check transients as before, and OpenSTA 3.1.0 and Yosys 0.69 read its library without a warning (design review, K1). SCE is searched with SCD unlike what DE selects, both ways round, and each of its two tables holds, entry by entry, the larger of its two states. Each arc carries the `when` of its cell file: `DE&!SCE` for D, `D&!SCE` and `!D&!SCE` for DE, `SCE` for SCD, and `DE` and `!DE` for SCE. A cell file whose `when` names a pin that the arc's state does not set, or is false in that state, is refused, and so are two constraint arcs of one name, or of one pin and `when`. A `leave_out` key names one conditional arc as `CELL/PIN/TIMING_TYPE/WHEN/TABLE`, and a key without the `when` that matches arcs under two of them is refused. The minimum pulse width is that of the low CLK pulse, which opens the master latch, with D changing under DE high. Pin capacitance is measured in every state of DE and SCE, and each pin takes the largest. The library holds the `ff` group and a `test_cell` group, the same flop with its scan path off (`next_state` `(D&DE) | (IQ&!DE)`), in which SCD is `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out`.
 
 The diff keys every table entry by cell, pin, related pin, timing type, `when`, table and index values, and pin capacitances by cell, pin and edge. Because the grids are fixed in the cell files, two runs of one kit hold the same index values. A point that only one run holds is compared with the other run's table interpolated bilinearly there, and a point outside the other run's grid is printed as uncovered, unless that run built only a block of the table. An entry is printed when its shift exceeds the tolerance of its class in `vodrift/tolerances.toml`, the larger of an absolute figure and a share of the larger of the two values, as listed below. Shift and tolerance are compared in whole femtoseconds, so a constraint that moves by exactly four steps of 0.25 ps is not printed whatever the rounding of its values. An interpolated value may itself be off by the accuracy bound between grid points, so that bound (5% or 2 ps for delays and slews, 2 ps for constraints) is added to the tolerance of a point that one run holds alone.
 
@@ -110,6 +112,8 @@ The scan flop step adds the ss and ff corners and the bench of sky130_fd_sc_hd__
 The diff step adds `vodrift diff`, its tolerances and the two faults that need no variability. The spread of repeated runs of the typical corner (`reports/tolerances_sky130.md`: the typical library, four runs of the CI sample at four bench sources with 2 and 6 workers, and the latch fault's build) was zero in every one of 4,505 entries, so the plan's tolerances stand. The CI sample at `chgtol` 1e-14, the ngspice default, against the kit adapter's 1e-18 moved 12 constraint and pulse-width entries of sdlclkp_2 by 1.25 to 1.5 ps at CLK slews of 0.2 ns and more, past the 1 ps tolerance, and took 383 CPU seconds against 1,431 (`reports/regression_sky130A_tt_025C_1v80_sample_chgtol_1e-14.md`). At `reltol` 1e-3 against 1e-4 no entry moved past its tolerance, the largest shifts being 0.5 ps on a constraint and 0.21 ps on a slew, for 837 CPU seconds (`reports/regression_sky130A_tt_025C_1v80_sample_reltol_1e-3.md`). In signoff's faults check both faults are caught: the doubled X2 moves the latch's rising-D setup at 0.316 by 0.316 ns by +5.25 ps and its D to Q cell_rise at 0.01 ns and 0.5 fF by +3.46 ps, with the netlist of dlxtn_1 named as a cause, and the swapped GATE setup and hold move every GATE constraint entry of sdlclkp_2 by tens to hundreds of ps, with the writer source named as the cause.
 
 The per-cell step builds every library from one block per cell. `make libs` at 532ac69 built the tt, ss and ff libraries and the CI sample again from blocks, with no deck read back. The tt and ff libraries hold every entry of the libraries they replace, byte for byte below the file comment. At ss, 4 entries of sdlclkp_2 moved by 0.25 ps, one search step, and the code of 74f896e gives the same 4 values (design review, section 11, P7). The tt run took 6,981 transients in 26 decks, 1,665 CPU seconds and 314 s of wall time on 6 workers, and the unseen checks of its two cells (`reports/unseen/sky130A_tt_025C_1v80/`) 14,225 transients and 3,187 CPU seconds. The ss run took 4,587 transients and 1,136 CPU seconds, and its unseen check 9,728 transients and 2,353 CPU seconds. The ff run took 7,011 transients and 1,594 CPU seconds, and its unseen checks 13,852 transients and 2,865 CPU seconds. No unseen point missed its bound or failed. The CI sample gained the CLK to Q table of sedfxtp_4 and the slowest 3 by 3 slews (rows and columns 8 to 10) of its DE setup: 4 decks with 259 transients and 317 s of deck time, and an unseen check of 615 points in 486 transients and 703 s of deck time, whose worst DE setup point was 0.655 ps from the direct search. The cost sample's unseen check, run again at 8479012, missed again at 19 points of the whole DE setup table (design review, B4), the worst by the same +5.492 ps, and none of them lies in this block of CLK and DE slews from 1.0 to 1.5 ns, so CI's check of the block does not reach the kink. Run again on a clean clone of af35374 under strace, `make libs` kept every block and merged each library again, and it started ngspice 4 times, each as `ngspice -v` to read its version once per configuration, and ran no deck.
+
+The conditional DE step writes the DE setup and hold of sedfxtp_4 as one arc per state of D (section 4). `make libs` at c5fd153 built the flop's block of the CI sample again, 4 decks with 259 transients, and kept every other block of the four configurations, so the tt, ss and ff libraries are unchanged. In the sample library the block of the former DE table is now the `D&!SCE` arc, with the same values, and the `!D&!SCE` arc is added beside it. Its unseen check took 642 points in 486 transients, and the worst DE points were -0.655 ps (`D&!SCE`) and +0.399 ps (`!D&!SCE`) from the direct search. The cost sample's whole DE tables, run and checked at 3f9e9ec, passed as well, so the DE row is off `signoff/pending`.
 
 ## 6. Layout
 

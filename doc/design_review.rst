@@ -444,7 +444,8 @@ further cases.
        took its expected-failure path because its table was left out.
      - Medium
      - Every judge kind is rendered for both data edges, and the clock-gate
-       pulse deck is simulated by hand at the slowest CLK slew. The dlxtn_1
+       pulse width is simulated at the slowest CLK slew in a deck that the
+       test writes apart from the bench's templates. The dlxtn_1
        pulse width is in the library again (U1) and is checked there.
      - tests/test_benches.py, tests/test_second_simulation.py.
    * - V8
@@ -1696,3 +1697,10 @@ two ``setup_rising`` arcs on one pin by OpenSTA and Yosys.
        tests/test_config.py::test_leave_out_without_a_when_over_two_conditional_arcs_fails,
        tests/test_diff.py::test_left_out_conditional_arc_is_dropped_alone,
        tests/test_unseen_runner.py::test_report_rows_name_the_when_of_their_arc
+   * - K5
+     - The README let a reader time a chip with a written library, faster
+       than the laid-out cell, or read a direct flop search from another
+       starting state as a miss.
+     - Low
+     - README sections 2 and 4 state both.
+     - None.

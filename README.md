@@ -39,7 +39,7 @@ The tools in the following table must be on PATH. They come with the machine ima
 
 The process kits are read from `$PDK_ROOT` (default `/opt/pdk`).
 
-A written library replaces the kit's shipped library for the cells it holds, and must never be read beside it. OpenSTA 3.1.0, given the kit's full library and a written one, links each cell from the first library read and takes its timing from the last, and prints no warning.
+A written library replaces the kit's shipped library for the cells it holds, and must never be read beside it. OpenSTA 3.1.0, given the kit's full library and a written one, links each cell from the first library read and takes its timing from the last, and prints no warning. The kit's netlists carry no wiring capacitance, so a written library is faster than the laid-out cell, with shorter setups and pulse widths. It serves to compare configurations, not to time a chip.
 
 ## 3. Python packages
 
@@ -83,7 +83,7 @@ The transient step is controlled by the truncation-error check. The sky130 adapt
 
 A minimum pulse width is searched with the data rising and falling, and the wider of the two is written. The pulse opens the storage, the data changes while it is closed, and the pulse must load it. A latch passes when Q follows the data within 10% of its relaxed delay from the pulse's opening edge. A clock gate passes with the enable rising when GCLK rises within 10% of its relaxed delay from the pulse's closing edge, and with the enable falling when GCLK stays within 10% of ground from the midpoint of the closing edge to the end of the trial. GCLK may still be falling from the opening edge before that midpoint, which says nothing about the latch.
 
-The scan flop's bench (`bench = "flop"` in its cell file) reads the cell's `ff` group. For each arc and side state, the `next_state` function decides which input the flop captures and what it holds before the clock edge, and a state under which the edge cannot change the captured value is an error. The value held at the start of every transient is set by `.ic` on the two slave latch nodes that `ff.state_nodes` names, one value per deck. A search starts the flop from the value opposite to the one that a passing trial loads, for setup and hold alike, so Q switches at the clock edge and its delay is held to the 10% rule, as the kits judge `hold_rising`. Judged on a standing Q instead, the D hold at 0.01 ns slews came out 7 to 17.5 ps smaller (design review, H1). Where the searched pin chooses between an input and the stored value (DE, and SCE under !DE), the state names IQ, and the trials whose passing value is that IQ (the DE setup fall and hold rise, and the same two of SCE under !DE) are judged on a standing Q. A state that names IQ where neither value of the searched pin depends on it is refused. Before the edge under test, every search trial loads the stored value again with a whole clock cycle: the clock rises 0.1 ns into the transient at the point's CLK slew, stays high for 0.5 ns and falls, the searched pin moves 0.2 ns later to its old level where it had to load at the other one, and the edges under test start 1 ns after that. The stack nodes of the clocked inverters (a_1537_413#, a_1960_413# and a_729_369# of sedfxtp_4) float between edges and keep the charge of the last ones, and at the operating point they sit at their leakage levels instead, which put the D hold at 0.5 by 0.5 ns 7.75 ps below that of a flop loaded by clock edges (design review, H8). The hold moves with the quiet time between the loading clock's fall and the edge under test, which is 1.2 to 3.7 ns with the slew of D. With 5 ns instead, the bench's own decks at 9d88e5c, with only the settling time changed and each point searched from the wide bracket, put the D hold 0 to 0.5 ps lower rising and 0.5 to 2.0 ps lower falling at the four corners and the centre (0.5 by 0.5 ns) of the grid. An independent bench in the review at 4b39af1 put the D holds 0.25 to 1.25 ps lower with 5 ns of quiet time than with 1.5 ns, and a plain deck (design review, H8) about 2 ps lower at 0.5 by 0.5 ns and 3 ps with 20 ns. The short cycle therefore gives the larger hold, which is the side that is written (design review, K3). CLK to Q captures a 1 and then a 0, once through D (DE high, SCE low) and once through SCD (SCE high), and the slower of the two is written. Setup and hold of D, DE, SCD and SCE are searched against the rising CLK edge with the pass rule above. DE is searched with D unlike the stored value, both ways round, and each state of D is its own conditional arc: `when : "D&!SCE"` with the flop holding 0 and `when : "!D&!SCE"` with it holding 1. The two states cross inside the last interval of DE slew (at a CLK slew of 0.01 ns, 297.75 and 309.50 ps at 1.225 ns, 314.75 and 302.25 ps at 1.5 ns), so one table of the larger lay above both between the grid points and missed the unseen check of the cost sample at 19 of its 363 points, by up to 5.49 ps (design review, B4). Written apart, the two tables of the cost sample run at 3f9e9ec passed that check at 363 points each, the worst by -1.189 ps (`D&!SCE`) and +0.933 ps (`!D&!SCE`), with the same 2,035 run and 4,226 check transients as before, and OpenSTA 3.1.0 and Yosys 0.69 read its library without a warning (design review, K1). SCE is searched with SCD unlike what DE selects, both ways round, and each of its two tables holds, entry by entry, the larger of its two states. Each arc carries the `when` of its cell file: `DE&!SCE` for D, `D&!SCE` and `!D&!SCE` for DE, `SCE` for SCD, and `DE` and `!DE` for SCE. A cell file whose `when` names a pin that the arc's state does not set, or is false in that state, is refused, and so are two constraint arcs of one name, or of one pin and `when`. A `leave_out` key names one conditional arc as `CELL/PIN/TIMING_TYPE/WHEN/TABLE`, and a key without the `when` that matches arcs under two of them is refused. The minimum pulse width is that of the low CLK pulse, which opens the master latch, with D changing under DE high. Pin capacitance is measured in every state of DE and SCE, and each pin takes the largest. The library holds the `ff` group and a `test_cell` group, the same flop with its scan path off (`next_state` `(D&DE) | (IQ&!DE)`), in which SCD is `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out`.
+The scan flop's bench (`bench = "flop"` in its cell file) reads the cell's `ff` group. For each arc and side state, the `next_state` function decides which input the flop captures and what it holds before the clock edge, and a state under which the edge cannot change the captured value is an error. The value held at the start of every transient is set by `.ic` on the two slave latch nodes that `ff.state_nodes` names, one value per deck. Every other input holds its state's level from the operating point on. A search starts the flop from the value opposite to the one that a passing trial loads, for setup and hold alike, so Q switches at the clock edge and its delay is held to the 10% rule, as the kits judge `hold_rising`. Judged on a standing Q instead, the D hold at 0.01 ns slews came out 7 to 17.5 ps smaller (design review, H1). Where the searched pin chooses between an input and the stored value (DE, and SCE under !DE), the state names IQ, and the trials whose passing value is that IQ (the DE setup fall and hold rise, and the same two of SCE under !DE) are judged on a standing Q. A state that names IQ where neither value of the searched pin depends on it is refused. Before the edge under test, every search trial loads the stored value again with a whole clock cycle: the clock rises 0.1 ns into the transient at the point's CLK slew, stays high for 0.5 ns and falls, the searched pin moves 0.2 ns later to its old level where it had to load at the other one, and the edges under test start 1 ns after that. The stack nodes of the clocked inverters (a_1537_413#, a_1960_413# and a_729_369# of sedfxtp_4) float between edges and keep the charge of the last ones, and at the operating point they sit at their leakage levels instead, which put the D hold at 0.5 by 0.5 ns 7.75 ps below that of a flop loaded by clock edges (design review, H8). The hold moves with the quiet time between the loading clock's fall and the edge under test, which is 1.2 to 3.7 ns with the slew of D. With 5 ns instead, the bench's own decks at 9d88e5c, with only the settling time changed and each point searched from the wide bracket, put the D hold 0 to 0.5 ps lower rising and 0.5 to 2.0 ps lower falling at the four corners and the centre (0.5 by 0.5 ns) of the grid. An independent bench in the review at 4b39af1 put the D holds 0.25 to 1.25 ps lower with 5 ns of quiet time than with 1.5 ns, and a plain deck (design review, H8) about 2 ps lower at 0.5 by 0.5 ns and 3 ps with 20 ns. The short cycle therefore gives the larger hold, which is the side that is written (design review, K3). CLK to Q captures a 1 and then a 0, once through D (DE high, SCE low) and once through SCD (SCE high), and the slower of the two is written. Setup and hold of D, DE, SCD and SCE are searched against the rising CLK edge with the pass rule above. DE is searched with D unlike the stored value, both ways round, and each state of D is its own conditional arc: `when : "D&!SCE"` with the flop holding 0 and `when : "!D&!SCE"` with it holding 1. The two states cross inside the last interval of DE slew (at a CLK slew of 0.01 ns, 297.75 and 309.50 ps at 1.225 ns, 314.75 and 302.25 ps at 1.5 ns), so one table of the larger lay above both between the grid points and missed the unseen check of the cost sample at 19 of its 363 points, by up to 5.49 ps (design review, B4). Written apart, the two tables of the cost sample run at 3f9e9ec passed that check at 363 points each, the worst by -1.189 ps (`D&!SCE`) and +0.933 ps (`!D&!SCE`), with the same 2,035 run and 4,226 check transients as before, and OpenSTA 3.1.0 and Yosys 0.69 read its library without a warning (design review, K1). SCE is searched with SCD unlike what DE selects, both ways round, and each of its two tables holds, entry by entry, the larger of its two states. Each arc carries the `when` of its cell file: `DE&!SCE` for D, `D&!SCE` and `!D&!SCE` for DE, `SCE` for SCD, and `DE` and `!DE` for SCE. A cell file whose `when` names a pin that the arc's state does not set, or is false in that state, is refused, and so are two constraint arcs of one name, or of one pin and `when`. A `leave_out` key names one conditional arc as `CELL/PIN/TIMING_TYPE/WHEN/TABLE`, and a key without the `when` that matches arcs under two of them is refused. The minimum pulse width is that of the low CLK pulse, which opens the master latch, with D changing under DE high. Pin capacitance is measured in every state of DE and SCE, and each pin takes the largest. The library holds the `ff` group and a `test_cell` group, the same flop with its scan path off (`next_state` `(D&DE) | (IQ&!DE)`), in which SCD is `test_scan_in`, SCE `test_scan_enable` and Q `test_scan_out`.
 
 The diff keys every table entry by cell, pin, related pin, timing type, `when`, table and index values, and pin capacitances by cell, pin and edge. Because the grids are fixed in the cell files, two runs of one kit hold the same index values. A point that only one run holds is compared with the other run's table interpolated bilinearly there, and a point outside the other run's grid is printed as uncovered, unless that run built only a block of the table. An entry is printed when its shift exceeds the tolerance of its class in `vodrift/tolerances.toml`, the larger of an absolute figure and a share of the larger of the two values, as listed below. Shift and tolerance are compared in whole femtoseconds, so a constraint that moves by exactly four steps of 0.25 ps is not printed whatever the rounding of its values. An interpolated value may itself be off by the accuracy bound between grid points, so that bound (5% or 2 ps for delays and slews, 2 ps for constraints) is added to the tolerance of a point that one run holds alone.
 
@@ -107,7 +107,7 @@ The unseen-point check simulates each table again at the geometric midpoint of e
 
 The first step covers sky130_fd_sc_hd__sdlclkp_2 and sky130_fd_sc_hd__dlxtn_1 at tt, 25 C and 1.80 V. Their library is `lib/sky130A/tt_025C_1v80.lib`, written by `make libs` at 74f896e (bench source 9953aa884463) with the predictions and brackets of section 4. That run of `vodrift run configs/sky130A_tt_025C_1v80.toml` took 6,981 transients in 26 decks, window decks included, 2,515 CPU seconds and 459 s of wall time on 6 workers, and its unseen-point check at 74f896e took 14,225 transients for its 6,163 points, 2.31 a point, and 5,312 CPU seconds, with no miss and no failure. The library it replaced, written at b9b2d0b, took 8,413 transients for the run and 21,715 for the unseen check, and every one of its 2,083 timing entries and every pin capacitance is unchanged in the new one, the standing tables included. The step 1 search and the current one are compared side by side on the CI sample in `reports/speed_sky130.md`.
 
-The scan flop step adds the ss and ff corners and the bench of sky130_fd_sc_hd__sedfxtp_4. `lib/sky130A/ss_100C_1v60.lib` and `lib/sky130A/ff_n40C_1v95.lib` were written by the same run of `make libs` as the typical library. The ss library holds sdlclkp_2 alone: built with dlxtn_1 beside it at bench source 4798177a525b, signoff's reference check found the library 28.5% from the kit's ss tables at the median, over the 25% for plain netlists, and dlxtn_1 31.5% on its own, so dlxtn_1 is left out of that configuration and stands on `signoff/pending`. Its run took 5,595 transients, 1,885 CPU seconds and 371 s of wall time on 6 workers, and its unseen-point check at b9b2d0b 15,101 transients and 4,692 CPU seconds, with no miss and no failure. The kit's netlists carry no wiring capacitance, and at tt and ss every cell_rise and cell_fall table is faster than the kit's at its median, by 10 to 26% (design review, F5). The ff library holds both cells; its run took 8,295 transients, 3,301 CPU seconds and 594 s of wall time on 6 workers, and its unseen-point check at b9b2d0b 19,977 transients and 6,734 CPU seconds, with no miss and no failure, after the CLK minimum pulse width of sdlclkp_2, 2.797 ps off at one point (`reports/unseen_sky130A_ff_n40C_1v95_before_leave_out.md`), was left out by the configuration's `leave_out` and listed on `signoff/pending`. The step study was run at ss and ff as at tt (`reports/convergence_sky130_ss.md`, `reports/convergence_sky130_ff.md`); the corners that move by 0.05 ps or more stand on `signoff/pending`. In `signoff run signoff/sky130.toml` on the libraries of bench source 4798177a525b, whose entries these hold unchanged, the delays and slews are 14.6% (tt), 23.3% (ss) and 12.7% (ff) from the kit's tables at the median, against the 25% for plain netlists, and every arc that signoff simulates agrees with its own ngspice run. sedfxtp_4 has no library yet. Its cell file, bench, `ff` and `test_cell` groups are built, and one table of every kind at tt (`configs/budget/sky130A_tt_025C_1v80_sedfxtp_4.toml`) was read by OpenSTA and Yosys and passed signoff's logic and arc checks, but a whole corner with its unseen check comes to about 27.5 hours of single-thread deck time, counted from the run and the unseen check of that sample with the loading clock cycle of every search trial, measured at 058ed56 with 2 workers beside a make libs on the other 6 cores, and to 18.0 hours measured again at 8479012 with 6 workers (`reports/budget.md`, section 3), so a whole corner stays out of CI's sample. That unseen check missed the 2 ps bound at 19 points of the DE setup table, whose two states cross inside its last interval, by up to 5.49 ps, and the table stands on `signoff/pending`. Its CLK to Q and pin capacitances alone were built at each corner (`configs/reference/`) for signoff's reference check, which put its delays and slews 16.8% (tt), 33.0% (ss) and 8.3% (ff) from the kit's tables at the median, so the flop is left out of the ss configuration like dlxtn_1 and stands on `signoff/pending` with its 33.0% (design review, H2). Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
+The scan flop step adds the ss and ff corners and the bench of sky130_fd_sc_hd__sedfxtp_4. `lib/sky130A/ss_100C_1v60.lib` and `lib/sky130A/ff_n40C_1v95.lib` were written by the same run of `make libs` as the typical library. The ss library holds sdlclkp_2 alone: built with dlxtn_1 beside it at bench source 4798177a525b, signoff's reference check found the library 28.5% from the kit's ss tables at the median, over the 25% for plain netlists, and dlxtn_1 31.5% on its own, so dlxtn_1 is left out of that configuration and stands on `signoff/pending`. Its run took 5,595 transients, 1,885 CPU seconds and 371 s of wall time on 6 workers, and its unseen-point check at b9b2d0b 15,101 transients and 4,692 CPU seconds, with no miss and no failure. At tt and ss every cell_rise and cell_fall table is faster than the kit's at its median, by 10 to 26% (design review, F5). The ff library holds both cells; its run took 8,295 transients, 3,301 CPU seconds and 594 s of wall time on 6 workers, and its unseen-point check at b9b2d0b 19,977 transients and 6,734 CPU seconds, with no miss and no failure, after the CLK minimum pulse width of sdlclkp_2, 2.797 ps off at one point (`reports/unseen_sky130A_ff_n40C_1v95_before_leave_out.md`), was left out by the configuration's `leave_out` and listed on `signoff/pending`. The step study was run at ss and ff as at tt (`reports/convergence_sky130_ss.md`, `reports/convergence_sky130_ff.md`); the corners that move by 0.05 ps or more stand on `signoff/pending`. In `signoff run signoff/sky130.toml` on the libraries of bench source 4798177a525b, whose entries these hold unchanged, the delays and slews are 14.6% (tt), 23.3% (ss) and 12.7% (ff) from the kit's tables at the median, against the 25% for plain netlists, and every arc that signoff simulates agrees with its own ngspice run. sedfxtp_4 has no library yet. Its cell file, bench, `ff` and `test_cell` groups are built, and one table of every kind at tt (`configs/budget/sky130A_tt_025C_1v80_sedfxtp_4.toml`) was read by OpenSTA and Yosys and passed signoff's logic and arc checks, but a whole corner with its unseen check comes to about 27.5 hours of single-thread deck time, counted from the run and the unseen check of that sample with the loading clock cycle of every search trial, measured at 058ed56 with 2 workers beside a make libs on the other 6 cores, and to 18.0 hours measured again at 8479012 with 6 workers (`reports/budget.md`, section 3), so a whole corner stays out of CI's sample. That unseen check missed the 2 ps bound at 19 points of the DE setup table, whose two states cross inside its last interval, by up to 5.49 ps, and the table stands on `signoff/pending`. Its CLK to Q and pin capacitances alone were built at each corner (`configs/reference/`) for signoff's reference check, which put its delays and slews 16.8% (tt), 33.0% (ss) and 8.3% (ff) from the kit's tables at the median, so the flop is left out of the ss configuration like dlxtn_1 and stands on `signoff/pending` with its 33.0% (design review, H2). Every row, cell, arc, corner and fault of the specification that is not built yet stands on `signoff/pending`, which CI prints.
 
 The diff step adds `vodrift diff`, its tolerances and the two faults that need no variability. The spread of repeated runs of the typical corner (`reports/tolerances_sky130.md`: the typical library, four runs of the CI sample at four bench sources with 2 and 6 workers, and the latch fault's build) was zero in every one of 4,505 entries, so the plan's tolerances stand. The CI sample at `chgtol` 1e-14, the ngspice default, against the kit adapter's 1e-18 moved 12 constraint and pulse-width entries of sdlclkp_2 by 1.25 to 1.5 ps at CLK slews of 0.2 ns and more, past the 1 ps tolerance, and took 383 CPU seconds against 1,431 (`reports/regression_sky130A_tt_025C_1v80_sample_chgtol_1e-14.md`). At `reltol` 1e-3 against 1e-4 no entry moved past its tolerance, the largest shifts being 0.5 ps on a constraint and 0.21 ps on a slew, for 837 CPU seconds (`reports/regression_sky130A_tt_025C_1v80_sample_reltol_1e-3.md`). In signoff's faults check both faults are caught: the doubled X2 moves the latch's rising-D setup at 0.316 by 0.316 ns by +5.25 ps and its D to Q cell_rise at 0.01 ns and 0.5 fF by +3.46 ps, with the netlist of dlxtn_1 named as a cause, and the swapped GATE setup and hold move every GATE constraint entry of sdlclkp_2 by tens to hundreds of ps, with the writer source named as the cause.
 
